@@ -1,0 +1,182 @@
+//! SPICE subcircuits with the kit's device names and parameters.
+
+use sky130::Device;
+use std::fmt::{self, Write};
+use units::Net;
+
+/// One device of a subcircuit, its terminals in the order of the kit's model.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub device: Device,
+    pub nets: Vec<Net>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Subckt {
+    pub name: String,
+    pub ports: Vec<Net>,
+    pub instances: Vec<Instance>,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum NetlistError {
+    WrongTerminalCount { instance: String, expected: usize, got: usize },
+    DuplicateInstance { instance: String },
+    UnusedPort { port: String },
+}
+
+impl fmt::Display for NetlistError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            NetlistError::WrongTerminalCount { instance, expected, got } => {
+                write!(f, "instance {instance} has {got} nets for {expected} terminals")
+            }
+            NetlistError::DuplicateInstance { instance } => write!(f, "instance name {instance} is used twice"),
+            NetlistError::UnusedPort { port } => write!(f, "port {port} reaches no device"),
+        }
+    }
+}
+
+impl std::error::Error for NetlistError {}
+
+impl Subckt {
+    pub fn new(name: &str, ports: Vec<Net>) -> Subckt {
+        Subckt { name: name.to_string(), ports, instances: Vec::new() }
+    }
+
+    pub fn add(&mut self, name: &str, device: Device, nets: &[&Net]) {
+        self.instances.push(Instance {
+            name: name.to_string(),
+            device,
+            nets: nets.iter().map(|n| (*n).clone()).collect(),
+        });
+    }
+
+    /// Every instance has one net per terminal, names are unique and every port is used.
+    pub fn check(&self) -> Result<(), NetlistError> {
+        let mut seen = std::collections::HashSet::new();
+        for i in &self.instances {
+            let expected = i.device.kind().terminals().len();
+            if i.nets.len() != expected {
+                return Err(NetlistError::WrongTerminalCount { instance: i.name.clone(), expected, got: i.nets.len() });
+            }
+            if !seen.insert(i.name.to_lowercase()) {
+                return Err(NetlistError::DuplicateInstance { instance: i.name.clone() });
+            }
+        }
+        for p in &self.ports {
+            if !self.instances.iter().any(|i| i.nets.contains(p)) {
+                return Err(NetlistError::UnusedPort { port: p.to_string() });
+            }
+        }
+        Ok(())
+    }
+
+    /// Total multiplier of the instances of each model, for tests.
+    pub fn device_count(&self, kind: sky130::DeviceKind) -> u32 {
+        self.instances.iter().filter(|i| i.device.kind() == kind).map(|i| i.device.multiplier().get()).sum()
+    }
+
+    pub fn to_spice(&self) -> Result<String, NetlistError> {
+        self.check()?;
+        let mut s = String::new();
+        let ports: Vec<&str> = self.ports.iter().map(|p| p.as_str()).collect();
+        writeln!(s, ".subckt {} {}", self.name, ports.join(" ")).unwrap();
+        for i in &self.instances {
+            let nets: Vec<&str> = i.nets.iter().map(|n| n.as_str()).collect();
+            let params: Vec<String> = i.device.spice_parameters().iter().map(|(k, v)| format!("{k}={v}")).collect();
+            writeln!(s, "X{} {} {} {}", i.name, nets.join(" "), i.device.kind().model_name(), params.join(" ")).unwrap();
+        }
+        writeln!(s, ".ends {}", self.name).unwrap();
+        Ok(s)
+    }
+}
+
+/// A file of subcircuits with a title line.
+pub fn spice_file(title: &str, subckts: &[&Subckt]) -> Result<String, NetlistError> {
+    let mut s = format!("* {title}\n");
+    for c in subckts {
+        s.push_str(&c.to_spice()?);
+    }
+    Ok(s)
+}
+
+/// The port list of the first subcircuit of a SPICE text, for tests and readers.
+pub fn read_ports(text: &str, name: &str) -> Result<Vec<String>, String> {
+    let mut lines = Vec::new();
+    for raw in text.lines() {
+        let l = raw.trim();
+        if let Some(rest) = l.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                let last: &mut String = last;
+                last.push(' ');
+                last.push_str(rest);
+            }
+            continue;
+        }
+        lines.push(l.to_string());
+    }
+    for l in &lines {
+        let words: Vec<&str> = l.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == name {
+            return Ok(words[2..].iter().take_while(|w| !w.contains('=')).map(|w| w.to_string()).collect());
+        }
+    }
+    Err(format!("no .subckt {name} in the netlist"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use sky130::{DeviceKind, Mos};
+    use units::{Length, Multiplier, Width};
+
+    fn net(s: &str) -> Net {
+        Net::new(s).unwrap()
+    }
+
+    fn pfet() -> Device {
+        Device::Mos(
+            Mos::new(
+                DeviceKind::Pfet01v8,
+                Width::from_um(2.0).unwrap(),
+                Length::from_um(3.0).unwrap(),
+                Multiplier::new(4).unwrap(),
+            )
+            .unwrap(),
+        )
+    }
+
+    #[test]
+    fn writes_kit_names_and_parameters() {
+        let (d, g, s) = (net("D"), net("G"), net("S"));
+        let mut c = Subckt::new("unit", vec![d.clone(), g.clone(), s.clone()]);
+        c.add("M1", pfet(), &[&d, &g, &s, &s]);
+        let text = c.to_spice().unwrap();
+        assert_eq!(text, ".subckt unit D G S\nXM1 D G S S sky130_fd_pr__pfet_01v8 w=2 l=3 m=4\n.ends unit\n");
+        assert_eq!(read_ports(&text, "unit").unwrap(), ["D", "G", "S"]);
+    }
+
+    #[test]
+    fn wrong_terminal_count_and_unused_port_fail() {
+        let (d, g) = (net("D"), net("G"));
+        let mut c = Subckt::new("bad", vec![d.clone(), g.clone()]);
+        c.add("M1", pfet(), &[&d, &g, &d]);
+        assert!(matches!(c.check(), Err(NetlistError::WrongTerminalCount { .. })));
+        let mut c = Subckt::new("bad", vec![d.clone(), g.clone(), net("X")]);
+        c.add("M1", pfet(), &[&d, &g, &d, &d]);
+        assert_eq!(c.check().unwrap_err().to_string(), "port X reaches no device");
+        let mut c = Subckt::new("bad", vec![d.clone()]);
+        c.add("M1", pfet(), &[&d, &g, &d, &d]);
+        c.add("m1", pfet(), &[&d, &g, &d, &d]);
+        assert!(matches!(c.check(), Err(NetlistError::DuplicateInstance { .. })));
+    }
+
+    #[test]
+    fn reading_ports_of_a_missing_or_garbled_netlist_fails() {
+        assert!(read_ports("", "unit").is_err());
+        assert!(read_ports("garbage\x00 text", "unit").is_err());
+        assert_eq!(read_ports(".subckt unit A\n+ B C\n.ends", "unit").unwrap(), ["A", "B", "C"]);
+    }
+}
