@@ -1,1 +1,89 @@
-fn main() {}
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: forge [build] [--out DIR] [--cell NAME]...\n\
+  build    write the GDS, SPICE and LEF of every primitive (the default)\n\
+  --out    the build folder (default build)\n\
+  --cell   build only the named cells";
+
+struct Options {
+    out: PathBuf,
+    cells: Vec<String>,
+}
+
+fn parse(args: &[String]) -> Result<Options, String> {
+    let mut opts = Options { out: PathBuf::from("build"), cells: vec![] };
+    let mut i = 0;
+    while i < args.len() {
+        match args[i].as_str() {
+            "build" => {}
+            "--out" => {
+                i += 1;
+                opts.out = PathBuf::from(args.get(i).ok_or("--out needs a folder")?);
+            }
+            "--cell" => {
+                i += 1;
+                opts.cells.push(args.get(i).ok_or("--cell needs a name")?.clone());
+            }
+            "-h" | "--help" | "help" => return Err(String::new()),
+            other => return Err(format!("unknown argument '{other}'")),
+        }
+        i += 1;
+    }
+    Ok(opts)
+}
+
+fn write_views(view: &prims::CellView, out: &Path) -> Result<Vec<PathBuf>, String> {
+    let name = view.name();
+    let gds = out.join("gds").join(format!("{name}.gds"));
+    let spice = out.join("spice").join(format!("{name}.spice"));
+    let lef = out.join("lef").join(format!("{name}.lef"));
+    for p in [&gds, &spice, &lef] {
+        std::fs::create_dir_all(p.parent().unwrap()).map_err(|e| format!("{}: {e}", p.display()))?;
+    }
+    layout::gds::write(&view.layout, &gds).map_err(|e| e.to_string())?;
+    let text = netlist::spice_file(&format!("{name}, written by forge from the same description as its GDS and LEF"), &[&view.schematic])
+        .map_err(|e| format!("{name}: {e}"))?;
+    std::fs::write(&spice, text).map_err(|e| format!("{}: {e}", spice.display()))?;
+    layout::lef::write(&view.layout, &view.port_uses(), &lef).map_err(|e| e.to_string())?;
+    Ok(vec![gds, spice, lef])
+}
+
+fn run(opts: &Options) -> Result<(), String> {
+    let views = prims::library().map_err(|e| e.to_string())?;
+    for wanted in &opts.cells {
+        if !views.iter().any(|v| v.name() == wanted) {
+            return Err(format!("no cell named {wanted}"));
+        }
+    }
+    for view in views.iter().filter(|v| opts.cells.is_empty() || opts.cells.iter().any(|c| c == v.name())) {
+        let paths = write_views(view, &opts.out)?;
+        let bb = view.layout.bounding_box().unwrap();
+        println!("{}: {} x {} um, {:.0} um2", view.name(), bb.width(), bb.height(), view.layout.area_um2());
+        for p in paths {
+            println!("  wrote {}", p.display());
+        }
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let opts = match parse(&args) {
+        Ok(o) => o,
+        Err(message) => {
+            if !message.is_empty() {
+                eprintln!("forge: {message}");
+            }
+            eprintln!("{USAGE}");
+            return ExitCode::from(if message.is_empty() { 0 } else { 2 });
+        }
+    };
+    match run(&opts) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("forge: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}
