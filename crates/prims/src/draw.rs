@@ -84,7 +84,8 @@ mod tests {
         let area = Rect::new(Nm(0), Nm(0), Nm(1000), Nm(200));
         let cuts = cut_array(&mut c, VIA3_CUT, area, 100);
         assert_eq!(cuts.len(), 3);
-        assert_eq!(cuts[0].x0, Nm(100));
+        assert_eq!(cuts[0].x0, Nm(0));
+        assert_eq!(cuts[2].x1, Nm(1000));
         assert_eq!(cuts[1].x0 - cuts[0].x1, VIA3_SPACE);
         assert!(cuts.iter().all(|r| area.contains(r)));
     }

@@ -4,6 +4,7 @@
 pub mod draw;
 pub mod mim;
 pub mod mirror;
+pub mod mos;
 
 use layout::lef::PortUse;
 use layout::Cell;
@@ -69,5 +70,5 @@ pub(crate) fn net(name: &str) -> units::Net {
 
 /// The cells signed off in signoff/prims.toml, as built by `forge`.
 pub fn library() -> Result<Vec<CellView>, PrimError> {
-    Ok(vec![mim::timing_capacitor()?.build()?])
+    Ok(vec![mirror::charge_mirror()?.build()?, mim::timing_capacitor()?.build()?])
 }

@@ -32,6 +32,7 @@ pub const LICON_SPACE_GATE: Nm = Nm(55); // licon.11
 pub const POLY_ENCLOSE_LICON: Nm = Nm(50); // licon.8
 pub const POLY_ENCLOSE_LICON_END: Nm = Nm(80); // licon.8a, on one pair of opposite sides
 pub const POLY_LICON_SPACE_DIFF: Nm = Nm(190); // licon.14
+pub const POLY_LICON_SPACE_PDIFF: Nm = Nm(235); // licon.9 with psdm.5a, in Magic
 pub const NPC_ENCLOSE_POLY_LICON: Nm = Nm(100); // licon.15
 pub const TAP_ENCLOSE_LICON: Nm = Nm(120); // licon.7, tap licon to the tap's end
 

@@ -121,6 +121,12 @@ impl Sub for Nm {
     }
 }
 
+impl std::iter::Sum for Nm {
+    fn sum<I: Iterator<Item = Nm>>(iter: I) -> Nm {
+        Nm(iter.map(|n| n.0).sum())
+    }
+}
+
 impl Neg for Nm {
     type Output = Nm;
     fn neg(self) -> Nm {
