@@ -42,10 +42,11 @@ fn write_views(view: &prims::CellView, out: &Path) -> Result<Vec<PathBuf>, Strin
         std::fs::create_dir_all(p.parent().unwrap()).map_err(|e| format!("{}: {e}", p.display()))?;
     }
     layout::gds::write(&view.layout, &gds).map_err(|e| e.to_string())?;
-    let text = netlist::spice_file(&format!("{name}, written by forge from the same description as its GDS and LEF"), &[&view.schematic])
+    let header = format!("{name}, written by forge from the same description as its GDS and SPICE; rebuilt by make views");
+    let text = netlist::spice_file(&header, &[&view.schematic])
         .map_err(|e| format!("{name}: {e}"))?;
     std::fs::write(&spice, text).map_err(|e| format!("{}: {e}", spice.display()))?;
-    layout::lef::write(&view.layout, &view.port_uses(), &lef).map_err(|e| e.to_string())?;
+    layout::lef::write(&view.layout, &view.port_uses(), &header, &lef).map_err(|e| e.to_string())?;
     Ok(vec![gds, spice, lef])
 }
 

@@ -76,11 +76,15 @@ pub fn to_macro(cell: &Cell, uses: &[(&str, PortUse)]) -> Result<LefMacro, Layou
     Ok(m)
 }
 
-pub fn write(cell: &Cell, uses: &[(&str, PortUse)], path: &Path) -> Result<(), LayoutError> {
+/// Writes the abstract with a comment line naming what wrote it.
+pub fn write(cell: &Cell, uses: &[(&str, PortUse)], header: &str, path: &Path) -> Result<(), LayoutError> {
     let mut lib = LefLibrary::new();
     lib.version = Some(LefDecimal::new(58, 1));
     lib.macros.push(to_macro(cell, uses)?);
-    lib.save(path).map_err(|e| LayoutError::Io { path: path.display().to_string(), message: format!("{e:?}") })
+    let text = lib.to_string().map_err(|e| LayoutError::Lef { path: path.display().to_string(), message: format!("{e:?}") })?;
+    // lef21 writes "MACRO name ;", which is not LEF and which its own reader refuses.
+    let text = text.replace(&format!("MACRO {} ; ", cell.name), &format!("MACRO {}", cell.name));
+    std::fs::write(path, format!("# {header}\n{text}")).map_err(|e| LayoutError::Io { path: path.display().to_string(), message: e.to_string() })
 }
 
 /// Reads a LEF file back and returns the named macro.

@@ -1,0 +1,73 @@
+//! The benches' measurements held to hand calculations, on the schematic at tt and 27 C.
+//! These run ngspice on the kit's models, so they fail where either is missing.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").canonicalize().unwrap()
+}
+
+fn pdk_root() -> String {
+    std::env::var("PDK_ROOT").expect("PDK_ROOT must name the process kits' folder")
+}
+
+/// Runs a bench deck on one cell's schematic and returns every `name = value` it prints.
+fn run_bench(bench: &str, cell: &prims::CellView, dir: &Path) -> Vec<(String, f64)> {
+    std::fs::create_dir_all(dir).unwrap();
+    let schematic = dir.join(format!("{}.spice", cell.name()));
+    std::fs::write(&schematic, cell.schematic.to_spice().unwrap()).unwrap();
+    let body = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
+    let body: String = body.lines().skip(1).collect::<Vec<_>>().join("\n");
+    let deck = format!(
+        "* {bench} on the schematic\n.lib {}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option gmin=1e-15\n.temp 27\n.param vdd=1.8\n.include {}\n{body}\n",
+        pdk_root(),
+        schematic.display()
+    );
+    let path = dir.join("deck.sp");
+    std::fs::write(&path, deck).unwrap();
+    let out = Command::new("ngspice").arg("-b").arg(&path).current_dir(dir).output().expect("ngspice must be on PATH");
+    let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+    assert!(out.status.success(), "ngspice failed:\n{text}");
+    assert!(!text.contains("Error"), "ngspice reported an error:\n{text}");
+    text.lines()
+        .filter_map(|l| {
+            let (name, value) = l.split_once(" = ")?;
+            Some((name.trim().to_string(), value.trim().parse::<f64>().ok()?))
+        })
+        .collect()
+}
+
+fn value(values: &[(String, f64)], name: &str) -> Vec<f64> {
+    let v: Vec<f64> = values.iter().filter(|(n, _)| n == name).map(|(_, v)| *v).collect();
+    assert!(!v.is_empty(), "the bench printed no {name}");
+    v
+}
+
+#[test]
+fn mim_bench_reads_each_group_as_the_kit_area_capacitance() {
+    let cell = prims::mim::timing_capacitor().unwrap().build().unwrap();
+    let values = run_bench("mim.sp", &cell, &PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_mim"));
+    // 30 units of 2 fF/um2 over (15.7 um + dw 0.15 um) squared, as the kit's model computes
+    let hand_pf = 30.0 * 2.0e-3 * (15.7f64 + 0.15).powi(2);
+    for name in ["ca_pf", "cb_pf"] {
+        let sim = value(&values, name)[0];
+        assert!((sim / hand_pf - 1.0).abs() < 0.002, "{name}: simulated {sim} pF against {hand_pf} pF by hand");
+    }
+    for e in value(&values, "ratio_error_pct") {
+        assert!(e.abs() < 0.01, "the schematic has no wiring, so its groups are equal: {e}");
+    }
+}
+
+#[test]
+fn mirror_bench_reads_each_output_near_its_multiple() {
+    let cell = prims::mirror::charge_mirror().unwrap().build().unwrap();
+    let values = run_bench("mirror.sp", &cell, &PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_mirror"));
+    let errors = value(&values, "ratio_error_pct");
+    assert_eq!(errors.len(), 6);
+    // Against 32, 16, ... 1 times 17.2 pA: a factor of two or a current of the wrong sense
+    // reads as 100% or more.
+    for e in &errors {
+        assert!(e.abs() < 2.0, "ratio error {e}%");
+    }
+}

@@ -1,0 +1,131 @@
+use layout::{gds, lef};
+use sky130::layers::*;
+use sky130::DeviceKind;
+use std::path::PathBuf;
+use std::process::Command;
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn forge(args: &[&str]) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_forge")).args(args).output().unwrap()
+}
+
+fn sorted(mut v: Vec<String>) -> Vec<String> {
+    v.sort();
+    v
+}
+
+#[test]
+fn every_cell_writes_views_that_agree() {
+    let out = scratch("views");
+    let run = forge(&["build", "--out", out.to_str().unwrap()]);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let views = prims::library().unwrap();
+    assert_eq!(views.len(), 2);
+    for v in &views {
+        let name = v.name();
+        let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
+        let spice_ports = netlist::read_ports(&spice, name).unwrap();
+        let read = gds::read(&out.join(format!("gds/{name}.gds")), name).unwrap();
+        assert_eq!(sorted(spice_ports.clone()), read.port_labels(), "{name}: SPICE and GDS ports");
+        let abstract_ = lef::read(&out.join(format!("lef/{name}.lef")), name).unwrap();
+        let lef_pins = sorted(abstract_.pins.iter().map(|p| p.name.clone()).collect());
+        assert_eq!(sorted(spice_ports), lef_pins, "{name}: SPICE and LEF ports");
+
+        // the box read back is the one drawn, from the origin
+        let bb = v.layout.bounding_box().unwrap();
+        assert_eq!(read.bounding_box, Some(bb), "{name}: bounding box");
+        assert_eq!((bb.x0.0, bb.y0.0), (0, 0));
+        let (w, h) = abstract_.size.clone().unwrap();
+        assert_eq!(w.to_string(), units::format_um(bb.width().0));
+        assert_eq!(h.to_string(), units::format_um(bb.height().0));
+    }
+}
+
+#[test]
+fn the_mirror_reads_back_with_its_layers_and_gates() {
+    let out = scratch("mirror");
+    let v = prims::mirror::charge_mirror().unwrap().build().unwrap();
+    let path = out.join("charge_mirror.gds");
+    gds::write(&v.layout, &path).unwrap();
+    let read = gds::read(&path, "charge_mirror").unwrap();
+    for layer in [NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2] {
+        assert!(read.count(layer) > 0, "no {} shapes", layer.name);
+    }
+    for layer in [CAPM, MET3, MET4, DNWELL] {
+        assert_eq!(read.count(layer), 0, "unexpected {} shapes", layer.name);
+    }
+    // every poly rectangle that crosses diffusion is one gate finger of the schematic
+    let polys = &read.rects[&(POLY.layer, POLY.datatype)];
+    let diffs = &read.rects[&(DIFF.layer, DIFF.datatype)];
+    let gates = polys.iter().filter(|p| diffs.iter().any(|d| p.overlaps(d))).count();
+    assert_eq!(gates as u32, v.schematic.device_count(DeviceKind::Pfet01v8));
+    assert_eq!(gates, 63 + 32 + 1 + 8 + 25);
+}
+
+#[test]
+fn the_timing_capacitor_reads_back_with_its_layers() {
+    let out = scratch("capacitor");
+    let v = prims::mim::timing_capacitor().unwrap().build().unwrap();
+    let path = out.join("timing_capacitor.gds");
+    gds::write(&v.layout, &path).unwrap();
+    let read = gds::read(&path, "timing_capacitor").unwrap();
+    for layer in [CAPM, MET3, VIA3, MET4] {
+        assert!(read.count(layer) > 0, "no {} shapes", layer.name);
+    }
+    for layer in [DIFF, POLY, LI, MET1, MET2] {
+        assert_eq!(read.count(layer), 0, "unexpected {} shapes", layer.name);
+    }
+    assert_eq!(read.count(CAPM) as u32, v.schematic.device_count(DeviceKind::CapMimM3_1));
+    let units = read.rects[&(CAPM.layer, CAPM.datatype)].iter().filter(|r| r.width().0 == 15_700 && r.height().0 == 15_700).count();
+    assert_eq!(units, 60);
+}
+
+#[test]
+fn readers_fail_clearly_on_missing_and_garbled_files() {
+    let out = scratch("readers");
+    let missing = out.join("nothing.gds");
+    let e = gds::read(&missing, "x").unwrap_err().to_string();
+    assert!(e.contains("nothing.gds") && e.contains("No such file"), "{e}");
+
+    let garbled = out.join("garbled.gds");
+    std::fs::write(&garbled, b"\x00\x06\x00\x02\x02\x58this is not a gds stream").unwrap();
+    let e = gds::read(&garbled, "x").unwrap_err().to_string();
+    assert!(e.contains("not a readable GDS file"), "{e}");
+
+    let v = prims::mim::timing_capacitor().unwrap().build().unwrap();
+    let good = out.join("timing_capacitor.gds");
+    gds::write(&v.layout, &good).unwrap();
+    let e = gds::read(&good, "charge_mirror").unwrap_err().to_string();
+    assert_eq!(e, format!("{}: holds no cell named charge_mirror", good.display()));
+
+    let e = lef::read(&out.join("nothing.lef"), "x").unwrap_err().to_string();
+    assert!(e.contains("no such file"), "{e}");
+    let garbled = out.join("garbled.lef");
+    std::fs::write(&garbled, "MACRO x ;\n  SIZE one BY two ;\nEND").unwrap();
+    let e = lef::read(&garbled, "x").unwrap_err().to_string();
+    assert!(e.contains("not a readable LEF file"), "{e}");
+
+    let e = netlist::read_ports("* empty\n", "timing_capacitor").unwrap_err();
+    assert_eq!(e, "no .subckt timing_capacitor in the netlist");
+}
+
+#[test]
+fn forge_refuses_unknown_arguments_and_cells() {
+    let run = forge(&["--frobnicate"]);
+    assert_eq!(run.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&run.stderr).contains("unknown argument '--frobnicate'"));
+    let out = scratch("cells");
+    let run = forge(&["--out", out.to_str().unwrap(), "--cell", "nokit_cell"]);
+    assert_eq!(run.status.code(), Some(1));
+    assert!(String::from_utf8_lossy(&run.stderr).contains("no cell named nokit_cell"));
+    let run = forge(&["--out", out.to_str().unwrap(), "--cell", "timing_capacitor"]);
+    assert!(run.status.success());
+    assert!(out.join("gds/timing_capacitor.gds").exists());
+    assert!(!out.join("gds/charge_mirror.gds").exists());
+}
