@@ -1,0 +1,91 @@
+# cistern-forge
+
+cistern-forge is analog IP for SKY130. Its first product is a programmable ultra-low-power
+relaxation oscillator, 15.3 to 23.8 Hz in eight geometric codes, laid out as one tile for a
+pacing group's stimulator. The tile is built from a library of layout primitives that the
+group's next blocks will reuse. One Rust program holds a typed description of each cell and
+writes its SPICE subcircuit, its GDS (through gds21) and its LEF (through lef21) from that one
+description, so the three views cannot drift apart.
+
+The work is in release 0.1, the primitive library. The generator core and the two central
+cells are drawn and signed off. The differential pair, resistor array, PNP array and guard
+rings come next, then the oscillator itself. Everything not built yet is listed in
+`signoff/pending`.
+
+## Cells
+
+| cell | what it is | ports | size |
+|---|---|---|---|
+| `charge_mirror` | cascoded binary-weighted PMOS mirror: units of W 2 um, L 3 um in weights 32, 16, 8, 4, 2 and 1, a diode-connected reference of 32 units, one cascode per weight group (W 0.5 um, L 1 um, 8, 4, 2, 1, 1 and 1 fingers, 8 for the reference), dummy fingers at every row end, in a common-centroid grid inside an n-tap ring | `VDDA`, `REF`, `VCAS`, `EN32` to `EN1`, `OUT32` to `OUT1` | 100.3 x 39.4 um |
+| `timing_capacitor` | common-centroid MiM array: 60 cap_mim_m3_1 units of 15.7 um in two groups of 30, columns in A B B A order, one met3 bottom plate per group, a ring of narrow dummy plates tied to their bottom plates | `TOPA`, `BOTA`, `TOPB`, `BOTB` | 212.8 x 101 um |
+
+In `charge_mirror` the reference current is drawn out of `REF`, which ties the unit gates to the
+drain of the reference cascode. `VCAS` is the reference cascode's gate. Each output's cascode
+gate is its enable: at the cascode bias it passes the group's current to `OUTn`, and pulled up
+to `VDDA` it turns the group off. The unit drains of each group (`D32` to `D1`, `DREF`) are
+inner nets.
+
+In `timing_capacitor` each group has its own met3 bottom plate, a comb whose fingers carry that
+group's columns. Group A's plates are joined along the top edge and group B's along the bottom
+edge, with the met4 top-plate spine of each group beside its bottom-plate spine.
+
+## Results
+
+These figures come from `signoff run signoff/prims.toml` on the extracted netlists, at commit
+3db7c81, at the five corners of the specification.
+
+| row | limit | result | where |
+|---|---|---|---|
+| `mirror_ratio` | within 2% | 0.0044% to 0.60% over the six outputs and five corners | worst at ff_60 |
+| `mim_ratio` | within 1% | -0.036% and +0.036% | every corner (the MiM model has no process corner) |
+
+Both cells pass drc (the kit's KLayout deck and Magic's full rules), lvs with sizes and pins,
+pex and lef. The extracted wiring is 776 fF on `timing_capacitor`. A group of it reads 15.305 pF
+in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over (15.7 + 0.15 um)
+squared for 30 units; the difference is the extracted wiring of that group.
+
+The planted fault `short_cascode16` joins the source and drain of the 16 weight's cascode in
+the layout alone, and lvs fails on it, as the faults check of the same run shows.
+
+The generator writes all views of both cells in a median of 14 ms of wall time (10 runs after
+one warm-up, release build of commit 3db7c81, `target/release/forge build --out DIR`).
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view into `build/`: `build/gds`, `build/spice` and `build/lef` |
+| `make test` | runs the generator's tests (`cargo test`), then `signoff run signoff/prims.toml` |
+
+`make refresh` copies the small views just built over the committed ones in `views/`, which the
+`rebuilt` check compares with every build. `.ci/run` installs what CI needs, runs `make test`
+and prints `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: drc, lvs, pex, lef, the specification rows on the extracted netlists, the planted faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` and nothing is signed off. |
+| Rust (cargo) | the generator |
+| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests |
+| the sky130A kit under `PDK_ROOT` | models, decks and layers |
+
+The crates gds21 and lef21 are used as named, at version 0.2.0 from crates.io. lef21 0.2.0
+writes its macro line as `MACRO name ;`, which is not LEF and which its own reader refuses, so
+the writer in `crates/layout/src/lef.rs` mends that line.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `crates/units` | lengths in integer nanometres on the 5 nm grid; W, L, multiplier and finger count as distinct types; terminals and net names |
+| `crates/sky130` | GDS layers, the drawing rules used, the six device kinds with model names and legal sizes |
+| `crates/layout` | rectangles, cells and pins; GDS out and back through gds21, LEF out and back through lef21 |
+| `crates/netlist` | SPICE subcircuits with the kit's device names |
+| `crates/prims` | the primitives: MOS rows and channels, the binary mirror, the MiM array |
+| `crates/forge` | the command line that writes every view, and the tests across views |
+| `benches` | ngspice decks for the specification rows, fed from `{vdd}` |
+| `signoff` | the sign-off configuration, the locked limits files and the pending list |
+| `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
+| `views` | the committed LEF and SPICE views, written by `forge` |
+| `doc` | the design review table |
