@@ -185,12 +185,8 @@ impl MimArray {
             };
             cell.add(MET3, Rect::new(*x0, y0, *x1, y1));
         }
-        let span = |group: Group| {
-            let mine: Vec<_> = fingers.iter().filter(|f| f.0 == group).collect();
-            (mine.first().unwrap().1, mine.last().unwrap().2)
-        };
-        let (a0, a1) = span(Group::A);
-        let (b0, b1) = span(Group::B);
+        let (a0, a1) = group_span(&fingers, Group::A);
+        let (b0, b1) = group_span(&fingers, Group::B);
         let met3_spine_a = Rect::new(a0, spine_a.0, a1, spine_a.1);
         let met3_spine_b = Rect::new(b0, spine_b.0, b1, spine_b.1);
         cell.add(MET3, met3_spine_a);
@@ -209,12 +205,8 @@ impl MimArray {
             cell.add(MET4, Rect::new(cx - half, y0, cx - half + self.strap, y1));
             strap_x.push((group, cx - half, cx - half + self.strap));
         }
-        let strap_span = |group: Group| {
-            let mine: Vec<_> = strap_x.iter().filter(|f| f.0 == group).collect();
-            (mine.first().unwrap().1, mine.last().unwrap().2)
-        };
-        let (sa0, sa1) = strap_span(Group::A);
-        let (sb0, sb1) = strap_span(Group::B);
+        let (sa0, sa1) = group_span(&strap_x, Group::A);
+        let (sb0, sb1) = group_span(&strap_x, Group::B);
         let met4_spine_a = Rect::new(sa0, spine_a.0, sa1, spine_a.1);
         let met4_spine_b = Rect::new(sb0, spine_b.0, sb1, spine_b.1);
         cell.add(MET4, met4_spine_a);
@@ -295,6 +287,14 @@ impl MimArray {
         let patch = on_plate.union(&in_gap).grow(MET4_ENCLOSE_VIA3);
         vec![(VIA3, on_plate), (VIA3, in_gap), (MET4, patch)]
     }
+}
+
+/// From the left edge of a group's first piece to the right edge of its last.
+fn group_span(pieces: &[(Group, Nm, Nm)], group: Group) -> (Nm, Nm) {
+    let mut mine = pieces.iter().filter(|p| p.0 == group);
+    let first = mine.next().expect("every group has a piece");
+    let last = mine.last().unwrap_or(first);
+    (first.1, last.2)
 }
 
 #[cfg(test)]

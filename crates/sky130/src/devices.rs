@@ -56,14 +56,13 @@ impl DeviceKind {
         }
     }
 
-    /// Sizes with a model bin in the kit's ngspice models. The MiM limits are the kit's
-    /// documented range; the resistor's width and the PNP's emitter are fixed by the model.
+    /// Sizes with a model bin in the kit's ngspice models, whose bins end below L 20.2 um and
+    /// W 1010 um. The MiM limits are the range of the kit's device generator; the resistor's
+    /// width and the PNP's emitter are fixed by the model.
     pub fn legal_sizes(self) -> SizeRange {
         let r = |w0, w1, l0, l1| SizeRange { w_min: Nm(w0), w_max: Nm(w1), l_min: Nm(l0), l_max: Nm(l1) };
         match self {
-            DeviceKind::Nfet01v8 => r(360, 100_000, 150, 100_000),
-            DeviceKind::Pfet01v8 => r(420, 100_000, 150, 100_000),
-            DeviceKind::Nfet01v8Lvt => r(420, 100_000, 150, 100_000),
+            DeviceKind::Nfet01v8 | DeviceKind::Pfet01v8 | DeviceKind::Nfet01v8Lvt => r(420, 1_009_995, 150, 20_195),
             DeviceKind::CapMimM3_1 => r(2_000, 30_000, 2_000, 30_000),
             DeviceKind::ResXhighPo0p35 => r(350, 350, 500, 1_000_000),
             DeviceKind::PnpW3p40L3p40 => r(3_400, 3_400, 3_400, 3_400),
@@ -225,10 +224,11 @@ mod tests {
         let p = DeviceKind::Pfet01v8;
         assert!(Mos::new(p, w(420), l(150), one()).is_ok());
         let e = Mos::new(p, w(415), l(150), one()).unwrap_err();
-        assert_eq!(e.to_string(), "sky130_fd_pr__pfet_01v8 W = 0.415 um is outside the kit's range 0.42 to 100 um");
+        assert_eq!(e.to_string(), "sky130_fd_pr__pfet_01v8 W = 0.415 um is outside the kit's range 0.42 to 1009.995 um");
         assert!(Mos::new(p, w(420), l(145), one()).is_err());
         assert!(Mos::new(DeviceKind::Nfet01v8Lvt, w(415), l(150), one()).is_err());
-        assert!(Mos::new(DeviceKind::Nfet01v8, w(360), l(150), one()).is_ok());
+        assert!(Mos::new(DeviceKind::Nfet01v8, w(420), l(20_195), one()).is_ok());
+        assert!(Mos::new(DeviceKind::Nfet01v8, w(420), l(20_200), one()).is_err());
         assert!(Mim::new(w(1995), l(2000), one()).is_err());
         assert!(Mim::new(w(30_000), l(30_005), one()).is_err());
         assert!(Mim::new(w(15_700), l(15_700), one()).is_ok());

@@ -42,32 +42,20 @@ pub struct Metal {
     pub lef_name: &'static str,
 }
 
-pub const LI_METAL: Metal =
-    Metal { drawing: LI, label: layer("li1.label", 67, 5), pin: layer("li1.pin", 67, 16), lef_name: "li1" };
-pub const MET1_METAL: Metal = Metal {
-    drawing: MET1,
-    label: layer("met1.label", 68, 5),
-    pin: layer("met1.pin", 68, 16),
-    lef_name: "met1",
-};
-pub const MET2_METAL: Metal = Metal {
-    drawing: MET2,
-    label: layer("met2.label", 69, 5),
-    pin: layer("met2.pin", 69, 16),
-    lef_name: "met2",
-};
-pub const MET3_METAL: Metal = Metal {
-    drawing: MET3,
-    label: layer("met3.label", 70, 5),
-    pin: layer("met3.pin", 70, 16),
-    lef_name: "met3",
-};
-pub const MET4_METAL: Metal = Metal {
-    drawing: MET4,
-    label: layer("met4.label", 71, 5),
-    pin: layer("met4.pin", 71, 16),
-    lef_name: "met4",
-};
+const fn metal(drawing: Layer, label: &'static str, pin: &'static str) -> Metal {
+    Metal {
+        drawing,
+        label: layer(label, drawing.layer, 5),
+        pin: layer(pin, drawing.layer, 16),
+        lef_name: drawing.name,
+    }
+}
+
+pub const LI_METAL: Metal = metal(LI, "li1.label", "li1.pin");
+pub const MET1_METAL: Metal = metal(MET1, "met1.label", "met1.pin");
+pub const MET2_METAL: Metal = metal(MET2, "met2.label", "met2.pin");
+pub const MET3_METAL: Metal = metal(MET3, "met3.label", "met3.pin");
+pub const MET4_METAL: Metal = metal(MET4, "met4.label", "met4.pin");
 
 pub const METALS: [Metal; 5] = [LI_METAL, MET1_METAL, MET2_METAL, MET3_METAL, MET4_METAL];
 
