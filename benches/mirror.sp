@@ -53,6 +53,11 @@ alter VOUT2 dc = 0.3
 alter VOUT1 dc = 0.3
 op
 print v(vdda) v(ref) v(bias)
+* the cascode sources of the densest and the sparsest output
+let cascode_source_v = v(xdut.d32)
+print cascode_source_v
+let cascode_source_v = v(xdut.d1)
+print cascode_source_v
 let rail_error_pct = 100*(i(VOUT32)/(32*17.2e-12) - 1)
 print rail_error_pct
 let rail_error_pct = 100*(i(VOUT16)/(16*17.2e-12) - 1)

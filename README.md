@@ -44,6 +44,9 @@ pex and lef. The extracted wiring is 776 fF on `timing_capacitor`. A group of it
 in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over (15.7 + 0.15 um)
 squared for 30 units; the difference is the extracted wiring of that group.
 
+`doc/charge_mirror.md` explains the mirror's sizing and gives its figures on the oscillator's
+0.95 V rail and with its outputs disabled.
+
 The planted fault `short_cascode16` joins the source and drain of the 16 weight's cascode in
 the layout alone, and lvs fails on it, as the faults check of the same run shows.
 
@@ -88,4 +91,4 @@ the writer in `crates/layout/src/lef.rs` mends that line.
 | `signoff` | the sign-off configuration, the locked limits files and the pending list |
 | `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
 | `views` | the committed LEF and SPICE views, written by `forge` |
-| `doc` | the design review table |
+| `doc` | the design review table, and design notes with the small study decks behind them |

@@ -46,8 +46,8 @@ The cascode gates are held 0.2 V below the unit gate in the bench, which leaves 
 ## Open points for the oscillator
 
 On the 0.95 V rail, with the bench's bias, the unit gate sits at 0.36 V at tt and 27 C and the
-cascode sources at 0.70 V (output 1) to 0.75 V (output 32), read from the extracted netlist with
-the bench's sources. A ramp that reaches 0.67 V at 60 C, the plan's threshold, would leave those
+cascode sources at 0.70 V (output 1) to 0.75 V (output 32), as the `mirror` bench prints them
+(`cascode_source_v`). A ramp that reaches 0.67 V at 60 C, the plan's threshold, would leave those
 cascodes 0.03 to 0.08 V, below the 0.1 V or so that weak inversion needs for saturation, and the
 charging current would sag at the top of the ramp. The oscillator has to bias the cascode gates
 lower, or run the array from a higher rail, and its codes bench will show which; it is part of
