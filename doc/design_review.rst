@@ -83,8 +83,8 @@ later part of the work is named and marked as not yet run.
        measured as soon as a skeleton exists.
      - CI wall time on every landing, and the per-ramp cost recorded in the first oscillator
        issue.
-     - CI wall time is printed by ``.ci/run``; it was 81 s for ``make test`` on a clean clone
-       of this release's work. The per-ramp cost is not yet measured: no oscillator exists.
+     - CI wall time is printed by ``.ci/run``; it was 71 s for ``make test`` on a clean clone
+       of commit 5b1e32e. The per-ramp cost is not yet measured: no oscillator exists.
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the

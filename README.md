@@ -31,8 +31,8 @@ edge, with the met4 top-plate spine of each group beside its bottom-plate spine.
 
 ## Results
 
-These figures come from `signoff run signoff/prims.toml` on the extracted netlists, at commit
-3db7c81, at the five corners of the specification.
+These figures come from `signoff run signoff/prims.toml` on the extracted netlists, run by
+`.ci/run` on a clean clone of commit 5b1e32e, at the five corners of the specification.
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -50,8 +50,9 @@ squared for 30 units; the difference is the extracted wiring of that group.
 The planted fault `short_cascode16` joins the source and drain of the 16 weight's cascode in
 the layout alone, and lvs fails on it, as the faults check of the same run shows.
 
-The generator writes all views of both cells in a median of 14 ms of wall time (10 runs after
-one warm-up, release build of commit 3db7c81, `target/release/forge build --out DIR`).
+The generator writes all views of both cells in a median of 9 ms of wall time and 8 ms of CPU
+time (10 runs after one warm-up, release build of commit 5b1e32e,
+`target/release/forge build --out DIR`). That run of `.ci/run` took 71 s for `make test`.
 
 ## Commands
 
