@@ -18,6 +18,9 @@ use sky130::rules::*;
 use sky130::{Device, DeviceKind, Mos};
 use units::{Length, Multiplier, Net, Nm, Width};
 
+/// Between the far sides of two rows: two poly end caps and the poly space, rounded up.
+const BLOCK_GAP: Nm = Nm(600);
+
 #[derive(Clone, Debug)]
 pub struct BinaryMirror {
     pub name: String,
@@ -268,7 +271,7 @@ impl BinaryMirror {
         };
 
         let row_width = |islands: &[Island], l: Nm| {
-            islands.iter().map(|i| mos::island_width(i.gates.len(), l)).sum::<Nm>() + Nm(600).times(islands.len() as i64 - 1)
+            islands.iter().map(|i| mos::island_width(i.gates.len(), l)).sum::<Nm>() + mos::ISLAND_GAP.times(islands.len() as i64 - 1)
         };
         let x_end = rows.iter().map(|(i, _, l)| row_width(i, *l)).max().unwrap();
         let mut strap_nets: Vec<Net> = vec![vdda.clone()];
@@ -287,14 +290,12 @@ impl BinaryMirror {
 
         let mut cell = Cell::new(&self.name);
         let mut bus_at: Vec<(Net, Nm)> = Vec::new();
-        let mut gates_drawn: Vec<Rect> = Vec::new();
         let mut y = Nm::ZERO;
         let mut i = 0;
         while i < rows.len() {
             let lower = &rows[i];
             let upper = if i + 1 < rows.len() && i + 1 < grid.len() { Some(&rows[i + 1]) } else { None };
             let drawn = mos::draw_row(&mut cell, &lower.0, lower.1, lower.2, Nm::ZERO, y, Facing::Up);
-            gates_drawn.extend(drawn.gates.iter().copied());
             let (mid, buses) = mos::channel_half(&mut cell, &drawn.risers, &row_nets(&lower.0), drawn.near, Nm::ZERO, &straps);
             bus_at.extend(buses);
             let mut top = mid;
@@ -302,7 +303,6 @@ impl BinaryMirror {
                 let nets = row_nets(&upper.0);
                 let upper_y0 = mid + mos::channel_height(nets.len()) + mos::BAR_REACH;
                 let drawn_up = mos::draw_row(&mut cell, &upper.0, upper.1, upper.2, Nm::ZERO, upper_y0, Facing::Down);
-                gates_drawn.extend(drawn_up.gates.iter().copied());
                 let (_, buses) = mos::channel_half(&mut cell, &drawn_up.risers, &nets, mid, Nm::ZERO, &straps);
                 bus_at.extend(buses);
                 top = drawn_up.far;
@@ -310,9 +310,9 @@ impl BinaryMirror {
             } else {
                 i += 1;
             }
-            y = top + Nm(600);
+            y = top + BLOCK_GAP;
         }
-        let top_of_rows = y - Nm(600);
+        let top_of_rows = y - BLOCK_GAP;
 
         // Straps, with the port pins at their top ends
         let pin_top = top_of_rows + Nm(2000);
@@ -340,7 +340,7 @@ impl BinaryMirror {
         let diffs = cell.shapes_on(DIFF).copied().reduce(|a, b| a.union(&b)).unwrap();
         cell.add(PSDM, diffs.grow(IMPLANT_ENCLOSE_DIFF));
         let inner = devices.grow(Nm(500));
-        self.tap_ring(&mut cell, inner, &bus_at, &straps);
+        self.tap_ring(&mut cell, inner, &bus_at);
         cell.normalise();
 
         let schematic = self.schematic(&grid)?;
@@ -351,7 +351,7 @@ impl BinaryMirror {
 
     /// An n-tap ring of tap, n implant, contacts and li1 just outside `inner`, tied to VDDA
     /// where each VDDA bus crosses its right side, and the n-well over all.
-    fn tap_ring(&self, cell: &mut Cell, inner: Rect, buses: &[(Net, Nm)], straps: &Straps) {
+    fn tap_ring(&self, cell: &mut Cell, inner: Rect, buses: &[(Net, Nm)]) {
         let t = LICON_SIZE + TAP_ENCLOSE_LICON.times(2);
         let outer = inner.grow(t);
         let sides = [
@@ -387,7 +387,6 @@ impl BinaryMirror {
             cell.add(VIA1, via);
             cell.add(MET1, mcon.grow_xy(Nm(60), Nm(60)).union(&via.grow(MET1_ENCLOSE_VIA1_END)));
         }
-        let _ = straps;
     }
 
     fn schematic(&self, grid: &[Vec<Slot>]) -> Result<Subckt, PrimError> {

@@ -26,7 +26,7 @@ pub const BUS_PITCH: Nm = Nm(BUS.0 + 160);
 // Magic's licon.9 with psdm.5a asks more of a p device than licon.14 does.
 const BAR_LICON_FROM_DIFF: Nm = POLY_LICON_SPACE_PDIFF;
 pub const BAR_REACH: Nm = Nm(BAR_LICON_FROM_DIFF.0 + LICON_SIZE.0 + POLY_ENCLOSE_LICON_END.0);
-const ISLAND_GAP: Nm = Nm(600);
+pub const ISLAND_GAP: Nm = Nm(600);
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Island {
@@ -57,9 +57,6 @@ pub struct DrawnRow {
     /// The edge of the row towards the channel (the bar's far edge) and away from it.
     pub near: Nm,
     pub far: Nm,
-    pub x_end: Nm,
-    /// Every gate finger as drawn: its gate rectangle over the diffusion and its island.
-    pub gates: Vec<Rect>,
 }
 
 /// The width of an island with this many gates.
@@ -71,7 +68,6 @@ pub fn island_width(gates: usize, l: Nm) -> Nm {
 pub fn draw_row(cell: &mut Cell, islands: &[Island], w: Nm, l: Nm, x0: Nm, y0: Nm, facing: Facing) -> DrawnRow {
     let y1 = y0 + w;
     let mut risers = Vec::new();
-    let mut gates = Vec::new();
     let mut x = x0;
     // edge of the diffusion on the channel side, and the direction towards the channel
     let (edge, sign) = match facing {
@@ -107,7 +103,6 @@ pub fn draw_row(cell: &mut Cell, islands: &[Island], w: Nm, l: Nm, x0: Nm, y0: N
                 Facing::Down => (toward(BAR_REACH), y1 + POLY_ENDCAP),
             };
             cell.add(POLY, Rect::new(fx, py0, fx + l, py1));
-            gates.push(Rect::new(fx, y0, fx + l, y1));
         }
         // a bar for each run of one gate net, contacted over its middle finger
         let mut i = 0;
@@ -140,7 +135,7 @@ pub fn draw_row(cell: &mut Cell, islands: &[Island], w: Nm, l: Nm, x0: Nm, y0: N
         Facing::Up => y0 - POLY_ENDCAP,
         Facing::Down => y1 + POLY_ENDCAP,
     };
-    DrawnRow { risers, near, far, x_end: x - ISLAND_GAP, gates }
+    DrawnRow { risers, near, far }
 }
 
 /// Where a vertical met1 strap of each net runs, at the right of the rows.
