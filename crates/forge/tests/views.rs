@@ -15,6 +15,21 @@ fn forge(args: &[&str]) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_forge")).args(args).output().unwrap()
 }
 
+/// Writes a cell's GDS, reads it back, and holds the layers that must and must not be there.
+fn read_back(v: &prims::CellView, present: &[sky130::Layer], absent: &[sky130::Layer]) -> gds::ReadCell {
+    let out = scratch(v.name());
+    let path = out.join(format!("{}.gds", v.name()));
+    gds::write(&v.layout, &path).unwrap();
+    let read = gds::read(&path, v.name()).unwrap();
+    for layer in present {
+        assert!(read.count(*layer) > 0, "no {} shapes", layer.name);
+    }
+    for layer in absent {
+        assert_eq!(read.count(*layer), 0, "unexpected {} shapes", layer.name);
+    }
+    read
+}
+
 fn sorted(mut v: Vec<String>) -> Vec<String> {
     v.sort();
     v
@@ -49,17 +64,8 @@ fn every_cell_writes_views_that_agree() {
 
 #[test]
 fn the_mirror_reads_back_with_its_layers_and_gates() {
-    let out = scratch("mirror");
     let v = prims::mirror::charge_mirror().unwrap().build().unwrap();
-    let path = out.join("charge_mirror.gds");
-    gds::write(&v.layout, &path).unwrap();
-    let read = gds::read(&path, "charge_mirror").unwrap();
-    for layer in [NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2] {
-        assert!(read.count(layer) > 0, "no {} shapes", layer.name);
-    }
-    for layer in [CAPM, MET3, MET4, DNWELL] {
-        assert_eq!(read.count(layer), 0, "unexpected {} shapes", layer.name);
-    }
+    let read = read_back(&v, &[NWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2], &[CAPM, MET3, MET4, DNWELL]);
     // every poly rectangle that crosses diffusion is one gate finger of the schematic
     let polys = &read.rects[&(POLY.layer, POLY.datatype)];
     let diffs = &read.rects[&(DIFF.layer, DIFF.datatype)];
@@ -70,17 +76,8 @@ fn the_mirror_reads_back_with_its_layers_and_gates() {
 
 #[test]
 fn the_timing_capacitor_reads_back_with_its_layers() {
-    let out = scratch("capacitor");
     let v = prims::mim::timing_capacitor().unwrap().build().unwrap();
-    let path = out.join("timing_capacitor.gds");
-    gds::write(&v.layout, &path).unwrap();
-    let read = gds::read(&path, "timing_capacitor").unwrap();
-    for layer in [CAPM, MET3, VIA3, MET4] {
-        assert!(read.count(layer) > 0, "no {} shapes", layer.name);
-    }
-    for layer in [DIFF, POLY, LI, MET1, MET2] {
-        assert_eq!(read.count(layer), 0, "unexpected {} shapes", layer.name);
-    }
+    let read = read_back(&v, &[CAPM, MET3, VIA3, MET4], &[DIFF, POLY, LI, MET1, MET2]);
     assert_eq!(read.count(CAPM) as u32, v.schematic.device_count(DeviceKind::CapMimM3_1));
     let units = read.rects[&(CAPM.layer, CAPM.datatype)].iter().filter(|r| r.width().0 == 15_700 && r.height().0 == 15_700).count();
     assert_eq!(units, 60);

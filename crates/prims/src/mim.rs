@@ -268,24 +268,27 @@ impl MimArray {
         let (on_plate, in_gap) = if neighbour.y0 >= plate.y1 || neighbour.y1 <= plate.y0 {
             // neighbour above or below: tie near the left end of the plate
             let x = plate.x0 + inset;
-            let (py, gy) = if neighbour.y0 >= plate.y1 {
-                (plate.y1 - inset - v, plate.y1 + (neighbour.y0 - plate.y1 - v).half_on_grid())
-            } else {
-                (plate.y0 + inset, neighbour.y1 + (plate.y0 - neighbour.y1 - v).half_on_grid())
-            };
+            let (py, gy) = tie_across((plate.y0, plate.y1), (neighbour.y0, neighbour.y1), inset);
             (Rect::new(x, py, x + v, py + v), Rect::new(x, gy, x + v, gy + v))
         } else {
             // neighbour to the side: tie near the bottom end of the plate
             let y = plate.y0 + inset;
-            let (px, gx) = if neighbour.x0 >= plate.x1 {
-                (plate.x1 - inset - v, plate.x1 + (neighbour.x0 - plate.x1 - v).half_on_grid())
-            } else {
-                (plate.x0 + inset, neighbour.x1 + (plate.x0 - neighbour.x1 - v).half_on_grid())
-            };
+            let (px, gx) = tie_across((plate.x0, plate.x1), (neighbour.x0, neighbour.x1), inset);
             (Rect::new(px, y, px + v, y + v), Rect::new(gx, y, gx + v, y + v))
         };
         let patch = on_plate.union(&in_gap).grow(MET4_ENCLOSE_VIA3);
         vec![(VIA3, on_plate), (VIA3, in_gap), (MET4, patch)]
+    }
+}
+
+/// Along the axis from a plate to its neighbour: where the via3 on the plate starts, `inset`
+/// inside the edge that faces the neighbour, and where the via3 centred in the gap starts.
+fn tie_across(plate: (Nm, Nm), neighbour: (Nm, Nm), inset: Nm) -> (Nm, Nm) {
+    let v = VIA3_SIZE;
+    if neighbour.0 >= plate.1 {
+        (plate.1 - inset - v, plate.1 + (neighbour.0 - plate.1 - v).half_on_grid())
+    } else {
+        (plate.0 + inset, neighbour.1 + (plate.0 - neighbour.1 - v).half_on_grid())
     }
 }
 
