@@ -150,11 +150,34 @@ impl Mim {
     }
 }
 
+/// A res_xhigh_po_0p35 segment: a poly body of fixed width 0.35 um and length L between its
+/// contact heads.
+#[derive(Copy, Clone, Debug, PartialEq, Eq, Hash)]
+pub struct Res {
+    pub l: Length,
+    pub m: Multiplier,
+}
+
+impl Res {
+    pub fn new(l: Length, m: Multiplier) -> Result<Res, DeviceError> {
+        DeviceKind::ResXhighPo0p35.check(Width::from_nm(350).expect("the model's width is on the grid"), l)?;
+        Ok(Res { l, m })
+    }
+}
+
+/// A pnp_05v5_W3p40L3p40: its emitter is fixed at 3.40 by 3.40 um.
+#[derive(Copy, Clone, Debug, PartialEq, Eq, Hash)]
+pub struct Pnp {
+    pub m: Multiplier,
+}
+
 /// Any device a cell holds.
 #[derive(Copy, Clone, Debug, PartialEq, Eq, Hash)]
 pub enum Device {
     Mos(Mos),
     Mim(Mim),
+    Res(Res),
+    Pnp(Pnp),
 }
 
 impl Device {
@@ -162,6 +185,8 @@ impl Device {
         match self {
             Device::Mos(m) => m.kind,
             Device::Mim(_) => DeviceKind::CapMimM3_1,
+            Device::Res(_) => DeviceKind::ResXhighPo0p35,
+            Device::Pnp(_) => DeviceKind::PnpW3p40L3p40,
         }
     }
 
@@ -169,6 +194,8 @@ impl Device {
         match self {
             Device::Mos(m) => m.m,
             Device::Mim(c) => c.m,
+            Device::Res(r) => r.m,
+            Device::Pnp(q) => q.m,
         }
     }
 
@@ -185,6 +212,8 @@ impl Device {
                 ("l", c.l.to_string()),
                 ("m", c.m.to_string()),
             ],
+            Device::Res(r) => vec![("l", r.l.to_string()), ("m", r.m.to_string())],
+            Device::Pnp(q) => vec![("m", q.m.to_string())],
         }
     }
 }
@@ -232,6 +261,16 @@ mod tests {
         assert!(Mim::new(w(1995), l(2000), one()).is_err());
         assert!(Mim::new(w(30_000), l(30_005), one()).is_err());
         assert!(Mim::new(w(15_700), l(15_700), one()).is_ok());
+    }
+
+    #[test]
+    fn a_resistor_segment_has_the_model_width_and_a_legal_length() {
+        assert!(Res::new(l(500), one()).is_ok());
+        let e = Res::new(l(495), one()).unwrap_err().to_string();
+        assert!(e.contains("res_xhigh_po_0p35 L = 0.495 um"), "{e}");
+        let r = Device::Res(Res::new(l(135_000), one()).unwrap());
+        assert_eq!(r.spice_parameters(), [("l", "135".to_string()), ("m", "1".to_string())]);
+        assert_eq!(Device::Pnp(Pnp { m: one() }).kind().terminals().len(), 3);
     }
 
     #[test]

@@ -4,5 +4,5 @@ pub mod devices;
 pub mod layers;
 pub mod rules;
 
-pub use devices::{Device, DeviceError, DeviceKind, Mim, Mos};
+pub use devices::{Device, DeviceError, DeviceKind, Mim, Mos, Pnp, Res};
 pub use layers::Layer;
