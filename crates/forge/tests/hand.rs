@@ -12,16 +12,37 @@ fn pdk_root() -> String {
     std::env::var("PDK_ROOT").expect("PDK_ROOT must name the process kits' folder")
 }
 
+/// How a bench is run: the kit's library section, and the mismatch seed where it draws one.
+struct Run<'a> {
+    changes: &'a [(&'a str, &'a str)],
+    section: &'a str,
+    seed: Option<u32>,
+}
+
+const TYPICAL: Run = Run { changes: &[], section: "tt", seed: None };
+
 /// Runs a bench deck on one cell's schematic and returns every `name = value` it prints.
 fn run_bench(bench: &str, cell: &prims::CellView, dir: &Path) -> Vec<(String, f64)> {
+    run_bench_as(bench, &TYPICAL, cell, dir)
+}
+
+/// The same, with each (line, replacement) of `run.changes` made in the deck; a line that is
+/// not in the deck fails the test.
+fn run_bench_as(bench: &str, run: &Run, cell: &prims::CellView, dir: &Path) -> Vec<(String, f64)> {
     std::fs::create_dir_all(dir).unwrap();
     let schematic = dir.join(format!("{}.spice", cell.name()));
     std::fs::write(&schematic, cell.schematic.to_spice().unwrap()).unwrap();
-    let body = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
+    let mut body = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
+    for (line, replacement) in run.changes {
+        assert!(body.lines().any(|l| l == *line), "{bench} has no line '{line}'");
+        body = body.replace(line, replacement);
+    }
     let body: String = body.lines().skip(1).collect::<Vec<_>>().join("\n");
+    let seed = run.seed.map(|s| format!(" seed={s}")).unwrap_or_default();
     let deck = format!(
-        "* {bench} on the schematic\n.lib {}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option gmin=1e-15\n.temp 27\n.param vdd=1.8\n.include {}\n{body}\n",
+        "* {bench} on the schematic\n.lib {}/sky130A/libs.tech/combined/sky130.lib.spice {}\n.option gmin=1e-15{seed}\n.temp 27\n.param vdd=1.8\n.include {}\n{body}\n",
         pdk_root(),
+        run.section,
         schematic.display()
     );
     let path = dir.join("deck.sp");
@@ -70,4 +91,48 @@ fn mirror_bench_reads_each_output_near_its_multiple() {
     for e in &errors {
         assert!(e.abs() < 2.0, "ratio error {e}%");
     }
+}
+
+#[test]
+fn pair_bench_reads_a_planted_offset_with_its_sign_and_size() {
+    let cell = prims::pair::input_pair().unwrap().build().unwrap();
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_pair");
+    let plain = value(&run_bench("pair.sp", &cell, &dir), "offset_mv")[0];
+    // The schematic has no mismatch at tt, so its offset is that of the drain bias alone.
+    assert!(plain.abs() < 0.05, "offset of the plain schematic {plain} mV");
+    // 5 mV in series with the INP gate: INP - INN must go 5 mV lower to balance the drains.
+    let planted = [("XDUT inp inn dp dn tail body input_pair", "XDUT inp_gate inn dp dn tail body input_pair\nVPLANT inp_gate inp 5m")];
+    let shifted = value(&run_bench_as("pair.sp", &Run { changes: &planted, ..TYPICAL }, &cell, &dir), "offset_mv")[0];
+    assert!((shifted - plain + 5.0).abs() < 0.1, "a planted +5 mV on INP read as {} mV", shifted - plain);
+}
+
+#[test]
+fn pair_offset_spread_follows_the_kits_threshold_mismatch() {
+    let cell = prims::pair::input_pair().unwrap().build().unwrap();
+    // four workers, each with its own run folder, each ngspice on one thread
+    let workers = 4;
+    let offsets: Vec<f64> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..workers)
+            .map(|worker| {
+                let cell = &cell;
+                scope.spawn(move || {
+                    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("hand_pair_mismatch_{worker}"));
+                    (1..=30u32)
+                        .filter(|seed| *seed as usize % workers == worker)
+                        .map(|seed| value(&run_bench_as("pair.sp", &Run { section: "tt_mm", seed: Some(seed), ..TYPICAL }, cell, &dir), "offset_mv")[0])
+                        .collect::<Vec<f64>>()
+                })
+            })
+            .collect();
+        handles.into_iter().flat_map(|h| h.join().unwrap()).collect()
+    });
+    assert_eq!(offsets.len(), 30);
+    let mean = offsets.iter().sum::<f64>() / offsets.len() as f64;
+    let sigma = (offsets.iter().map(|o| (o - mean).powi(2)).sum::<f64>() / (offsets.len() - 1) as f64).sqrt();
+    // In weak inversion the offset is the threshold difference: sqrt(2) times 5.856 mV um
+    // over the root of 48 um2 a side, 1.195 mV. Thirty samples read sigma within about 13%,
+    // so this window holds a right model and refuses one drawn at half or twice the spread.
+    let hand = 2f64.sqrt() * 5.856 / 48f64.sqrt();
+    eprintln!("pair offset sigma {sigma:.3} mV over 30 schematic samples, {hand:.3} mV by hand");
+    assert!(sigma > 0.7 * hand && sigma < 1.4 * hand, "offset sigma {sigma:.3} mV against {hand:.3} mV by hand");
 }

@@ -30,6 +30,15 @@ fn read_back(v: &prims::CellView, present: &[sky130::Layer], absent: &[sky130::L
     read
 }
 
+/// The cells of `[library] cells` in signoff/prims.toml.
+fn signed_off_cells() -> Vec<String> {
+    let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../signoff/prims.toml");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let line = text.lines().find(|l| l.trim_start().starts_with("cells")).expect("prims.toml lists its cells");
+    let list = line.split_once('[').and_then(|(_, r)| r.split_once(']')).expect("cells is a one-line list").0;
+    list.split(',').map(|c| c.trim().trim_matches('"').to_string()).filter(|c| !c.is_empty()).collect()
+}
+
 fn sorted(mut v: Vec<String>) -> Vec<String> {
     v.sort();
     v
@@ -41,7 +50,8 @@ fn every_cell_writes_views_that_agree() {
     let run = forge(&["build", "--out", out.to_str().unwrap()]);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     let views = prims::library().unwrap();
-    assert_eq!(views.len(), 2);
+    let names: Vec<&str> = views.iter().map(|v| v.name()).collect();
+    assert_eq!(names, signed_off_cells(), "the library and signoff/prims.toml list the same cells");
     for v in &views {
         let name = v.name();
         let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();

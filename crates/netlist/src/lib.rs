@@ -154,7 +154,7 @@ mod tests {
         let mut c = Subckt::new("unit", vec![d.clone(), g.clone(), s.clone()]);
         c.add("M1", pfet(), &[&d, &g, &s, &s]);
         let text = c.to_spice().unwrap();
-        assert_eq!(text, ".subckt unit D G S\nXM1 D G S S sky130_fd_pr__pfet_01v8 w=2 l=3 m=4\n.ends unit\n");
+        assert_eq!(text, ".subckt unit D G S\nXM1 D G S S sky130_fd_pr__pfet_01v8 w=2 l=3 m=4 mult=4\n.ends unit\n");
         assert_eq!(read_ports(&text, "unit").unwrap(), ["D", "G", "S"]);
     }
 

@@ -8,18 +8,13 @@
 //! off. One cascode per group, with the enable as its gate, sits in the last row, and the
 //! reference has its own cascode whose drain ties the unit gates (the diode connection).
 
-use crate::mos::{self, Facing, Island, Straps};
+use crate::mos::{self, Block, Body, Island, Row};
 use crate::{net, parameter_error, CellView, PrimError};
 use layout::lef::PortUse;
-use layout::{Cell, Rect};
+use layout::Cell;
 use netlist::Subckt;
-use sky130::layers::*;
-use sky130::rules::*;
 use sky130::{Device, DeviceKind, Mos};
 use units::{Length, Multiplier, Net, Nm, Width};
-
-/// Between the far sides of two rows: two poly end caps and the poly space, rounded up.
-const BLOCK_GAP: Nm = Nm(600);
 
 #[derive(Clone, Debug)]
 pub struct BinaryMirror {
@@ -246,147 +241,27 @@ impl BinaryMirror {
     pub fn build(&self) -> Result<CellView, PrimError> {
         self.validate()?;
         let grid = self.placement();
-        let vdda = net("VDDA");
-        let refnet = net("REF");
         let (uw, ul) = (self.unit_w.nm(), self.unit_l.nm());
         let (cw, cl) = (self.cascode_w.nm(), self.cascode_l.nm());
 
         // Rows from the bottom: unit rows in twos, then the cascode row alone.
-        let mut rows: Vec<(Vec<Island>, Nm, Nm)> = grid.iter().map(|slots| (vec![self.unit_row(slots)], uw, ul)).collect();
-        rows.push((self.cascode_row(), cw, cl));
-
-        let row_nets = |islands: &[Island]| {
-            let mut v: Vec<Net> = Vec::new();
-            for n in islands.iter().flat_map(|i| i.regions.iter().chain(i.gates.iter())) {
-                if !v.contains(n) {
-                    v.push(n.clone());
-                }
-            }
-            let mut first = vec![vdda.clone(), refnet.clone()];
-            first.retain(|n| v.contains(n));
-            let mut rest: Vec<Net> = v.into_iter().filter(|n| !first.contains(n)).collect();
-            rest.sort();
-            first.extend(rest);
-            first
-        };
-
-        let row_width = |islands: &[Island], l: Nm| {
-            islands.iter().map(|i| mos::island_width(i.gates.len(), l)).sum::<Nm>() + mos::ISLAND_GAP.times(islands.len() as i64 - 1)
-        };
-        let x_end = rows.iter().map(|(i, _, l)| row_width(i, *l)).max().unwrap();
-        let mut strap_nets: Vec<Net> = vec![vdda.clone()];
-        for (islands, _, _) in &rows {
-            for n in row_nets(islands) {
-                if !strap_nets.contains(&n) {
-                    strap_nets.push(n);
-                }
-            }
-        }
-        // Ports first, in port order, then the inner drains.
+        let mut rows: Vec<Row> = grid.iter().map(|slots| Row { islands: vec![self.unit_row(slots)], w: uw, l: ul }).collect();
+        rows.push(Row { islands: self.cascode_row(), w: cw, l: cl });
         let ports = self.ports();
-        strap_nets.sort_by_key(|n| ports.iter().position(|p| p == n).unwrap_or(usize::MAX));
-        let ring_clearance = Nm(2000);
-        let straps = Straps { nets: strap_nets.clone(), x0: x_end + ring_clearance + Nm(1500) };
+        let vdda = net("VDDA");
+        let first = [vdda.clone(), net("REF")];
+        let block = Block { rows: &rows, paired: grid.len(), first: &first, ports: &ports, strap_clearance: Nm(3500) };
 
         let mut cell = Cell::new(&self.name);
-        let mut bus_at: Vec<(Net, Nm)> = Vec::new();
-        let mut y = Nm::ZERO;
-        let mut i = 0;
-        while i < rows.len() {
-            let lower = &rows[i];
-            let upper = if i + 1 < rows.len() && i + 1 < grid.len() { Some(&rows[i + 1]) } else { None };
-            let drawn = mos::draw_row(&mut cell, &lower.0, lower.1, lower.2, Nm::ZERO, y, Facing::Up);
-            let (mid, buses) = mos::channel_half(&mut cell, &drawn.risers, &row_nets(&lower.0), drawn.near, Nm::ZERO, &straps);
-            bus_at.extend(buses);
-            let mut top = mid;
-            if let Some(upper) = upper {
-                let nets = row_nets(&upper.0);
-                let upper_y0 = mid + mos::channel_height(nets.len()) + mos::BAR_REACH;
-                let drawn_up = mos::draw_row(&mut cell, &upper.0, upper.1, upper.2, Nm::ZERO, upper_y0, Facing::Down);
-                let (_, buses) = mos::channel_half(&mut cell, &drawn_up.risers, &nets, mid, Nm::ZERO, &straps);
-                bus_at.extend(buses);
-                top = drawn_up.far;
-                i += 2;
-            } else {
-                i += 1;
-            }
-            y = top + BLOCK_GAP;
-        }
-        let top_of_rows = y - BLOCK_GAP;
-
-        // Straps, with the port pins at their top ends
-        let pin_top = top_of_rows + Nm(2000);
-        for n in &strap_nets {
-            let ys: Vec<Nm> = bus_at.iter().filter(|(b, _)| b == n).map(|(_, y)| *y).collect();
-            let lo = *ys.iter().min().unwrap() - Nm(300);
-            let is_port = ports.contains(n);
-            let hi = if is_port { pin_top } else { *ys.iter().max().unwrap() + Nm(300) };
-            let x = straps.x_of(n);
-            let strap = Rect::new(x, lo, x + mos::RISER, hi);
-            cell.add(MET1, strap);
-            if is_port {
-                cell.add_pin(n, MET1_METAL, Rect::new(x, hi - Nm(1000), x + mos::RISER, hi));
-            }
-        }
-
-        // Body: p implant over the devices, an n-tap ring around them, one n-well over all
-        let devices = cell
-            .shapes
-            .iter()
-            .filter(|s| [DIFF, POLY, NPC].contains(&s.layer))
-            .map(|s| s.rect)
-            .reduce(|a, b| a.union(&b))
-            .unwrap();
-        let diffs = cell.shapes_on(DIFF).copied().reduce(|a, b| a.union(&b)).unwrap();
-        cell.add(PSDM, diffs.grow(IMPLANT_ENCLOSE_DIFF));
-        let inner = devices.grow(Nm(500));
-        self.tap_ring(&mut cell, inner, &bus_at);
+        let buses = mos::draw_block(&mut cell, &block);
+        let inner = mos::devices_box(&cell).grow(Nm(500));
+        mos::body_ring(&mut cell, Body::NWell, inner, &vdda, &buses);
         cell.normalise();
 
         let schematic = self.schematic(&grid)?;
         let mut uses = vec![("VDDA".to_string(), PortUse::Power)];
         uses.extend(ports.iter().skip(1).map(|p| (p.to_string(), PortUse::Signal)));
         Ok(CellView { layout: cell, schematic, uses })
-    }
-
-    /// An n-tap ring of tap, n implant, contacts and li1 just outside `inner`, tied to VDDA
-    /// where each VDDA bus crosses its right side, and the n-well over all.
-    fn tap_ring(&self, cell: &mut Cell, inner: Rect, buses: &[(Net, Nm)]) {
-        let t = LICON_SIZE + TAP_ENCLOSE_LICON.times(2);
-        let outer = inner.grow(t);
-        let sides = [
-            Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-            Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-            Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-            Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-        ];
-        for s in &sides {
-            cell.add(TAP, *s);
-            cell.add(LI, *s);
-            let area = s.grow(-TAP_ENCLOSE_LICON);
-            crate::draw::cut_array(cell, crate::draw::LICON_CUT, area, 1000);
-        }
-        cell.add(NSDM, outer.grow(IMPLANT_ENCLOSE_DIFF));
-        // the ring's inside is p implant; cut the n implant back to the ring itself
-        cell.shapes.retain(|s| s.layer != NSDM);
-        for s in &sides {
-            cell.add(NSDM, s.grow(IMPLANT_ENCLOSE_DIFF));
-        }
-        cell.add(NWELL, outer.grow(NWELL_ENCLOSE_NTAP));
-        // ties on the right side where VDDA buses cross it
-        let right = sides[3];
-        let vdda = net("VDDA");
-        for (n, y) in buses {
-            if *n != vdda {
-                continue;
-            }
-            let cx = right.centre().x;
-            let mcon = Rect::centred(cx, *y, MCON_SIZE, MCON_SIZE);
-            cell.add(MCON, mcon);
-            let via = Rect::centred(cx, *y, VIA1_SIZE, VIA1_SIZE);
-            cell.add(VIA1, via);
-            cell.add(MET1, mcon.grow_xy(Nm(60), Nm(60)).union(&via.grow(MET1_ENCLOSE_VIA1_END)));
-        }
     }
 
     fn schematic(&self, grid: &[Vec<Slot>]) -> Result<Subckt, PrimError> {

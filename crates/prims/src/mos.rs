@@ -200,3 +200,170 @@ pub fn nets_in(risers: &[Riser], first: &[Net]) -> Vec<Net> {
     }
     out
 }
+
+/// Between the far sides of two rows: two poly end caps and the poly space, rounded up.
+pub const BLOCK_GAP: Nm = Nm(600);
+
+/// A row of islands whose fingers all have one W and L.
+#[derive(Clone, Debug)]
+pub struct Row {
+    pub islands: Vec<Island>,
+    pub w: Nm,
+    pub l: Nm,
+}
+
+impl Row {
+    pub fn width(&self) -> Nm {
+        self.islands.iter().map(|i| island_width(i.gates.len(), self.l)).sum::<Nm>() + ISLAND_GAP.times(self.islands.len() as i64 - 1)
+    }
+
+    /// The nets of the row, each once: those of `first` that it holds, then the rest sorted.
+    pub fn nets(&self, first: &[Net]) -> Vec<Net> {
+        let mut v: Vec<Net> = Vec::new();
+        for n in self.islands.iter().flat_map(|i| i.regions.iter().chain(i.gates.iter())) {
+            if !v.contains(n) {
+                v.push(n.clone());
+            }
+        }
+        let mut out: Vec<Net> = first.iter().filter(|n| v.contains(n)).cloned().collect();
+        let mut rest: Vec<Net> = v.into_iter().filter(|n| !out.contains(n)).collect();
+        rest.sort();
+        out.extend(rest);
+        out
+    }
+}
+
+/// Rows stacked from the bottom. The first `paired` rows are drawn in twos facing one shared
+/// channel; the others each have a channel of their own above them. Every net has a vertical
+/// met1 strap at the right, ports first in port order, and each port's pin sits at the top
+/// of its strap.
+pub struct Block<'a> {
+    pub rows: &'a [Row],
+    pub paired: usize,
+    /// Nets whose buses come first in every channel.
+    pub first: &'a [Net],
+    pub ports: &'a [Net],
+    /// Room between the widest row and the first strap, for a ring.
+    pub strap_clearance: Nm,
+}
+
+/// The buses drawn, as (net, centre line), for ties to a ring.
+pub fn draw_block(cell: &mut Cell, block: &Block) -> Vec<(Net, Nm)> {
+    let rows = block.rows;
+    let x_end = rows.iter().map(Row::width).max().expect("a block has rows");
+    let mut strap_nets: Vec<Net> = Vec::new();
+    for row in rows {
+        for n in row.nets(block.first) {
+            if !strap_nets.contains(&n) {
+                strap_nets.push(n);
+            }
+        }
+    }
+    strap_nets.sort_by_key(|n| block.ports.iter().position(|p| p == n).unwrap_or(usize::MAX));
+    let straps = Straps { nets: strap_nets.clone(), x0: x_end + block.strap_clearance };
+
+    let mut bus_at: Vec<(Net, Nm)> = Vec::new();
+    let mut y = Nm::ZERO;
+    let mut i = 0;
+    while i < rows.len() {
+        let lower = &rows[i];
+        let upper = if i + 1 < rows.len() && i + 1 < block.paired { Some(&rows[i + 1]) } else { None };
+        let drawn = draw_row(cell, &lower.islands, lower.w, lower.l, Nm::ZERO, y, Facing::Up);
+        let (mid, buses) = channel_half(cell, &drawn.risers, &lower.nets(block.first), drawn.near, Nm::ZERO, &straps);
+        bus_at.extend(buses);
+        let mut top = mid;
+        if let Some(upper) = upper {
+            let nets = upper.nets(block.first);
+            let upper_y0 = mid + channel_height(nets.len()) + BAR_REACH;
+            let drawn_up = draw_row(cell, &upper.islands, upper.w, upper.l, Nm::ZERO, upper_y0, Facing::Down);
+            let (_, buses) = channel_half(cell, &drawn_up.risers, &nets, mid, Nm::ZERO, &straps);
+            bus_at.extend(buses);
+            top = drawn_up.far;
+            i += 2;
+        } else {
+            i += 1;
+        }
+        y = top + BLOCK_GAP;
+    }
+    let top_of_rows = y - BLOCK_GAP;
+
+    // Straps, with the port pins at their top ends
+    let pin_top = top_of_rows + Nm(2000);
+    for n in &strap_nets {
+        let ys: Vec<Nm> = bus_at.iter().filter(|(b, _)| b == n).map(|(_, y)| *y).collect();
+        let lo = *ys.iter().min().unwrap() - Nm(300);
+        let is_port = block.ports.contains(n);
+        let hi = if is_port { pin_top } else { *ys.iter().max().unwrap() + Nm(300) };
+        let x = straps.x_of(n);
+        cell.add(MET1, Rect::new(x, lo, x + RISER, hi));
+        if is_port {
+            cell.add_pin(n, MET1_METAL, Rect::new(x, hi - Nm(1000), x + RISER, hi));
+        }
+    }
+    bus_at
+}
+
+/// The kind of body a block of MOS rows sits on.
+#[derive(Copy, Clone, Debug, PartialEq, Eq)]
+pub enum Body {
+    /// p devices in an n-well, held by an n-tap ring.
+    NWell,
+    /// n devices on the substrate, held by a p-tap ring.
+    Substrate,
+}
+
+/// The source and drain implant over the devices, a tap ring just outside `inner` tied to
+/// `tie` where each of its buses crosses the ring's right side, and for p devices the n-well
+/// over all.
+pub fn body_ring(cell: &mut Cell, body: Body, inner: Rect, tie: &Net, buses: &[(Net, Nm)]) {
+    let (device_implant, ring_implant) = match body {
+        Body::NWell => (PSDM, NSDM),
+        Body::Substrate => (NSDM, PSDM),
+    };
+    let diffs = cell.shapes_on(DIFF).copied().reduce(|a, b| a.union(&b)).expect("a block has diffusion");
+    cell.add(device_implant, diffs.grow(IMPLANT_ENCLOSE_DIFF));
+    let t = LICON_SIZE + TAP_ENCLOSE_LICON.times(2);
+    let outer = inner.grow(t);
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    for s in &sides {
+        cell.add(TAP, *s);
+        cell.add(LI, *s);
+        let area = s.grow(-TAP_ENCLOSE_LICON);
+        crate::draw::cut_array(cell, crate::draw::LICON_CUT, area, 1000);
+    }
+    // the ring's inside holds the devices' implant, so the ring's own is cut to its sides
+    for s in &sides {
+        cell.add(ring_implant, s.grow(IMPLANT_ENCLOSE_DIFF));
+    }
+    if body == Body::NWell {
+        cell.add(NWELL, outer.grow(NWELL_ENCLOSE_NTAP));
+    }
+    // ties on the right side where the tie net's buses cross it
+    let right = sides[3];
+    for (n, y) in buses {
+        if n != tie {
+            continue;
+        }
+        let cx = right.centre().x;
+        let mcon = Rect::centred(cx, *y, MCON_SIZE, MCON_SIZE);
+        cell.add(MCON, mcon);
+        let via = Rect::centred(cx, *y, VIA1_SIZE, VIA1_SIZE);
+        cell.add(VIA1, via);
+        cell.add(MET1, mcon.grow_xy(Nm(60), Nm(60)).union(&via.grow(MET1_ENCLOSE_VIA1_END)));
+    }
+}
+
+/// The box around the devices (diffusion, poly and poly contact implant) of a cell.
+pub fn devices_box(cell: &Cell) -> Rect {
+    cell.shapes
+        .iter()
+        .filter(|s| [DIFF, POLY, NPC].contains(&s.layer))
+        .map(|s| s.rect)
+        .reduce(|a, b| a.union(&b))
+        .expect("a block has devices")
+}

@@ -202,10 +202,13 @@ impl Device {
     /// The instance parameters in SPICE, sizes in um under the kit's scale of 1u.
     pub fn spice_parameters(&self) -> Vec<(&'static str, String)> {
         match self {
+            // The kit's threshold mismatch divides by sqrt(l*w*mult), and ngspice's m does not
+            // reach mult, so without it a device of m fingers draws the mismatch of one.
             Device::Mos(m) => vec![
                 ("w", m.w.to_string()),
                 ("l", m.l.to_string()),
                 ("m", m.m.to_string()),
+                ("mult", m.m.to_string()),
             ],
             Device::Mim(c) => vec![
                 ("w", c.w.to_string()),
