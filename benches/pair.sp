@@ -22,9 +22,17 @@ let unbalance = i(VDP) - i(VDN)
 meas dc offset find v(diff) when unbalance=0
 let offset_mv = offset*1000
 print offset_mv
-* headroom of the tail at balance, for the comparator's supply range
+* what the tail keeps at balance, here and at the bottom of the supply range with the
+* inputs at the threshold's top (0.444 V at 60 C)
 meas dc tail_v find v(tail) when unbalance=0
 let tail_headroom_v = v(body)[0] - tail_v
 print tail_headroom_v
+alter VBODY dc = 1.62
+alter VCM dc = 0.444
+dc VDIFF -0.03 0.03 0.0005
+let unbalance = i(VDP) - i(VDN)
+meas dc tail_low_v find v(tail) when unbalance=0
+let tail_headroom_low_v = 1.62 - tail_low_v
+print tail_headroom_low_v
 .endc
 .end
