@@ -41,7 +41,7 @@ fn every_cell_writes_views_that_agree() {
     let run = forge(&["build", "--out", out.to_str().unwrap()]);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     let views = prims::library().unwrap();
-    assert_eq!(views.len(), 2);
+    assert_eq!(views.len(), 3);
     for v in &views {
         let name = v.name();
         let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
@@ -81,6 +81,24 @@ fn the_timing_capacitor_reads_back_with_its_layers() {
     assert_eq!(read.count(CAPM) as u32, v.schematic.device_count(DeviceKind::CapMimM3_1));
     let units = read.rects[&(CAPM.layer, CAPM.datatype)].iter().filter(|r| r.width().0 == 15_700 && r.height().0 == 15_700).count();
     assert_eq!(units, 60);
+}
+
+#[test]
+fn the_threshold_resistor_reads_back_with_one_body_per_segment_and_dummy() {
+    let array = prims::resistor::threshold_resistor().unwrap();
+    let v = array.build().unwrap();
+    let read = read_back(&v, &[POLY, POLY_RS, URPM, NPC, PSDM, TAP, LICON, LI, MCON, MET1], &[NWELL, NSDM, DIFF, MET2, CAPM]);
+    let bodies = &read.rects[&(POLY_RS.layer, POLY_RS.datatype)];
+    let segments = (array.segments + 2 * array.dummies_per_end) as usize;
+    assert_eq!(bodies.len(), segments);
+    assert_eq!(v.schematic.device_count(DeviceKind::ResXhighPo0p35) as usize, segments);
+    // each body lies on its own poly strip and is as long as the schematic's l
+    let polys = &read.rects[&(POLY.layer, POLY.datatype)];
+    assert_eq!(polys.len(), segments);
+    for b in bodies {
+        assert_eq!(b.height(), array.segment_length.nm());
+        assert_eq!(polys.iter().filter(|p| p.contains(b)).count(), 1);
+    }
 }
 
 #[test]

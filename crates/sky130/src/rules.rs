@@ -36,6 +36,15 @@ pub const POLY_LICON_SPACE_PDIFF: Nm = Nm(235); // licon.9 with psdm.5a, in Magi
 pub const NPC_ENCLOSE_POLY_LICON: Nm = Nm(100); // licon.15
 pub const TAP_ENCLOSE_LICON: Nm = Nm(120); // licon.7, tap licon to the tap's end
 
+// Precision poly resistor (xhigh_po): the contact heads and the body between them
+pub const RES_LICON_WIDTH: Nm = Nm(190); // licon.1b
+pub const RES_LICON_LENGTH: Nm = Nm(2000); // licon.1c
+pub const RES_SPACE: Nm = Nm(210); // poly.2, between precision resistors
+pub const RES_SPACE_DIFF: Nm = Nm(480); // poly.9
+pub const URPM_WIDTH: Nm = Nm(1270); // urpm.1a
+pub const URPM_ENCLOSE_RES: Nm = Nm(200); // rpm.3, as Magic grows urpm around the resistor
+pub const NPC_ENCLOSE_RES: Nm = Nm(95); // Magic's npc around the resistor; unnamed in the decks
+
 // Implants
 pub const IMPLANT_WIDTH: Nm = Nm(380); // nsd.1, psd.1
 pub const IMPLANT_SPACE: Nm = Nm(380); // nsd.2, psd.2
