@@ -71,3 +71,47 @@ fn mirror_bench_reads_each_output_near_its_multiple() {
         assert!(e.abs() < 2.0, "ratio error {e}%");
     }
 }
+
+#[test]
+fn res_bench_reads_the_string_as_the_model_does_by_hand() {
+    let array = prims::resistor::threshold_resistor().unwrap();
+    let cell = array.build().unwrap();
+    let values = run_bench("res.sp", &cell, &PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_res"));
+    // The kit's res_xhigh_po at W 0.35 um: a body of rsh 2000 ohm/sq over leff = l - 0.0592 um
+    // and a width of 0.35 - 0.056 um less 0.0672 x (0.69 - 0.35) um for current crowding, and a
+    // head of 188.2 / (that width + 1.41) ohm at each end.
+    let width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35);
+    let head = 188.2 / (width + 1.41);
+    let segment = 2000.0 * (array.segment_length.um() - 0.0592) / width + 2.0 * head;
+    let hand_mohm = array.segments as f64 * segment * 1e-6;
+    let sim = value(&values, "total_mohm")[0];
+    assert!((sim / hand_mohm - 1.0).abs() < 0.05, "simulated {sim} MOhm against {hand_mohm} MOhm by hand");
+    assert!((sim / 10.0 - 1.0).abs() < 0.01, "the plan's R_th is 10 MOhm: simulated {sim} MOhm");
+    let errors = value(&values, "ratio_error_pct");
+    assert_eq!(errors.len(), 10);
+    for e in &errors {
+        assert!(e.abs() < 0.1, "the schematic's segments are equal: {e}%");
+    }
+}
+
+#[test]
+fn res_bench_finds_a_long_segment_at_either_end_of_the_string() {
+    for long in [0usize, 9] {
+        let mut cell = prims::resistor::threshold_resistor().unwrap().build().unwrap();
+        let name = format!("R{long}");
+        let instance = cell.schematic.instances.iter_mut().find(|i| i.name == name).unwrap();
+        let sky130::Device::Res(r) = instance.device else { panic!("{name} is not a resistor") };
+        instance.device = sky130::Device::Res(sky130::Res::new(units::Length::from_nm(r.l.nm().0 * 102 / 500 * 5).unwrap(), r.m).unwrap());
+        let values = run_bench("res.sp", &cell, &PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("hand_res_long{long}")));
+        let errors = value(&values, "ratio_error_pct");
+        assert_eq!(errors.len(), 10);
+        // 2% on one of ten: +1.8% for it against the mean, -0.2% for the others
+        for (k, e) in errors.iter().enumerate() {
+            if k == long {
+                assert!((e - 1.8).abs() < 0.1, "segment {k}: {e}%");
+            } else {
+                assert!((e + 0.2).abs() < 0.05, "segment {k}: {e}%");
+            }
+        }
+    }
+}
