@@ -34,8 +34,8 @@ fn read_back(v: &prims::CellView, present: &[sky130::Layer], absent: &[sky130::L
 fn signed_off_cells() -> Vec<String> {
     let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../signoff/prims.toml");
     let text = std::fs::read_to_string(&path).unwrap();
-    let line = text.lines().find(|l| l.trim_start().starts_with("cells")).expect("prims.toml lists its cells");
-    let list = line.split_once('[').and_then(|(_, r)| r.split_once(']')).expect("cells is a one-line list").0;
+    let start = text.find("\ncells = [").expect("prims.toml lists its cells");
+    let list = text[start..].split_once('[').and_then(|(_, r)| r.split_once(']')).expect("the cells list is closed").0;
     list.split(',').map(|c| c.trim().trim_matches('"').to_string()).filter(|c| !c.is_empty()).collect()
 }
 
@@ -91,6 +91,24 @@ fn the_timing_capacitor_reads_back_with_its_layers() {
     assert_eq!(read.count(CAPM) as u32, v.schematic.device_count(DeviceKind::CapMimM3_1));
     let units = read.rects[&(CAPM.layer, CAPM.datatype)].iter().filter(|r| r.width().0 == 15_700 && r.height().0 == 15_700).count();
     assert_eq!(units, 60);
+}
+
+#[test]
+fn the_threshold_resistor_reads_back_with_one_body_per_segment_and_dummy() {
+    let array = prims::resistor::threshold_resistor().unwrap();
+    let v = array.build().unwrap();
+    let read = read_back(&v, &[POLY, POLY_RS, URPM, NPC, PSDM, TAP, LICON, LI, MCON, MET1], &[NWELL, NSDM, DIFF, MET2, CAPM]);
+    let bodies = &read.rects[&(POLY_RS.layer, POLY_RS.datatype)];
+    let segments = (array.segments + 2 * array.dummies_per_end) as usize;
+    assert_eq!(bodies.len(), segments);
+    assert_eq!(v.schematic.device_count(DeviceKind::ResXhighPo0p35) as usize, segments);
+    // each body lies on its own poly strip and is as long as the schematic's l
+    let polys = &read.rects[&(POLY.layer, POLY.datatype)];
+    assert_eq!(polys.len(), segments);
+    for b in bodies {
+        assert_eq!(b.height(), array.segment_length.nm());
+        assert_eq!(polys.iter().filter(|p| p.contains(b)).count(), 1);
+    }
 }
 
 #[test]

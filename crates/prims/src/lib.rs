@@ -6,6 +6,7 @@ pub mod mim;
 pub mod mirror;
 pub mod mos;
 pub mod pair;
+pub mod resistor;
 
 use layout::lef::PortUse;
 use layout::Cell;
@@ -71,5 +72,10 @@ pub(crate) fn net(name: &str) -> units::Net {
 
 /// The cells signed off in signoff/prims.toml, as built by `forge`.
 pub fn library() -> Result<Vec<CellView>, PrimError> {
-    Ok(vec![mirror::charge_mirror()?.build()?, mim::timing_capacitor()?.build()?, pair::input_pair()?.build()?])
+    Ok(vec![
+        mirror::charge_mirror()?.build()?,
+        mim::timing_capacitor()?.build()?,
+        pair::input_pair()?.build()?,
+        resistor::threshold_resistor()?.build()?,
+    ])
 }
