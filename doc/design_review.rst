@@ -47,10 +47,13 @@ later part of the work is named and marked as not yet run.
      - The mc rows with 30 samples in CI, ``make mc500``, and the ``pair_offset`` and
        ``mirror_ratio`` rows of the primitive library.
      - ``mirror_ratio`` runs in CI (``signoff run signoff/prims.toml``) and is met at every
-       corner. It holds the systematic ratio only; mismatch is not simulated in that row. The mc
-       rows, ``make mc500`` and ``pair_offset`` are not yet run (pending rows
-       ``rosc:spec:mismatch_code0``, ``rosc:spec:mismatch_code7``, ``project:mc500`` and
-       ``prims:spec:pair_offset``).
+       corner. It holds the systematic ratio only; mismatch is not simulated in that row.
+       ``pair_offset`` runs in CI with 30 samples on the extracted ``input_pair``, sized from
+       A_vt at 48 um2 a side, and is met (``doc/differential_pair.md``). The netlist writer
+       gives every MOS device ``mult`` beside ``m``, because the kit's mismatch divides by the
+       root of ``mult`` and a schematic device of several fingers would otherwise draw the
+       mismatch of one. The mc rows and ``make mc500`` are not yet run (pending rows
+       ``rosc:spec:mismatch_code0``, ``rosc:spec:mismatch_code7`` and ``project:mc500``).
    * - 4
      - A planted cascode short was expected to fail psrr, but moved it by only 0.2 dB, and a
        short in the 32 weight's cascode changes no code.

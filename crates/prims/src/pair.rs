@@ -14,6 +14,33 @@ use netlist::Subckt;
 use sky130::{Device, DeviceKind, Mos};
 use units::{Length, Multiplier, Net, Nm, Width};
 
+/// Every parameter must be given; a description that leaves one out does not compile.
+///
+/// ```
+/// use prims::pair::DifferentialPair;
+/// use sky130::DeviceKind;
+/// use units::{Length, Width};
+/// let pair = DifferentialPair {
+///     name: "pair".into(),
+///     kind: DeviceKind::Nfet01v8,
+///     w: Width::from_um(1.0).unwrap(),
+///     l: Length::from_um(2.0).unwrap(),
+///     fingers: 4,
+/// };
+/// assert!(pair.build().is_ok());
+/// ```
+///
+/// ```compile_fail
+/// use prims::pair::DifferentialPair;
+/// use sky130::DeviceKind;
+/// use units::{Length, Width};
+/// let pair = DifferentialPair {
+///     name: "pair".into(),
+///     kind: DeviceKind::Nfet01v8,
+///     w: Width::from_um(1.0).unwrap(),
+///     l: Length::from_um(2.0).unwrap(),
+/// };
+/// ```
 #[derive(Clone, Debug)]
 pub struct DifferentialPair {
     pub name: String,

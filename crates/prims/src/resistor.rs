@@ -37,6 +37,31 @@ pub enum Connection {
     Parallel,
 }
 
+/// Every parameter must be given; a description that leaves one out does not compile.
+///
+/// ```
+/// use prims::resistor::{Connection, ResistorArray};
+/// use units::Length;
+/// let array = ResistorArray {
+///     name: "array".into(),
+///     segment_length: Length::from_um(20.0).unwrap(),
+///     segments: 4,
+///     dummies_per_end: 1,
+///     connection: Connection::Parallel,
+/// };
+/// assert!(array.build().is_ok());
+/// ```
+///
+/// ```compile_fail
+/// use prims::resistor::{Connection, ResistorArray};
+/// use units::Length;
+/// let array = ResistorArray {
+///     name: "array".into(),
+///     segment_length: Length::from_um(20.0).unwrap(),
+///     segments: 4,
+///     connection: Connection::Parallel,
+/// };
+/// ```
 #[derive(Clone, Debug)]
 pub struct ResistorArray {
     pub name: String,
