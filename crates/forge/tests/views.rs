@@ -41,7 +41,7 @@ fn every_cell_writes_views_that_agree() {
     let run = forge(&["build", "--out", out.to_str().unwrap()]);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     let views = prims::library().unwrap();
-    assert_eq!(views.len(), 2);
+    assert_eq!(views.len(), 3);
     for v in &views {
         let name = v.name();
         let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
@@ -81,6 +81,28 @@ fn the_timing_capacitor_reads_back_with_its_layers() {
     assert_eq!(read.count(CAPM) as u32, v.schematic.device_count(DeviceKind::CapMimM3_1));
     let units = read.rects[&(CAPM.layer, CAPM.datatype)].iter().filter(|r| r.width().0 == 15_700 && r.height().0 == 15_700).count();
     assert_eq!(units, 60);
+}
+
+#[test]
+fn the_pnp_array_reads_back_with_nine_emitters() {
+    let v = prims::pnp::pnp_array().unwrap().build().unwrap();
+    let read = read_back(&v, &[NWELL, DIFF, TAP, LICON, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, PNPID], &[POLY, NPC, CAPM, MET3, MET4, DNWELL]);
+    assert_eq!(v.schematic.device_count(DeviceKind::PnpW3p40L3p40), 9);
+    let emitters = &read.rects[&(DIFF.layer, DIFF.datatype)];
+    assert_eq!(emitters.len(), 9);
+    for e in emitters {
+        assert_eq!(e.area_nm2(), 11_560_000, "emitter {e}");
+    }
+    // each emitter in its own n-well, every well under the marker
+    let wells = &read.rects[&(NWELL.layer, NWELL.datatype)];
+    assert_eq!(wells.len(), 9);
+    let marker = &read.rects[&(PNPID.layer, PNPID.datatype)];
+    for e in emitters {
+        assert_eq!(wells.iter().filter(|w| w.contains(e)).count(), 1, "emitter {e}");
+    }
+    for w in wells {
+        assert!(marker.iter().any(|m| m.contains(w)), "well {w} outside the PNPID marker");
+    }
 }
 
 #[test]

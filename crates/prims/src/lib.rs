@@ -5,6 +5,7 @@ pub mod draw;
 pub mod mim;
 pub mod mirror;
 pub mod mos;
+pub mod pnp;
 
 use layout::lef::PortUse;
 use layout::Cell;
@@ -70,5 +71,9 @@ pub(crate) fn net(name: &str) -> units::Net {
 
 /// The cells signed off in signoff/prims.toml, as built by `forge`.
 pub fn library() -> Result<Vec<CellView>, PrimError> {
-    Ok(vec![mirror::charge_mirror()?.build()?, mim::timing_capacitor()?.build()?])
+    Ok(vec![
+        mirror::charge_mirror()?.build()?,
+        mim::timing_capacitor()?.build()?,
+        pnp::pnp_array()?.build()?,
+    ])
 }

@@ -30,6 +30,7 @@ pub const MET3: Layer = layer("met3", 70, 20);
 pub const VIA3: Layer = layer("via3", 70, 44);
 pub const MET4: Layer = layer("met4", 71, 20);
 pub const CAPM: Layer = layer("capm", 89, 44);
+pub const PNPID: Layer = layer("pnpid", 82, 44);
 pub const BOUNDARY: Layer = layer("prBoundary", 235, 4);
 
 /// The conducting layers in order from the bottom, each with its label and pin purposes and
@@ -65,9 +66,10 @@ pub fn metal_of(drawing: Layer) -> Option<Metal> {
 }
 
 /// Every drawing layer the generators use, for reading a GDS back.
-pub const DRAWING: [Layer; 21] = [
+pub const DRAWING: [Layer; 22] = [
     NWELL, DNWELL, DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LVTN, LI, MCON, MET1, VIA1, MET2, VIA2,
     MET3, VIA3, MET4, CAPM, BOUNDARY,
+    PNPID,
 ];
 
 pub fn by_number(layer: i16, datatype: i16) -> Option<Layer> {

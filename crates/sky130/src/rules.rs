@@ -55,6 +55,7 @@ pub const MET1_SPACE: Nm = Nm(140); // m1.2
 pub const MET1_ENCLOSE_MCON: Nm = Nm(30); // m1.4
 pub const MET1_ENCLOSE_MCON_END: Nm = Nm(60); // m1.5
 pub const MET1_AREA_NM2: i64 = 83_000; // m1.6
+pub const MET1_HUGE_SPACE: Nm = Nm(280); // m1.3ab, beside met1 wider than 3 um
 
 // via and met2
 pub const VIA1_SIZE: Nm = Nm(150); // via.1a
