@@ -71,3 +71,52 @@ fn mirror_bench_reads_each_output_near_its_multiple() {
         assert!(e.abs() < 2.0, "ratio error {e}%");
     }
 }
+
+/// VBE of one sky130_fd_pr__pnp_05v5_W3p40L3p40 carrying `emitter_current` at `kelvin`, by the
+/// Gummel-Poon equations of its model at tt (combined/continuous/models_bjt.spice), with VBC = 0:
+/// IE = IS' e^(V/nf VT) (1 - V/VAR) + IS' e^(V/nf VT) / BF' + ISE' e^(V/ne VT),
+/// each saturation current and BF moved from the model's tref of 30 C as SPICE moves them.
+fn pnp_vbe(emitter_current: f64, kelvin: f64) -> f64 {
+    let (is, bf, ise, ne, nf, var) = (7.119e-18 * 1.0046, 16.603 * 1.1288, 1.031e-15 * 0.745, 1.64, 1.0009, 4.3);
+    let (xti, xtb, eg, tref) = (5.0, 1.692, 1.125, 303.15);
+    let vt = 1.380649e-23 * kelvin / 1.602176634e-19;
+    let ratlog = (kelvin / tref).ln();
+    let factlog = (kelvin / tref - 1.0) * eg / vt + xti * ratlog;
+    let is_t = is * factlog.exp();
+    let bf_t = bf * (xtb * ratlog).exp();
+    let ise_t = ise * (factlog / ne).exp() / (xtb * ratlog).exp();
+    let dt = kelvin - tref;
+    let nf_t = nf * (1.0 + 5.972e-6 * dt - 3.0e-8 * dt * dt);
+    let ie = |v: f64| {
+        let ideal = is_t * ((v / (nf_t * vt)).exp() - 1.0);
+        ideal * (1.0 - v / var) + ideal / bf_t + ise_t * ((v / (ne * vt)).exp() - 1.0)
+    };
+    let (mut lo, mut hi) = (0.0, 1.0);
+    for _ in 0..100 {
+        let mid = 0.5 * (lo + hi);
+        if ie(mid) > emitter_current {
+            hi = mid;
+        } else {
+            lo = mid;
+        }
+    }
+    lo
+}
+
+#[test]
+fn pnp_bench_reads_delta_vbe_as_the_hand_calculation() {
+    let cell = prims::pnp::pnp_array().unwrap().build().unwrap();
+    let values = run_bench("pnp.sp", &cell, &PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_pnp"));
+    let kelvin = 300.15;
+    let ideal_mv = 1e3 * 1.380649e-23 * kelvin / 1.602176634e-19 * 8f64.ln();
+    assert!((ideal_mv - 53.79).abs() < 0.01, "kT/q ln 8 at 27 C is {ideal_mv} mV");
+    // The eight devices run at an eighth of the centre's current density, where recombination
+    // base current takes more of the emitter current and the reverse Early term less: together
+    // they add about 2.6% to kT/q ln 8 at 10 nA a branch.
+    let hand_mv = 1e3 * (pnp_vbe(10e-9, kelvin) - pnp_vbe(10e-9 / 8.0, kelvin));
+    let sim_mv = value(&values, "dvbe_mv")[0];
+    assert!((sim_mv / hand_mv - 1.0).abs() < 0.005, "simulated {sim_mv} mV against {hand_mv} mV by hand");
+    let sim_pct = value(&values, "dvbe_error_pct")[0];
+    let hand_pct = 100.0 * (hand_mv / ideal_mv - 1.0);
+    assert!((sim_pct - hand_pct).abs() < 0.5, "error {sim_pct}% simulated, {hand_pct}% by hand");
+}
