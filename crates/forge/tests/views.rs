@@ -112,6 +112,28 @@ fn the_threshold_resistor_reads_back_with_one_body_per_segment_and_dummy() {
 }
 
 #[test]
+fn the_pnp_array_reads_back_with_nine_emitters() {
+    let v = prims::pnp::pnp_array().unwrap().build().unwrap();
+    let read = read_back(&v, &[NWELL, DIFF, TAP, LICON, NSDM, PSDM, LI, MCON, MET1, VIA1, MET2, PNPID], &[POLY, NPC, CAPM, MET3, MET4, DNWELL]);
+    assert_eq!(v.schematic.device_count(DeviceKind::PnpW3p40L3p40), 9);
+    let emitters = &read.rects[&(DIFF.layer, DIFF.datatype)];
+    assert_eq!(emitters.len(), 9);
+    for e in emitters {
+        assert_eq!(e.area_nm2(), 11_560_000, "emitter {e}");
+    }
+    // each emitter in its own n-well, every well under the marker
+    let wells = &read.rects[&(NWELL.layer, NWELL.datatype)];
+    assert_eq!(wells.len(), 9);
+    let marker = &read.rects[&(PNPID.layer, PNPID.datatype)];
+    for e in emitters {
+        assert_eq!(wells.iter().filter(|w| w.contains(e)).count(), 1, "emitter {e}");
+    }
+    for w in wells {
+        assert!(marker.iter().any(|m| m.contains(w)), "well {w} outside the PNPID marker");
+    }
+}
+
+#[test]
 fn readers_fail_clearly_on_missing_and_garbled_files() {
     let out = scratch("readers");
     let missing = out.join("nothing.gds");

@@ -7,6 +7,7 @@ pub mod mirror;
 pub mod mos;
 pub mod pair;
 pub mod resistor;
+pub mod pnp;
 
 use layout::lef::PortUse;
 use layout::Cell;
@@ -77,5 +78,6 @@ pub fn library() -> Result<Vec<CellView>, PrimError> {
         mim::timing_capacitor()?.build()?,
         pair::input_pair()?.build()?,
         resistor::threshold_resistor()?.build()?,
+        pnp::pnp_array()?.build()?,
     ])
 }

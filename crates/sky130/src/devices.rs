@@ -203,7 +203,8 @@ impl Device {
     pub fn spice_parameters(&self) -> Vec<(&'static str, String)> {
         match self {
             // The kit's threshold mismatch divides by sqrt(l*w*mult), and ngspice's m does not
-            // reach mult, so without it a device of m fingers draws the mismatch of one.
+            // reach mult, so without it a device of m fingers draws the mismatch of one. The
+            // resistor's mult is its parallel count, so it gets m alone.
             Device::Mos(m) => vec![
                 ("w", m.w.to_string()),
                 ("l", m.l.to_string()),
@@ -216,7 +217,8 @@ impl Device {
                 ("m", c.m.to_string()),
             ],
             Device::Res(r) => vec![("l", r.l.to_string()), ("m", r.m.to_string())],
-            Device::Pnp(q) => vec![("m", q.m.to_string())],
+            // The PNP's mismatch divides by sqrt(mult) too.
+            Device::Pnp(q) => vec![("m", q.m.to_string()), ("mult", q.m.to_string())],
         }
     }
 }
