@@ -322,20 +322,8 @@ pub fn body_ring(cell: &mut Cell, body: Body, inner: Rect, tie: &Net, buses: &[(
     };
     let diffs = cell.shapes_on(DIFF).copied().reduce(|a, b| a.union(&b)).expect("a block has diffusion");
     cell.add(device_implant, diffs.grow(IMPLANT_ENCLOSE_DIFF));
-    let t = LICON_SIZE + TAP_ENCLOSE_LICON.times(2);
-    let outer = inner.grow(t);
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
-    for s in &sides {
-        cell.add(TAP, *s);
-        cell.add(LI, *s);
-        let area = s.grow(-TAP_ENCLOSE_LICON);
-        crate::draw::cut_array(cell, crate::draw::LICON_CUT, area, 1000);
-    }
+    let sides = crate::draw::tap_ring(cell, inner);
+    let outer = inner.grow(crate::draw::TAP_RING_WIDTH);
     // the ring's inside holds the devices' implant, so the ring's own is cut to its sides
     for s in &sides {
         cell.add(ring_implant, s.grow(IMPLANT_ENCLOSE_DIFF));

@@ -9,7 +9,7 @@
 //! top heads are joined, and all bottom heads. The dummies' heads are tied to a closed p-tap
 //! ring around the row, which holds the substrate, the body of every segment, at VSS.
 
-use crate::draw::{around, cut_array, LICON_CUT, MCON_CUT};
+use crate::draw::{around, cut_array, tap_ring, MCON_CUT, TAP_RING_WIDTH};
 use crate::{net, parameter_error, CellView, PrimError};
 use layout::lef::PortUse;
 use layout::{Cell, Rect};
@@ -25,7 +25,6 @@ const BODY_WIDTH: Nm = Nm(350);
 const HEAD: Nm = Nm(RES_LICON_LENGTH.0 + POLY_ENCLOSE_LICON_END.0);
 const PITCH: Nm = Nm(BODY_WIDTH.0 + RES_SPACE.0);
 const PAD_WIDTH: Nm = Nm(MCON_SIZE.0 + 2 * MET1_ENCLOSE_MCON.0);
-const RING_WIDTH: Nm = Nm(LICON_SIZE.0 + 2 * TAP_ENCLOSE_LICON.0);
 /// Past this, further dummies leave the active segments' surroundings as they are.
 pub const MAX_DUMMIES_PER_END: u32 = 4;
 
@@ -159,7 +158,7 @@ impl ResistorArray {
         // Ring
         let inner = row.grow(RES_SPACE_DIFF);
         let ring = draw_ring(&mut cell, inner);
-        let outer = inner.grow(RING_WIDTH);
+        let outer = inner.grow(TAP_RING_WIDTH);
         cell.add(PSDM, outer.grow(IMPLANT_ENCLOSE_DIFF));
 
         // Dummies' heads to the ring's sides
@@ -265,20 +264,10 @@ struct Ring {
 /// A closed p-tap ring just outside `inner`: tap, licons, li1, mcons and met1 on each side. The
 /// top and bottom sides run the full width, the left and right sides between them.
 fn draw_ring(cell: &mut Cell, inner: Rect) -> Ring {
-    let outer = inner.grow(RING_WIDTH);
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
+    let sides = tap_ring(cell, inner);
     for s in &sides {
-        cell.add(TAP, *s);
-        cell.add(LI, *s);
         cell.add(MET1, *s);
-        let area = s.grow(-TAP_ENCLOSE_LICON);
-        cut_array(cell, LICON_CUT, area, 1000);
-        cut_array(cell, MCON_CUT, area, 1000);
+        cut_array(cell, MCON_CUT, s.grow(-TAP_ENCLOSE_LICON), 1000);
     }
     Ring { bottom: sides[0], left: sides[2], right: sides[3] }
 }
