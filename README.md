@@ -7,10 +7,10 @@ group's next blocks will reuse. One Rust program holds a typed description of ea
 writes its SPICE subcircuit, its GDS (through gds21) and its LEF (through lef21) from that one
 description, so the three views cannot drift apart.
 
-The work is in release 0.1, the primitive library. The generator core and the two central
-cells are drawn and signed off. The differential pair, resistor array, PNP array and guard
-rings come next, then the oscillator itself. Everything not built yet is listed in
-`signoff/pending`.
+The work is in release 0.1, the primitive library. The generator core, the two central cells
+(the charge-array mirror and the timing capacitor), the differential pair, the resistor array
+and the PNP array are drawn and signed off. The guard rings and their rule check come next,
+then the oscillator itself. Everything not built yet is listed in `signoff/pending`.
 
 ## Cells
 
@@ -18,6 +18,9 @@ rings come next, then the oscillator itself. Everything not built yet is listed 
 |---|---|---|---|
 | `charge_mirror` | cascoded binary-weighted PMOS mirror: units of W 2 um, L 3 um in weights 32, 16, 8, 4, 2 and 1, a diode-connected reference of 32 units, one cascode per weight group (W 0.5 um, L 1 um, 8, 4, 2, 1, 1 and 1 fingers, 8 for the reference), dummy fingers at every row end, in a common-centroid grid inside an n-tap ring | `VDDA`, `REF`, `VCAS`, `EN32` to `EN1`, `OUT32` to `OUT1` | 100.3 x 39.4 um |
 | `timing_capacitor` | common-centroid MiM array: 60 cap_mim_m3_1 units of 15.7 um in two groups of 30, columns in A B B A order, one met3 bottom plate per group, a ring of narrow dummy plates tied to their bottom plates | `TOPA`, `BOTA`, `TOPB`, `BOTB` | 212.8 x 101 um |
+| `input_pair` | the comparator's differential pair: pfet_01v8, four fingers of W 3 um and L 4 um a side, in rows A B B A over B A A B that share a channel, a shorted dummy finger at every row end, inside an n-tap ring | `INP`, `INN`, `DP`, `DN`, `TAIL`, `BODY` | 33.2 x 16.6 um |
+| `threshold_resistor` | the plan's `R_th` of 10 MOhm: ten res_xhigh_po_0p35 segments of l = 135.605 um in series, every junction a tap, two dummy segments at each end, inside a p-tap ring | `T0` to `T10`, `VSS` | 9.7 x 141.8 um |
+| `pnp_array` | the bias core's 1:8 array: nine pnp_05v5_W3p40L3p40 of our own drawing in a 3 x 3 grid, the single device in the centre, shared p-tap collector strips and an outer p-tap ring | `E1`, `E8`, `B`, `C` | 21.6 x 21.6 um |
 
 In `charge_mirror` the reference current is drawn out of `REF`, which ties the unit gates to the
 drain of the reference cascode. `VCAS` is the reference cascode's gate. Each output's cascode
@@ -29,20 +32,29 @@ In `timing_capacitor` each group has its own met3 bottom plate, a comb whose fin
 group's columns. Group A's plates are joined along the top edge and group B's along the bottom
 edge, with the met4 top-plate spine of each group beside its bottom-plate spine.
 
+The differential pair, resistor array and PNP array are primitives with parameters: the pair
+draws pfet_01v8 or nfet_01v8 with any multiple of four fingers a side, the resistor array any
+number of segments in series or in parallel, and the PNP array any odd grid with or without a
+dummy ring. The cells above are the instances the oscillator will use. Their design notes are
+`doc/differential_pair.md`, `doc/resistor_array.md` and `doc/pnp_array.md`.
+
 ## Results
 
 These figures come from `signoff run signoff/prims.toml` on the extracted netlists, run by
-`.ci/run` on a clean clone of commit 5b1e32e, at the five corners of the specification.
+`.ci/run` on a clean clone of commit 66134da, at the five corners of the specification.
 
 | row | limit | result | where |
 |---|---|---|---|
 | `mirror_ratio` | within 2% | 0.0044% to 0.60% over the six outputs and five corners | worst at ff_60 |
 | `mim_ratio` | within 1% | -0.036% and +0.036% | every corner (the MiM model has no process corner) |
+| `pair_offset` | 3 sigma within 10 mV | -4.33 mV to +3.83 mV, the mean less and plus 3 sigma | tt_27, 30 samples |
+| `res_ratio` | within 1% | -0.024% to +0.024% over the ten segments | every corner alike |
+| `pnp_dvbe` | within 3% | +2.34% to +2.86% | worst at ss_0 |
 
-Both cells pass drc (the kit's KLayout deck and Magic's full rules), lvs with sizes and pins,
-pex and lef. The extracted wiring is 776 fF on `timing_capacitor`. A group of it reads 15.305 pF
-in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over (15.7 + 0.15 um)
-squared for 30 units; the difference is the extracted wiring of that group.
+All five cells pass drc (the kit's KLayout deck and Magic's full rules), lvs with sizes and
+pins, pex and lef. The extracted wiring is 776 fF on `timing_capacitor`. A group of it reads
+15.305 pF in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over
+(15.7 + 0.15 um) squared for 30 units; the difference is the extracted wiring of that group.
 
 `doc/charge_mirror.md` explains the mirror's sizing and gives its figures on the oscillator's
 0.95 V rail and with its outputs disabled.
@@ -50,9 +62,17 @@ squared for 30 units; the difference is the extracted wiring of that group.
 The planted fault `short_cascode16` joins the source and drain of the 16 weight's cascode in
 the layout alone, and lvs fails on it, as the faults check of the same run shows.
 
-The generator writes all views of both cells in a median of 9 ms of wall time and 8 ms of CPU
-time (10 runs after one warm-up, release build of commit 5b1e32e,
-`target/release/forge build --out DIR`). That run of `.ci/run` took 71 s for `make test`.
+Two limits of the kit's models bear on everything simulated here. The threshold mismatch of a
+MOS device, and the PNP's, is divided by the root of the model's `mult`, which ngspice's `m`
+does not set, so the netlist writer gives every MOS and PNP device `mult` equal to `m`
+(`doc/differential_pair.md`). And ngspice applies no temperature coefficient to the
+res_xhigh_po body, so every simulation holds the resistors flat over temperature
+(`doc/resistor_array.md`).
+
+The generator wrote all views of the first two cells in a median of 9 ms of wall time and 8 ms
+of CPU time (10 runs after one warm-up, release build of commit 5b1e32e,
+`target/release/forge build --out DIR`). The run of `.ci/run` at 66134da took 64 s
+for `make test`.
 
 ## Commands
 
@@ -86,10 +106,10 @@ the writer in `crates/layout/src/lef.rs` mends that line.
 | `crates/sky130` | GDS layers, the drawing rules used, the six device kinds with model names and legal sizes |
 | `crates/layout` | rectangles, cells and pins; GDS out and back through gds21, LEF out and back through lef21 |
 | `crates/netlist` | SPICE subcircuits with the kit's device names |
-| `crates/prims` | the primitives: MOS rows and channels, the binary mirror, the MiM array |
+| `crates/prims` | the primitives: MOS rows and channels, the binary mirror, the MiM array, the differential pair, the resistor array, the PNP array |
 | `crates/forge` | the command line that writes every view, and the tests across views |
 | `benches` | ngspice decks for the specification rows, fed from `{vdd}` |
 | `signoff` | the sign-off configuration, the locked limits files and the pending list |
 | `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
 | `views` | the committed LEF and SPICE views, written by `forge` |
-| `doc` | the design review table, and design notes with the small study decks behind them |
+| `doc` | the design review table, and design notes on each cell with the small study decks behind them |

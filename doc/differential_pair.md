@@ -58,8 +58,11 @@ and 1.4 times the hand figure.
 
 | figure | condition | result | run |
 |---|---|---|---|
-| `offset_mv` (row `pair_offset`, 3 sigma within 10 mV) | tt_27, 30 samples, extracted | RESULT_OFFSET | RUN_OFFSET |
+| `offset_mv` (row `pair_offset`, 3 sigma within 10 mV) | tt_27, 30 samples, extracted | -4.33 mV to +3.83 mV, the mean less and plus 3 sigma (sigma about 1.36 mV) | `signoff run signoff/prims.toml` in `.ci/run` on a clean clone of commit 66134da |
 | `tail_headroom_low_v` | 1.62 V, inputs at 0.444 V, least over 30 samples | 0.263 V (ss_0) to 0.385 V (ff_60) | `signoff sim signoff/prims.toml pair --corner C` at the five corners of the library, on the tree of commit 30d807d |
+
+The extracted spread, a sigma of about 1.36 mV, is 14% above the hand figure of 1.195 mV,
+within the standard error of a sigma read from 30 samples.
 
 The comparator needs at least 0.15 V across its tail device, so the pair leaves it room at every
 corner of the library. The corners of the oscillator at 0 and 60 C are measured with the
