@@ -37,6 +37,31 @@ const LINE_OFFSET: Nm = Nm(500);
 /// Base contacts on the ring's left and right sides keep this far from its corners.
 const CORNER_CLEAR: Nm = Nm(300);
 
+/// Every parameter must be given; a description that leaves one out does not compile.
+///
+/// ```
+/// use prims::pnp::PnpArray;
+/// use units::Nm;
+/// let array = PnpArray {
+///     name: "array".into(),
+///     grid: 3,
+///     dummy_ring: false,
+///     collector_width: Nm::from_um(1.27).unwrap(),
+///     outer_width: Nm::from_um(1.27).unwrap(),
+/// };
+/// assert!(array.build().is_ok());
+/// ```
+///
+/// ```compile_fail
+/// use prims::pnp::PnpArray;
+/// use units::Nm;
+/// let array = PnpArray {
+///     name: "array".into(),
+///     grid: 3,
+///     collector_width: Nm::from_um(1.27).unwrap(),
+///     outer_width: Nm::from_um(1.27).unwrap(),
+/// };
+/// ```
 #[derive(Clone, Debug)]
 pub struct PnpArray {
     pub name: String,
