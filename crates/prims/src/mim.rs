@@ -17,9 +17,15 @@ use sky130::rules::*;
 use sky130::{Device, Mim};
 use units::{Length, Multiplier, Nm, Width};
 
-/// Bottom plates of different groups stand this far apart: capm.2b asks 1.2 um between the
-/// plates grown 0.14 um around each capm, and Magic asks 1.34 um from capm to unrelated met3.
-const GROUP_GAP: Nm = Nm(1500);
+/// Bottom plates of different groups stand this far apart, less a step: capm.2b asks 1.2 um
+/// between the plates grown 0.14 um around each capm, and Magic asks 1.34 um from capm to
+/// unrelated met3.
+const GROUP_GAP: Nm = Nm(1700);
+/// Where a plate faces the other group, half its edge steps out by this much: group A's upper
+/// half, group B's lower half. Magic 8.3.629 checks capm.11 along a straight met3 edge by a
+/// triggered rule that reads past the end of a list of eight when the edge passes more than
+/// four rows of plates, and then crashes at random.
+const EDGE_STEP: Nm = Nm(200);
 const SPINE_GAP: Nm = Nm(1350);
 
 #[derive(Clone, Debug)]
@@ -178,12 +184,21 @@ impl MimArray {
             fingers.push((group, x0, x1));
             c = end + 1;
         }
+        let (array_x0, array_x1) = (left_x.0 - e, right_x.1 + e);
+        let middle = (row_y[0] + top_row_end).half_on_grid();
         for (group, x0, x1) in &fingers {
             let (y0, y1) = match group {
                 Group::A => (bottom_dummy.0 - e, spine_a.1),
                 Group::B => (spine_b.0, top_dummy.1 + e),
             };
             cell.add(MET3, Rect::new(*x0, y0, *x1, y1));
+            let (step_y0, step_y1) = match group {
+                Group::A => (middle, top_dummy.1 + e),
+                Group::B => (bottom_dummy.0 - e, middle),
+            };
+            let step_x0 = if *x0 == array_x0 { *x0 } else { *x0 - EDGE_STEP };
+            let step_x1 = if *x1 == array_x1 { *x1 } else { *x1 + EDGE_STEP };
+            cell.add(MET3, Rect::new(step_x0, step_y0, step_x1, step_y1));
         }
         let (a0, a1) = group_span(&fingers, Group::A);
         let (b0, b1) = group_span(&fingers, Group::B);
@@ -332,6 +347,49 @@ mod tests {
         let mut a = timing_capacitor().unwrap();
         a.unit = Nm(1500);
         assert!(matches!(a.build(), Err(PrimError::Device(_))));
+    }
+
+    #[test]
+    fn no_straight_met3_edge_facing_the_other_group_passes_more_than_four_rows() {
+        let a = timing_capacitor().unwrap();
+        let v = a.build().unwrap();
+        let bb = v.layout.bounding_box().unwrap();
+        let plates: Vec<Rect> = v.layout.shapes_on(CAPM).copied().filter(|r| r.width() == a.unit).collect();
+        let met3: Vec<Rect> = v.layout.shapes_on(MET3).copied().collect();
+        let mut facing = 0;
+        for (x, side) in met3.iter().flat_map(|r| [(r.x0, -1), (r.x1, 1)]) {
+            if x == bb.x0 || x == bb.x1 {
+                continue;
+            }
+            // the stretches of this x where met3 lies on one side and not the other
+            let inside = |y: Nm| met3.iter().any(|m| m.y0 <= y && y < m.y1 && if side < 0 { m.x0 <= x && x < m.x1 } else { m.x0 < x && x <= m.x1 });
+            let outside = |y: Nm| met3.iter().any(|m| m.y0 <= y && y < m.y1 && if side < 0 { m.x0 < x && x <= m.x1 } else { m.x0 <= x && x < m.x1 });
+            let mut ys: Vec<Nm> = met3.iter().flat_map(|m| [m.y0, m.y1]).collect();
+            ys.sort();
+            ys.dedup();
+            let mut run: Option<Nm> = None;
+            for pair in ys.windows(2) {
+                let edge = inside(pair[0]) && !outside(pair[0]);
+                match (edge, run) {
+                    (true, None) => run = Some(pair[0]),
+                    (false, Some(start)) => {
+                        let mut bands: Vec<Nm> = plates
+                            .iter()
+                            .filter(|p| p.y0 < pair[0] && start < p.y1 && ((p.x0 - x).0.abs() < 2000 || (x - p.x1).0.abs() < 2000))
+                            .map(|p| p.y0)
+                            .collect();
+                        bands.sort();
+                        bands.dedup();
+                        let rows = bands.len();
+                        assert!(rows <= 4, "a met3 edge at x {x} from y {start} to {} passes {rows} rows", pair[0]);
+                        facing += 1;
+                        run = None;
+                    }
+                    _ => {}
+                }
+            }
+        }
+        assert!(facing > 0, "no met3 edge was found beside a plate");
     }
 
     #[test]
