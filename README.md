@@ -17,7 +17,7 @@ then the oscillator itself. Everything not built yet is listed in `signoff/pendi
 | cell | what it is | ports | size |
 |---|---|---|---|
 | `charge_mirror` | cascoded binary-weighted PMOS mirror: units of W 2 um, L 3 um in weights 32, 16, 8, 4, 2 and 1, a diode-connected reference of 32 units, one cascode per weight group (W 0.5 um, L 1 um, 8, 4, 2, 1, 1 and 1 fingers, 8 for the reference), dummy fingers at every row end, in a common-centroid grid inside an n-tap ring | `VDDA`, `REF`, `VCAS`, `EN32` to `EN1`, `OUT32` to `OUT1` | 100.3 x 39.4 um |
-| `timing_capacitor` | common-centroid MiM array: 60 cap_mim_m3_1 units of 15.7 um in two groups of 30, columns in A B B A order, one met3 bottom plate per group, a ring of narrow dummy plates tied to their bottom plates | `TOPA`, `BOTA`, `TOPB`, `BOTB` | 212.8 x 101 um |
+| `timing_capacitor` | common-centroid MiM array: 60 cap_mim_m3_1 units of 15.7 um in two groups of 30, columns in A B B A order, one met3 bottom plate per group, a ring of narrow dummy plates tied to their bottom plates | `TOPA`, `BOTA`, `TOPB`, `BOTB` | 214.0 x 101 um |
 | `input_pair` | the comparator's differential pair: pfet_01v8, four fingers of W 3 um and L 4 um a side, in rows A B B A over B A A B that share a channel, a shorted dummy finger at every row end, inside an n-tap ring | `INP`, `INN`, `DP`, `DN`, `TAIL`, `BODY` | 33.2 x 16.6 um |
 | `threshold_resistor` | the plan's `R_th` of 10 MOhm: ten res_xhigh_po_0p35 segments of l = 135.605 um in series, every junction a tap, two dummy segments at each end, inside a p-tap ring | `T0` to `T10`, `VSS` | 9.7 x 141.8 um |
 | `pnp_array` | the bias core's 1:8 array: nine pnp_05v5_W3p40L3p40 of our own drawing in a 3 x 3 grid, the single device in the centre, shared p-tap collector strips and an outer p-tap ring | `E1`, `E8`, `B`, `C` | 21.6 x 21.6 um |
@@ -30,7 +30,9 @@ inner nets.
 
 In `timing_capacitor` each group has its own met3 bottom plate, a comb whose fingers carry that
 group's columns. Group A's plates are joined along the top edge and group B's along the bottom
-edge, with the met4 top-plate spine of each group beside its bottom-plate spine.
+edge, with the met4 top-plate spine of each group beside its bottom-plate spine. Where a finger
+faces the other group, half of its edge steps out by 0.2 um (group A's upper half, group B's
+lower half), for the reason given under Results.
 
 The differential pair, resistor array and PNP array are primitives with parameters: the pair
 draws pfet_01v8 or nfet_01v8 with any multiple of four fingers a side, the resistor array any
@@ -41,20 +43,33 @@ dummy ring. The cells above are the instances the oscillator will use. Their des
 ## Results
 
 These figures come from `signoff run signoff/prims.toml` on the extracted netlists, run by
-`.ci/run` on a clean clone of commit 66134da, at the five corners of the specification.
+`.ci/run` on a clean clone of commit 626b2f6, at the five corners of the specification.
 
 | row | limit | result | where |
 |---|---|---|---|
 | `mirror_ratio` | within 2% | 0.0044% to 0.60% over the six outputs and five corners | worst at ff_60 |
-| `mim_ratio` | within 1% | -0.036% and +0.036% | every corner (the MiM model has no process corner) |
+| `mim_ratio` | within 1% | -0.037% and +0.037% | every corner (the MiM model has no process corner) |
 | `pair_offset` | 3 sigma within 10 mV | -4.33 mV to +3.83 mV, the mean less and plus 3 sigma | tt_27, 30 samples |
 | `res_ratio` | within 1% | -0.024% to +0.024% over the ten segments | every corner alike |
 | `pnp_dvbe` | within 3% | +2.34% to +2.86% | worst at ss_0 |
 
 All five cells pass drc (the kit's KLayout deck and Magic's full rules), lvs with sizes and
-pins, pex and lef. The extracted wiring is 776 fF on `timing_capacitor`. A group of it reads
+pins, pex and lef. The extracted wiring is 778 fF on `timing_capacitor`. A group of it reads
 15.305 pF in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over
 (15.7 + 0.15 um) squared for 30 units; the difference is the extracted wiring of that group.
+
+The Magic of this machine (8.3.629) crashed in the drc check of `.ci/run` on four of the five
+clean clones made of commits 66134da and 4250355, which draw the same layout, with a
+segmentation fault after "Loading DRC CIF style". Run under
+gdb, the crash is in Magic's check of capm.11 (MiM cap to unrelated met3, with `surround_ok`).
+That rule takes its count from one list and reads its rectangles from another that holds eight, so where
+a straight met3 edge passed all five rows of plates it read up to ten and walked rectangles of
+whatever lay past the list. Whether that crashes depends on the heap, so it came and went with
+the environment and the path of the clone. The timing capacitor's plate edges that face the
+other group now step out over half their height, which keeps every such edge beside at most
+four rows. On the flattened layout of the drc check, `doc/study/run_magic_capm11.sh` (Magic
+under gdb) then counts no read past the list, where commit 4250355 counted 72, and three clean
+clones of commit 626b2f6 passed `.ci/run`. A test in `crates/prims/src/mim.rs` holds the steps.
 
 `doc/charge_mirror.md` explains the mirror's sizing and gives its figures on the oscillator's
 0.95 V rail and with its outputs disabled.
@@ -71,7 +86,7 @@ res_xhigh_po body, so every simulation holds the resistors flat over temperature
 
 The generator wrote all views of the first two cells in a median of 9 ms of wall time and 8 ms
 of CPU time (10 runs after one warm-up, release build of commit 5b1e32e,
-`target/release/forge build --out DIR`). The run of `.ci/run` at 66134da took 64 s
+`target/release/forge build --out DIR`). The run of `.ci/run` at 626b2f6 took 81 s
 for `make test`.
 
 ## Commands

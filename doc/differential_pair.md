@@ -58,7 +58,7 @@ and 1.4 times the hand figure.
 
 | figure | condition | result | run |
 |---|---|---|---|
-| `offset_mv` (row `pair_offset`, 3 sigma within 10 mV) | tt_27, 30 samples, extracted | -4.33 mV to +3.83 mV, the mean less and plus 3 sigma (sigma about 1.36 mV) | `signoff run signoff/prims.toml` in `.ci/run` on a clean clone of commit 66134da |
+| `offset_mv` (row `pair_offset`, 3 sigma within 10 mV) | tt_27, 30 samples, extracted | -4.33 mV to +3.83 mV, the mean less and plus 3 sigma (sigma about 1.36 mV) | `signoff run signoff/prims.toml` in `.ci/run` on a clean clone of commit 626b2f6 |
 | `tail_headroom_low_v` | 1.62 V, inputs at 0.444 V, least over 30 samples | 0.263 V (ss_0) to 0.385 V (ff_60) | `signoff sim signoff/prims.toml pair --corner C` at the five corners of the library, on the tree of commit 30d807d |
 
 The extracted spread, a sigma of about 1.36 mV, is 14% above the hand figure of 1.195 mV,

@@ -42,7 +42,7 @@ current would fail. At 100 nA a branch it reads 1.52% high.
 
 ## Results
 
-From the extracted netlist, in `signoff run signoff/prims.toml` in `.ci/run` on a clean clone of commit 66134da.
+From the extracted netlist, in `signoff run signoff/prims.toml` in `.ci/run` on a clean clone of commit 626b2f6.
 
 | corner | `dvbe_mv` | `dvbe_error_pct` (row `pnp_dvbe`, within 3%) | `dvbe_100n_error_pct` |
 |---|---|---|---|

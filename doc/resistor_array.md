@@ -52,7 +52,7 @@ compares `total_mohm` with the hand value above within 5% and with the plan's 10
 
 | figure | condition | result | run |
 |---|---|---|---|
-| `ratio_error_pct` (row `res_ratio`, within 1%) | five corners, extracted | -0.024% to +0.024% | `signoff run signoff/prims.toml` in `.ci/run` on a clean clone of commit 66134da |
+| `ratio_error_pct` (row `res_ratio`, within 1%) | five corners, extracted | -0.024% to +0.024% | `signoff run signoff/prims.toml` in `.ci/run` on a clean clone of commit 626b2f6 |
 | `total_mohm` | tt_27, extracted | 9.99764 MOhm | the same run |
 
 The segments differ by at most 0.05% end to end, and the five corners agree within 2e-7%.
