@@ -60,16 +60,16 @@ pins, pex and lef. The extracted wiring is 778 fF on `timing_capacitor`. A group
 
 The Magic of this machine (8.3.629) crashed in the drc check of `.ci/run` on four of the five
 clean clones made of commits 66134da and 4250355, which draw the same layout, with a
-segmentation fault after "Loading DRC CIF style". Run under
-gdb, the crash is in Magic's check of capm.11 (MiM cap to unrelated met3, with `surround_ok`).
-That rule takes its count from one list and reads its rectangles from another that holds eight, so where
-a straight met3 edge passed all five rows of plates it read up to ten and walked rectangles of
-whatever lay past the list. Whether that crashes depends on the heap, so it came and went with
-the environment and the path of the clone. The timing capacitor's plate edges that face the
-other group now step out over half their height, which keeps every such edge beside at most
-four rows. On the flattened layout of the drc check, `doc/study/run_magic_capm11.sh` (Magic
-under gdb) then counts no read past the list, where commit 4250355 counted 72, and three clean
-clones of commit 626b2f6 passed `.ci/run`. A test in `crates/prims/src/mim.rs` holds the steps.
+segmentation fault after "Loading DRC CIF style". Run under gdb, the crash is in Magic's check
+of capm.11 (MiM cap to unrelated met3, with `surround_ok`). That rule takes its count from one
+list and reads its rectangles from another that holds eight, so where a straight met3 edge
+passed all five rows of plates it read up to ten and walked rectangles of whatever lay past the
+list. Whether that crashes depends on the heap, so it came and went with the environment and
+the path of the clone. The timing capacitor's plate edges that face the other group now step
+out over half their height, which keeps every such edge beside at most four rows. On the
+flattened layout of the drc check, `doc/study/run_magic_capm11.sh` (Magic under gdb) then
+counts no read past the list, where commit 4250355 counted 72, and three clean clones of
+commit 626b2f6 passed `.ci/run`. A test in `crates/prims/src/mim.rs` holds the steps.
 
 `doc/charge_mirror.md` explains the mirror's sizing and gives its figures on the oscillator's
 0.95 V rail and with its outputs disabled.
