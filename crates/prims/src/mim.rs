@@ -17,9 +17,10 @@ use sky130::rules::*;
 use sky130::{Device, Mim};
 use units::{Length, Multiplier, Nm, Width};
 
-/// Bottom plates of different groups stand this far apart, less a step: capm.2b asks 1.2 um
-/// between the plates grown 0.14 um around each capm, and Magic asks 1.34 um from capm to
-/// unrelated met3.
+/// Neighbouring columns of different groups stand this far apart, capm to capm. Their met3
+/// plates, grown 0.14 um around each capm and one of them stepped out, keep 1.22 um where
+/// capm.2b asks 1.2 um, and each capm keeps 1.36 um from the other group's met3 where Magic's
+/// capm.11 asks 1.34 um.
 const GROUP_GAP: Nm = Nm(1700);
 /// Where a plate faces the other group, half its edge steps out by this much: group A's upper
 /// half, group B's lower half. Magic 8.3.629 checks capm.11 along a straight met3 edge by a
@@ -388,6 +389,7 @@ mod tests {
                     _ => {}
                 }
             }
+            assert!(run.is_none(), "a met3 edge at x {x} runs to the top of the array");
         }
         assert!(facing > 0, "no met3 edge was found beside a plate");
     }

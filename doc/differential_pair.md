@@ -25,7 +25,8 @@ difference of the two thresholds. The kit's threshold mismatch for pfet_01v8 is
 3 sigma for the comparator, and the `pair_offset` row allows 10 mV. A first drawing with
 W 2 um fingers (32 um2 a side) read 5.25 mV at 3 sigma on its extracted netlist in
 `signoff sim signoff/prims.toml pair --corner tt_27`, over the plan's 5 mV, so the fingers were
-widened to 3 um.
+widened to 3 um. That drawing was run from the working tree before commit e82bdc7 and was never
+committed.
 
 ## Mismatch on the schematic
 
@@ -35,8 +36,8 @@ device of four fingers written with `m=4` alone draws the mismatch of one finger
 spread of four. The extracted netlist holds each finger as its own device and is not affected.
 The netlist writer therefore gives every MOS device `mult` equal to `m`. With `m` alone the
 pair's schematic read 3.85 mV of offset sigma over 30 samples, and with `mult` added 1.92 mV,
-against 1.75 mV on the extracted cell (the W 2 um drawing, `signoff sim ... pair --schematic`
-and without). Netgen's match with sizes passes with `mult` in the schematic. The oscillator's
+against 1.75 mV on the extracted cell (the uncommitted W 2 um drawing above,
+`signoff sim signoff/prims.toml pair --corner tt_27` with and without `--schematic`). Netgen's match with sizes passes with `mult` in the schematic. The oscillator's
 Monte Carlo rows at schematic level rely on this.
 
 ## Bench

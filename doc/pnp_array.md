@@ -22,7 +22,8 @@ In the bias core `B` and `C` both go to VSS. The array is 21.62 by 21.62 um.
 Every emitter has the same base ring, the same well and 1.27 um of p-tap on all four sides,
 because the outer ring is as wide as the strips between wells. The outer devices therefore
 differ from the centre one only beyond their own collector, and the model has no term that a
-dummy would change. A dummy ring would take the array from 467 um2 to 1,226 um2. The primitive
+dummy would change. A dummy ring would take the array from 467 um2 to 1,226 um2, the generator's bounding box with
+`dummy_ring = true` at commit 110ca07. The primitive
 still draws one when asked (`dummy_ring = true`, sixteen devices with all terminals on `C`), but
 that variant is not part of `signoff/prims.toml`.
 
@@ -54,5 +55,5 @@ From the extracted netlist, in `signoff run signoff/prims.toml` in `.ci/run` on 
 
 The row is met at every corner, with the least margin at ss_0 (0.14%). The error enters the bias
 current `I_b` = dVBE / R1, which cancels out of the frequency, so it costs supply current and
-threshold voltage but not rate. A higher branch current would cut it, at 30 nA to about 2%, for
-more supply current.
+threshold voltage but not rate. A higher branch current cuts it, to 1.52% at 100 nA a branch at tt_27 in the same run,
+for more supply current.

@@ -28,8 +28,9 @@ The kit's model at W 0.35 um has an effective width of 0.294 um, less 0.0672 x (
 um for current crowding, which leaves 0.27115 um. The body is 2000 ohm per square over
 l - 0.0592 um, so 7375.94 ohm per um, and each head adds 188.2 / (0.27115 + 1.41) = 111.95 ohm.
 A segment of l = 135.605 um is therefore 1.000001 MOhm by hand and the string 10.00001 MOhm.
-The `res` bench reads 9.9979 MOhm on the schematic and 9.99764 MOhm on the extracted cell at
-tt_27.
+The `res` bench reads 9.9979 MOhm on the schematic
+(`signoff sim signoff/prims.toml res --corner tt_27 --schematic` at commit 110ca07) and
+9.99764 MOhm on the extracted cell at tt_27 (the run named under Results).
 
 The model gives the body tc1 = -2.47e-3 per K about 25 C, but the body is a resistor whose
 value is an expression of node voltages, and ngspice applies no temperature coefficient to such
