@@ -1,7 +1,9 @@
 # The main job builds every view; the tests are the generator's own, then sign-off.
 CARGO ?= cargo
+# A Python with KLayout's module, for the rule checks in rules/
+PYTHON_EXE ?= python3
 
-.PHONY: all views refresh test cargo-test signoff clean
+.PHONY: all views refresh test cargo-test rules-test guard-rings signoff clean
 
 all: views
 
@@ -16,10 +18,18 @@ refresh: views
 cargo-test:
 	$(CARGO) test --workspace --quiet
 
+# The guard rings around the timing capacitor and the comparator, as the tile will hold them
+guard-rings: views
+	$(PYTHON_EXE) rules/guard_rings.py build/gds/guarded_timing_capacitor.gds --expect timing_capacitor
+	$(PYTHON_EXE) rules/guard_rings.py build/gds/guarded_input_pair.gds --expect comparator
+
+rules-test:
+	$(PYTHON_EXE) -m unittest discover -s tests/cases/guard_rings -t .
+
 signoff: views
 	signoff run signoff/prims.toml
 
-test: cargo-test signoff
+test: cargo-test rules-test guard-rings signoff
 
 clean:
 	rm -rf build

@@ -50,6 +50,9 @@ pub fn to_struct(cell: &Cell) -> Result<GdsStruct, LayoutError> {
         s.elems.push(boundary(pin.metal.pin, &pin.rect));
         s.elems.push(text(pin.metal.label, pin.net.as_str(), c.x, c.y));
     }
+    for label in &cell.labels {
+        s.elems.push(text(label.layer, &label.text, label.at.x, label.at.y));
+    }
     Ok(s)
 }
 

@@ -114,6 +114,14 @@ pub struct Pin {
     pub rect: Rect,
 }
 
+/// A text on a layer that connects nothing, for rule checks to read.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Label {
+    pub layer: Layer,
+    pub text: String,
+    pub at: Point,
+}
+
 /// A flat cell. Its shapes are drawn with the kit's layers; its pins are what the port list
 /// of the schematic must name.
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
@@ -121,6 +129,7 @@ pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    pub labels: Vec<Label>,
 }
 
 #[derive(Debug)]
@@ -163,6 +172,10 @@ impl Cell {
         self.pins.push(Pin { net: net.clone(), metal, rect });
     }
 
+    pub fn add_label(&mut self, layer: Layer, text: &str, at: Point) {
+        self.labels.push(Label { layer, text: text.to_string(), at });
+    }
+
     pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }
@@ -184,6 +197,9 @@ impl Cell {
             for p in &mut self.pins {
                 p.rect = p.rect.translate(dx, dy);
             }
+            for l in &mut self.labels {
+                l.at = Point::new(l.at.x + dx, l.at.y + dy);
+            }
         }
     }
 
@@ -194,6 +210,9 @@ impl Cell {
         }
         for p in &other.pins {
             self.pins.push(Pin { net: p.net.clone(), metal: p.metal, rect: p.rect.translate(dx, dy) });
+        }
+        for l in &other.labels {
+            self.add_label(l.layer, &l.text, Point::new(l.at.x + dx, l.at.y + dy));
         }
     }
 

@@ -17,6 +17,8 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<Net>,
     pub instances: Vec<Instance>,
+    /// Ports that hold only a well or the substrate, and so may reach no device.
+    pub ties: Vec<Net>,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -42,7 +44,7 @@ impl std::error::Error for NetlistError {}
 
 impl Subckt {
     pub fn new(name: &str, ports: Vec<Net>) -> Subckt {
-        Subckt { name: name.to_string(), ports, instances: Vec::new() }
+        Subckt { name: name.to_string(), ports, instances: Vec::new(), ties: Vec::new() }
     }
 
     pub fn add(&mut self, name: &str, device: Device, nets: &[&Net]) {
@@ -53,7 +55,8 @@ impl Subckt {
         });
     }
 
-    /// Every instance has one net per terminal, names are unique and every port is used.
+    /// Every instance has one net per terminal, names are unique and every port but the ties is
+    /// used.
     pub fn check(&self) -> Result<(), NetlistError> {
         let mut seen = std::collections::HashSet::new();
         for i in &self.instances {
@@ -65,7 +68,7 @@ impl Subckt {
                 return Err(NetlistError::DuplicateInstance { instance: i.name.clone() });
             }
         }
-        for p in &self.ports {
+        for p in self.ports.iter().filter(|p| !self.ties.contains(p)) {
             if !self.instances.iter().any(|i| i.nets.contains(p)) {
                 return Err(NetlistError::UnusedPort { port: p.to_string() });
             }
@@ -167,6 +170,8 @@ mod tests {
         let mut c = Subckt::new("bad", vec![d.clone(), g.clone(), net("X")]);
         c.add("M1", pfet(), &[&d, &g, &d, &d]);
         assert_eq!(c.check().unwrap_err().to_string(), "port X reaches no device");
+        c.ties.push(net("X"));
+        assert!(c.check().is_ok());
         let mut c = Subckt::new("bad", vec![d.clone()]);
         c.add("M1", pfet(), &[&d, &g, &d, &d]);
         c.add("m1", pfet(), &[&d, &g, &d, &d]);

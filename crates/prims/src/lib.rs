@@ -2,6 +2,7 @@
 //! from which the schematic is written, and the drawing of those same devices with their wiring.
 
 pub mod draw;
+pub mod guard;
 pub mod mim;
 pub mod mirror;
 pub mod mos;
@@ -79,5 +80,9 @@ pub fn library() -> Result<Vec<CellView>, PrimError> {
         pair::input_pair()?.build()?,
         resistor::threshold_resistor()?.build()?,
         pnp::pnp_array()?.build()?,
+        guard::ptap_ring_cell().build()?,
+        guard::deep_nwell_ring_cell().build()?,
+        guard::guarded_timing_capacitor()?.build()?,
+        guard::guarded_input_pair()?.build()?,
     ])
 }

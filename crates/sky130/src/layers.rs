@@ -32,6 +32,8 @@ pub const MET4: Layer = layer("met4", 71, 20);
 pub const CAPM: Layer = layer("capm", 89, 44);
 pub const PNPID: Layer = layer("pnpid", 82, 44);
 pub const BOUNDARY: Layer = layer("prBoundary", 235, 4);
+// Text and marks that connect nothing: Magic reads this layer as a comment
+pub const TEXT: Layer = layer("text", 83, 44);
 // The xhigh_po resistor: its implant, and its body marker between the contact heads
 pub const URPM: Layer = layer("urpm", 79, 20);
 pub const POLY_RS: Layer = layer("poly_rs", 66, 13);
@@ -74,6 +76,7 @@ pub const DRAWING: &[Layer] = &[
     MET3, VIA3, MET4, CAPM, BOUNDARY,
     URPM, POLY_RS,
     PNPID,
+    TEXT,
 ];
 
 pub fn by_number(layer: i16, datatype: i16) -> Option<Layer> {

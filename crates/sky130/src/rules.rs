@@ -11,6 +11,10 @@ pub const NWELL_SPACE_NDIFF: Nm = Nm(340); // diff/tap.9
 pub const NWELL_ENCLOSE_NTAP: Nm = Nm(180); // diff/tap.10
 pub const NWELL_SPACE_PTAP: Nm = Nm(130); // diff/tap.11
 
+pub const DNWELL_WIDTH: Nm = Nm(3000); // dnwell.2
+pub const NWELL_OVER_DNWELL: Nm = Nm(400); // nwell.5a, n-well past the deep n-well's edge
+pub const DNWELL_ENCLOSE_NWELL_HOLE: Nm = Nm(1030); // nwell.6
+
 // Diffusion and tap
 pub const DIFF_WIDTH: Nm = Nm(150); // diff/tap.1
 pub const DIFF_SPACE: Nm = Nm(270); // diff/tap.3
