@@ -300,6 +300,14 @@ class TimingCapacitorTest(GuardRingTest):
         code, lines = self.check(drawing, "timing_capacitor")
         self.assertFailed(code, lines, "timing_capacitor ptap: FAIL, no closed p-tap ring (met1)")
 
+    def test_met1_loop_off_the_tap_ring_fails(self):
+        drawing, layers = self.timing_capacitor_case()
+        hole = grown(db.Box(0, 0, GOOD_SIZE, GOOD_SIZE), GOOD_MARGIN)
+        layers["met1"] = band(hole, -1000 - TAP, -1000)
+        drawing.draw(layers)
+        code, lines = self.check(drawing, "timing_capacitor")
+        self.assertFailed(code, lines, "timing_capacitor ptap: FAIL", "(met1)")
+
 
 class ComparatorTest(GuardRingTest):
     def test_good_rings_pass(self):
