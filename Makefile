@@ -24,7 +24,7 @@ guard-rings: views
 	$(PYTHON_EXE) rules/guard_rings.py build/gds/guarded_input_pair.gds --expect comparator
 
 rules-test:
-	$(PYTHON_EXE) -m unittest discover -s tests/cases/guard_rings -t .
+	$(PYTHON_EXE) -m unittest discover -s tests/cases/guard_rings
 
 signoff: views
 	signoff run signoff/prims.toml

@@ -8,9 +8,10 @@ writes its SPICE subcircuit, its GDS (through gds21) and its LEF (through lef21)
 description, so the three views cannot drift apart.
 
 The work is in release 0.1, the primitive library. The generator core, the two central cells
-(the charge-array mirror and the timing capacitor), the differential pair, the resistor array
-and the PNP array are drawn and signed off. The guard rings and their rule check come next,
-then the oscillator itself. Everything not built yet is listed in `signoff/pending`.
+(the charge-array mirror and the timing capacitor), the differential pair, the resistor array,
+the PNP array and the guard rings with their rule check are drawn and pass sign-off but for
+two items that the sign-off command cannot judge (below). The oscillator itself comes next.
+Everything not built yet is listed in `signoff/pending`.
 
 ## Cells
 
@@ -21,6 +22,10 @@ then the oscillator itself. Everything not built yet is listed in `signoff/pendi
 | `input_pair` | the comparator's differential pair: pfet_01v8, four fingers of W 3 um and L 4 um a side, in rows A B B A over B A A B that share a channel, a shorted dummy finger at every row end, inside an n-tap ring | `INP`, `INN`, `DP`, `DN`, `TAIL`, `BODY` | 33.2 x 16.6 um |
 | `threshold_resistor` | the plan's `R_th` of 10 MOhm: ten res_xhigh_po_0p35 segments of l = 135.605 um in series, every junction a tap, two dummy segments at each end, inside a p-tap ring | `T0` to `T10`, `VSS` | 9.7 x 141.8 um |
 | `pnp_array` | the bias core's 1:8 array: nine pnp_05v5_W3p40L3p40 of our own drawing in a 3 x 3 grid, the single device in the centre, shared p-tap collector strips and an outer p-tap ring | `E1`, `E8`, `B`, `C` | 21.6 x 21.6 um |
+| `ptap_ring` | p-tap guard ring on VSS around an empty 20 x 10 um region | `VSS` | 21.1 x 11.1 um |
+| `deep_nwell_ring` | deep-n-well guard ring on VDD around an empty 20 x 10 um region: deep n-well under the region, an n-well and n-tap band over its edge | `VDD` | 22.9 x 12.9 um |
+| `guarded_timing_capacitor` | `timing_capacitor` inside a p-tap ring, as the tile will hold it | `TOPA`, `BOTA`, `TOPB`, `BOTB`, `VSS` | 217.1 x 104.1 um |
+| `guarded_input_pair` | `input_pair` inside a deep-n-well ring and a p-tap ring, as the comparator will sit in the tile; the pair's well is on `VDD` | `INP`, `INN`, `DP`, `DN`, `TAIL`, `VDD`, `VSS` | 38.3 x 21.7 um |
 
 In `charge_mirror` the reference current is drawn out of `REF`, which ties the unit gates to the
 drain of the reference cascode. `VCAS` is the reference cascode's gate. Each output's cascode
@@ -40,6 +45,12 @@ number of segments in series or in parallel, and the PNP array any odd grid with
 dummy ring. The cells above are the instances the oscillator will use. Their design notes are
 `doc/differential_pair.md`, `doc/resistor_array.md` and `doc/pnp_array.md`.
 
+The two guard rings are drawn around any rectangle. A guarded cell marks the region it guards
+on the kit's text layer, and the rule check `rules/guard_rings.py` (KLayout Python) fails unless
+a timing capacitor has a closed p-tap ring around it and a comparator a closed deep-n-well ring
+and a closed p-tap ring, with tap, implant, contacts, li1 and met1 all closed. Their design
+note, with what the check does not judge, is `doc/guard_rings.md`.
+
 ## Results
 
 These figures come from `signoff run signoff/prims.toml` on the extracted netlists, run by
@@ -53,8 +64,13 @@ These figures come from `signoff run signoff/prims.toml` on the extracted netlis
 | `res_ratio` | within 1% | -0.024% to +0.024% over the ten segments | every corner alike |
 | `pnp_dvbe` | within 3% | +2.34% to +2.86% | worst at ss_0 |
 
-All five cells pass drc (the kit's KLayout deck and Magic's full rules), lvs with sizes and
-pins, pex and lef. The extracted wiring is 778 fF on `timing_capacitor`. A group of it reads
+All nine cells pass drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all
+but the two rings alone pass lvs with sizes and pins. The sign-off command's lvs fails a cell
+whose schematic holds no device, as `ptap_ring` and `deep_nwell_ring` are. Both rings pass lvs
+inside the guarded cells, a cargo test finds each ring alone one net with its pin, and the two
+items stay open in `signoff/pending` with reasons that start with `tool:`. The run therefore
+ends in `SIGNOFF OPEN`, and the library is not signed off while they stand. The guard-ring rule
+check passes on both guarded cells. The extracted wiring is 778 fF on `timing_capacitor`. A group of it reads
 15.305 pF in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over
 (15.7 + 0.15 um) squared for 30 units; the difference is the extracted wiring of that group.
 
@@ -75,7 +91,9 @@ commit 626b2f6 passed `.ci/run`. A test in `crates/prims/src/mim.rs` holds the s
 0.95 V rail and with its outputs disabled.
 
 The planted fault `short_cascode16` joins the source and drain of the 16 weight's cascode in
-the layout alone, and lvs fails on it, as the faults check of the same run shows.
+the layout alone, and lvs fails on it, as the faults check of the same run shows. The faults
+`no_ptap_ring` and `no_deep_nwell_ring` take a ring out of a guarded cell, and the guard-ring
+rule check fails on each.
 
 Two limits of the kit's models bear on everything simulated here. The threshold mismatch of a
 MOS device, and the PNP's, is divided by the root of the model's `mult`, which ngspice's `m`
@@ -94,11 +112,13 @@ for `make test`.
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/`: `build/gds`, `build/spice` and `build/lef` |
-| `make test` | runs the generator's tests (`cargo test`), then `signoff run signoff/prims.toml` |
+| `make test` | runs the generator's tests (`cargo test`), the rule check's own tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml` |
 
 `make refresh` copies the small views just built over the committed ones in `views/`, which the
-`rebuilt` check compares with every build. `.ci/run` installs what CI needs, runs `make test`
-and prints `signoff/pending`.
+`rebuilt` check compares with every build. `make guard-rings` runs the guard-ring rule check
+and `make rules-test` its tests, with the Python named by `PYTHON_EXE`, which must import
+KLayout's module. `.ci/run` installs what CI needs, runs `make test` and prints
+`signoff/pending`.
 
 ## Tools
 
@@ -107,6 +127,7 @@ and prints `signoff/pending`.
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, the specification rows on the extracted netlists, the planted faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` and nothing is signed off. |
 | Rust (cargo) | the generator |
 | ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests |
+| Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
 | the sky130A kit under `PDK_ROOT` | models, decks and layers |
 
 The crates gds21 and lef21 are used as named, at version 0.2.0 from crates.io. lef21 0.2.0
@@ -119,12 +140,14 @@ the writer in `crates/layout/src/lef.rs` mends that line.
 |---|---|
 | `crates/units` | lengths in integer nanometres on the 5 nm grid; W, L, multiplier and finger count as distinct types; terminals and net names |
 | `crates/sky130` | GDS layers, the drawing rules used, the six device kinds with model names and legal sizes |
-| `crates/layout` | rectangles, cells and pins; GDS out and back through gds21, LEF out and back through lef21 |
+| `crates/layout` | rectangles, cells, pins and texts; GDS out and back through gds21, LEF out and back through lef21 |
 | `crates/netlist` | SPICE subcircuits with the kit's device names |
-| `crates/prims` | the primitives: MOS rows and channels, the binary mirror, the MiM array, the differential pair, the resistor array, the PNP array |
+| `crates/prims` | the primitives: MOS rows and channels, the binary mirror, the MiM array, the differential pair, the resistor array, the PNP array, the guard rings and the guarded cells |
 | `crates/forge` | the command line that writes every view, and the tests across views |
 | `benches` | ngspice decks for the specification rows, fed from `{vdd}` |
 | `signoff` | the sign-off configuration, the locked limits files and the pending list |
+| `rules` | the project's own layout rule checks in KLayout Python: the guard-ring check |
+| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases |
 | `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
 | `views` | the committed LEF and SPICE views, written by `forge` |
 | `doc` | the design review table, and design notes on each cell with the small study decks behind them |
