@@ -70,7 +70,8 @@ whose schematic holds no device, as `ptap_ring` and `deep_nwell_ring` are. Both 
 inside the guarded cells, a cargo test finds each ring alone one net with its pin, and the two
 items stay open in `signoff/pending` with reasons that start with `tool:`. The run therefore
 ends in `SIGNOFF OPEN`, and the library is not signed off while they stand. The guard-ring rule
-check passes on both guarded cells. The extracted wiring is 778 fF on `timing_capacitor`. A group of it reads
+check passes on both guarded cells. These figures of the rings come from `.ci/run` on a clean
+clone of commit 8d5afad. The extracted wiring is 778 fF on `timing_capacitor`. A group of it reads
 15.305 pF in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over
 (15.7 + 0.15 um) squared for 30 units; the difference is the extracted wiring of that group.
 
@@ -105,7 +106,7 @@ res_xhigh_po body, so every simulation holds the resistors flat over temperature
 The generator wrote all views of the first two cells in a median of 9 ms of wall time and 8 ms
 of CPU time (10 runs after one warm-up, release build of commit 5b1e32e,
 `target/release/forge build --out DIR`). The run of `.ci/run` at 626b2f6 took 81 s
-for `make test`.
+for `make test`, and the run at 8d5afad, with the four ring cells and the rule check, 68 s.
 
 ## Commands
 

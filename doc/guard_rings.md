@@ -91,8 +91,8 @@ The check does not judge everything a ring should be:
 
 ## Results
 
-These come from the `.ci/run` of the commit that brought the rings in (its record is in the
-README). All four cells pass drc (the kit's KLayout deck and Magic's full rules), pex and lef.
+These come from `.ci/run` on a clean clone of commit 8d5afad, which ran the rule check, its 32
+tests and `signoff run signoff/prims.toml`. All four cells pass drc (the kit's KLayout deck and Magic's full rules), pex and lef.
 Both guarded cells pass lvs with the rings in them. The rings alone fail signoff's lvs, which
 refuses a cell whose schematic holds no device, and Magic extracts each of them as its one port
 and nothing more. Both stay as `tool:` rows in `signoff/pending`, and a cargo test stands in
