@@ -68,7 +68,8 @@ def run(arguments):
     regions = marked_regions(layout, top)
     passed = True
     for name, marker in regions.items():
-        passed = judge(name, marker, layers, layout.dbu) and passed
+        others = db.Region([other for key, other in regions.items() if key != name])
+        passed = judge(name, marker, others, layers, layout.dbu) and passed
     for name in arguments.expect:
         if name not in regions:
             print(f"error: expected region {name} is not marked in {arguments.gds}")
@@ -152,35 +153,35 @@ def point_text(point, dbu):
 
 # Judging
 
-def judge(name, marker, layers, dbu):
+def judge(name, marker, others, layers, dbu):
     if name not in REQUIREMENTS:
         known = ", ".join(REQUIREMENTS)
         print(f"{name}: FAIL, unknown region name (known names: {known})")
         return False
     passed = True
     for kind in REQUIREMENTS[name]:
-        ok, detail = RING_CHECKS[kind](db.Region(marker), layers, dbu)
+        ok, detail = RING_CHECKS[kind](db.Region(marker), others, layers, dbu)
         print(f"{name} {kind}: {'pass' if ok else 'FAIL'}, {detail}")
         passed = passed and ok
     return passed
 
 
-def ptap_check(marker, layers, dbu):
+def ptap_check(marker, others, layers, dbu):
     ring = (layers["tap"] & layers["psdm"]) - layers["nwell"] - layers["dnwell"]
-    ok, detail, open_layer = tap_ring(ring, marker, layers, dbu)
+    ok, detail, open_layer = tap_ring(ring, marker, others, layers, dbu)
     if ok:
         return True, detail
     return False, f"no closed p-tap ring ({open_layer}) around the region{detail}"
 
 
-def dnwell_check(marker, layers, dbu):
+def dnwell_check(marker, others, layers, dbu):
     well = covering_polygon(layers["dnwell"], marker)
     if well is None:
         return False, "no closed deep-n-well ring (no dnwell covers the region)"
     if not edge_covered(well, layers["nwell"], dbu):
         return False, "no closed deep-n-well ring (nwell does not cover the dnwell edge)"
     ring = layers["tap"] & layers["nsdm"] & layers["nwell"]
-    ok, detail, open_layer = tap_ring(ring, marker, layers, dbu)
+    ok, detail, open_layer = tap_ring(ring, marker, others, layers, dbu)
     if ok:
         return True, detail
     return False, f"no closed deep-n-well ring (n-tap ring: {open_layer}){detail}"
@@ -203,11 +204,16 @@ def edge_covered(well, nwell, dbu):
     return (band - nwell).is_empty()
 
 
-def tap_ring(ring, marker, layers, dbu):
+def tap_ring(ring, marker, others, layers, dbu):
     """Returns whether a ring passed, the figures or the margin of the best ring, and the first
     layer open on the best ring ("tap" when no tap ring holds the region)."""
     best = (-1, "", "tap")
+    shared = [hole for _, hole, _ in rings_around(ring, marker, dbu) if not own(hole, others)]
+    if shared:
+        best = (-1, ", and the tap ring around it holds another marked region too", "tap")
     for polygon, hole, margin in rings_around(ring, marker, dbu):
+        if not own(hole, others):
+            continue
         closed_count, open_layer = first_open_layer(polygon, hole, layers, dbu)
         if open_layer is None:
             return True, pass_detail(polygon, hole, margin, layers, dbu), None
@@ -222,6 +228,11 @@ def rings_around(ring, marker, dbu):
             margin = distance(marker, hole) * dbu
             if margin > 0:
                 yield polygon, hole, margin
+
+
+def own(hole, others):
+    """A ring guards its own region alone: one around two marked regions counts for neither."""
+    return (others & db.Region(hole)).is_empty()
 
 
 def holes(region):

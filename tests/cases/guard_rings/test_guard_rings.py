@@ -407,6 +407,29 @@ class TwoRegionTest(GuardRingTest):
                     self.line(lines, f"{good} ptap: pass")
 
 
+class SharedRingTest(GuardRingTest):
+    def draw_shared(self, without):
+        """A timing capacitor and a comparator side by side inside one p-tap ring, with the
+        own p-tap ring of `without` left out."""
+        drawing = Drawing()
+        capacitor = drawing.timing_capacitor((0, 0), 3000, size=6000)
+        comparator = drawing.comparator((40000, 0), ntap_margin=1500, ptap_margin=4000)
+        for name, layers in (("timing_capacitor", capacitor), ("comparator", comparator)):
+            if name != without:
+                drawing.draw(layers)
+        drawing.draw(tap_ring(db.Box(-8000, -8000, 56000, 14000)))
+        return drawing
+
+    def test_one_ring_around_two_regions_counts_for_neither(self):
+        names = ("timing_capacitor", "comparator")
+        for without in names:
+            with self.subTest(without=without):
+                code, lines = self.check(self.draw_shared(without), *names)
+                self.assertFailed(code, lines, f"{without} ptap: FAIL", "holds another marked region")
+                other = [name for name in names if name != without][0]
+                self.line(lines, f"{other} ptap: pass")
+
+
 class InputTest(GuardRingTest):
     def test_missing_gds_fails(self):
         path = os.path.join(self.folder.name, "absent.gds")

@@ -67,7 +67,8 @@ A p-tap ring is tap under psdm, off n-well and deep n-well, merged into one shap
 holds the whole region. Within that shape, li1 and met1 must each close a loop around the
 region, and so must the licons and the mcons, where two cuts count as joined when they are at
 most 0.5 um apart. That is less than one missing cut at the pitch drawn here (0.51 um for licon,
-0.55 um for mcon). A deep-n-well ring needs one deep n-well that covers the region, n-well over
+0.55 um for mcon). A ring must guard its region alone: one whose hole holds another marked
+region counts for neither. A deep-n-well ring needs one deep n-well that covers the region, n-well over
 the whole outline of that deep n-well, and an n-tap ring closed as a p-tap ring is. The check
 prints a line for each region and ring, with the margin from the region to the ring and the
 largest gap between cuts, and ends in `guard rings: PASS` or `guard rings: FAIL`. A missing or
@@ -77,13 +78,15 @@ unknown name and an expected name that is not marked each fail with a message.
 The check's own tests in `tests/cases/guard_rings/` draw each case with KLayout into a temporary
 folder and run the check on it (`make rules-test`). They cover a gap just past each limit and
 one just inside it, rings of the wrong kind, two regions with unequal margins in both orders,
-a broken ring in either of two regions, and the missing and garbled inputs.
+a broken ring in either of two regions, one ring around two regions, and the missing and
+garbled inputs.
 
 The check does not judge everything a ring should be:
 
-- Any ring that encloses the region counts. A p-tap ring around the whole tile would pass the
-  timing capacitor with its own ring taken out, and only the printed margin would show it. The
-  plan sets no limit on that margin.
+- A ring that encloses a marked region and other circuits counts. A ring around two marked
+  regions counts for neither, but a p-tap ring around the timing capacitor and the logic row
+  would pass the capacitor with its own ring taken out, and only the printed margin would show
+  it. The plan sets no limit on that margin.
 - Each layer is judged as a loop of its own. Nothing checks that a licon lies under li1, or that
   an mcon lands on li1 and met1. Which net a ring is on, and its widths and spacings, are left to
   lvs and drc.
