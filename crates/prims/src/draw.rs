@@ -77,16 +77,22 @@ pub fn with_min_area(r: Rect, min_area: i64) -> Rect {
 /// Width of a tap ring's side: one licon with its tap enclosure on both sides.
 pub const TAP_RING_WIDTH: Nm = Nm(LICON_SIZE.0 + 2 * TAP_ENCLOSE_LICON.0);
 
-/// A tap ring just outside `inner`, drawn as tap, li1 and licons on each side. Returns the
-/// sides: bottom and top run the full width, left and right between them.
-pub fn tap_ring(cell: &mut Cell, inner: Rect) -> [Rect; 4] {
-    let outer = inner.grow(TAP_RING_WIDTH);
-    let sides = [
+/// The sides of a band `width` wide just outside `inner`: bottom and top run the full width,
+/// left and right between them.
+pub fn frame(inner: Rect, width: Nm) -> [Rect; 4] {
+    let outer = inner.grow(width);
+    [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
         Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
         Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
         Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
+    ]
+}
+
+/// A tap ring just outside `inner`, drawn as tap, li1 and licons on each side. Returns the
+/// sides: bottom and top run the full width, left and right between them.
+pub fn tap_ring(cell: &mut Cell, inner: Rect) -> [Rect; 4] {
+    let sides = frame(inner, TAP_RING_WIDTH);
     for s in &sides {
         cell.add(TAP, *s);
         cell.add(LI, *s);

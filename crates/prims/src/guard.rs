@@ -9,7 +9,7 @@
 //! kit's text layer, which connects nothing. The rule check in rules/ reads that mark and
 //! judges the rings around it.
 
-use crate::draw::{cut_array, tap_ring, MCON_CUT, TAP_RING_WIDTH};
+use crate::draw::{cut_array, frame, tap_ring, MCON_CUT, TAP_RING_WIDTH};
 use crate::{net, parameter_error, CellView, PrimError};
 use layout::lef::PortUse;
 use layout::{Cell, Rect};
@@ -87,17 +87,6 @@ fn check_clear(cell: &Cell, band: &[Rect], also: &[Layer]) -> Result<(), PrimErr
     Ok(())
 }
 
-/// The sides of a band of tap ring width just outside `inner`, as tap_ring draws them.
-fn band(inner: Rect) -> [Rect; 4] {
-    let outer = inner.grow(TAP_RING_WIDTH);
-    [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ]
-}
-
 /// A tap band just outside `inner` under `implant`, with li1, mcons and met1 over every side and
 /// a pin on the middle of the bottom side.
 fn tap_band(cell: &mut Cell, inner: Rect, implant: Layer, tie: &Net) {
@@ -117,7 +106,7 @@ fn tap_band(cell: &mut Cell, inner: Rect, implant: Layer, tie: &Net) {
 /// Draws a p-tap ring on `tie` just outside `inner`, and returns its outer edge.
 pub fn ptap_ring(cell: &mut Cell, inner: Rect, tie: &Net) -> Result<Rect, PrimError> {
     check_region(&cell.name, inner)?;
-    check_clear(cell, &band(inner), &[NWELL, DNWELL])?;
+    check_clear(cell, &frame(inner, TAP_RING_WIDTH), &[NWELL, DNWELL])?;
     tap_band(cell, inner, PSDM, tie);
     Ok(inner.grow(TAP_RING_WIDTH))
 }
@@ -133,20 +122,13 @@ pub fn deep_nwell_ring(cell: &mut Cell, inner: Rect, tie: &Net) -> Result<Rect, 
         ));
     }
     let tap_inner = inner.grow(NTAP_INSET);
-    let outer = inner.grow(NWELL_BAND);
-    let nwell_band = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
-    check_clear(cell, &band(tap_inner), &[DNWELL])?;
-    for s in &nwell_band {
+    check_clear(cell, &frame(tap_inner, TAP_RING_WIDTH), &[DNWELL])?;
+    for s in &frame(inner, NWELL_BAND) {
         cell.add(NWELL, *s);
     }
     cell.add(DNWELL, inner.grow(DNWELL_ENCLOSE_NWELL_HOLE));
     tap_band(cell, tap_inner, NSDM, tie);
-    Ok(outer)
+    Ok(inner.grow(NWELL_BAND))
 }
 
 /// Marks `region` as guarded, for the rule check: a rectangle and the text `guard:NAME`.
