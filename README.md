@@ -64,16 +64,17 @@ These figures come from `signoff run signoff/prims.toml` on the extracted netlis
 | `res_ratio` | within 1% | -0.024% to +0.024% over the ten segments | every corner alike |
 | `pnp_dvbe` | within 3% | +2.34% to +2.86% | worst at ss_0 |
 
-All nine cells pass drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all
-but the two rings alone pass lvs with sizes and pins. The sign-off command's lvs fails a cell
-whose schematic holds no device, as `ptap_ring` and `deep_nwell_ring` are. Both rings pass lvs
-inside the guarded cells, a cargo test finds each ring alone one net with its pin, and the two
-items stay open in `signoff/pending` with reasons that start with `tool:`. The run therefore
-ends in `SIGNOFF OPEN`, and the library is not signed off while they stand. The guard-ring rule
-check passes on both guarded cells. These figures of the rings come from `.ci/run` on a clean
-clone of commit 8d5afad. The extracted wiring is 778 fF on `timing_capacitor`. A group of it reads
-15.305 pF in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over
+The five cells of the table pass drc (the kit's KLayout deck and Magic's full rules), lvs with
+sizes and pins, pex and lef. The extracted wiring is 778 fF on `timing_capacitor`. A group of it
+reads 15.305 pF in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over
 (15.7 + 0.15 um) squared for 30 units; the difference is the extracted wiring of that group.
+
+In the `.ci/run` of a clean clone of commit dce4ea4, the four ring cells pass drc, pex and lef
+too, and both guarded cells pass lvs with their rings. The sign-off command's lvs fails a cell
+whose schematic holds no device, as `ptap_ring` and `deep_nwell_ring` are. A cargo test finds
+each ring alone one net with its pin, and the two items stay open in `signoff/pending` with
+reasons that start with `tool:`. The run therefore ends in `SIGNOFF OPEN`, and the library is
+not signed off while they stand. The guard-ring rule check passes on both guarded cells.
 
 The Magic of this machine (8.3.629) crashed in the drc check of `.ci/run` on four of the five
 clean clones made of commits 66134da and 4250355, which draw the same layout, with a
@@ -86,7 +87,9 @@ the path of the clone. The timing capacitor's plate edges that face the other gr
 out over half their height, which keeps every such edge beside at most four rows. On the
 flattened layout of the drc check, `doc/study/run_magic_capm11.sh` (Magic under gdb) then
 counts no read past the list, where commit 4250355 counted 72, and three clean clones of
-commit 626b2f6 passed `.ci/run`. A test in `crates/prims/src/mim.rs` holds the steps.
+commit 626b2f6 passed `.ci/run`. A test in `crates/prims/src/mim.rs` holds the steps. With
+the guarded capacitor in the drc check too (the layouts of commit dce4ea4), the study again
+counts no read past the list.
 
 `doc/charge_mirror.md` explains the mirror's sizing and gives its figures on the oscillator's
 0.95 V rail and with its outputs disabled.
@@ -106,7 +109,7 @@ res_xhigh_po body, so every simulation holds the resistors flat over temperature
 The generator wrote all views of the first two cells in a median of 9 ms of wall time and 8 ms
 of CPU time (10 runs after one warm-up, release build of commit 5b1e32e,
 `target/release/forge build --out DIR`). The run of `.ci/run` at 626b2f6 took 81 s
-for `make test`, and the run at 8d5afad, with the four ring cells and the rule check, 68 s.
+for `make test`, and the run at dce4ea4, with the four ring cells and the rule check, 83 s.
 
 ## Commands
 

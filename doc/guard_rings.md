@@ -94,7 +94,7 @@ The check does not judge everything a ring should be:
 
 ## Results
 
-These come from `.ci/run` on a clean clone of commit 8d5afad, which ran the rule check, its 32
+These come from `.ci/run` on a clean clone of commit dce4ea4, which ran the rule check, its 33
 tests and `signoff run signoff/prims.toml`. All four cells pass drc (the kit's KLayout deck and Magic's full rules), pex and lef.
 Both guarded cells pass lvs with the rings in them. The rings alone fail signoff's lvs, which
 refuses a cell whose schematic holds no device, and Magic extracts each of them as its one port
