@@ -241,14 +241,12 @@ impl GuardedCell {
         let mut cell = Cell::new(name);
         let region = self.inner.layout.bounding_box().ok_or_else(|| parameter_error(name, "the inner cell is empty"))?;
         cell.merge(&self.inner.layout, Nm::ZERO, Nm::ZERO);
-        if self.in_deep_nwell() {
-            // the well pin's net is the ring's now; the ring's pin names it
-            cell.pins.retain(|p| Some(&p.net) != self.well_port.as_ref());
-            if self.well_port.is_some() {
-                // n-well over the whole region joins the inner well to the ring's band, so no
-                // isolated p-well is left floating between them
-                cell.add(NWELL, region);
-            }
+        if let (true, Some(well)) = (self.in_deep_nwell(), &self.well_port) {
+            // the well's net is the ring's now, and the ring's pin names it. N-well over the
+            // whole region joins the inner well to the ring's band, so no isolated p-well is
+            // left floating between them.
+            cell.pins.retain(|p| &p.net != well);
+            cell.add(NWELL, region);
         }
         mark_region(&mut cell, &self.region, region);
         let mut inner = region;
@@ -269,24 +267,22 @@ impl GuardedCell {
                 ports.push(p);
             }
         }
-        let mut uses: Vec<(String, PortUse)> =
-            self.inner.uses.iter().filter(|(n, _)| ports.iter().any(|p| p.as_str() == n)).cloned().collect();
         let mut sch = Subckt::new(name, Vec::new());
         for ring in &self.rings {
             let tie = ring.kind.net();
             if !ports.contains(&tie) {
                 ports.push(tie.clone());
-                uses.push((tie.to_string(), ring.kind.port_use()));
             }
             sch.ties.push(tie);
         }
-        if let Some(w) = &self.well_port {
-            if self.in_deep_nwell() {
-                uses.retain(|(n, _)| n != w.as_str());
-                uses.retain(|(n, _)| n != "VDD");
-                uses.push(("VDD".into(), PortUse::Power));
-            }
-        }
+        let uses = ports
+            .iter()
+            .map(|p| {
+                let ring = self.rings.iter().find(|r| r.kind.net() == *p).map(|r| r.kind.port_use());
+                let inner = self.inner.uses.iter().find(|(n, _)| n == p.as_str()).map(|(_, u)| *u);
+                (p.to_string(), ring.or(inner).unwrap_or(PortUse::Signal))
+            })
+            .collect();
         sch.ports = ports;
         for i in &self.inner.schematic.instances {
             let nets: Vec<Net> = i.nets.iter().map(|n| self.rename(n)).collect();
