@@ -69,7 +69,7 @@ sizes and pins, pex and lef. The extracted wiring is 778 fF on `timing_capacitor
 reads 15.305 pF in the `mim` bench at tt_27, against 15.073 pF from the kit's 2 fF/um2 over
 (15.7 + 0.15 um) squared for 30 units; the difference is the extracted wiring of that group.
 
-In the `.ci/run` of a clean clone of commit dce4ea4, the four ring cells pass drc, pex and lef
+In the `.ci/run` of a clean clone of commit 8706738, the four ring cells pass drc, pex and lef
 too, and both guarded cells pass lvs with their rings. The sign-off command's lvs fails a cell
 whose schematic holds no device, as `ptap_ring` and `deep_nwell_ring` are. A cargo test finds
 each ring alone one net with its pin, and the two items stay open in `signoff/pending` with
@@ -109,7 +109,7 @@ res_xhigh_po body, so every simulation holds the resistors flat over temperature
 The generator wrote all views of the first two cells in a median of 9 ms of wall time and 8 ms
 of CPU time (10 runs after one warm-up, release build of commit 5b1e32e,
 `target/release/forge build --out DIR`). The run of `.ci/run` at 626b2f6 took 81 s
-for `make test`, and the run at dce4ea4, with the four ring cells and the rule check, 83 s.
+for `make test`, and the run at 8706738, with the four ring cells and the rule check, 75 s.
 
 ## Commands
 

@@ -34,7 +34,8 @@ which is an implant's space beyond its enclosure of the tap.
 ## Cells
 
 Four cells are signed off in `signoff/prims.toml`. The two rings alone guard an empty region of
-20 x 10 um. The two guarded cells hold a signed-off cell as it will sit in the tile.
+20 x 10 um. The two guarded cells hold a signed-off cell as it will sit in the tile. The sizes are
+those that the lef check of the sign-off run under Results reports.
 
 | cell | what it holds | ports | size |
 |---|---|---|---|
@@ -48,7 +49,8 @@ whole of the pair's box, so the pair's own well, its straps and the ring's band 
 and no isolated p-well is left floating between them. The comparator's NMOS devices will sit in
 isolated p-well inside the same ring with taps of their own, which is drawn with the comparator.
 
-The rings cost 976 um2 around the timing capacitor and 281 um2 around the pair, against 2,200
+In the sign-off run under Results, the rings cost 976 um2 around the timing capacitor and 281 um2
+around the pair, against 2,200
 um2 for all guard rings in the plan's area budget. The comparator is larger than its pair, so its
 rings will cost more.
 
@@ -94,7 +96,7 @@ The check does not judge everything a ring should be:
 
 ## Results
 
-These come from `.ci/run` on a clean clone of commit dce4ea4, which ran the rule check, its 33
+These come from `.ci/run` on a clean clone of commit 8706738, which ran the rule check, its 33
 tests and `signoff run signoff/prims.toml`. All four cells pass drc (the kit's KLayout deck and Magic's full rules), pex and lef.
 Both guarded cells pass lvs with the rings in them. The rings alone fail signoff's lvs, which
 refuses a cell whose schematic holds no device, and Magic extracts each of them as its one port
