@@ -1,89 +1,106 @@
 * mirror: each binary-weighted output against its ideal multiple of the unit current
-* The reference takes 32 units of 17.2 pA. Every cascode gate is on, at the reference gate
-* voltage less 0.2 V, which leaves the units about 0.2 V of drain-source voltage. The outputs
-* are held at mid-supply by the sources that read their currents. A second operating point,
-* printed as rail_error_pct, runs the mirror as the oscillator does: on a 0.95 V rail with the
-* outputs at 0.3 V, the middle of the ramp. A third, printed as off_current_pa, pulls every
-* cascode gate up to the rail, as a disabled output is, and reads what each output still passes.
-
-.param unit_current = 17.2p
-.param reference_units = 32
+* The mirror runs as in the oscillator: on the 0.95 V quiet rail, a reference of 32 units of
+* 11.47 pA, and the outputs held by the sources that read their currents at the two ends of the
+* ramp, 0.2 V and 0.444 V (the threshold at 60 C). Every cascode gate is on, at the unit gate
+* less 0.2 V but never below 0.09 V. The same is repeated on a rail sagged to 0.85 V, where the
+* floor takes over at the slow corners. off_current_pa pulls every enable up to the rail, as a
+* disabled output is. coupling_ff is the capacitance from each output to the rail, the cascode
+* bias and each enable, read as the output's current with a 1 V .ac source on that port alone.
 
 XDUT vdda ref vcas en32 en16 en8 en4 en2 en1 out32 out16 out8 out4 out2 out1 charge_mirror
-VDDA vdda 0 {vdd}
-IREF ref 0 {reference_units*unit_current}
-BBIAS bias 0 v = v(ref) - 0.2
-VVCAS vcas bias 0
-VDISABLE disable 0 0
-BEN32 en32 0 v = v(disable) > 0.5 ? v(vdda) : v(bias)
-BEN16 en16 0 v = v(disable) > 0.5 ? v(vdda) : v(bias)
-BEN8 en8 0 v = v(disable) > 0.5 ? v(vdda) : v(bias)
-BEN4 en4 0 v = v(disable) > 0.5 ? v(vdda) : v(bias)
-BEN2 en2 0 v = v(disable) > 0.5 ? v(vdda) : v(bias)
-BEN1 en1 0 v = v(disable) > 0.5 ? v(vdda) : v(bias)
-VOUT32 out32 0 {vdd/2}
-VOUT16 out16 0 {vdd/2}
-VOUT8 out8 0 {vdd/2}
-VOUT4 out4 0 {vdd/2}
-VOUT2 out2 0 {vdd/2}
-VOUT1 out1 0 {vdd/2}
+Vvdda vdda 0 0.95
+IREF ref 0 0
+Vvcas vcas 0 0.2
+Ven32 en32 0 0.2
+Ven16 en16 0 0.2
+Ven8 en8 0 0.2
+Ven4 en4 0 0.2
+Ven2 en2 0 0.2
+Ven1 en1 0 0.2
+Vout32 out32 0 0.2
+Vout16 out16 0 0.2
+Vout8 out8 0 0.2
+Vout4 out4 0 0.2
+Vout2 out2 0 0.2
+Vout1 out1 0 0.2
 
 .control
 set num_threads=1
+let unit_current = 11.47e-12
+let reference_current = 32*unit_current
+alter IREF dc = $&reference_current
+* the coupling sum lives in the const plot, which every analysis can see
+let total = 0
+set units = ( 32 16 8 4 2 1 )
+set enables = ( vcas en32 en16 en8 en4 en2 en1 )
+foreach rail 0.95 0.85
+  alter Vvdda dc = $rail
+  foreach ramp 0.2 0.444
+    foreach out $units
+      alter vout$out dc = $ramp
+    end
+    * cascode bias from the unit gate, settled over three passes
+    foreach pass 1 2 3
+      op
+      let bias = v(ref) - 0.2
+      if bias < 0.09
+        let bias = 0.09
+      end
+      foreach port $enables
+        alter v$port dc = $&bias
+      end
+    end
+    op
+    echo rail $rail V, outputs at $ramp V
+    print v(vdda) v(ref) v(vcas)
+    let cascode_source_v = v(xdut.d32)
+    print cascode_source_v
+    let cascode_source_v = v(xdut.d1)
+    print cascode_source_v
+    foreach out $units
+      let ratio_error_pct = 100*(i(vout$out)/($out*unit_current) - 1)
+      print ratio_error_pct
+    end
+  end
+end
+
+* disabled: every enable on the rail, outputs at the top of the ramp
+alter Vvdda dc = 0.95
+foreach out $units
+  alter ven$out dc = 0.95
+end
 op
-print v(vdda) v(ref) v(bias)
-let ratio_error_pct = 100*(i(VOUT32)/(32*17.2e-12) - 1)
-print ratio_error_pct
-let ratio_error_pct = 100*(i(VOUT16)/(16*17.2e-12) - 1)
-print ratio_error_pct
-let ratio_error_pct = 100*(i(VOUT8)/(8*17.2e-12) - 1)
-print ratio_error_pct
-let ratio_error_pct = 100*(i(VOUT4)/(4*17.2e-12) - 1)
-print ratio_error_pct
-let ratio_error_pct = 100*(i(VOUT2)/(2*17.2e-12) - 1)
-print ratio_error_pct
-let ratio_error_pct = 100*(i(VOUT1)/(1*17.2e-12) - 1)
-print ratio_error_pct
-alter VDDA dc = 0.95
-alter VOUT32 dc = 0.3
-alter VOUT16 dc = 0.3
-alter VOUT8 dc = 0.3
-alter VOUT4 dc = 0.3
-alter VOUT2 dc = 0.3
-alter VOUT1 dc = 0.3
-op
-print v(vdda) v(ref) v(bias)
-* the cascode sources of the densest and the sparsest output
-let cascode_source_v = v(xdut.d32)
-print cascode_source_v
-let cascode_source_v = v(xdut.d1)
-print cascode_source_v
-let rail_error_pct = 100*(i(VOUT32)/(32*17.2e-12) - 1)
-print rail_error_pct
-let rail_error_pct = 100*(i(VOUT16)/(16*17.2e-12) - 1)
-print rail_error_pct
-let rail_error_pct = 100*(i(VOUT8)/(8*17.2e-12) - 1)
-print rail_error_pct
-let rail_error_pct = 100*(i(VOUT4)/(4*17.2e-12) - 1)
-print rail_error_pct
-let rail_error_pct = 100*(i(VOUT2)/(2*17.2e-12) - 1)
-print rail_error_pct
-let rail_error_pct = 100*(i(VOUT1)/(1*17.2e-12) - 1)
-print rail_error_pct
-* disabled: every enable follows the rail
-alter VDISABLE dc = 1
-op
-let off_current_pa = i(VOUT32)*1e12
-print off_current_pa
-let off_current_pa = i(VOUT16)*1e12
-print off_current_pa
-let off_current_pa = i(VOUT8)*1e12
-print off_current_pa
-let off_current_pa = i(VOUT4)*1e12
-print off_current_pa
-let off_current_pa = i(VOUT2)*1e12
-print off_current_pa
-let off_current_pa = i(VOUT1)*1e12
-print off_current_pa
+foreach out $units
+  let off_current_pa = i(vout$out)*1e12
+  print off_current_pa
+end
+
+* coupling at 100 kHz, enables on and the ramp at 0.2 V
+foreach out $units
+  alter vout$out dc = 0.2
+end
+foreach pass 1 2 3
+  op
+  let bias = v(ref) - 0.2
+  if bias < 0.09
+    let bias = 0.09
+  end
+  foreach port $enables
+    alter v$port dc = $&bias
+  end
+end
+foreach port vdda $enables
+  alter v$port acmag = 1
+  ac lin 1 100k 100k
+  foreach out $units
+    echo coupling from out$out to $port
+    let coupling_ff = imag(i(vout$out))/(2*pi*1e5)*1e15
+    print coupling_ff
+    let const.total = const.total + coupling_ff
+  end
+  alter v$port acmag = 0
+end
+let ramp_coupling_ff = const.total
+print ramp_coupling_ff
 .endc
 .end
