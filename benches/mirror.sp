@@ -75,7 +75,7 @@ foreach out $units
   print off_current_pa
 end
 
-* coupling at 100 kHz, enables on and the ramp at 0.2 V
+* enables on and the ramp at 0.2 V again
 foreach out $units
   alter vout$out dc = 0.2
 end
@@ -89,6 +89,15 @@ foreach pass 1 2 3
     alter v$port dc = $&bias
   end
 end
+
+* each output's error under its own name, for the mismatch run
+op
+foreach out $units
+  let output{$out}_error_pct = 100*(i(vout$out)/($out*unit_current) - 1)
+  print output{$out}_error_pct
+end
+
+* coupling at 100 kHz
 foreach port vdda $enables
   alter v$port acmag = 1
   ac lin 1 100k 100k
