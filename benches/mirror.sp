@@ -5,9 +5,10 @@
 * less 0.2 V but never below 0.09 V. The same is repeated on a rail sagged to 0.85 V, where the
 * floor takes over at the slow corners. off_current_pa pulls every enable up to the rail, as a
 * disabled output is. coupling_ff is the capacitance from each output to the rail, the cascode
-* bias and each enable, read as the output's current with a 1 V .ac source on that port alone.
+* bias and each enable, read as the output's current with a 1 V .ac source on that port alone,
+* and ramp_coupling_ff their sum, all that the joined outputs see of nodes that follow the rail.
 
-XDUT vdda ref vcas en32 en16 en8 en4 en2 en1 out32 out16 out8 out4 out2 out1 charge_mirror
+XDUT vdda 0 ref vcas en32 en16 en8 en4 en2 en1 out32 out16 out8 out4 out2 out1 charge_mirror
 Vvdda vdda 0 0.95
 IREF ref 0 0
 Vvcas vcas 0 0.2
@@ -97,7 +98,12 @@ foreach out $units
   print output{$out}_error_pct
 end
 
-* coupling at 100 kHz
+* coupling at 100 kHz, every output disabled as the off groups are at code 0, so that what is
+* read is capacitance and not the cascodes' gain
+foreach out $units
+  alter ven$out dc = 0.95
+end
+op
 foreach port vdda $enables
   alter v$port acmag = 1
   ac lin 1 100k 100k

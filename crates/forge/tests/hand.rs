@@ -84,13 +84,98 @@ fn mim_bench_reads_each_group_as_the_kit_area_capacitance() {
 fn mirror_bench_reads_each_output_near_its_multiple() {
     let cell = prims::mirror::charge_mirror().unwrap().build().unwrap();
     let values = run_bench("mirror.sp", &cell, &PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_mirror"));
+    // two rails and two ramp voltages, six outputs each
     let errors = value(&values, "ratio_error_pct");
-    assert_eq!(errors.len(), 6);
-    // Against 32, 16, ... 1 times 17.2 pA: a factor of two or a current of the wrong sense
+    assert_eq!(errors.len(), 24);
+    // Against 32, 16, ... 1 times 11.47 pA: a factor of two or a current of the wrong sense
     // reads as 100% or more.
     for e in &errors {
         assert!(e.abs() < 2.0, "ratio error {e}%");
     }
+    for units in [32, 16, 8, 4, 2, 1] {
+        let e = value(&values, &format!("output{units}_error_pct"));
+        assert_eq!(e.len(), 1);
+        assert!(e[0].abs() < 2.0, "output {units}: {e:?}%");
+    }
+}
+
+/// Where the mirror bench prints the coupling from one output to one port.
+fn coupling_index(port: &str, units: u32) -> usize {
+    let ports = ["vdda", "vcas", "en32", "en16", "en8", "en4", "en2", "en1"];
+    let outputs = [32, 16, 8, 4, 2, 1];
+    ports.iter().position(|p| *p == port).unwrap() * outputs.len() + outputs.iter().position(|u| *u == units).unwrap()
+}
+
+#[test]
+fn mirror_coupling_reads_the_cascode_drains_by_hand() {
+    let cell = prims::mirror::charge_mirror().unwrap().build().unwrap();
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_mirror_coupling");
+    let plain = run_bench("mirror.sp", &cell, &dir);
+    let coupling = value(&plain, "coupling_ff");
+    assert_eq!(coupling.len(), 48);
+    // The schematic gives no drain area, so OUT32 sees the rail through the gate-edge junction
+    // of its eight cascode fingers alone: cjswgs of the kit's pfet_01v8 at tt, 0.75 V reversed
+    // (ramp at 0.2 V, well at 0.95 V), over 8 x 0.5 um.
+    let (cjswgs, pbswgs, mjswgs): (f64, f64, f64) = (2.39155046e-10, 1.4338, 0.9274);
+    let edge_ff = 1e15 * 8.0 * 0.5e-6 * cjswgs * (1.0 + 0.75 / pbswgs).powf(-mjswgs);
+    let read = coupling[coupling_index("vdda", 32)];
+    assert!((read / edge_ff - 1.0).abs() < 0.05, "OUT32 to VDDA {read} fF, {edge_ff} fF by hand");
+    // To its own enable it sees the gate-drain overlap of the same fingers: cgdo, the bias
+    // dependent cgdl taken whole with the gate 0.75 V above the drain, and the fringe cf.
+    let (cgdo, cgdl, cf) = (5.248925e-11, 9.54827175e-12, 1.2e-11);
+    let overlap_ff = 1e15 * 8.0 * 0.5e-6 * (cgdo + cgdl + cf);
+    let read = coupling[coupling_index("en32", 32)];
+    assert!((read / overlap_ff - 1.0).abs() < 0.1, "OUT32 to EN32 {read} fF, {overlap_ff} fF by hand");
+
+    // 10 fF planted from OUT1 to EN8 reads there and nowhere else
+    let planted = [("Vout1 out1 0 0.2", "Vout1 out1 0 0.2\nCPLANT out1 en8 10f")];
+    let with = run_bench_as("mirror.sp", &Run { changes: &planted, ..TYPICAL }, &cell, &dir);
+    let shifted = value(&with, "coupling_ff");
+    for (k, (a, b)) in coupling.iter().zip(&shifted).enumerate() {
+        let expected = if k == coupling_index("en8", 1) { 10.0 } else { 0.0 };
+        assert!((b - a - expected).abs() < 0.05, "coupling {k} moved by {} fF", b - a);
+    }
+    let total = value(&with, "ramp_coupling_ff")[0] - value(&plain, "ramp_coupling_ff")[0];
+    assert!((total - 10.0).abs() < 0.05, "the sum moved by {total} fF");
+}
+
+#[test]
+fn mirror_code0_spread_follows_the_kits_threshold_mismatch() {
+    let cell = prims::mirror::charge_mirror().unwrap().build().unwrap();
+    // The units' gm/I, from the unit gate's move for 10% more reference current.
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_mirror_slope");
+    let gate = |values: &[(String, f64)]| value(values, "v(ref)")[0];
+    let nominal = gate(&run_bench("mirror.sp", &cell, &dir));
+    let more = [("let unit_current = 11.47e-12", "let unit_current = 12.617e-12")];
+    let raised = gate(&run_bench_as("mirror.sp", &Run { changes: &more, ..TYPICAL }, &cell, &dir));
+    let gm_over_i = 1.1f64.ln() / (nominal - raised);
+    assert!(gm_over_i > 20.0 && gm_over_i < 40.0, "gm/I of {gm_over_i} /V is not weak inversion");
+
+    // four workers, each with its own run folder, each ngspice on one thread
+    let workers = 4;
+    let errors: Vec<f64> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..workers)
+            .map(|worker| {
+                let cell = &cell;
+                scope.spawn(move || {
+                    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("hand_mirror_mismatch_{worker}"));
+                    (1..=30u32)
+                        .filter(|seed| *seed as usize % workers == worker)
+                        .map(|seed| value(&run_bench_as("mirror.sp", &Run { section: "tt_mm", seed: Some(seed), ..TYPICAL }, cell, &dir), "output32_error_pct")[0])
+                        .collect::<Vec<f64>>()
+                })
+            })
+            .collect();
+        handles.into_iter().flat_map(|h| h.join().unwrap()).collect()
+    });
+    assert_eq!(errors.len(), 30);
+    let mean = errors.iter().sum::<f64>() / errors.len() as f64;
+    let sigma = (errors.iter().map(|e| (e - mean).powi(2)).sum::<f64>() / (errors.len() - 1) as f64).sqrt();
+    // 32 units against the 32 of the reference, each unit's current spread by gm/I times
+    // 5.856 mV um over the root of its 12 um2. Thirty samples read sigma within about 13%.
+    let hand = 100.0 * (2.0f64 / 32.0).sqrt() * gm_over_i * 5.856e-3 / 12f64.sqrt();
+    eprintln!("output 32 sigma {sigma:.3}% over 30 schematic samples, {hand:.3}% by hand at gm/I {gm_over_i:.1} /V");
+    assert!(sigma > 0.7 * hand && sigma < 1.4 * hand, "output 32 sigma {sigma:.3}% against {hand:.3}% by hand");
 }
 
 #[test]

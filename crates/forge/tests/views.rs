@@ -81,7 +81,8 @@ fn the_mirror_reads_back_with_its_layers_and_gates() {
     let diffs = &read.rects[&(DIFF.layer, DIFF.datatype)];
     let gates = polys.iter().filter(|p| diffs.iter().any(|d| p.overlaps(d))).count();
     assert_eq!(gates as u32, v.schematic.device_count(DeviceKind::Pfet01v8));
-    assert_eq!(gates, 63 + 32 + 1 + 8 + 25);
+    // units, reference, the finger beside the odd unit, two end dummies in each of eight rows, cascodes
+    assert_eq!(gates, 63 + 32 + 1 + 16 + 25);
 }
 
 #[test]

@@ -7,8 +7,14 @@
 //! (a unit beside a finger held off) near the centre. Each row ends in a dummy finger, held
 //! off. One cascode per group, with the enable as its gate, sits in the last row, and the
 //! reference has its own cascode whose drain ties the unit gates (the diode connection).
+//!
+//! The outputs join the ramp in the oscillator, so nothing that follows the rail may run beside
+//! them. The cascode row is split: its gates go down to a channel of their own between the unit
+//! rows and the cascodes, and its sources and drains up to a channel above, where the output
+//! buses lie together between two VSS shields. The output straps come first at the right, with
+//! the VSS strap between them and the rest.
 
-use crate::mos::{self, Block, Body, Island, Row};
+use crate::mos::{self, Block, Body, Island, Row, Wiring};
 use crate::{net, parameter_error, CellView, PrimError};
 use layout::lef::PortUse;
 use layout::Cell;
@@ -37,14 +43,14 @@ pub struct BinaryMirror {
 pub fn charge_mirror() -> Result<BinaryMirror, PrimError> {
     Ok(BinaryMirror {
         name: "charge_mirror".into(),
-        unit_w: Width::from_um(2.0)?,
-        unit_l: Length::from_um(3.0)?,
+        unit_w: Width::from_um(3.0)?,
+        unit_l: Length::from_um(4.0)?,
         weights: vec![32, 16, 8, 4, 2, 1],
         reference: 32,
         cascode_w: Width::from_um(0.5)?,
         cascode_l: Length::from_um(1.0)?,
         cascode_fingers: vec![8, 4, 2, 1, 1, 1, 8],
-        pairs_per_row: 12,
+        pairs_per_row: 6,
     })
 }
 
@@ -232,36 +238,72 @@ impl BinaryMirror {
     }
 
     pub fn ports(&self) -> Vec<Net> {
-        let mut p = vec![net("VDDA"), net("REF"), net("VCAS")];
+        let mut p = vec![net("VDDA"), net("VSS"), net("REF"), net("VCAS")];
         p.extend(self.weights.iter().map(|w| net(&format!("EN{w}"))));
         p.extend(self.weights.iter().map(|w| net(&format!("OUT{w}"))));
         p
     }
 
+    /// The cascode row's two channels, from the bottom up. Below the row: the cascode bias and
+    /// the enables. Above it: the reference and the cascode sources nearest the row, then the
+    /// outputs between two VSS shields.
+    pub fn cascode_wiring(&self) -> Wiring {
+        let groups = 0..self.weights.len();
+        let mut gates = vec![net("VCAS")];
+        gates.extend(groups.clone().map(|g| self.gate_net(g)));
+        let shield = net("VSS");
+        let mut regions = vec![net("REF"), self.drain_net(self.weights.len())];
+        regions.extend(groups.clone().map(|g| self.drain_net(g)));
+        regions.push(shield.clone());
+        regions.extend(groups.map(|g| self.output_net(g)));
+        regions.push(shield);
+        Wiring::Split { gates, regions }
+    }
+
+    /// Straps at the right: the outputs first, then the VSS shield, then the rest.
+    fn straps_first(&self) -> Vec<Net> {
+        let mut v: Vec<Net> = (0..self.weights.len()).map(|g| self.output_net(g)).collect();
+        v.push(net("VSS"));
+        v
+    }
+
     pub fn build(&self) -> Result<CellView, PrimError> {
         self.validate()?;
         let grid = self.placement();
-        let (uw, ul) = (self.unit_w.nm(), self.unit_l.nm());
-        let (cw, cl) = (self.cascode_w.nm(), self.cascode_l.nm());
-
-        // Rows from the bottom: unit rows in twos, then the cascode row alone.
-        let mut rows: Vec<Row> = grid.iter().map(|slots| Row { islands: vec![self.unit_row(slots)], w: uw, l: ul }).collect();
-        rows.push(Row { islands: self.cascode_row(), w: cw, l: cl });
-        let ports = self.ports();
-        let vdda = net("VDDA");
-        let first = [vdda.clone(), net("REF")];
-        let block = Block { rows: &rows, paired: grid.len(), first: &first, ports: &ports, strap_clearance: Nm(3500) };
-
         let mut cell = Cell::new(&self.name);
-        let buses = mos::draw_block(&mut cell, &block);
+        let drawn = self.draw(&mut cell, &grid);
+        let vdda = net("VDDA");
         let inner = mos::devices_box(&cell).grow(Nm(500));
-        mos::body_ring(&mut cell, Body::NWell, inner, &vdda, &buses);
+        mos::body_ring(&mut cell, Body::NWell, inner, &vdda, &drawn);
         cell.normalise();
 
         let schematic = self.schematic(&grid)?;
-        let mut uses = vec![("VDDA".to_string(), PortUse::Power)];
-        uses.extend(ports.iter().skip(1).map(|p| (p.to_string(), PortUse::Signal)));
+        let uses = self
+            .ports()
+            .iter()
+            .map(|p| {
+                let port_use = match p.as_str() {
+                    "VDDA" => PortUse::Power,
+                    "VSS" => PortUse::Ground,
+                    _ => PortUse::Signal,
+                };
+                (p.to_string(), port_use)
+            })
+            .collect();
         Ok(CellView { layout: cell, schematic, uses })
+    }
+
+    /// The rows and their buses: unit rows in twos from the bottom, then the cascode row.
+    pub fn draw(&self, cell: &mut Cell, grid: &[Vec<Slot>]) -> mos::Drawn {
+        let (uw, ul) = (self.unit_w.nm(), self.unit_l.nm());
+        let (cw, cl) = (self.cascode_w.nm(), self.cascode_l.nm());
+        let mut rows: Vec<Row> = grid.iter().map(|slots| Row { islands: vec![self.unit_row(slots)], w: uw, l: ul, wiring: Wiring::Together }).collect();
+        rows.push(Row { islands: self.cascode_row(), w: cw, l: cl, wiring: self.cascode_wiring() });
+        let ports = self.ports();
+        let first = [net("VDDA"), net("REF")];
+        let straps_first = self.straps_first();
+        let block = Block { rows: &rows, paired: grid.len(), first: &first, ports: &ports, straps_first: &straps_first, strap_clearance: Nm(3500), tap_bands: true };
+        mos::draw_block(cell, &block)
     }
 
     fn schematic(&self, grid: &[Vec<Slot>]) -> Result<Subckt, PrimError> {
@@ -271,6 +313,8 @@ impl BinaryMirror {
             Ok(Device::Mos(Mos::new(DeviceKind::Pfet01v8, self.unit_w, self.unit_l, Multiplier::new(m as i64)?)?))
         };
         let mut sch = Subckt::new(&self.name, self.ports());
+        // VSS holds the shields alone
+        sch.ties.push(net("VSS"));
         for g in 0..self.groups() {
             let d = self.drain_net(g);
             sch.add(&format!("U{}", self.label(g)), unit(self.count(g))?, &[&d, &refnet, &vdda, &vdda]);
@@ -342,6 +386,64 @@ mod tests {
             }
             assert!((sx / n - (cols - 1.0) / 2.0).abs() < 1e-9, "group {g} x");
             assert!((sy / n - (rows - 1.0) / 2.0).abs() < 1e-9, "group {g} y");
+        }
+    }
+
+    fn names(nets: &[Net]) -> Vec<String> {
+        nets.iter().map(|n| n.to_string()).collect()
+    }
+
+    fn is_output(n: &str) -> bool {
+        n.starts_with("OUT")
+    }
+
+    #[test]
+    fn outputs_lie_together_between_shields_and_enables_have_a_channel_of_their_own() {
+        let m = charge_mirror().unwrap();
+        let Wiring::Split { gates, regions } = m.cascode_wiring() else { panic!("the cascode row is not split") };
+        assert_eq!(names(&gates), ["VCAS", "EN32", "EN16", "EN8", "EN4", "EN2", "EN1"]);
+        let regions = names(&regions);
+        let outputs: Vec<&String> = regions.iter().filter(|n| is_output(n)).collect();
+        assert_eq!(outputs, ["OUT32", "OUT16", "OUT8", "OUT4", "OUT2", "OUT1"]);
+        for (k, n) in regions.iter().enumerate() {
+            if !is_output(n) {
+                continue;
+            }
+            for side in [k.checked_sub(1), Some(k + 1)] {
+                let neighbour = side.and_then(|j| regions.get(j)).map(String::as_str).unwrap_or("none");
+                assert!(is_output(neighbour) || neighbour == "VSS", "{n} has {neighbour} beside it");
+            }
+        }
+        for n in ["VDDA", "VCAS", "EN32", "EN16", "EN8", "EN4", "EN2", "EN1"] {
+            assert!(!regions.contains(&n.to_string()), "{n} has a bus in the outputs' channel");
+        }
+        // straps: the outputs first, and the VSS strap between them and the rest
+        assert_eq!(names(&m.straps_first()), ["OUT32", "OUT16", "OUT8", "OUT4", "OUT2", "OUT1", "VSS"]);
+    }
+
+    #[test]
+    fn each_drawn_output_bus_has_only_outputs_or_shields_beside_it() {
+        let m = charge_mirror().unwrap();
+        let mut cell = Cell::new("probe");
+        let drawn = m.draw(&mut cell, &m.placement());
+        let overlapping = |a: &mos::Bus, b: &mos::Bus| a.x0 < b.x1 && b.x0 < a.x1;
+        let mut checked = 0;
+        for bus in drawn.buses.iter().filter(|b| is_output(b.net.as_str())) {
+            // the nearest bus above and below that runs alongside it
+            let below = drawn.buses.iter().filter(|b| b.y < bus.y && overlapping(b, bus)).max_by_key(|b| b.y);
+            let above = drawn.buses.iter().filter(|b| b.y > bus.y && overlapping(b, bus)).min_by_key(|b| b.y);
+            for n in [below, above] {
+                let n = n.expect("an output bus is between two others").net.as_str();
+                assert!(is_output(n) || n == "VSS", "{} runs beside {n}", bus.net);
+            }
+            checked += 1;
+        }
+        assert_eq!(checked, 6);
+        // the two shields run the whole channel, beyond every output bus at both ends
+        let shields: Vec<&mos::Bus> = drawn.buses.iter().filter(|b| b.net.as_str() == "VSS").collect();
+        assert_eq!(shields.len(), 2);
+        for bus in drawn.buses.iter().filter(|b| is_output(b.net.as_str())) {
+            assert!(shields.iter().all(|s| s.x0 <= bus.x0 && s.x1 >= bus.x1), "{} reaches past a shield", bus.net);
         }
     }
 

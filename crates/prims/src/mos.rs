@@ -6,7 +6,7 @@
 //! channel, contacted over its middle finger. The risers end on the channel's met2 buses; the
 //! buses end on vertical met1 straps at the right, which join the channels and carry the pins.
 
-use crate::draw::{cut_array, LICON_CUT, MCON_CUT};
+use crate::draw::{cut_array, LICON_CUT, MCON_CUT, TAP_RING_WIDTH};
 use layout::{Cell, Rect};
 use sky130::layers::*;
 use sky130::rules::*;
@@ -53,7 +53,9 @@ pub struct Riser {
 }
 
 pub struct DrawnRow {
-    pub risers: Vec<Riser>,
+    /// Risers of the source and drain regions, then of the gate bars.
+    pub regions: Vec<Riser>,
+    pub gates: Vec<Riser>,
     /// The edge of the row towards the channel (the bar's far edge) and away from it.
     pub near: Nm,
     pub far: Nm,
@@ -64,10 +66,18 @@ pub fn island_width(gates: usize, l: Nm) -> Nm {
     REGION.times(gates as i64 + 1) + l.times(gates as i64)
 }
 
-/// Draws a row with its diffusion from y0 to y0 + w, islands from x0 to the right.
-pub fn draw_row(cell: &mut Cell, islands: &[Island], w: Nm, l: Nm, x0: Nm, y0: Nm, facing: Facing) -> DrawnRow {
+impl DrawnRow {
+    pub fn risers(&self) -> Vec<Riser> {
+        self.regions.iter().chain(self.gates.iter()).cloned().collect()
+    }
+}
+
+/// Draws a row with its diffusion from y0 to y0 + w, islands from x0 to the right. The gate bars
+/// face `facing`, and the regions' risers leave towards `regions`.
+pub fn draw_row(cell: &mut Cell, islands: &[Island], w: Nm, l: Nm, x0: Nm, y0: Nm, facing: Facing, regions: Facing) -> DrawnRow {
     let y1 = y0 + w;
-    let mut risers = Vec::new();
+    let mut region_risers = Vec::new();
+    let mut gate_risers = Vec::new();
     let mut x = x0;
     // edge of the diffusion on the channel side, and the direction towards the channel
     let (edge, sign) = match facing {
@@ -91,8 +101,8 @@ pub fn draw_row(cell: &mut Cell, islands: &[Island], w: Nm, l: Nm, x0: Nm, y0: N
             let mcons = cut_array(cell, MCON_CUT, mcon_area, 1000);
             let m1 = crate::draw::around(&mcons, Nm((RISER.0 - MCON_SIZE.0) / 2), MET1_ENCLOSE_MCON_END);
             cell.add(MET1, m1);
-            let from = if sign > 0 { m1.y0 } else { m1.y1 };
-            risers.push(Riser { net: net.clone(), x0: m1.x0, from });
+            let from = if regions == Facing::Up { m1.y0 } else { m1.y1 };
+            region_risers.push(Riser { net: net.clone(), x0: m1.x0, from });
         }
         // gate fingers
         let finger_x = |i: usize| x + REGION + (REGION + l).times(i as i64);
@@ -125,7 +135,7 @@ pub fn draw_row(cell: &mut Cell, islands: &[Island], w: Nm, l: Nm, x0: Nm, y0: N
             let pad = licon.grow_xy(Nm((RISER.0 - MCON_SIZE.0) / 2), MET1_ENCLOSE_MCON_END);
             cell.add(MET1, pad);
             let from = if sign > 0 { pad.y0 } else { pad.y1 };
-            risers.push(Riser { net: island.gates[i].clone(), x0: pad.x0, from });
+            gate_risers.push(Riser { net: island.gates[i].clone(), x0: pad.x0, from });
             i = j + 1;
         }
         x = x + width + ISLAND_GAP;
@@ -135,7 +145,7 @@ pub fn draw_row(cell: &mut Cell, islands: &[Island], w: Nm, l: Nm, x0: Nm, y0: N
         Facing::Up => y0 - POLY_ENDCAP,
         Facing::Down => y1 + POLY_ENDCAP,
     };
-    DrawnRow { risers, near, far }
+    DrawnRow { regions: region_risers, gates: gate_risers, near, far }
 }
 
 /// Where a vertical met1 strap of each net runs, at the right of the rows.
@@ -158,25 +168,40 @@ impl Straps {
     }
 }
 
+/// A horizontal met2 bus of a channel: its net, centre line and ends.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Bus {
+    pub net: Net,
+    pub y: Nm,
+    pub x0: Nm,
+    pub x1: Nm,
+}
+
 /// Runs the risers of one row onto a half channel of buses, one bus per net in `order`,
 /// stacked upwards from `start`. Each bus runs from `x_from` to its net's strap, with a via
-/// at the strap and at every riser. Returns the top of the half channel and each bus's net and
-/// centre line, for the straps.
-pub fn channel_half(cell: &mut Cell, risers: &[Riser], order: &[Net], start: Nm, x_from: Nm, straps: &Straps) -> (Nm, Vec<(Net, Nm)>) {
+/// at the strap and at every riser; a trimmed bus starts at its first riser instead, and one
+/// with no riser (a shield) still runs from `x_from`. Returns the top of the half channel and
+/// the buses, for the straps.
+pub fn channel_half(cell: &mut Cell, risers: &[Riser], order: &[Net], start: Nm, x_from: Nm, trim: bool, straps: &Straps) -> (Nm, Vec<Bus>) {
     let mut buses = Vec::new();
     for (k, net) in order.iter().enumerate() {
         let b0 = start + CHANNEL_MARGIN + BUS_PITCH.times(k as i64);
         let sx = straps.x_of(net);
-        cell.add(MET2, Rect::new(x_from, b0, sx + RISER, b0 + BUS));
+        let first_riser = risers.iter().filter(|r| &r.net == net).map(|r| r.x0).min();
+        let x0 = match first_riser {
+            Some(x) if trim => x,
+            _ => x_from,
+        };
+        cell.add(MET2, Rect::new(x0, b0, sx + RISER, b0 + BUS));
         let cy = b0 + BUS.half_on_grid();
         cell.add(VIA1, Rect::centred(sx + RISER.half_on_grid(), cy, VIA1_SIZE, VIA1_SIZE));
-        buses.push((net.clone(), cy));
+        buses.push(Bus { net: net.clone(), y: cy, x0, x1: sx + RISER });
     }
     for r in risers {
-        let (_, cy) = buses.iter().find(|b| b.0 == r.net).unwrap_or_else(|| panic!("net {} has no bus in this channel", r.net));
-        let via = Rect::centred(r.x0 + RISER.half_on_grid(), *cy, VIA1_SIZE, VIA1_SIZE);
+        let cy = buses.iter().find(|b| b.net == r.net).unwrap_or_else(|| panic!("net {} has no bus in this channel", r.net)).y;
+        let via = Rect::centred(r.x0 + RISER.half_on_grid(), cy, VIA1_SIZE, VIA1_SIZE);
         cell.add(VIA1, via);
-        let end = if r.from < *cy { via.y1 + MET1_ENCLOSE_VIA1_END } else { via.y0 - MET1_ENCLOSE_VIA1_END };
+        let end = if r.from < cy { via.y1 + MET1_ENCLOSE_VIA1_END } else { via.y0 - MET1_ENCLOSE_VIA1_END };
         cell.add(MET1, Rect::new(r.x0, r.from, r.x0 + RISER, end));
     }
     (start + channel_height(order.len()), buses)
@@ -203,6 +228,11 @@ pub fn nets_in(risers: &[Riser], first: &[Net]) -> Vec<Net> {
 
 /// Between the far sides of two rows: two poly end caps and the poly space, rounded up.
 pub const BLOCK_GAP: Nm = Nm(600);
+/// A tap band keeps 0.275 um from diffusion (diff/tap.3 asks 0.27), and the two implants meet
+/// halfway. From a row's far side the band starts past the end cap.
+pub const TAP_FROM_DIFF: Nm = Nm(275);
+/// From a row's far side to the next row's diffusion, with a tap band between.
+pub const TAP_GAP: Nm = Nm(TAP_FROM_DIFF.0 - POLY_ENDCAP.0 + TAP_RING_WIDTH.0 + TAP_FROM_DIFF.0);
 
 /// A row of islands whose fingers all have one W and L.
 #[derive(Clone, Debug)]
@@ -210,6 +240,19 @@ pub struct Row {
     pub islands: Vec<Island>,
     pub w: Nm,
     pub l: Nm,
+    pub wiring: Wiring,
+}
+
+/// How a row's risers reach their buses.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Wiring {
+    /// Gates and regions share one channel on the bar side, its buses in the block's order.
+    Together,
+    /// The gates have a channel of their own below the row and the regions one above it, each
+    /// with its buses in the order given from the bottom up. A net in either list with no
+    /// riser there is a shield: its bus runs the channel's whole length. The others start at
+    /// their first riser. Only an unpaired row can be split.
+    Split { gates: Vec<Net>, regions: Vec<Net> },
 }
 
 impl Row {
@@ -231,66 +274,122 @@ impl Row {
         out.extend(rest);
         out
     }
+
+    /// Every net with a bus beside the row, shields included.
+    fn bus_nets(&self, first: &[Net]) -> Vec<Net> {
+        match &self.wiring {
+            Wiring::Together => self.nets(first),
+            Wiring::Split { gates, regions } => {
+                let mut v = gates.clone();
+                v.extend(regions.iter().filter(|n| !gates.contains(n)).cloned());
+                v
+            }
+        }
+    }
 }
 
 /// Rows stacked from the bottom. The first `paired` rows are drawn in twos facing one shared
-/// channel; the others each have a channel of their own above them. Every net has a vertical
-/// met1 strap at the right, ports first in port order, and each port's pin sits at the top
-/// of its strap.
+/// channel; the others each have a channel of their own above them, or two when split. Every
+/// net has a vertical met1 strap at the right, those of `straps_first` first, then ports in port
+/// order, and each port's pin sits at the top of its strap.
 pub struct Block<'a> {
     pub rows: &'a [Row],
     pub paired: usize,
-    /// Nets whose buses come first in every channel.
+    /// Nets whose buses come first in every shared channel.
     pub first: &'a [Net],
     pub ports: &'a [Net],
+    /// Nets whose straps come first, in this order.
+    pub straps_first: &'a [Net],
     /// Room between the widest row and the first strap, for a ring.
     pub strap_clearance: Nm,
+    /// A tap band between each pair or lone row and the next, so that no device sits far from
+    /// a tap (LU.3 asks 15 um at most).
+    pub tap_bands: bool,
 }
 
-/// The buses drawn, as (net, centre line), for ties to a ring.
-pub fn draw_block(cell: &mut Cell, block: &Block) -> Vec<(Net, Nm)> {
+/// What a block leaves for its body ring: the buses, for ties, and the tap bands' spans in y.
+pub struct Drawn {
+    pub buses: Vec<Bus>,
+    pub bands: Vec<(Nm, Nm)>,
+}
+
+pub fn draw_block(cell: &mut Cell, block: &Block) -> Drawn {
     let rows = block.rows;
     let x_end = rows.iter().map(Row::width).max().expect("a block has rows");
     let mut strap_nets: Vec<Net> = Vec::new();
     for row in rows {
-        for n in row.nets(block.first) {
+        for n in row.bus_nets(block.first) {
             if !strap_nets.contains(&n) {
                 strap_nets.push(n);
             }
         }
     }
-    strap_nets.sort_by_key(|n| block.ports.iter().position(|p| p == n).unwrap_or(usize::MAX));
+    let rank = |n: &Net| match block.straps_first.iter().position(|p| p == n) {
+        Some(k) => k,
+        None => block.straps_first.len() + block.ports.iter().position(|p| p == n).unwrap_or(usize::MAX - block.straps_first.len()),
+    };
+    strap_nets.sort_by_key(rank);
     let straps = Straps { nets: strap_nets.clone(), x0: x_end + block.strap_clearance };
 
-    let mut bus_at: Vec<(Net, Nm)> = Vec::new();
+    let mut bus_at: Vec<Bus> = Vec::new();
+    let mut bands = Vec::new();
     let mut y = Nm::ZERO;
     let mut i = 0;
+    // from the top of one group of rows to the start of the next
+    let mut next_start = |top: Nm| {
+        if block.tap_bands {
+            let b0 = top + TAP_FROM_DIFF - POLY_ENDCAP;
+            bands.push((b0, b0 + TAP_RING_WIDTH));
+            top + TAP_GAP
+        } else {
+            top + BLOCK_GAP
+        }
+    };
     while i < rows.len() {
         let lower = &rows[i];
+        if let Wiring::Split { gates, regions } = &lower.wiring {
+            assert!(i >= block.paired, "row {i} is paired and cannot be split");
+            // gate channel, the row with its bars facing down, then the region channel
+            let row_y0 = y + channel_height(gates.len()) + BAR_REACH;
+            let drawn = draw_row(cell, &lower.islands, lower.w, lower.l, Nm::ZERO, row_y0, Facing::Down, Facing::Up);
+            let (_, buses) = channel_half(cell, &drawn.gates, gates, y, Nm::ZERO, true, &straps);
+            bus_at.extend(buses);
+            let (top, buses) = channel_half(cell, &drawn.regions, regions, drawn.far, Nm::ZERO, true, &straps);
+            bus_at.extend(buses);
+            y = top;
+            i += 1;
+            if i < rows.len() {
+                y = next_start(y);
+            }
+            continue;
+        }
         let upper = if i + 1 < rows.len() && i + 1 < block.paired { Some(&rows[i + 1]) } else { None };
-        let drawn = draw_row(cell, &lower.islands, lower.w, lower.l, Nm::ZERO, y, Facing::Up);
-        let (mid, buses) = channel_half(cell, &drawn.risers, &lower.nets(block.first), drawn.near, Nm::ZERO, &straps);
+        let drawn = draw_row(cell, &lower.islands, lower.w, lower.l, Nm::ZERO, y, Facing::Up, Facing::Up);
+        let (mid, buses) = channel_half(cell, &drawn.risers(), &lower.nets(block.first), drawn.near, Nm::ZERO, false, &straps);
         bus_at.extend(buses);
         let mut top = mid;
         if let Some(upper) = upper {
             let nets = upper.nets(block.first);
             let upper_y0 = mid + channel_height(nets.len()) + BAR_REACH;
-            let drawn_up = draw_row(cell, &upper.islands, upper.w, upper.l, Nm::ZERO, upper_y0, Facing::Down);
-            let (_, buses) = channel_half(cell, &drawn_up.risers, &nets, mid, Nm::ZERO, &straps);
+            let drawn_up = draw_row(cell, &upper.islands, upper.w, upper.l, Nm::ZERO, upper_y0, Facing::Down, Facing::Down);
+            let (_, buses) = channel_half(cell, &drawn_up.risers(), &nets, mid, Nm::ZERO, false, &straps);
             bus_at.extend(buses);
             top = drawn_up.far;
             i += 2;
         } else {
             i += 1;
         }
-        y = top + BLOCK_GAP;
+        y = top;
+        if i < rows.len() {
+            y = next_start(y);
+        }
     }
-    let top_of_rows = y - BLOCK_GAP;
+    let top_of_rows = y;
 
     // Straps, with the port pins at their top ends
     let pin_top = top_of_rows + Nm(2000);
     for n in &strap_nets {
-        let ys: Vec<Nm> = bus_at.iter().filter(|(b, _)| b == n).map(|(_, y)| *y).collect();
+        let ys: Vec<Nm> = bus_at.iter().filter(|b| &b.net == n).map(|b| b.y).collect();
         let lo = *ys.iter().min().unwrap() - Nm(300);
         let is_port = block.ports.contains(n);
         let hi = if is_port { pin_top } else { *ys.iter().max().unwrap() + Nm(300) };
@@ -300,7 +399,7 @@ pub fn draw_block(cell: &mut Cell, block: &Block) -> Vec<(Net, Nm)> {
             cell.add_pin(n, MET1_METAL, Rect::new(x, hi - Nm(1000), x + RISER, hi));
         }
     }
-    bus_at
+    Drawn { buses: bus_at, bands }
 }
 
 /// The kind of body a block of MOS rows sits on.
@@ -313,15 +412,29 @@ pub enum Body {
 }
 
 /// The source and drain implant over the devices, a tap ring just outside `inner` tied to
-/// `tie` where each of its buses crosses the ring's right side, and for p devices the n-well
-/// over all.
-pub fn body_ring(cell: &mut Cell, body: Body, inner: Rect, tie: &Net, buses: &[(Net, Nm)]) {
+/// `tie` where each of its buses crosses the ring's right side, the block's tap bands across
+/// the ring, and for p devices the n-well over all.
+pub fn body_ring(cell: &mut Cell, body: Body, inner: Rect, tie: &Net, drawn: &Drawn) {
     let (device_implant, ring_implant) = match body {
         Body::NWell => (PSDM, NSDM),
         Body::Substrate => (NSDM, PSDM),
     };
     let diffs = cell.shapes_on(DIFF).copied().reduce(|a, b| a.union(&b)).expect("a block has diffusion");
-    cell.add(device_implant, diffs.grow(IMPLANT_ENCLOSE_DIFF));
+    // the devices' implant, in pieces between the bands
+    let implant = diffs.grow(IMPLANT_ENCLOSE_DIFF);
+    let mut from = implant.y0;
+    for (b0, b1) in &drawn.bands {
+        cell.add(device_implant, Rect::new(implant.x0, from, implant.x1, *b0 - IMPLANT_ENCLOSE_DIFF));
+        from = *b1 + IMPLANT_ENCLOSE_DIFF;
+    }
+    cell.add(device_implant, Rect::new(implant.x0, from, implant.x1, implant.y1));
+    for (b0, b1) in &drawn.bands {
+        let band = Rect::new(inner.x0, *b0, inner.x1, *b1);
+        cell.add(TAP, band);
+        cell.add(LI, band);
+        cut_array(cell, LICON_CUT, band.grow(-TAP_ENCLOSE_LICON), 1000);
+        cell.add(ring_implant, band.grow(IMPLANT_ENCLOSE_DIFF));
+    }
     let sides = crate::draw::tap_ring(cell, inner);
     let outer = inner.grow(crate::draw::TAP_RING_WIDTH);
     // the ring's inside holds the devices' implant, so the ring's own is cut to its sides
@@ -333,14 +446,14 @@ pub fn body_ring(cell: &mut Cell, body: Body, inner: Rect, tie: &Net, buses: &[(
     }
     // ties on the right side where the tie net's buses cross it
     let right = sides[3];
-    for (n, y) in buses {
-        if n != tie {
+    for bus in &drawn.buses {
+        if &bus.net != tie {
             continue;
         }
         let cx = right.centre().x;
-        let mcon = Rect::centred(cx, *y, MCON_SIZE, MCON_SIZE);
+        let mcon = Rect::centred(cx, bus.y, MCON_SIZE, MCON_SIZE);
         cell.add(MCON, mcon);
-        let via = Rect::centred(cx, *y, VIA1_SIZE, VIA1_SIZE);
+        let via = Rect::centred(cx, bus.y, VIA1_SIZE, VIA1_SIZE);
         cell.add(VIA1, via);
         cell.add(MET1, mcon.grow_xy(Nm(60), Nm(60)).union(&via.grow(MET1_ENCLOSE_VIA1_END)));
     }

@@ -6,7 +6,7 @@
 //! drain both sit on the drain next to it and whose gate is on the body, so every active finger
 //! has a neighbour of the same kind on both sides.
 
-use crate::mos::{self, Block, Body, Island, Row};
+use crate::mos::{self, Block, Body, Island, Row, Wiring};
 use crate::{net, parameter_error, CellView, PrimError};
 use layout::lef::PortUse;
 use layout::Cell;
@@ -113,16 +113,16 @@ impl DifferentialPair {
     pub fn build(&self) -> Result<CellView, PrimError> {
         self.validate()?;
         let (w, l) = (self.w.nm(), self.l.nm());
-        let rows = [Row { islands: vec![self.row(false)], w, l }, Row { islands: vec![self.row(true)], w, l }];
+        let rows = [Row { islands: vec![self.row(false)], w, l, wiring: Wiring::Together }, Row { islands: vec![self.row(true)], w, l, wiring: Wiring::Together }];
         let ports = self.ports();
         let body = net("BODY");
         let first = [net("TAIL"), net("DP"), net("DN")];
-        let block = Block { rows: &rows, paired: rows.len(), first: &first, ports: &ports, strap_clearance: Nm(3500) };
+        let block = Block { rows: &rows, paired: rows.len(), first: &first, ports: &ports, straps_first: &[], strap_clearance: Nm(3500), tap_bands: false };
 
         let mut cell = Cell::new(&self.name);
-        let buses = mos::draw_block(&mut cell, &block);
+        let drawn = mos::draw_block(&mut cell, &block);
         let inner = mos::devices_box(&cell).grow(Nm(500));
-        mos::body_ring(&mut cell, self.body(), inner, &body, &buses);
+        mos::body_ring(&mut cell, self.body(), inner, &body, &drawn);
         cell.normalise();
 
         let device = |m: u32| -> Result<Device, PrimError> { Ok(Device::Mos(Mos::new(self.kind, self.w, self.l, Multiplier::new(m as i64)?)?)) };
