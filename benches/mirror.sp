@@ -3,10 +3,11 @@
 * 11.47 pA, and the outputs held by the sources that read their currents at the two ends of the
 * ramp, 0.2 V and 0.444 V (the threshold at 60 C). Every cascode gate is on, at the unit gate
 * less 0.2 V but never below 0.09 V. The same is repeated on a rail sagged to 0.85 V, where the
-* floor takes over at the slow corners. off_current_pa pulls every enable up to the rail, as a
-* disabled output is. coupling_ff is the capacitance from each output to the rail, the cascode
-* bias and each enable, read as the output's current with a 1 V .ac source on that port alone,
-* and ramp_coupling_ff their sum, all that the joined outputs see of nodes that follow the rail.
+* floor takes over at every corner but ff and fs. off_current_pa pulls every enable up to the
+* rail, as a disabled output is. coupling_ff is the capacitance from each output to the rail,
+* the cascode bias and each enable, read as the output's current with a 1 V .ac source on that
+* port alone, and ramp_coupling_ff their sum, all that the joined outputs see of nodes that
+* follow the rail.
 
 XDUT vdda 0 ref vcas en32 en16 en8 en4 en2 en1 out32 out16 out8 out4 out2 out1 charge_mirror
 Vvdda vdda 0 0.95

@@ -2,9 +2,10 @@ Design review of the oscillator plan
 ====================================
 
 The plan of the oscillator went through a design review in three parts: ordinary operation;
-limits, errors and mode changes; and the budgets. This table keeps its eight findings, the fix
-the plan now carries, and the test or run that covers each. A covering test that belongs to a
-later part of the work is named and marked as not yet run.
+limits, errors and mode changes; and the budgets. A second round, on the lower threshold of
+0.4 V, added findings 9 to 13. This table keeps the thirteen findings, the fix the plan now
+carries, and the test or run that covers each. A covering test that belongs to a later part of
+the work is named and marked as not yet run.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,8 @@ later part of the work is named and marked as not yet run.
      - The mc rows with 30 samples in CI, ``make mc500``, and the ``pair_offset`` and
        ``mirror_ratio`` rows of the primitive library.
      - ``mirror_ratio`` runs in CI (``signoff run signoff/prims.toml``) and is met at every
-       corner. It holds the systematic ratio only; mismatch is not simulated in that row.
+       corner. It holds the systematic ratio only. The mirror's mismatch is read by a
+       30-sample run of its bench (finding 10).
        ``pair_offset`` runs in CI with 30 samples on the extracted ``input_pair``, sized from
        A_vt at 48 um2 a side, and is met (``doc/differential_pair.md``). The netlist writer
        gives every MOS device ``mult`` beside ``m``, because the kit's mismatch divides by the
@@ -108,3 +110,67 @@ later part of the work is named and marked as not yet run.
      - The psrr bench at every bound corner.
      - ``charge_mirror`` has one cascode per weight group. The psrr bench is not yet run
        (pending row ``rosc:spec:psrr``).
+   * - 9
+     - Charging-current rejection at code 0 read 29.2 to 32.5 dB with the extracted
+       ``charge_mirror``, under the 34 dB row, because its output buses ran beside enable and
+       cascode-bias buses (``OUT1`` beside ``EN8`` 10.07 fF, ``OUT8`` beside ``VCAS`` 9.90 fF)
+       and coupled 30 to 38 fF to nodes that follow the rail.
+     - high
+     - Redraw the mirror's buses so that no output runs beside an enable, bias or rail bus,
+       with VSS shields between, and print the extracted coupling of each output. A W 80 L 4
+       follower and 20 pF of decap on the quiet rail. The psrr row is judged with the extracted
+       ``charge_mirror`` in the chain.
+     - The mirror bench's coupling figures on the redrawn cell, and the psrr bench at every
+       bound corner with the extracted ``charge_mirror``.
+     - The mirror bench prints ``coupling_ff`` and ``ramp_coupling_ff`` in CI. The redrawn
+       cell of commit 152a7c3 reads 7.87 to 8.55 fF in all, against 38.0 to 38.5 fF for the
+       first drawing, and 2.56 fF at most for one output and one port. A cargo test holds the
+       outputs between VSS shields (``doc/charge_mirror.md``). The psrr bench is not yet run
+       (pending row ``rosc:spec:psrr``).
+   * - 10
+     - The mismatch table summed to 2.16%, not 2.0%. With units of W 2 L 3 (1.74% for the
+       code-0 group) it came to 2.50%, and a 30-sample run would read above 3% about 6% of
+       the time. The comparator term assumed 5 mV at 3 sigma while its library row binds
+       10 mV.
+     - medium
+     - Ratio stages at 0.8% each and units of W 3 L 4 (about 1.2%) give 1.9%. The comparator
+       pair is sized for 5 mV and measured at that size.
+     - The redrawn ``charge_mirror`` signed off with W 3 L 4 units, a 30-sample run of the
+       mirror bench with mismatch on, the comparator pair's own offset figure, and the mc rows.
+     - ``charge_mirror`` has W 3 L 4 units and passes drc, lvs, pex and lef in CI. The run
+       ``signoff sim signoff/prims.toml mirror --samples 30`` on commit 152a7c3 reads 1.21%
+       for the code-0 group against its reference, 1.20% by hand; the cargo test
+       ``mirror_code0_spread_follows_the_kits_threshold_mismatch`` reads 1.51% on its own
+       thirty samples of the schematic. The comparator pair at its final size and the mc rows
+       are not yet run (pending rows ``project:comparator``, ``rosc:spec:mismatch_code0`` and
+       ``rosc:spec:mismatch_code7``).
+   * - 11
+     - The ceiling on the threshold is the comparator's PMOS pair, whose n-well is on VDD: at
+       1.62 V and sf 0 C a 48 um2 pair leaves its tail 0.20 V at 0.364 V but 0.056 V at
+       0.546 V.
+     - medium
+     - Keep 0.4 V and record the comparator tail as the ceiling, with VDD min less the
+       threshold at 60 C less the pair's source-gate voltage at least 0.15 V.
+     - The supply bench at ss_0 and sf_0 with 1.62 V, printing the comparator tail's
+       drain-source voltage.
+     - Not yet run (pending rows ``rosc:spec:supply_shift`` and ``project:comparator``).
+   * - 12
+     - A pair sized for 5 mV couples 54 fF from each input to VDD. The threshold sits on
+       10 MOhm with only parasitics to VSS, so a 50 mV edge on VDD moves it by tens of mV for
+       about a microsecond.
+     - low
+     - A MOS decap of 5 pF or more from the threshold to VSS.
+     - The ripple bench, printing the threshold during the step.
+     - Not yet run (pending rows ``rosc:spec:ripple`` and ``project:threshold``).
+   * - 13
+     - The signed-off mirror bench still ran 17.2 pA units with outputs at 0.3 V, and its
+       cascode bias rule (the unit gate less 0.2 V) went below VSS at ss 0 C and sf 0 C once
+       the quiet rail sagged to 0.85 V.
+     - low
+     - Move the bench to 11.47 pA with outputs at 0.2 and 0.444 V and the cascode bias
+       floored at 0.09 V. The plan lines with old figures were corrected.
+     - The mirror bench in ``signoff/prims.toml``.
+     - The mirror bench runs in CI at 11.47 pA a unit, with the outputs at 0.2 and 0.444 V on
+       rails of 0.95 and 0.85 V and the floor at 0.09 V, which takes over on the 0.85 V rail at
+       tt_27, ss_0 and sf_27. ``mirror_ratio`` is met at all four points of every corner, at
+       most 0.71% (commit 152a7c3).

@@ -65,6 +65,29 @@ fn value(values: &[(String, f64)], name: &str) -> Vec<f64> {
     v
 }
 
+/// One figure of a bench over seeds 1 to 30 with mismatch on, and the sigma of its values.
+/// Four workers, each with its own run folder, each ngspice on one thread.
+fn mismatch_sigma(bench: &str, cell: &prims::CellView, figure: &str, folder: &str) -> f64 {
+    let workers = 4;
+    let samples: Vec<f64> = std::thread::scope(|scope| {
+        let handles: Vec<_> = (0..workers)
+            .map(|worker| {
+                scope.spawn(move || {
+                    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("{folder}_{worker}"));
+                    (1..=30u32)
+                        .filter(|seed| *seed as usize % workers == worker)
+                        .map(|seed| value(&run_bench_as(bench, &Run { section: "tt_mm", seed: Some(seed), ..TYPICAL }, cell, &dir), figure)[0])
+                        .collect::<Vec<f64>>()
+                })
+            })
+            .collect();
+        handles.into_iter().flat_map(|h| h.join().unwrap()).collect()
+    });
+    assert_eq!(samples.len(), 30);
+    let mean = samples.iter().sum::<f64>() / samples.len() as f64;
+    (samples.iter().map(|e| (e - mean).powi(2)).sum::<f64>() / (samples.len() - 1) as f64).sqrt()
+}
+
 #[test]
 fn mim_bench_reads_each_group_as_the_kit_area_capacitance() {
     let cell = prims::mim::timing_capacitor().unwrap().build().unwrap();
@@ -151,26 +174,7 @@ fn mirror_code0_spread_follows_the_kits_threshold_mismatch() {
     let gm_over_i = 1.1f64.ln() / (nominal - raised);
     assert!(gm_over_i > 20.0 && gm_over_i < 40.0, "gm/I of {gm_over_i} /V is not weak inversion");
 
-    // four workers, each with its own run folder, each ngspice on one thread
-    let workers = 4;
-    let errors: Vec<f64> = std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..workers)
-            .map(|worker| {
-                let cell = &cell;
-                scope.spawn(move || {
-                    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("hand_mirror_mismatch_{worker}"));
-                    (1..=30u32)
-                        .filter(|seed| *seed as usize % workers == worker)
-                        .map(|seed| value(&run_bench_as("mirror.sp", &Run { section: "tt_mm", seed: Some(seed), ..TYPICAL }, cell, &dir), "output32_error_pct")[0])
-                        .collect::<Vec<f64>>()
-                })
-            })
-            .collect();
-        handles.into_iter().flat_map(|h| h.join().unwrap()).collect()
-    });
-    assert_eq!(errors.len(), 30);
-    let mean = errors.iter().sum::<f64>() / errors.len() as f64;
-    let sigma = (errors.iter().map(|e| (e - mean).powi(2)).sum::<f64>() / (errors.len() - 1) as f64).sqrt();
+    let sigma = mismatch_sigma("mirror.sp", &cell, "output32_error_pct", "hand_mirror_mismatch");
     // 32 units against the 32 of the reference, each unit's current spread by gm/I times
     // 5.856 mV um over the root of its 12 um2. Thirty samples read sigma within about 13%.
     let hand = 100.0 * (2.0f64 / 32.0).sqrt() * gm_over_i * 5.856e-3 / 12f64.sqrt();
@@ -194,26 +198,7 @@ fn pair_bench_reads_a_planted_offset_with_its_sign_and_size() {
 #[test]
 fn pair_offset_spread_follows_the_kits_threshold_mismatch() {
     let cell = prims::pair::input_pair().unwrap().build().unwrap();
-    // four workers, each with its own run folder, each ngspice on one thread
-    let workers = 4;
-    let offsets: Vec<f64> = std::thread::scope(|scope| {
-        let handles: Vec<_> = (0..workers)
-            .map(|worker| {
-                let cell = &cell;
-                scope.spawn(move || {
-                    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("hand_pair_mismatch_{worker}"));
-                    (1..=30u32)
-                        .filter(|seed| *seed as usize % workers == worker)
-                        .map(|seed| value(&run_bench_as("pair.sp", &Run { section: "tt_mm", seed: Some(seed), ..TYPICAL }, cell, &dir), "offset_mv")[0])
-                        .collect::<Vec<f64>>()
-                })
-            })
-            .collect();
-        handles.into_iter().flat_map(|h| h.join().unwrap()).collect()
-    });
-    assert_eq!(offsets.len(), 30);
-    let mean = offsets.iter().sum::<f64>() / offsets.len() as f64;
-    let sigma = (offsets.iter().map(|o| (o - mean).powi(2)).sum::<f64>() / (offsets.len() - 1) as f64).sqrt();
+    let sigma = mismatch_sigma("pair.sp", &cell, "offset_mv", "hand_pair_mismatch");
     // In weak inversion the offset is the threshold difference: sqrt(2) times 5.856 mV um
     // over the root of 48 um2 a side, 1.195 mV. Thirty samples read sigma within about 13%,
     // so this window holds a right model and refuses one drawn at half or twice the spread.

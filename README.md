@@ -17,7 +17,7 @@ Everything not built yet is listed in `signoff/pending`.
 
 | cell | what it is | ports | size |
 |---|---|---|---|
-| `charge_mirror` | cascoded binary-weighted PMOS mirror: units of W 2 um, L 3 um in weights 32, 16, 8, 4, 2 and 1, a diode-connected reference of 32 units, one cascode per weight group (W 0.5 um, L 1 um, 8, 4, 2, 1, 1 and 1 fingers, 8 for the reference), dummy fingers at every row end, in a common-centroid grid inside an n-tap ring | `VDDA`, `REF`, `VCAS`, `EN32` to `EN1`, `OUT32` to `OUT1` | 100.3 x 39.4 um |
+| `charge_mirror` | cascoded binary-weighted PMOS mirror: units of W 3 um, L 4 um in weights 32, 16, 8, 4, 2 and 1, a diode-connected reference of 32 units, one cascode per weight group (W 0.5 um, L 1 um, 8, 4, 2, 1, 1 and 1 fingers, 8 for the reference), dummy fingers at every row end, in a common-centroid grid of eight rows with n-tap bands between them, inside an n-tap ring; the output buses lie between two VSS shields | `VDDA`, `VSS`, `REF`, `VCAS`, `EN32` to `EN1`, `OUT32` to `OUT1` | 75.3 x 72.5 um |
 | `timing_capacitor` | common-centroid MiM array: 60 cap_mim_m3_1 units of 15.7 um in two groups of 30, columns in A B B A order, one met3 bottom plate per group, a ring of narrow dummy plates tied to their bottom plates | `TOPA`, `BOTA`, `TOPB`, `BOTB` | 214.0 x 101 um |
 | `input_pair` | the comparator's differential pair: pfet_01v8, four fingers of W 3 um and L 4 um a side, in rows A B B A over B A A B that share a channel, a shorted dummy finger at every row end, inside an n-tap ring | `INP`, `INN`, `DP`, `DN`, `TAIL`, `BODY` | 33.2 x 16.6 um |
 | `threshold_resistor` | the plan's `R_th` of 10 MOhm: ten res_xhigh_po_0p35 segments of l = 135.605 um in series, every junction a tap, two dummy segments at each end, inside a p-tap ring | `T0` to `T10`, `VSS` | 9.7 x 141.8 um |
@@ -31,7 +31,8 @@ In `charge_mirror` the reference current is drawn out of `REF`, which ties the u
 drain of the reference cascode. `VCAS` is the reference cascode's gate. Each output's cascode
 gate is its enable: at the cascode bias it passes the group's current to `OUTn`, and pulled up
 to `VDDA` it turns the group off. The unit drains of each group (`D32` to `D1`, `DREF`) are
-inner nets.
+inner nets. `VSS` holds only the shields: the outputs join the ramp in the oscillator, so no
+enable, bias or rail bus runs beside them.
 
 In `timing_capacitor` each group has its own met3 bottom plate, a comb whose fingers carry that
 group's columns. Group A's plates are joined along the top edge and group B's along the bottom
@@ -54,11 +55,12 @@ note, with what the check does not judge, is `doc/guard_rings.md`.
 ## Results
 
 These figures come from `signoff run signoff/prims.toml` on the extracted netlists, run by
-`.ci/run` on a clean clone of commit 626b2f6, at the five corners of the specification.
+`.ci/run` on a clean clone of commit 626b2f6, at the five corners of the specification. The
+`mirror_ratio` row comes from the same command on commit 152a7c3, which redrew the mirror.
 
 | row | limit | result | where |
 |---|---|---|---|
-| `mirror_ratio` | within 2% | 0.0044% to 0.60% over the six outputs and five corners | worst at ff_60 |
+| `mirror_ratio` | within 2% | -0.014% to +0.71% over the six outputs, four operating points and five corners (commit 152a7c3) | worst at ff_60 |
 | `mim_ratio` | within 1% | -0.037% and +0.037% | every corner (the MiM model has no process corner) |
 | `pair_offset` | 3 sigma within 10 mV | -4.33 mV to +3.83 mV, the mean less and plus 3 sigma | tt_27, 30 samples |
 | `res_ratio` | within 1% | -0.024% to +0.024% over the ten segments | every corner alike |
@@ -91,8 +93,13 @@ commit 626b2f6 passed `.ci/run`. A test in `crates/prims/src/mim.rs` holds the s
 the guarded capacitor in the drc check too (the layouts of commit dce4ea4), the study again
 counts no read past the list.
 
-`doc/charge_mirror.md` explains the mirror's sizing and gives its figures on the oscillator's
-0.95 V rail and with its outputs disabled.
+The `mirror` bench runs the mirror at the oscillator's operating point: 11.47 pA a unit, the
+outputs at 0.2 V and 0.444 V, on the 0.95 V rail and on one sagged to 0.85 V. It also prints the
+capacitance from each output to the rail, the cascode bias and each enable. In runs of commit
+152a7c3 the outputs see 7.87 to 8.55 fF in all over the five corners, where the first drawing
+saw 38.0 to 38.5 fF, and thirty samples with mismatch give the code-0 group 1.21% sigma against
+its reference. `doc/charge_mirror.md` explains the mirror's sizing and layout and gives these
+figures with the runs that made them.
 
 The planted fault `short_cascode16` joins the source and drain of the 16 weight's cascode in
 the layout alone, and lvs fails on it, as the faults check of the same run shows. The faults
