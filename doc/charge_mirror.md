@@ -80,7 +80,8 @@ extracted netlist of commit 152a7c3, at the five corners.
 | `ramp_coupling_ff` | every output disabled | 7.87 to 8.55 fF |
 | largest `coupling_ff` | every output disabled | 2.56 fF, `OUT32` to `VDDA` at ss_0 (2.49 fF at tt_27) |
 
-The cell is 75.3 x 72.5 um (5,463 um2), against 100.3 x 39.4 um for the W 2 L 3 drawing.
+The cell is 75.3 x 72.5 um, and the same run gives its area as 5,463 um2. The W 2 L 3 drawing
+was 100.3 x 39.4 um (3,950 um2).
 
 ## Coupling before and after the redraw
 
@@ -129,10 +130,11 @@ The estimate is 11% above the figure read, close enough that a bus beside an out
 bench that read a factor of 2 off, would show. The crossings are counted from the drawing: the
 source buses lie between the cascode row and the outputs, and each output's risers cross the
 buses of its own group and of the groups to its left. The fringe of a crossing is the part taken
-too high. The extracted netlist gives 58 aF between `OUT1` and `D32`, whose only meeting is one
-crossing, since Magic shields the fringe by the neighbouring buses. The wiring part of the
-estimate, 5.27 fF, compares with 4.76 fF summed from the capacitors of the extracted netlist
-between the outputs and `VDDA`, `REF` and the cascode sources.
+too high. The netlist that `signoff extract signoff/prims.toml charge_mirror` writes for the
+cell of commit 152a7c3 gives 58 aF between `OUT1` and `D32`, whose only meeting is one crossing,
+since Magic shields the fringe by the neighbouring buses. The wiring part of the
+estimate, 5.27 fF, compares with 4.76 fF summed from the capacitors of that netlist between
+the outputs and `VDDA`, `REF` and the cascode sources.
 
 A test in `crates/forge/tests/hand.rs` holds the bench on the schematic to the hand values of
 the parts that the schematic has: 0.648 fF of gate-edge junction from `OUT32` to `VDDA` and
