@@ -228,8 +228,8 @@ pub fn nets_in(risers: &[Riser], first: &[Net]) -> Vec<Net> {
 
 /// Between the far sides of two rows: two poly end caps and the poly space, rounded up.
 pub const BLOCK_GAP: Nm = Nm(600);
-/// A tap band keeps 0.275 um from diffusion (diff/tap.3 asks 0.27), and the two implants meet
-/// halfway. From a row's far side the band starts past the end cap.
+/// A tap band keeps 0.275 um from diffusion (diff/tap.3 asks 0.27), which leaves room for both
+/// implants' enclosures. From a row's far side the band starts past the end cap.
 pub const TAP_FROM_DIFF: Nm = Nm(275);
 /// From a row's far side to the next row's diffusion, with a tap band between.
 pub const TAP_GAP: Nm = Nm(TAP_FROM_DIFF.0 - POLY_ENDCAP.0 + TAP_RING_WIDTH.0 + TAP_FROM_DIFF.0);
@@ -324,9 +324,9 @@ pub fn draw_block(cell: &mut Cell, block: &Block) -> Drawn {
             }
         }
     }
-    let rank = |n: &Net| match block.straps_first.iter().position(|p| p == n) {
-        Some(k) => k,
-        None => block.straps_first.len() + block.ports.iter().position(|p| p == n).unwrap_or(usize::MAX - block.straps_first.len()),
+    let rank = |n: &Net| {
+        let port = block.ports.iter().position(|p| p == n).unwrap_or(usize::MAX / 2);
+        block.straps_first.iter().position(|p| p == n).unwrap_or(block.straps_first.len() + port)
     };
     strap_nets.sort_by_key(rank);
     let straps = Straps { nets: strap_nets.clone(), x0: x_end + block.strap_clearance };
