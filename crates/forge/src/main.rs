@@ -1,22 +1,25 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: forge [build] [--out DIR] [--cell NAME]...\n\
-  build    write the GDS, SPICE and LEF of every primitive (the default)\n\
-  --out    the build folder (default build)\n\
-  --cell   build only the named cells";
+const USAGE: &str = "usage: forge [build] [--out DIR] [--cell NAME]...\n       forge analysis\n\
+  build     write the GDS, SPICE and LEF of every primitive, and the SPICE of every oscillator block (the default)\n\
+  analysis  print the oscillator's hand analysis\n\
+  --out     the build folder (default build)\n\
+  --cell    build only the named cells";
 
 struct Options {
     out: PathBuf,
     cells: Vec<String>,
+    analysis: bool,
 }
 
 fn parse(args: &[String]) -> Result<Options, String> {
-    let mut opts = Options { out: PathBuf::from("build"), cells: vec![] };
+    let mut opts = Options { out: PathBuf::from("build"), cells: vec![], analysis: false };
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
             "build" => {}
+            "analysis" => opts.analysis = true,
             "--out" => {
                 i += 1;
                 opts.out = PathBuf::from(args.get(i).ok_or("--out needs a folder")?);
@@ -50,12 +53,33 @@ fn write_views(view: &prims::CellView, out: &Path) -> Result<Vec<PathBuf>, Strin
     Ok(vec![gds, spice, lef])
 }
 
+/// A block with no layout yet: its SPICE alone.
+fn write_schematic(block: &rosc::blocks::Schematic, out: &Path) -> Result<PathBuf, String> {
+    let name = block.name();
+    let spice = out.join("spice").join(format!("{name}.spice"));
+    std::fs::create_dir_all(spice.parent().unwrap()).map_err(|e| format!("{}: {e}", spice.display()))?;
+    let header = format!("{name}, written by forge from its description, with the subcircuits it instances; rebuilt by make views");
+    let text = block.spice(&header).map_err(|e| format!("{name}: {e}"))?;
+    std::fs::write(&spice, text).map_err(|e| format!("{}: {e}", spice.display()))?;
+    Ok(spice)
+}
+
 fn run(opts: &Options) -> Result<(), String> {
+    if opts.analysis {
+        let analysis = rosc::analysis::Analysis::of(&rosc::blocks::rosc_core().map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
+        print!("{}", analysis.report().map_err(|e| e.to_string())?);
+        return Ok(());
+    }
     let views = prims::library().map_err(|e| e.to_string())?;
+    let blocks = rosc::blocks::schematics().map_err(|e| e.to_string())?;
     for wanted in &opts.cells {
-        if !views.iter().any(|v| v.name() == wanted) {
+        if !views.iter().any(|v| v.name() == wanted) && !blocks.iter().any(|b| b.name() == wanted) {
             return Err(format!("no cell named {wanted}"));
         }
+    }
+    for block in blocks.iter().filter(|b| opts.cells.is_empty() || opts.cells.iter().any(|c| c == b.name())) {
+        let path = write_schematic(block, &opts.out)?;
+        println!("{}: schematic only\n  wrote {}", block.name(), path.display());
     }
     for view in views.iter().filter(|v| opts.cells.is_empty() || opts.cells.iter().any(|c| c == v.name())) {
         let paths = write_views(view, &opts.out)?;

@@ -29,9 +29,14 @@ fn run_bench(bench: &str, cell: &prims::CellView, dir: &Path) -> Vec<(String, f6
 /// The same, with each (line, replacement) of `run.changes` made in the deck; a line that is
 /// not in the deck fails the test.
 fn run_bench_as(bench: &str, run: &Run, cell: &prims::CellView, dir: &Path) -> Vec<(String, f64)> {
+    run_deck(bench, run, cell.name(), &cell.schematic.to_spice().unwrap(), dir)
+}
+
+/// The same on a netlist of one or more subcircuits, named after its first.
+fn run_deck(bench: &str, run: &Run, name: &str, netlist: &str, dir: &Path) -> Vec<(String, f64)> {
     std::fs::create_dir_all(dir).unwrap();
-    let schematic = dir.join(format!("{}.spice", cell.name()));
-    std::fs::write(&schematic, cell.schematic.to_spice().unwrap()).unwrap();
+    let schematic = dir.join(format!("{name}.spice"));
+    std::fs::write(&schematic, netlist).unwrap();
     let mut body = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
     for (line, replacement) in run.changes {
         assert!(body.lines().any(|l| l == *line), "{bench} has no line '{line}'");
@@ -298,4 +303,68 @@ fn pnp_bench_reads_delta_vbe_as_the_hand_calculation() {
     let sim_pct = value(&values, "dvbe_error_pct")[0];
     let hand_pct = 100.0 * (hand_mv / ideal_mv - 1.0);
     assert!((sim_pct - hand_pct).abs() < 0.5, "error {sim_pct}% simulated, {hand_pct}% by hand");
+}
+
+/// The oscillator's blocks as `forge` writes them, in one netlist, with the charge mirror's
+/// schematic in place of its layout.
+fn core_netlist() -> String {
+    let core = rosc::blocks::rosc_core().unwrap();
+    let blocks = [core.bias.schematic(), core.rail.schematic(), core.threshold.schematic(), core.charge.schematic()];
+    let mut text = String::new();
+    for b in blocks {
+        let b = b.unwrap();
+        text.push_str(&b.spice(b.name()).unwrap());
+    }
+    text + &core.mirror.build().unwrap().schematic.to_spice().unwrap()
+}
+
+fn analysis() -> rosc::analysis::Analysis {
+    rosc::analysis::Analysis::of(&rosc::blocks::rosc_core().unwrap()).unwrap()
+}
+
+#[test]
+fn bias_bench_reads_the_core_as_the_hand_analysis() {
+    use rosc::analysis::Resistors::Flat;
+    let core = rosc::blocks::rosc_core().unwrap().schematic().unwrap();
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_bias");
+    let values = run_deck("bias.sp", &TYPICAL, core.name(), &core.spice("rosc_core").unwrap(), &dir);
+    let a = analysis();
+    // I_b = (kT/q) ln 8 / R1. The array's delta VBE is 2.6% above kT/q ln 8 at 10 nA
+    // (doc/pnp_array.md), so a window of 8% holds it and refuses a factor of two.
+    let ib = value(&values, "bias_current_na")[0] * 1e-9;
+    let hand = a.bias_current(27.0, Flat);
+    assert!((ib / hand - 1.0).abs() < 0.08, "I_b {ib} A simulated, {hand} A by hand");
+    // V_th = 4 I_b R_th, with the simulated I_b. The NBIAS copy that feeds the threshold
+    // mirror runs 5 to 6% above I_b, its drain 0.65 V below the core diode's.
+    let vth = value(&values, "threshold_v")[0];
+    let hand = 4.0 * ib * a.parameters.threshold_ohm;
+    assert!((vth / hand - 1.0).abs() < 0.1, "V_th {vth} V simulated, {hand} V by hand");
+    // I_c at code 0 against the analysis: both the errors above, about 9% in all
+    let ic = value(&values, "code0_current_na")[0] * 1e-9;
+    let hand = a.charge_current(0, 27.0, Flat).unwrap();
+    assert!((ic / hand - 1.0).abs() < 0.15, "I_c {ic} A simulated, {hand} A by hand");
+    // and code 7 holds 50 units to code 0's 32
+    let ic7 = value(&values, "code7_current_na")[0] * 1e-9;
+    assert!((ic7 / ic - 50.0 / 32.0).abs() < 0.02, "code 7 against code 0: {}", ic7 / ic);
+}
+
+#[test]
+fn psrr_bench_reads_a_planted_coupling_as_its_current() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_psrr");
+    let netlist = core_netlist();
+    let plain = run_deck("psrr.sp", &TYPICAL, "rosc_core_blocks", &netlist, &dir);
+    let current = value(&plain, "charge_current_na");
+    let psrr = value(&plain, "psrr_db");
+    assert_eq!((current.len(), psrr.len()), (2, 2));
+    // 10 fF from VDD to the timing node adds 2 pi 100 kHz 10 fF = 6.28 pA per volt of ripple
+    // to the current read, at 0.396 nA about 31 dB at code 0, well under the plain figure.
+    let planted = [("Vramp ramp 0 0.2", "Vramp ramp 0 0.2\nCPLANT vdd ichg 10f")];
+    let with = run_deck("psrr.sp", &Run { changes: &planted, ..TYPICAL }, "rosc_core_blocks", &netlist, &dir);
+    let read = value(&with, "psrr_db");
+    for (k, code_current) in current.iter().enumerate() {
+        let ripple = 2.0 * std::f64::consts::PI * 1e5 * 10e-15;
+        let hand = 20.0 * ((1.0 / 1.8) / (ripple / (code_current * 1e-9))).log10();
+        assert!(psrr[k] > hand + 10.0, "plain {} dB is not well above the planted {hand} dB", psrr[k]);
+        assert!((read[k] - hand).abs() < 0.5, "code {}: {} dB read, {hand} dB by hand", [0, 7][k], read[k]);
+    }
 }

@@ -12,11 +12,21 @@ pub struct Instance {
     pub nets: Vec<Net>,
 }
 
+/// An instance of another subcircuit, its nets in the order of that subcircuit's ports.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellInstance {
+    pub name: String,
+    pub cell: String,
+    pub port_count: usize,
+    pub nets: Vec<Net>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Subckt {
     pub name: String,
     pub ports: Vec<Net>,
     pub instances: Vec<Instance>,
+    pub cells: Vec<CellInstance>,
     /// Ports that hold only a well or the substrate, and so may reach no device.
     pub ties: Vec<Net>,
 }
@@ -44,7 +54,7 @@ impl std::error::Error for NetlistError {}
 
 impl Subckt {
     pub fn new(name: &str, ports: Vec<Net>) -> Subckt {
-        Subckt { name: name.to_string(), ports, instances: Vec::new(), ties: Vec::new() }
+        Subckt { name: name.to_string(), ports, instances: Vec::new(), cells: Vec::new(), ties: Vec::new() }
     }
 
     pub fn add(&mut self, name: &str, device: Device, nets: &[&Net]) {
@@ -55,21 +65,36 @@ impl Subckt {
         });
     }
 
-    /// Every instance has one net per terminal, names are unique and every port but the ties is
-    /// used.
+    /// An instance of `cell`, with one net for each of its ports.
+    pub fn add_cell(&mut self, name: &str, cell: &Subckt, nets: &[&Net]) {
+        self.cells.push(CellInstance {
+            name: name.to_string(),
+            cell: cell.name.clone(),
+            port_count: cell.ports.len(),
+            nets: nets.iter().map(|n| (*n).clone()).collect(),
+        });
+    }
+
+    /// Every instance has one net per terminal or port, names are unique and every port but the
+    /// ties is used.
     pub fn check(&self) -> Result<(), NetlistError> {
         let mut seen = std::collections::HashSet::new();
-        for i in &self.instances {
-            let expected = i.device.kind().terminals().len();
-            if i.nets.len() != expected {
-                return Err(NetlistError::WrongTerminalCount { instance: i.name.clone(), expected, got: i.nets.len() });
+        let counts = self
+            .instances
+            .iter()
+            .map(|i| (&i.name, i.device.kind().terminals().len(), i.nets.len()))
+            .chain(self.cells.iter().map(|c| (&c.name, c.port_count, c.nets.len())));
+        for (name, expected, got) in counts {
+            if got != expected {
+                return Err(NetlistError::WrongTerminalCount { instance: name.clone(), expected, got });
             }
-            if !seen.insert(i.name.to_lowercase()) {
-                return Err(NetlistError::DuplicateInstance { instance: i.name.clone() });
+            if !seen.insert(name.to_lowercase()) {
+                return Err(NetlistError::DuplicateInstance { instance: name.clone() });
             }
         }
         for p in self.ports.iter().filter(|p| !self.ties.contains(p)) {
-            if !self.instances.iter().any(|i| i.nets.contains(p)) {
+            let used = self.instances.iter().any(|i| i.nets.contains(p)) || self.cells.iter().any(|c| c.nets.contains(p));
+            if !used {
                 return Err(NetlistError::UnusedPort { port: p.to_string() });
             }
         }
@@ -90,6 +115,10 @@ impl Subckt {
             let nets: Vec<&str> = i.nets.iter().map(|n| n.as_str()).collect();
             let params: Vec<String> = i.device.spice_parameters().iter().map(|(k, v)| format!("{k}={v}")).collect();
             writeln!(s, "X{} {} {} {}", i.name, nets.join(" "), i.device.kind().model_name(), params.join(" ")).unwrap();
+        }
+        for c in &self.cells {
+            let nets: Vec<&str> = c.nets.iter().map(|n| n.as_str()).collect();
+            writeln!(s, "X{} {} {}", c.name, nets.join(" "), c.cell).unwrap();
         }
         writeln!(s, ".ends {}", self.name).unwrap();
         Ok(s)
@@ -176,6 +205,22 @@ mod tests {
         c.add("M1", pfet(), &[&d, &g, &d, &d]);
         c.add("m1", pfet(), &[&d, &g, &d, &d]);
         assert!(matches!(c.check(), Err(NetlistError::DuplicateInstance { .. })));
+    }
+
+    #[test]
+    fn a_cell_instance_takes_one_net_per_port() {
+        let (d, g, s) = (net("D"), net("G"), net("S"));
+        let mut unit = Subckt::new("unit", vec![d.clone(), g.clone(), s.clone()]);
+        unit.add("M1", pfet(), &[&d, &g, &s, &s]);
+        let (a, b) = (net("A"), net("B"));
+        let mut top = Subckt::new("top", vec![a.clone(), b.clone()]);
+        top.add_cell("U1", &unit, &[&a, &b, &b]);
+        assert_eq!(top.to_spice().unwrap(), ".subckt top A B\nXU1 A B B unit\n.ends top\n");
+        let mut short = Subckt::new("top", vec![a.clone(), b.clone()]);
+        short.add_cell("U1", &unit, &[&a, &b]);
+        assert_eq!(short.check().unwrap_err().to_string(), "instance U1 has 2 nets for 3 terminals");
+        top.add("u1", pfet(), &[&a, &b, &b, &b]);
+        assert!(matches!(top.check(), Err(NetlistError::DuplicateInstance { .. })));
     }
 
     #[test]

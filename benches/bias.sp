@@ -1,0 +1,42 @@
+* bias: operating point of rosc_core at codes 0 and 7
+* The core runs whole as its schematic, with the charging current read by a 0 V source into a
+* timing node held at mid-ramp, 0.2 V. It prints I_b (the core's diode-connected PMOS),
+* V_th, the quiet rail and its follower's gate, the headroom left to the copy that feeds that
+* gate, the mirror's gate and cascode bias, and the charging current at codes 0 and 7.
+
+XDUT vdd 0 vdd en32 en16 en8 en4 en2 en1 ichg vth pbias nbias rosc_core
+Vdd vdd 0 {vdd}
+Ven32 en32 0 {vdd}
+Ven16 en16 0 0
+Ven8 en8 0 0
+Ven4 en4 0 0
+Ven2 en2 0 0
+Ven1 en1 0 0
+Vcharge ichg ramp 0
+Vramp ramp 0 0.2
+
+.control
+set num_threads=1
+op
+let bias_current_na = @m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]*1e9
+let threshold_v = v(vth)
+let rail_v = v(xdut.vdda)
+let follower_gate_v = v(xdut.xrail.vg)
+let gate_headroom_v = v(vdd) - v(xdut.xrail.stack)
+let mirror_gate_v = v(xdut.ref)
+let cascode_bias_v = v(xdut.vcas)
+let unit_drain_v = v(xdut.xcm.d32)
+let supply_current_na = -i(vdd)*1e9
+let code0_current_na = i(vcharge)*1e9
+print bias_current_na threshold_v rail_v follower_gate_v gate_headroom_v
+print mirror_gate_v cascode_bias_v unit_drain_v supply_current_na code0_current_na
+* code 7: groups 32, 16 and 2
+let high = v(vdd)
+alter ven16 dc = $&high
+alter ven2 dc = $&high
+op
+let code7_current_na = i(vcharge)*1e9
+let code7_supply_current_na = -i(vdd)*1e9
+print code7_current_na code7_supply_current_na
+.endc
+.end

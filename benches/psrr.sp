@@ -1,0 +1,48 @@
+* psrr: charging-current rejection of VDD at 100 kHz, codes 0 and 7
+* The core's blocks are instanced one by one so that the charge mirror runs as its extracted
+* layout while the blocks without a layout run as schematics. The joined outputs go to the
+* timing node through a 0 V source that reads the charging current, and the node is held at
+* mid-ramp, 0.2 V. EN and every enable that is high follow VDD, ripple included, as the logic
+* row's outputs would. PSRR = 20 log10 of (|v_dd| / VDD) / (|i_c| / I_c).
+
+XBIAS vdd 0 en pbias nbias bias_core
+XRAIL vdd 0 pbias nbias vdda quiet_rail
+XTH vdd 0 nbias vth idiv threshold
+XCB vdda 0 idiv en32 en16 en8 en4 en2 en1 ref vcas cg32 cg16 cg8 cg4 cg2 cg1 charge_bias
+XCM vdda 0 ref vcas cg32 cg16 cg8 cg4 cg2 cg1 ichg ichg ichg ichg ichg ichg charge_mirror
+Vdd vdd 0 dc {vdd} ac 1
+Een en 0 vdd 0 1
+Een32 en32 0 vdd 0 1
+Een16 en16 0 vdd 0 0
+Een8 en8 0 vdd 0 0
+Een4 en4 0 vdd 0 0
+Een2 en2 0 vdd 0 0
+Een1 en1 0 vdd 0 0
+Vcharge ichg ramp 0
+Vramp ramp 0 0.2
+
+.control
+set num_threads=1
+* figures of the operating point, kept where the ac plot can read them
+let supply = 0
+let charge = 0
+foreach code 0 7
+  if $code = 7
+    * 50 units: groups 32, 16 and 2
+    alter @een16[gain] = 1
+    alter @een2[gain] = 1
+  end
+  op
+  let const.supply = v(vdd)
+  let const.charge = i(vcharge)
+  echo code $code
+  let charge_current_na = i(vcharge)*1e9
+  print charge_current_na
+  ac lin 1 100k 100k
+  let psrr_db = 20*log10((1/const.supply)/(abs(i(vcharge))/const.charge))
+  print psrr_db
+  let rail_ripple_db = 20*log10(abs(v(vdda)))
+  print rail_ripple_db
+end
+.endc
+.end
