@@ -88,7 +88,7 @@ pub fn bias_core() -> Result<BiasCore, RoscError> {
         resistor: bias_resistor()?,
         pair: mos(Nfet01v8, 4.0, 4.0, 2)?,
         mirror: mos(Pfet01v8, 4.0, 1.0, 4)?,
-        startup_diode: mos(Nfet01v8, 0.5, 4.0, 1)?,
+        startup_diode: mos(Nfet01v8Lvt, 2.0, 0.5, 1)?,
         startup_switch: mos(Nfet01v8, 0.5, 0.5, 1)?,
         disable: mos(Pfet01v8, 0.5, 0.5, 1)?,
         nbias_diode: mos(Nfet01v8, 2.0, 8.0, 2)?,
@@ -109,7 +109,7 @@ impl BiasCore {
         let b = Self::NAME;
         expect_kind(b, "the pair", &self.pair, Nfet01v8)?;
         expect_kind(b, "the mirror", &self.mirror, Pfet01v8)?;
-        expect_kind(b, "the start-up diode", &self.startup_diode, Nfet01v8)?;
+        expect_kind(b, "the start-up diode", &self.startup_diode, Nfet01v8Lvt)?;
         expect_kind(b, "the start-up switch", &self.startup_switch, Nfet01v8)?;
         expect_kind(b, "the disable switch", &self.disable, Pfet01v8)?;
         expect_kind(b, "the NBIAS diode", &self.nbias_diode, Nfet01v8)?;
@@ -142,8 +142,10 @@ impl BiasCore {
         sch.add("N2", pair, &[&pbias, &gate, &top, &vss]);
         sch.add("P1", mirror, &[&pbias, &pbias, &vdd, &vdd]);
         sch.add("P2", mirror, &[&gate, &pbias, &vdd, &vdd]);
-        // Two diodes from PBIAS to the NMOS gate conduct only while the core is off, when
-        // PBIAS sits at VDD and the gate at VSS; running, PBIAS is below the gate.
+        // Two diodes from PBIAS to the NMOS gate conduct while the core is off, when PBIAS sits
+        // at VDD and the gate near VSS. Running, PBIAS is at most 0.4 V above the gate, and
+        // they pass 23 pA at the most (ff_60, 1.98 V). Diodes of nfet_01v8 W 0.5 L 4 took 60 to
+        // 80 ms to start the core at ss_0 and 1.62 V; these lvt diodes take 8 to 16 ms.
         let diode = Device::Mos(self.startup_diode);
         sch.add("S1", diode, &[&pbias, &pbias, &s1, &vss]);
         sch.add("S2", diode, &[&s1, &s1, &s2, &vss]);
