@@ -24,6 +24,14 @@ fn times(device: Mos, m: u32) -> Result<Device, RoscError> {
     Ok(Device::Mos(Mos { m: Multiplier::new(m as i64)?, ..device }))
 }
 
+/// The n + 1 nodes of a chain of n elements from `first` to `last`, the inner ones named
+/// `prefix` and their index.
+fn chain(first: &Net, last: &Net, prefix: &str, n: usize) -> Vec<Net> {
+    (0..=n)
+        .map(|k| if k == 0 { first.clone() } else if k == n { last.clone() } else { net(&format!("{prefix}{k}")) })
+        .collect()
+}
+
 fn expect_kind(block: &str, role: &str, device: &Mos, kind: DeviceKind) -> Result<(), RoscError> {
     if device.kind != kind {
         return Err(parameter_error(block, format!("{role} must be {}, not {}", kind.model_name(), device.kind.model_name())));
@@ -131,8 +139,7 @@ impl BiasCore {
         let mut sch = Subckt::new(Self::NAME, Self::ports());
         sch.add_cell("Q", &pnp, &[&e1, &e8, &vss, &vss]);
         // R1 from the second NMOS's source down to the eight emitters
-        let n = self.resistor.segments;
-        let taps: Vec<Net> = (0..=n).map(|j| if j == 0 { top.clone() } else if j == n { e8.clone() } else { net(&format!("R1T{j}")) }).collect();
+        let taps = chain(&top, &e8, "R1T", self.resistor.segments as usize);
         let mut r1_nets: Vec<&Net> = taps.iter().collect();
         r1_nets.push(&vss);
         sch.add_cell("R1", &r1, &r1_nets);
@@ -227,9 +234,8 @@ impl QuietRail {
         sch.add("CF", Device::Mos(self.filter_cap), &[&vss, &gate, &vss, &vss]);
         sch.add("F", Device::Mos(self.follower), &[&vdd, &gate, &vdda, &vss]);
         sch.add("CD", Device::Mos(self.decap), &[&vss, &vdda, &vss, &vss]);
-        let n = self.bleeder_stack as usize;
-        let nodes: Vec<Net> = (0..=n).map(|k| if k == 0 { vdda.clone() } else if k == n { vss.clone() } else { net(&format!("BLEED{k}")) }).collect();
-        for k in 0..n {
+        let nodes = chain(&vdda, &vss, "BLEED", self.bleeder_stack as usize);
+        for k in 0..self.bleeder_stack as usize {
             sch.add(&format!("B{}", k + 1), Device::Mos(self.bleeder), &[&nodes[k], &nbias, &nodes[k + 1], &vss]);
         }
         Ok(Schematic { top: sch, parts: vec![] })
@@ -300,9 +306,8 @@ impl Threshold {
     /// `units` unit stacks in parallel from VDD to `drain`; `name` labels their devices.
     fn stack(&self, sch: &mut Subckt, name: &str, units: u32, drain: &Net, gate: &Net) -> Result<(), RoscError> {
         let vdd = net("VDD");
-        let n = self.unit_stack as usize;
-        let nodes: Vec<Net> = (0..=n).map(|k| if k == 0 { vdd.clone() } else if k == n { drain.clone() } else { net(&format!("{name}{k}")) }).collect();
-        for k in 0..n {
+        let nodes = chain(&vdd, drain, name, self.unit_stack as usize);
+        for k in 0..self.unit_stack as usize {
             sch.add(&format!("{name}{}", (b'A' + k as u8) as char), times(self.unit, units)?, &[&nodes[k + 1], gate, &nodes[k], &vdd]);
         }
         Ok(())
@@ -318,8 +323,7 @@ impl Threshold {
         self.stack(&mut sch, "PD", self.diode_units, &gate, &gate)?;
         self.stack(&mut sch, "PT", self.threshold_units, &vth, &gate)?;
         self.stack(&mut sch, "PV", self.divider_units, &idiv, &gate)?;
-        let n = self.resistor.segments;
-        let taps: Vec<Net> = (0..=n).map(|j| if j == 0 { vth.clone() } else if j == n { vss.clone() } else { net(&format!("RT{j}")) }).collect();
+        let taps = chain(&vth, &vss, "RT", self.resistor.segments as usize);
         let mut nets: Vec<&Net> = taps.iter().collect();
         nets.push(&vss);
         sch.add_cell("RTH", &rth, &nets);
