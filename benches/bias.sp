@@ -2,10 +2,13 @@
 * The core runs whole as its schematic, with the charging current read by a 0 V source into a
 * timing node held at mid-ramp, 0.2 V. It prints I_b (the core's diode-connected PMOS),
 * V_th, the quiet rail and its follower's gate, the headroom left to the copy that feeds that
-* gate, the mirror's gate and cascode bias, and the charging current at codes 0 and 7.
+* gate, the mirror's gate and cascode bias, and the charging current at codes 0 and 7. The rate
+* is I_c / (2 C_T V_th), so code0_na_per_v and code7_na_per_v, I_c over V_th, carry all of it
+* but the capacitor, for a run with mismatch. Last, EN low must leave no more than leakage.
 
-XDUT vdd 0 vdd en32 en16 en8 en4 en2 en1 ichg vth pbias nbias rosc_core
+XDUT vdd 0 en en32 en16 en8 en4 en2 en1 ichg vth pbias nbias rosc_core
 Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
 Ven32 en32 0 {vdd}
 Ven16 en16 0 0
 Ven8 en8 0 0
@@ -17,7 +20,10 @@ Vramp ramp 0 0.2
 
 .control
 set num_threads=1
+* V_th of code 0, kept where the second operating point can read it
+let threshold = 0
 op
+let const.threshold = v(vth)
 let bias_current_na = @m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]*1e9
 let threshold_v = v(vth)
 let rail_v = v(xdut.vdda)
@@ -29,7 +35,8 @@ let unit_drain_v = v(xdut.xcm.d32)
 let supply_current_na = -i(vdd)*1e9
 let code0_current_na = i(vcharge)*1e9
 print bias_current_na threshold_v rail_v follower_gate_v gate_headroom_v
-print mirror_gate_v cascode_bias_v unit_drain_v supply_current_na code0_current_na
+let code0_na_per_v = code0_current_na/threshold_v
+print mirror_gate_v cascode_bias_v unit_drain_v supply_current_na code0_current_na code0_na_per_v
 * code 7: groups 32, 16 and 2
 let high = v(vdd)
 alter ven16 dc = $&high
@@ -37,6 +44,11 @@ alter ven2 dc = $&high
 op
 let code7_current_na = i(vcharge)*1e9
 let code7_supply_current_na = -i(vdd)*1e9
-print code7_current_na code7_supply_current_na
+let code7_na_per_v = code7_current_na/const.threshold
+print code7_current_na code7_supply_current_na code7_na_per_v
+alter ven dc = 0
+op
+let disabled_supply_current_na = -i(vdd)*1e9
+print disabled_supply_current_na
 .endc
 .end

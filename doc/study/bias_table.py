@@ -17,6 +17,7 @@ COLUMNS = [
     ("code0_current_na", "I_c code 0 (nA)", 4),
     ("code7_current_na", "I_c code 7 (nA)", 4),
     ("supply_current_na", "supply (nA)", 1),
+    ("disabled_supply_current_na", "supply, EN low (nA)", 4),
 ]
 
 LINE = re.compile(r"^bias (\S+?)(?: vdd=([0-9.]+))?: (.*)$")

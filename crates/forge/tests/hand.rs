@@ -343,6 +343,11 @@ fn bias_bench_reads_the_core_as_the_hand_analysis() {
     let ic = value(&values, "code0_current_na")[0] * 1e-9;
     let hand = a.charge_current(0, 27.0, Flat).unwrap();
     assert!((ic / hand - 1.0).abs() < 0.15, "I_c {ic} A simulated, {hand} A by hand");
+    // Their ratio is N / (K R_th), which sets the rate with C_T: the copy's error cancels,
+    // and what is left is the divider's drain voltages, about 1%.
+    let per_volt = value(&values, "code0_na_per_v")[0] * 1e-9;
+    let hand = 32.0 / (a.k() * a.parameters.threshold_ohm);
+    assert!((per_volt / hand - 1.0).abs() < 0.03, "I_c / V_th {per_volt} A/V simulated, {hand} A/V by hand");
     // and code 7 holds 50 units to code 0's 32
     let ic7 = value(&values, "code7_current_na")[0] * 1e-9;
     assert!((ic7 / ic - 50.0 / 32.0).abs() < 0.02, "code 7 against code 0: {}", ic7 / ic);
