@@ -1,8 +1,8 @@
 * charge_bias, written by forge from its description, with the subcircuits it instances; rebuilt by make views
 .subckt charge_bias VDDA VSS IDIV EN32 EN16 EN8 EN4 EN2 EN1 REF VCAS CG32 CG16 CG8 CG4 CG2 CG1
-XDIN IDIV IDIV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=15 m=27 mult=27
-XDOUT REF IDIV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=15 m=1 mult=1
-XDCAS VCAS IDIV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=15 m=1 mult=1
+XDIN IDIV IDIV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 m=27 mult=27
+XDOUT REF IDIV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 m=2 mult=2
+XDCAS VCAS IDIV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 m=2 mult=2
 XPCAS VCAS VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=8 m=1 mult=1
 XCCAS VDDA VCAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=10 m=3 mult=3
 XIN32 ENB32 EN32 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1

@@ -344,7 +344,7 @@ impl Analysis {
         writeln!(s, "| R_th at 25 C | {:.4} MOhm |", p.threshold_ohm * 1e-6).unwrap();
         writeln!(s, "| C_T | {:.3} pF |", p.capacitance_farad * 1e12).unwrap();
         writeln!(s, "| I_b = (kT/q) ln 8 / R1 at 27 C | {:.3} nA |", na(self.bias_current(27.0, Resistors::Flat))).unwrap();
-        writeln!(s, "| I_th = {} I_b | {:.3} nA |", p.threshold_units / p.diode_units, na(self.threshold_current(27.0, Resistors::Flat))).unwrap();
+        writeln!(s, "| I_th = ({} / {}) I_b | {:.3} nA |", p.threshold_units, p.diode_units, na(self.threshold_current(27.0, Resistors::Flat))).unwrap();
         writeln!(s, "| V_th = I_th R_th at 27 C | {:.4} V |", self.threshold_voltage(27.0, Resistors::Flat)).unwrap();
         writeln!(s, "| K = ({} / {}) x ({} / {}) x {} | {:.0} |", p.threshold_units, p.divider_units, p.input_units, p.output_units, p.reference_units, self.k()).unwrap();
         writeln!(s, "| I_u at 27 C | {:.3} pA |", self.unit_current(27.0, Resistors::Flat) * 1e12).unwrap();
@@ -389,13 +389,13 @@ impl Analysis {
         let units = [&p.threshold_unit, &p.divider_unit, &p.mirror_unit];
         let lines = self.mismatch();
         for ((what, sigma), unit) in lines.iter().zip(units) {
+            let stack = if unit.stack > 1 { format!(", {} in series", unit.stack) } else { String::new() };
             writeln!(
                 s,
-                "| {what} | {} W {} L {}, {} in series, at {:.3} nA | {:.1} | {:.2}% | {:.2}% |",
+                "| {what} | {} W {} L {}{stack} at {:.3} nA | {:.1} | {:.2}% | {:.2}% |",
                 unit.device.kind.model_name().trim_start_matches("sky130_fd_pr__"),
                 unit.device.w,
                 unit.device.l,
-                unit.stack,
                 na(unit.current),
                 unit.gm_over_id(),
                 unit.sigma_pct(),
@@ -503,10 +503,11 @@ mod tests {
     fn the_mismatch_budget_follows_pelgrom_at_the_unit_currents() {
         let a = analysis();
         let lines = a.mismatch();
-        // a weak-inversion nfet unit of 60 um2 at about 0.37 nA: gm/Id near 1 / (n kT/q)
+        // a weak-inversion nfet unit of 64 um2 at about 0.18 nA, two against 27: gm/Id near
+        // 1 / (n kT/q)
         let divider = a.parameters.divider_unit;
         assert!((divider.gm_over_id() - 26.1).abs() < 0.5, "{}", divider.gm_over_id());
-        let by_hand = 100.0 * 26.1 * 3.36e-3 / 60f64.sqrt() * (1.0 + 1.0 / 27.0f64).sqrt();
+        let by_hand = 100.0 * 26.1 * 3.36e-3 / 64f64.sqrt() * (1.0 / 2.0 + 1.0 / 27.0f64).sqrt();
         assert!((lines[1].1 / by_hand - 1.0).abs() < 0.03, "{} against {by_hand}", lines[1].1);
         // the threshold unit runs in moderate inversion, below the weak-inversion gm/Id
         let t = a.parameters.threshold_unit.gm_over_id();

@@ -242,9 +242,9 @@ impl QuietRail {
     }
 }
 
-/// The threshold: a long-L PMOS mirror fed with I_b, whose copy of four units drives R_th to
-/// VSS and whose copy of one unit is the divider's input. Every unit is the same stack, so
-/// the ratio between the copies is set by matched units alone.
+/// The threshold: a long-L PMOS mirror whose diode of two units is fed with I_b, whose copy of
+/// eight units drives R_th to VSS and whose copy of one unit is the divider's input. Every unit
+/// is the same stack, so the ratio between the copies is set by matched units alone.
 #[derive(Clone, Debug)]
 pub struct Threshold {
     /// The NMOS that draws I_b from the mirror's diode; the core's NBIAS diode size.
@@ -264,10 +264,10 @@ pub fn threshold() -> Result<Threshold, RoscError> {
     use DeviceKind::*;
     Ok(Threshold {
         sink: bias_core()?.nbias_diode,
-        unit: mos(Pfet01v8, 2.0, 15.0, 1)?,
-        unit_stack: 4,
-        diode_units: 1,
-        threshold_units: 4,
+        unit: mos(Pfet01v8, 2.0, 16.0, 1)?,
+        unit_stack: 5,
+        diode_units: 2,
+        threshold_units: 8,
         divider_units: 1,
         resistor: prims::resistor::threshold_resistor()?,
         threshold_decap: mos(Nfet01v8Lvt, 10.0, 10.0, 12)?,
@@ -357,10 +357,10 @@ pub fn charge_bias() -> Result<ChargeBias, RoscError> {
     use DeviceKind::*;
     Ok(ChargeBias {
         weights: prims::mirror::charge_mirror()?.weights,
-        unit: mos(Nfet01v8, 4.0, 15.0, 1)?,
+        unit: mos(Nfet01v8, 4.0, 16.0, 1)?,
         input_units: 27,
-        output_units: 1,
-        cascode_sink_units: 1,
+        output_units: 2,
+        cascode_sink_units: 2,
         cascode_diode: mos(Pfet01v8, 0.5, 8.0, 1)?,
         cascode_decap: mos(Pfet01v8, 10.0, 10.0, 3)?,
         input_inverter: [mos(Nfet01v8, 0.42, 0.15, 1)?, mos(Pfet01v8, 0.42, 0.15, 1)?],
@@ -536,9 +536,9 @@ mod tests {
         let count = |prefix: &str| -> Vec<u32> {
             sch.instances.iter().filter(|i| i.name.starts_with(prefix)).map(|i| i.device.multiplier().get()).collect()
         };
-        assert_eq!(count("PT"), [4, 4, 4, 4]);
-        assert_eq!(count("PV"), [1, 1, 1, 1]);
-        assert_eq!(count("PD"), [1, 1, 1, 1]);
+        assert_eq!(count("PT"), [8; 5]);
+        assert_eq!(count("PV"), [1; 5]);
+        assert_eq!(count("PD"), [2; 5]);
     }
 
     #[test]
@@ -558,7 +558,7 @@ mod tests {
         t.divider_units = 0;
         assert_eq!(t.schematic().unwrap_err().to_string(), "threshold: the stack and every copy need at least one unit");
         let mut t = threshold().unwrap();
-        t.unit = mos(DeviceKind::Nfet01v8, 2.0, 15.0, 1).unwrap();
+        t.unit = mos(DeviceKind::Nfet01v8, 2.0, 16.0, 1).unwrap();
         assert!(t.schematic().unwrap_err().to_string().contains("the unit must be sky130_fd_pr__pfet_01v8"));
         let mut b = bias_core().unwrap();
         b.resistor.connection = Connection::Parallel;
@@ -567,7 +567,7 @@ mod tests {
         q.follower = mos(DeviceKind::Nfet01v8, 20.0, 4.0, 4).unwrap();
         assert!(q.schematic().is_err());
         let mut c = charge_bias().unwrap();
-        c.unit = mos(DeviceKind::Nfet01v8, 4.0, 15.0, 2).unwrap();
+        c.unit = mos(DeviceKind::Nfet01v8, 4.0, 16.0, 2).unwrap();
         assert!(c.schematic().is_err());
         let mut core = rosc_core().unwrap();
         core.charge.weights.pop();
