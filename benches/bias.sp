@@ -4,7 +4,8 @@
 * V_th, the quiet rail and its follower's gate, the headroom left to the copy that feeds that
 * gate, the mirror's gate and cascode bias, and the charging current at codes 0 and 7. The rate
 * is I_c / (2 C_T V_th), so code0_na_per_v and code7_na_per_v, I_c over V_th, carry all of it
-* but the capacitor, for a run with mismatch. Last, EN low must leave no more than leakage.
+* but the capacitor, for a run with mismatch. startup_leak_pa is what the start-up diodes pass
+* while the core runs. Last, EN low must leave no more than leakage.
 
 XDUT vdd 0 en en32 en16 en8 en4 en2 en1 ichg vth pbias nbias rosc_core
 Vdd vdd 0 {vdd}
@@ -36,7 +37,8 @@ let supply_current_na = -i(vdd)*1e9
 let code0_current_na = i(vcharge)*1e9
 print bias_current_na threshold_v rail_v follower_gate_v gate_headroom_v
 let code0_na_per_v = code0_current_na/threshold_v
-print mirror_gate_v cascode_bias_v unit_drain_v supply_current_na code0_current_na code0_na_per_v
+let startup_leak_pa = @m.xdut.xbias.xs1.msky130_fd_pr__nfet_01v8_lvt[id]*1e12
+print mirror_gate_v cascode_bias_v unit_drain_v supply_current_na code0_current_na code0_na_per_v startup_leak_pa
 * code 7: groups 32, 16 and 2
 let high = v(vdd)
 alter ven16 dc = $&high

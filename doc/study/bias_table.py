@@ -16,6 +16,7 @@ COLUMNS = [
     ("cascode_bias_v", "VCAS (V)", 3),
     ("code0_current_na", "I_c code 0 (nA)", 4),
     ("code7_current_na", "I_c code 7 (nA)", 4),
+    ("startup_leak_pa", "start-up leak (pA)", 2),
     ("supply_current_na", "supply (nA)", 1),
     ("disabled_supply_current_na", "supply, EN low (nA)", 4),
 ]

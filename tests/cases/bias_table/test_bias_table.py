@@ -8,7 +8,7 @@ import bias_table  # noqa: E402
 
 GOOD = (
     "bias tt_27: bias_current_na=10.044, threshold_v=0.42331, rail_v=0.99129, follower_gate_v=1.3418, "
-    "gate_headroom_v=0.45818, mirror_gate_v=0.4089, cascode_bias_v=0.24698, unit_drain_v=0.81146, "
+    "gate_headroom_v=0.45818, mirror_gate_v=0.4089, cascode_bias_v=0.24698, unit_drain_v=0.81146, startup_leak_pa=0.02, "
     "supply_current_na=107.89, code0_current_na=0.39589, code7_current_na=0.61843, code7_supply_current_na=108.12, disabled_supply_current_na=0.0047\n"
 )
 
