@@ -1,11 +1,11 @@
-Design review of the oscillator plan
-====================================
+Design review of the oscillator
+===============================
 
-The plan of the oscillator went through a design review in three parts: ordinary operation;
-limits, errors and mode changes; and the budgets. A second round, on the lower threshold of
-0.4 V, added findings 9 to 13. This table keeps the thirteen findings, the fix the plan now
-carries, and the test or run that covers each. A covering test that belongs to a later part of
-the work is named and marked as not yet run.
+The design of the oscillator went through a review in three parts: ordinary operation; limits,
+errors and mode changes; and the budgets. A second round, on the lower threshold of 0.4 V, added
+findings 9 to 13. This table keeps the thirteen findings, the fix the design now carries, and
+the test or run that covers each. A covering test that belongs to a later part of the work is
+named and marked as not yet run.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,10 @@ the work is named and marked as not yet run.
      - The charging current is read by a 0 V source in series with the charge-array output,
        as the psrr row now states. The ripple bench shows the comparator's real coupling.
      - The psrr bench at every bound corner and the ripple bench.
-     - Not yet run (pending rows ``rosc:spec:psrr`` and ``rosc:spec:ripple``).
+     - The psrr bench reads the charging current through a 0 V source between the joined
+       mirror outputs and the held timing node, so no comparator input is in the reading; it
+       runs in CI at every corner (``doc/rosc_core.md``). The ripple bench is not yet run
+       (pending row ``project:stretch_ripple``).
    * - 3
      - Shared devices of tens of um2 gave 3.5 to 3.9% sigma of the rate, over the 3% row.
      - high
@@ -54,8 +57,16 @@ the work is named and marked as not yet run.
        A_vt at 48 um2 a side, and is met (``doc/differential_pair.md``). The netlist writer
        gives every MOS device ``mult`` beside ``m``, because the kit's mismatch divides by the
        root of ``mult`` and a schematic device of several fingers would otherwise draw the
-       mismatch of one. The mc rows and ``make mc500`` are not yet run (pending rows
-       ``rosc:spec:mismatch_code0``, ``rosc:spec:mismatch_code7`` and ``project:mc500``).
+       mismatch of one.
+       The hand analysis (``make analysis``) sizes the ratio stages of ``rosc_core`` from A_vt
+       and gm/Id: 0.74% for the threshold copy against the divider input, 0.80% for the divider
+       and 1.20% for the code-0 group, 1.62% in all without the comparator. Thirty schematic
+       samples of the ``bias`` bench (``signoff sim signoff/rosc.toml bias --samples 30`` on
+       commit b18b80a) read 1.67% for I_c over V_th at code 0 and 1.58% at code 7
+       (``doc/rosc_core.md``). The divider is one stage of 27 to 2 units, not two, because a
+       stack of kit devices does not divide by its length. The mc rows and ``make mc500`` are
+       not yet run (pending rows ``rosc:spec:mismatch_code0``, ``rosc:spec:mismatch_code7``
+       and ``project:mc500``).
    * - 4
      - A planted cascode short was expected to fail psrr, but moved it by only 0.2 dB, and a
        short in the 32 weight's cascode changes no code.
@@ -65,8 +76,11 @@ the work is named and marked as not yet run.
        caught, stays a listed miss; the rail is never weakened to catch it.
      - ``[[fault]]`` entries on lvs, on ``spec:code_error_tt`` and on ``spec:psrr``.
      - The lvs entry ``short_cascode16`` runs in CI in ``signoff/prims.toml`` and is caught.
-       The entries on ``code_error_tt`` and ``psrr`` are not yet run (pending rows
-       ``rosc:faults:short_cascode16_codes`` and ``rosc:faults:short_cascode16_psrr``).
+       The psrr entry ``short_cascode16_psrr`` runs in CI in ``signoff/rosc.toml`` and is
+       caught too, at 25.3 to 29.2 dB over the bound corners against 49.2 dB and more without
+       it (clean-clone run of commit b18b80a): the shorted group's unit-drain bus, which runs
+       beside ``REF`` and ``VDDA``, then sits on the timing node. The entry on
+       ``code_error_tt`` is not yet run (pending row ``project:fault_short_cascode16_codes``).
    * - 5
      - ngspice's default gmin of 1e-12 S puts about 50 pA into the ramp from the 63 unit
        drains, so code 0 reads 9% fast and the codes stop being geometric.
@@ -74,9 +88,12 @@ the work is named and marked as not yet run.
      - Every simulation runs with ``gmin=1e-15``, set in ``[spice] options`` of the sign-off
        configuration.
      - A test that holds the hand analysis to the simulated rate at tt_27, code 0, within 2%.
-     - The option is set in ``signoff/prims.toml`` and in the hand-check tests of
-       ``crates/forge/tests/hand.rs``. The test against the rate is not yet run: the hand
-       analysis and the oscillator are not built (pending row ``project:hand_analysis``).
+     - The option is set in ``signoff/prims.toml``, in ``signoff/rosc.toml`` and in the
+       hand-check tests of ``crates/forge/tests/hand.rs``. The hand analysis is built
+       (``make analysis``), and the cargo test ``bias_bench_reads_the_core_as_the_hand_analysis``
+       holds its I_c over V_th at code 0 to the schematic within 3% (1.3% apart at tt_27). The
+       test against the oscillator's rate waits for the loop (pending row
+       ``project:hand_analysis_rate``).
    * - 6
      - CI time was estimated at 25 minutes, but one ramp costs about 10,000 Newton iterations
        and the bench list came to about 4 hours on 8 cores. One supply run per corner alone
@@ -84,12 +101,13 @@ the work is named and marked as not yet run.
      - high
      - Budgets are kept in ramps: one full period per code, codes 0 and 7 for the supply and
        Monte Carlo benches, code 7 for power, faults on ``code_error_tt`` at the typical
-       corner. The plan needs about 650 ramps. The cost of a ramp on the extracted tile is
+       corner. The design needs about 650 ramps. The cost of a ramp on the extracted tile is
        measured as soon as a skeleton exists.
      - CI wall time on every landing, and the per-ramp cost recorded in the first oscillator
        issue.
      - CI wall time is printed by ``.ci/run``; it was 71 s for ``make test`` on a clean clone
-       of commit 5b1e32e. The per-ramp cost is not yet measured: no oscillator exists.
+       of commit 5b1e32e, and 281 s on commit b18b80a with both sign-off runs and the hand
+       tests against simulation. The per-ramp cost is not yet measured: the loop is not built.
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the
@@ -98,7 +116,12 @@ the work is named and marked as not yet run.
      - The quiet rail is about 0.95 V from an lvt follower of W/L 20 or more with its body on
        VSS, and the bias core's PMOS diodes use L near 1 um.
      - The supply bench at ss_0 with 1.62 V, printing the bias and quiet-rail operating points.
-     - Not yet run (pending rows ``rosc:spec:supply_shift`` and ``project:quiet_rail``).
+     - The quiet rail is an lvt follower W 80 L 4 with its body on VSS, and the core's PMOS
+       mirror is W 4 L 1. The ``bias`` bench of ``make bias-study`` (commit ab067b6,
+       ``doc/rosc_core_bias.md``) reads at 1.62 V a follower gate of 1.484 V and ``VDDA`` of
+       1.073 V at ss_0, 1.329 V and 0.978 V at sf_0, with 0.136 V and 0.291 V left to the copy
+       that feeds the gate; at fs_0 that copy keeps 0.099 V. The supply bench is not yet run
+       (pending row ``rosc:spec:supply_shift``).
    * - 8
      - The quiet rail as first sized gave 32.2 dB of charging-current rejection, under the
        34 dB row, because the 63 unit drains couple 7 to 10 fF of the ramp to the rail.
@@ -108,8 +131,12 @@ the work is named and marked as not yet run.
        an RC filter on its gate. Failing that, the array is turned over to pull a
        VSS-referenced ramp down with NMOS units.
      - The psrr bench at every bound corner.
-     - ``charge_mirror`` has one cascode per weight group. The psrr bench is not yet run
-       (pending row ``rosc:spec:psrr``).
+     - ``charge_mirror`` has one cascode per weight group, and the quiet rail has 20 pF of
+       decap, an lvt follower W 80 L 4 and an RC filter on its gate. The psrr bench runs in CI
+       at every corner and reads the rail at -75.1 to -77.9 dB and the charging current at
+       49.2 to 54.5 dB (clean-clone run of commit b18b80a, ``doc/rosc_core.md``). The row stays
+       open only because the blocks other than the mirror have no layout yet (pending row
+       ``rosc:spec:psrr``).
    * - 9
      - Charging-current rejection at code 0 read 29.2 to 32.5 dB with the extracted
        ``charge_mirror``, under the 34 dB row, because its output buses ran beside enable and
@@ -125,8 +152,12 @@ the work is named and marked as not yet run.
      - The mirror bench prints ``coupling_ff`` and ``ramp_coupling_ff`` in CI. The redrawn
        cell of commit 152a7c3 reads 7.87 to 8.55 fF in all, against 38.0 to 38.5 fF for the
        first drawing, and 2.56 fF at most for one output and one port. A cargo test holds the
-       outputs between VSS shields (``doc/charge_mirror.md``). The psrr bench is not yet run
-       (pending row ``rosc:spec:psrr``).
+       outputs between VSS shields (``doc/charge_mirror.md``). The psrr bench runs in CI with
+       the extracted ``charge_mirror`` in the chain, the W 80 L 4 follower and 20 pF, and reads
+       49.2 dB at the least (sf_0, code 0) over the bound corners, 50.6 dB at tt_27 against
+       50.3 dB by hand from 8 fF and the rail's ripple (clean-clone run of commit b18b80a).
+       The row stays open until the other blocks are laid out (pending row
+       ``rosc:spec:psrr``).
    * - 10
      - The mismatch table summed to 2.16%, not 2.0%. With units of W 2 L 3 (1.74% for the
        code-0 group) it came to 2.50%, and a 30-sample run would read above 3% about 6% of
@@ -161,14 +192,17 @@ the work is named and marked as not yet run.
      - low
      - A MOS decap of 5 pF or more from the threshold to VSS.
      - The ripple bench, printing the threshold during the step.
-     - Not yet run (pending rows ``rosc:spec:ripple`` and ``project:threshold``).
+     - The threshold block has an nfet_01v8_lvt decap W 10 L 10 x 12 from ``VTH`` to VSS,
+       6.8 pF at 0.4 V and 5.7 pF at the least at the cold corners' 0.355 V
+       (``doc/study/run_threshold_decap.sh``). The ripple bench is not yet run (pending row
+       ``project:stretch_ripple``).
    * - 13
      - The signed-off mirror bench still ran 17.2 pA units with outputs at 0.3 V, and its
        cascode bias rule (the unit gate less 0.2 V) went below VSS at ss 0 C and sf 0 C once
        the quiet rail sagged to 0.85 V.
      - low
      - Move the bench to 11.47 pA with outputs at 0.2 and 0.444 V and the cascode bias
-       floored at 0.09 V. The plan lines with old figures were corrected.
+       floored at 0.09 V. The design lines with old figures were corrected.
      - The mirror bench in ``signoff/prims.toml``.
      - The mirror bench runs in CI at 11.47 pA a unit, with the outputs at 0.2 and 0.444 V on
        rails of 0.95 and 0.85 V and the floor at 0.09 V, which takes over on the 0.85 V rail at

@@ -7,11 +7,14 @@ group's next blocks will reuse. One Rust program holds a typed description of ea
 writes its SPICE subcircuit, its GDS (through gds21) and its LEF (through lef21) from that one
 description, so the three views cannot drift apart.
 
-The work is in release 0.1, the primitive library. The generator core, the two central cells
-(the charge-array mirror and the timing capacitor), the differential pair, the resistor array,
-the PNP array and the guard rings with their rule check are drawn and pass sign-off but for
-two items that the sign-off command cannot judge (below). The oscillator itself comes next.
-Everything not built yet is listed in `signoff/pending`.
+Release 0.1 is the primitive library. The generator core, the two central cells (the
+charge-array mirror and the timing capacitor), the differential pair, the resistor array, the
+PNP array and the guard rings with their rule check are drawn and pass sign-off but for two
+items that the sign-off command cannot judge (below). Release 0.2 has begun with the
+oscillator's analog core, `rosc_core`, at schematic level: the bias core, the quiet rail, the
+threshold and the charge array, the hand analysis as code, and the supply-rejection bench. The
+comparator, reset, reset timer and logic row come next. Everything not built yet is listed in
+`signoff/pending`.
 
 ## Cells
 
@@ -20,7 +23,7 @@ Everything not built yet is listed in `signoff/pending`.
 | `charge_mirror` | cascoded binary-weighted PMOS mirror: units of W 3 um, L 4 um in weights 32, 16, 8, 4, 2 and 1, a diode-connected reference of 32 units, one cascode per weight group (W 0.5 um, L 1 um, 8, 4, 2, 1, 1 and 1 fingers, 8 for the reference), dummy fingers at every row end, in a common-centroid grid of eight rows with n-tap bands between them, inside an n-tap ring; the output buses lie between two VSS shields | `VDDA`, `VSS`, `REF`, `VCAS`, `EN32` to `EN1`, `OUT32` to `OUT1` | 75.3 x 72.5 um |
 | `timing_capacitor` | common-centroid MiM array: 60 cap_mim_m3_1 units of 15.7 um in two groups of 30, columns in A B B A order, one met3 bottom plate per group, a ring of narrow dummy plates tied to their bottom plates | `TOPA`, `BOTA`, `TOPB`, `BOTB` | 214.0 x 101 um |
 | `input_pair` | the comparator's differential pair: pfet_01v8, four fingers of W 3 um and L 4 um a side, in rows A B B A over B A A B that share a channel, a shorted dummy finger at every row end, inside an n-tap ring | `INP`, `INN`, `DP`, `DN`, `TAIL`, `BODY` | 33.2 x 16.6 um |
-| `threshold_resistor` | the plan's `R_th` of 10 MOhm: ten res_xhigh_po_0p35 segments of l = 135.605 um in series, every junction a tap, two dummy segments at each end, inside a p-tap ring | `T0` to `T10`, `VSS` | 9.7 x 141.8 um |
+| `threshold_resistor` | the oscillator's `R_th` of 10 MOhm: ten res_xhigh_po_0p35 segments of l = 135.605 um in series, every junction a tap, two dummy segments at each end, inside a p-tap ring | `T0` to `T10`, `VSS` | 9.7 x 141.8 um |
 | `pnp_array` | the bias core's 1:8 array: nine pnp_05v5_W3p40L3p40 of our own drawing in a 3 x 3 grid, the single device in the centre, shared p-tap collector strips and an outer p-tap ring | `E1`, `E8`, `B`, `C` | 21.6 x 21.6 um |
 | `ptap_ring` | p-tap guard ring on VSS around an empty 20 x 10 um region | `VSS` | 21.1 x 11.1 um |
 | `deep_nwell_ring` | deep-n-well guard ring on VDD around an empty 20 x 10 um region: deep n-well under the region, an n-well and n-tap band over its edge | `VDD` | 22.9 x 12.9 um |
@@ -118,15 +121,45 @@ of CPU time (10 runs after one warm-up, release build of commit 5b1e32e,
 `target/release/forge build --out DIR`). The run of `.ci/run` at 626b2f6 took 81 s
 for `make test`, and the run at 8706738, with the four ring cells and the rule check, 75 s.
 
+## Oscillator core
+
+`rosc_core` joins five blocks. Four of them are typed descriptions in `crates/rosc` that have no
+layout yet and run as schematics; the fifth is `charge_mirror`. Their design note is
+`doc/rosc_core.md`.
+
+| block | what it does | ports |
+|---|---|---|
+| `bias_core` | PTAT core on `pnp_array` with R1 of 5.5 MOhm from the resistor array, I_b of 9.78 nA by hand at 27 C, a start-up that turns itself off, and a VSS-referenced NMOS bias | `VDD`, `VSS`, `EN`, `PBIAS`, `NBIAS` |
+| `quiet_rail` | `VDDA` from an lvt follower W 80 L 4 with its body on VSS, its gate from a diode stack through an RC filter, and 20 pF of MOS decap | `VDD`, `VSS`, `PBIAS`, `NBIAS`, `VDDA` |
+| `threshold` | a long-L pfet mirror that puts 4 I_b into `threshold_resistor` and I_b / 2 into the divider, with 6.8 pF of MOS decap on `VTH` | `VDD`, `VSS`, `NBIAS`, `VTH`, `IDIV` |
+| `charge_bias` | the divider of 27 to 2 units that feeds the mirror's reference, the cascode bias, and the level stages and switches that put each cascode gate on `VCAS` or `VDDA` | `VDDA`, `VSS`, `IDIV`, `EN32` to `EN1`, `REF`, `VCAS`, `CG32` to `CG1` |
+| `rosc_core` | all of the above with `charge_mirror`, whose outputs join at `ICHG` | `VDD`, `VSS`, `EN`, `EN32` to `EN1`, `ICHG`, `VTH`, `PBIAS`, `NBIAS` |
+
+The rate is f = N / (2 K R_th C_T) with K = 8 x (27 / 2) x 32 = 3456. `make analysis` prints the
+hand analysis from the descriptions: the code table at 0, 27 and 60 C, with the resistors flat
+as sign-off simulates them and with the kit's temperature coefficient, the supply current by
+branch and the mismatch budget, 1.62% sigma of f at code 0 without the comparator.
+
+The `psrr` bench of `signoff/rosc.toml` reads the charging current through a 0 V source at
+`ICHG`, with the timing node held at 0.2 V and 1 V of ripple on `VDD` at 100 kHz. The four
+blocks run as schematics and `charge_mirror` as its extracted layout. In the `.ci/run` of a
+clean clone of commit b18b80a it read 49.2 dB (sf_0, code 0) to 54.5 dB over every corner, against the row's
+34 dB and the stretch row's 46 dB. Sign-off reports the row open all the same, because it judges
+`psrr` on layouts and four blocks have none. The planted fault `short_cascode16_psrr` is caught
+on the same row, at 25.3 to 29.2 dB. `make bias-study` writes the operating points of the core
+at every corner and supply to `doc/rosc_core_bias.md`.
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/`: `build/gds`, `build/spice` and `build/lef` |
-| `make test` | runs the generator's tests (`cargo test`), the rule check's own tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml` |
+| `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml` and `signoff run signoff/rosc.toml` |
 
 `make refresh` copies the small views just built over the committed ones in `views/`, which the
-`rebuilt` check compares with every build. `make guard-rings` runs the guard-ring rule check
+`rebuilt` check compares with every build. `make analysis` prints the oscillator's hand analysis,
+and `make bias-study` runs the `bias` bench at every corner and at 1.62, 1.8 and 1.98 V and writes
+`doc/rosc_core_bias.md`; neither is part of `make test`. `make guard-rings` runs the guard-ring rule check
 and `make rules-test` its tests, with the Python named by `PYTHON_EXE`, which must import
 KLayout's module. `.ci/run` installs what CI needs, runs `make test` and prints
 `signoff/pending`.
@@ -138,7 +171,7 @@ KLayout's module. `.ci/run` installs what CI needs, runs `make test` and prints
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, the specification rows on the extracted netlists, the planted faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` and nothing is signed off. |
 | Rust (cargo) | the generator |
 | ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests |
-| Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
+| Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests, and the bias table of `make bias-study`; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
 | the sky130A kit under `PDK_ROOT` | models, decks and layers |
 
 The crates gds21 and lef21 are used as named, at version 0.2.0 from crates.io. lef21 0.2.0
@@ -154,11 +187,12 @@ the writer in `crates/layout/src/lef.rs` mends that line.
 | `crates/layout` | rectangles, cells, pins and texts; GDS out and back through gds21, LEF out and back through lef21 |
 | `crates/netlist` | SPICE subcircuits with the kit's device names |
 | `crates/prims` | the primitives: MOS rows and channels, the binary mirror, the MiM array, the differential pair, the resistor array, the PNP array, the guard rings and the guarded cells |
-| `crates/forge` | the command line that writes every view, and the tests across views |
+| `crates/rosc` | the oscillator's blocks as descriptions, and the hand analysis |
+| `crates/forge` | the command line that writes every view and prints the hand analysis, and the tests across views and against simulation |
 | `benches` | ngspice decks for the specification rows, fed from `{vdd}` |
-| `signoff` | the sign-off configuration, the locked limits files and the pending list |
+| `signoff` | the sign-off configurations of the library and of the oscillator, the locked limits files and the pending list |
 | `rules` | the project's own layout rule checks in KLayout Python: the guard-ring check |
-| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases |
+| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases and the bias table's |
 | `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
-| `views` | the committed LEF and SPICE views, written by `forge` |
+| `views` | the committed LEF and SPICE views, written by `forge`; the oscillator's blocks have SPICE only |
 | `doc` | the design review table, and design notes on each cell with the small study decks behind them |

@@ -1,11 +1,11 @@
 # Charge-array mirror
 
 `charge_mirror` is the PMOS mirror that charges the timing capacitor. Its unit devices are
-pfet_01v8 of W 3 um and L 4 um, 12 um2 each, the size that the plan's mismatch budget gives the
-code-0 group (design review finding 10). Outputs of 32, 16, 8, 4, 2 and 1 units each have one
-cascode, whose gate is the output's enable. The reference is 32 units with its own cascode, whose
-drain ties the unit gates, so the reference current drawn from `REF` sets every unit. At the
-plan's 11.47 pA per unit the devices sit deep in weak inversion.
+pfet_01v8 of W 3 um and L 4 um, 12 um2 each, the size that the oscillator's mismatch budget
+gives the code-0 group (design review finding 10). Outputs of 32, 16, 8, 4, 2 and 1 units each
+have one cascode, whose gate is the output's enable. The reference is 32 units with its own
+cascode, whose drain ties the unit gates, so the reference current drawn from `REF` sets every
+unit. At the bench's 11.47 pA per unit the devices sit deep in weak inversion.
 
 The units fill a common-centroid grid of eight rows of six pairs, every row ending in a dummy
 finger held off. An n-tap band runs between each two rows and the next, so that no device is
@@ -159,24 +159,25 @@ the reference then spreads by that times the root of (1/k + 1/32).
 | 1 | 5.87% | 5.12% | 4.87% |
 
 Both columns of runs are `signoff sim signoff/prims.toml mirror --samples 30` on the extracted
-netlist. The code-0 sigma of 1.21% meets the plan's 1.2% for this stage. The test
+netlist. The code-0 sigma of 1.21% meets the 1.2% that the budget gives this stage. The test
 `mirror_code0_spread_follows_the_kits_threshold_mismatch` in `crates/forge/tests/hand.rs` draws
 its own thirty samples (seeds 1 to 30) on the schematic and reads 1.51% for output 32, within its
 window of 0.7 to 1.4 times the hand value. Thirty samples read a sigma within about 13%, so the
-two runs differ by about two of their standard errors. The plan's budget with 1.51% in place of
+two runs differ by about two of their standard errors. The budget with 1.51% in place of
 1.2% would total 2.1% rather than 1.9%, still under the 3% row.
 
 ## Open points
 
-The psrr row is judged on the oscillator with this cell in its chain, and that bench is not
-built yet (pending row `rosc:spec:psrr`). The coupling that this bench reads with every output
-off is the capacitance. With a group on, its cascode source follows the enable and the rail
-through the cascode, and the output sees that as a transconductance at 100 kHz rather than a
-capacitance; the psrr bench will show it.
+The psrr row is judged on the oscillator with this cell in its chain. The coupling that this
+bench reads with every output off is the capacitance. With a group on, its cascode source
+follows the enable and the rail through the cascode, and the output sees that as a
+transconductance at 100 kHz rather than a capacitance. The `psrr` bench of `signoff/rosc.toml`
+runs the extracted cell with its groups on and reads 49.2 dB at the least over the bound corners
+(`doc/rosc_core.md`); the row stays open until the core's other blocks are laid out.
 
 The cascode sources of the disabled groups sit at the rail, and their buses in the unit rows'
 channels run beside `VDDA` and `REF`. That does not reach a disabled output, whose cascode is off,
 but it does reach the output of the group that is on, through its cascode.
 
-The unit gate node settles more slowly with the larger units, about 10 ms by the plan, because
+The unit gate node settles more slowly with the larger units, about 10 ms by the design's estimate, because
 the 0.37 nA reference charges it. The start-up bench of the oscillator will show it.
