@@ -226,7 +226,7 @@ fn res_bench_reads_the_string_as_the_model_does_by_hand() {
     let hand_mohm = array.segments as f64 * segment * 1e-6;
     let sim = value(&values, "total_mohm")[0];
     assert!((sim / hand_mohm - 1.0).abs() < 0.05, "simulated {sim} MOhm against {hand_mohm} MOhm by hand");
-    assert!((sim / 10.0 - 1.0).abs() < 0.01, "the plan's R_th is 10 MOhm: simulated {sim} MOhm");
+    assert!((sim / 10.0 - 1.0).abs() < 0.01, "R_th of the design is 10 MOhm: simulated {sim} MOhm");
     let errors = value(&values, "ratio_error_pct");
     assert_eq!(errors.len(), 10);
     for e in &errors {

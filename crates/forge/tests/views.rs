@@ -177,3 +177,22 @@ fn forge_refuses_unknown_arguments_and_cells() {
     assert!(out.join("gds/timing_capacitor.gds").exists());
     assert!(!out.join("gds/charge_mirror.gds").exists());
 }
+
+#[test]
+fn forge_analysis_prints_the_hand_analysis_and_builds_the_blocks() {
+    let out = forge(&["analysis"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let text = String::from_utf8_lossy(&out.stdout);
+    for heading in ["| K = (8 / 1) x (27 / 2) x 32 | 3456 |", "## Codes", "## Supply current", "## Mismatch"] {
+        assert!(text.contains(heading), "no {heading} in\n{text}");
+    }
+    let dir = scratch("blocks");
+    let out = forge(&["build", "--out", dir.to_str().unwrap(), "--cell", "rosc_core"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let spice = std::fs::read_to_string(dir.join("spice/rosc_core.spice")).unwrap();
+    for part in ["rosc_core", "bias_core", "quiet_rail", "threshold", "charge_bias", "charge_mirror", "pnp_array"] {
+        assert!(spice.contains(&format!(".subckt {part} ")), "rosc_core.spice lacks {part}");
+    }
+    assert!(!dir.join("gds/rosc_core.gds").exists(), "a block with no layout has no GDS");
+    assert!(!forge(&["build", "--cell", "nosuchcell"]).status.success());
+}
