@@ -348,6 +348,11 @@ fn bias_bench_reads_the_core_as_the_hand_analysis() {
     let per_volt = value(&values, "code0_na_per_v")[0] * 1e-9;
     let hand = 32.0 / (a.k() * a.parameters.threshold_ohm);
     assert!((per_volt / hand - 1.0).abs() < 0.03, "I_c / V_th {per_volt} A/V simulated, {hand} A/V by hand");
+    // The supply current by branch, against the core's whole draw at code 7. The hand sum
+    // takes I_b as kT/q ln 8 / R1 and the NBIAS copy as I_b, so it reads about 6% low.
+    let supply = value(&values, "code7_supply_current_na")[0] * 1e-9;
+    let hand: f64 = a.supply_current(7).unwrap().iter().map(|(_, amps)| amps).sum();
+    assert!((supply / hand - 1.0).abs() < 0.15, "supply {supply} A simulated, {hand} A by hand");
     // and code 7 holds 50 units to code 0's 32
     let ic7 = value(&values, "code7_current_na")[0] * 1e-9;
     assert!((ic7 / ic - 50.0 / 32.0).abs() < 0.02, "code 7 against code 0: {}", ic7 / ic);

@@ -80,6 +80,7 @@ current per square from `doc/study/gm_over_id.sp`.
 | `I_c` at code 0 | 0.362 nA | 0.398 nA |
 | `I_c` at code 7 | 0.566 nA | 0.622 nA |
 | `I_c` / `V_th` at code 0 | 0.926 nA/V | 0.938 nA/V |
+| supply current at code 7 | 96.6 nA | 103.0 nA |
 
 The bench column is from `make bias-study` on commit ab067b6. The simulated `I_b` is 2.7% above
 the hand figure, because the array's delta VBE is 2.6% above kT/q ln 8 at 10 nA
@@ -87,7 +88,8 @@ the hand figure, because the array's delta VBE is 2.6% above kT/q ln 8 at 10 nA
 has its drain 0.65 V lower than the core's diode, and a pfet of L 1 um passes about 6% more
 there. Both come from that copy, so their ratio, which sets the rate with C_T, is 1.3% from the
 hand figure. The cargo test `bias_bench_reads_the_core_as_the_hand_analysis` holds `I_b`, `V_th`
-and `I_c` to the analysis within 8, 10 and 15%, and `I_c` / `V_th` within 3%.
+and `I_c` to the analysis within 8, 10 and 15%, `I_c` / `V_th` within 3%, and the supply current
+within 15%.
 
 The mismatch budget by hand, sigma of f at code 0:
 
