@@ -77,7 +77,7 @@ named and marked as not yet run.
      - ``[[fault]]`` entries on lvs, on ``spec:code_error_tt`` and on ``spec:psrr``.
      - The lvs entry ``short_cascode16`` runs in CI in ``signoff/prims.toml`` and is caught.
        The psrr entry ``short_cascode16_psrr`` runs in CI in ``signoff/rosc.toml`` and is
-       caught too, at 25.3 to 29.2 dB over the bound corners against 49.2 dB and more without
+       caught too, at 25.3 to 29.2 dB over the bound corners against 49.1 dB and more without
        it (clean-clone run of commit b18b80a): the shorted group's unit-drain bus, which runs
        beside ``REF`` and ``VDDA``, then sits on the timing node. The entry on
        ``code_error_tt`` is not yet run (pending row ``project:fault_short_cascode16_codes``).
@@ -134,7 +134,7 @@ named and marked as not yet run.
      - ``charge_mirror`` has one cascode per weight group, and the quiet rail has 20 pF of
        decap, an lvt follower W 80 L 4 and an RC filter on its gate. The psrr bench runs in CI
        at every corner and reads the rail at -75.1 to -77.9 dB and the charging current at
-       49.2 to 54.5 dB (clean-clone run of commit b18b80a, ``doc/rosc_core.md``). The row stays
+       49.1 to 54.5 dB (clean-clone run of commit b18b80a, ``doc/rosc_core.md``). The row stays
        open only because the blocks other than the mirror have no layout yet (pending row
        ``rosc:spec:psrr``).
    * - 9
@@ -154,7 +154,7 @@ named and marked as not yet run.
        first drawing, and 2.56 fF at most for one output and one port. A cargo test holds the
        outputs between VSS shields (``doc/charge_mirror.md``). The psrr bench runs in CI with
        the extracted ``charge_mirror`` in the chain, the W 80 L 4 follower and 20 pF, and reads
-       49.2 dB at the least (sf_0, code 0) over the bound corners, 50.6 dB at tt_27 against
+       49.1 dB at the least (sf_0, code 0) over the bound corners, 50.6 dB at tt_27 against
        50.3 dB by hand from 8 fF and the rail's ripple (clean-clone run of commit b18b80a).
        The row stays open until the other blocks are laid out (pending row
        ``rosc:spec:psrr``).

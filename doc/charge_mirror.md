@@ -172,7 +172,7 @@ The psrr row is judged on the oscillator with this cell in its chain. The coupli
 bench reads with every output off is the capacitance. With a group on, its cascode source
 follows the enable and the rail through the cascode, and the output sees that as a
 transconductance at 100 kHz rather than a capacitance. The `psrr` bench of `signoff/rosc.toml`
-runs the extracted cell with its groups on and reads 49.2 dB at the least over the bound corners
+runs the extracted cell with its groups on and reads 49.1 dB at the least over the bound corners
 (`doc/rosc_core.md`); the row stays open until the core's other blocks are laid out.
 
 The cascode sources of the disabled groups sit at the rail, and their buses in the unit rows'

@@ -110,7 +110,8 @@ loop.
 The `psrr` bench instances the four blocks and the extracted `charge_mirror`, holds `ICHG` at
 0.2 V through a 0 V source, and puts 1 V of ripple on `VDD` at 100 kHz. `EN` and the enables
 that are high follow `VDD`, ripple included. These figures come from `signoff run
-signoff/rosc.toml` in the `.ci/run` of a clean clone of commit b18b80a.
+signoff/rosc.toml` in the `.ci/run` of a clean clone of commit b18b80a; the run of commit
+00fb261 read the same figures.
 
 | corner | I_c code 0 (nA) | psrr code 0 (dB) | I_c code 7 (nA) | psrr code 7 (dB) | `VDDA` ripple, code 0 (dB) |
 |---|---|---|---|---|---|
@@ -121,14 +122,14 @@ signoff/rosc.toml` in the `.ci/run` of a clean clone of commit b18b80a.
 | ss_60 | 0.452 | 51.4 | 0.706 | 53.4 | -77.3 |
 | ff_0 | 0.355 | 49.9 | 0.555 | 52.1 | -77.4 |
 | ff_60 | 0.458 | 51.7 | 0.715 | 53.9 | -77.1 |
-| sf_0 | 0.348 | 49.2 | 0.543 | 50.9 | -77.4 |
+| sf_0 | 0.348 | 49.1 | 0.543 | 50.9 | -77.4 |
 | sf_60 | 0.450 | 51.0 | 0.702 | 52.8 | -77.1 |
 | fs_0 | 0.357 | 50.3 | 0.558 | 52.6 | -77.6 |
 | fs_60 | 0.460 | 52.3 | 0.718 | 54.5 | -77.3 |
 | rc_low_27 | 0.465 | 51.6 | 0.727 | 53.9 | -76.8 |
 | rc_high_27 | 0.348 | 49.9 | 0.544 | 51.9 | -77.9 |
 
-The row `psrr` (34 dB) holds at every bound corner, 49.2 dB at the least (sf_0, code 0), and
+The row `psrr` (34 dB) holds at every bound corner, 49.1 dB at the least (sf_0, code 0), and
 the stretch row `psrr_46db` holds at every corner. Sign-off still reports `psrr` open: it judges
 the row on layouts, and four of the five blocks in the chain run as schematics, so their own
 wiring is not in the figure. Only the charge mirror's extracted coupling is. That coupling, about
