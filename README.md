@@ -144,10 +144,11 @@ The `psrr` bench of `signoff/rosc.toml` reads the charging current through a 0 V
 `ICHG`, with the timing node held at 0.2 V and 1 V of ripple on `VDD` at 100 kHz. The four
 blocks run as schematics and `charge_mirror` as its extracted layout. In the `.ci/run` of a
 clean clone of commit b18b80a, and again of 00fb261, it read 49.1 dB (sf_0, code 0) to 54.5 dB
-over every corner, against the row's 34 dB and the stretch row's 46 dB. Sign-off reports the row open all the same, because it judges
-`psrr` on layouts and four blocks have none. The planted fault `short_cascode16_psrr` is caught
-on the same row, at 25.3 to 29.2 dB. `make bias-study` writes the operating points of the core
-at every corner and supply to `doc/rosc_core_bias.md`.
+over every corner, against the row's 34 dB and the stretch row's 46 dB. Sign-off reports the
+row open all the same, because it judges `psrr` on layouts and four blocks have none. The
+planted fault `short_cascode16_psrr` is caught on the same row, at 25.3 to 29.2 dB.
+`make bias-study` writes the operating points of the core at every corner and supply to
+`doc/rosc_core_bias.md`.
 
 ## Commands
 
