@@ -32,7 +32,7 @@ reference to one unit, so K = 3456.
 | | a pfet copy into an nfet diode W 2 L 8 x 2 | `NBIAS` |
 | `quiet_rail` | lvt follower W 80 L 4 with its body on VSS; its gate from a copy of I_b into a stack of an lvt diode and two nfet diodes, through 1 MOhm of xhigh_po and 4.7 pF; 20 pF of nfet decap on `VDDA`; a bleeder of two NBIAS devices in series | `VDDA` of 0.86 to 1.11 V over the corners and supplies |
 | `threshold` | an nfet sink at `NBIAS` draws I_b from a pfet mirror whose unit is five W 2 L 16 in series; the diode has two units, the copy into `threshold_resistor` eight and the copy to the divider one | `V_th` = 4 I_b R_th, with an lvt decap W 10 L 10 x 12 on `VTH` |
-| `charge_bias` | a divider of nfet units W 4 L 16, 27 in the diode and two to `REF`; the cascode bias from a pfet diode W 0.5 L 8 on `VDDA`, fed by two divider units, with a pfet decap of 2.1 pF to `VDDA`; for each group two inverters on `VDDA` and a switch pair | the mirror's reference, `VCAS`, and each cascode gate on `VCAS` or on `VDDA` |
+| `charge_bias` | a divider of nfet units W 4 L 16, 27 in the diode and two to `REF`; the cascode bias from a pfet diode W 0.5 L 8 on `VDDA`, fed by two divider units, with a pfet decap of 0.67 pF to `VDDA`; for each group two inverters on `VDDA` and a switch pair | the mirror's reference, `VCAS`, and each cascode gate on `VCAS` or on `VDDA` |
 | `charge_mirror` | the signed-off primitive (`doc/charge_mirror.md`) | I_c = N x I_u into `ICHG` |
 
 ### Sizing choices
@@ -53,6 +53,11 @@ the logic's VDD couples the supply ripple into the cascode gate. A prototype dec
 the switches from the enables directly read 18 dB at code 0; that deck is not kept. The first
 inverter's gate still sees VDD, and an off pfet couples its gate to its well, `VDDA`, through
 its whole oxide, so that inverter is of the smallest size (W 0.42 L 0.15).
+
+At their biases at tt_27 the decaps read 20.5 pF on `VDDA`, 4.66 pF at the follower's gate and
+0.67 pF from `VCAS` to `VDDA` (`doc/study/decaps.sp`). The cascode decap is a pfet with only
+0.74 V across it, short of strong inversion, so it gives about a quarter of its oxide's 2.5 pF; the psrr figures
+below are simulated with it as it is.
 
 The quiet rail's gate is a stack of diodes, so `VDDA` follows the corners: 0.86 V at sf_60 to
 1.11 V at fs_0. The mirror's own bench signs it off on rails of 0.85 and 0.95 V. At fs_0 and
@@ -140,7 +145,8 @@ simulated at tt_27.
 
 The planted fault `short_cascode16_psrr` shorts the 16 weight's cascode in the layout. Sign-off
 catches it on `psrr`, 25.3 to 29.2 dB over the bound corners in the same run: the unit drains of
-that group, whose bus runs beside `REF` and `VDDA` for 57 and 11 fF, then sit on the timing node.
+that group, whose bus runs beside `REF` and `VDDA` for 57 and 11 fF in the fault's extracted
+netlist (clean-clone run of commit b533de9), then sit on the timing node.
 The earlier estimate expected no catch (design review finding 4), for a short in the 32 weight.
 
 ## Bias over corners and supply
