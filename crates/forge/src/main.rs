@@ -66,8 +66,10 @@ fn write_schematic(block: &rosc::blocks::Schematic, out: &Path) -> Result<PathBu
 
 fn run(opts: &Options) -> Result<(), String> {
     if opts.analysis {
-        let analysis = rosc::analysis::Analysis::of(&rosc::blocks::rosc_core().map_err(|e| e.to_string())?).map_err(|e| e.to_string())?;
+        let tile = rosc::looped::rosc().map_err(|e| e.to_string())?;
+        let analysis = rosc::analysis::Analysis::of(&tile.core).map_err(|e| e.to_string())?;
         print!("{}", analysis.report().map_err(|e| e.to_string())?);
+        print!("{}", analysis.loop_report(&rosc::analysis::LoopTerms::of(&tile)).map_err(|e| e.to_string())?);
         return Ok(());
     }
     let views = prims::library().map_err(|e| e.to_string())?;

@@ -378,3 +378,47 @@ fn psrr_bench_reads_a_planted_coupling_as_its_current() {
         assert!((read[k] - hand).abs() < 0.5, "code {}: {} dB read, {hand} dB by hand", [0, 7][k], read[k]);
     }
 }
+
+/// The codes bench on the tile's schematic at tt and 27 C, code 0 alone; the kit's standard
+/// cells come from its hd library.
+fn run_codes_code0(dir: &Path) -> Vec<(String, f64)> {
+    let tile = rosc::looped::rosc().unwrap().schematic().unwrap();
+    let hd = format!("{}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", pdk_root());
+    let netlist = format!(".include {hd}\n{}", tile.spice("rosc").unwrap());
+    let only = [("foreach code 0 1 2 3 4 5 6 7", "foreach code 0"), ("foreach code 1 2 3 4 5 6 7", "foreach code 1")];
+    run_deck("codes.sp", &Run { changes: &only, ..TYPICAL }, "rosc", &netlist, dir)
+}
+
+#[test]
+fn codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_codes");
+    let values = run_codes_code0(&dir);
+    let tile = rosc::looped::rosc().unwrap();
+    let a = rosc::analysis::Analysis::of(&tile.core).unwrap();
+    let terms = rosc::analysis::LoopTerms::of(&tile);
+    let c = a.parameters.capacitance_farad;
+    let ib = a.bias_current(27.0, rosc::analysis::Resistors::Flat);
+    // The rate within 2% of the hand analysis (design review finding 5). ngspice's default
+    // gmin would read about 14% fast here.
+    let error = value(&values, "error_pct")[0];
+    let sim = 15.3 * (1.0 + error / 100.0);
+    let hand = a.frequency_with_loop(0, &terms).unwrap();
+    assert!((sim / hand - 1.0).abs() < 0.02, "code 0 at {sim} Hz simulated, {hand} Hz by hand");
+    // The comparator's delay on the code-0 ramp: a delay read from the wrong edge is negative
+    // or as long as a ramp, and a factor of two leaves this window.
+    let delay = value(&values, "delay_us")[0] * 1e-6;
+    let slope = a.charge_current(0, 27.0, rosc::analysis::Resistors::Flat).unwrap() / c;
+    let hand = terms.delay_s(ib, slope);
+    assert!(delay > 0.6 * hand && delay < 1.5 * hand, "comparator delay {delay} s simulated, {hand} s by hand");
+    // The timer's part of the reset against its current-starved charge time
+    let timer = value(&values, "timer_us")[0] * 1e-6;
+    let hand = terms.timer_s(ib);
+    assert!(timer > 0.7 * hand && timer < 1.4 * hand, "timer {timer} s simulated, {hand} s by hand");
+    // The whole reset holds the switch for at least ten of its time constants on C_T at ss
+    // and 0 C; at tt it is tens of them.
+    assert!(value(&values, "reset_us")[0] > timer * 1e6);
+    // The released charge leaves the ramp below zero, near the hand figure.
+    let left = value(&values, "ramp_left_mv")[0] * 1e-3;
+    let hand = terms.released_v(c);
+    assert!(left < 0.0 && left > 1.4 * hand && left < 0.7 * hand, "ramp left at {left} V, {hand} V by hand");
+}

@@ -41,6 +41,13 @@ const SLOPE_PFET: f64 = 1.360;
 const SPECIFIC_NFET_A: f64 = 822e-9;
 const SPECIFIC_PFET_A: f64 = 116e-9;
 
+/// Gate oxide of nfet_01v8 (toxe 4.148 nm) and its gate-drain overlap, from the kit's tt model.
+const COX_NFET_F_PER_UM2: f64 = 3.9 * 8.854e-12 / 4.148e-9 * 1e-12;
+const CGDO_NFET_F_PER_UM: f64 = 2.449e-10 * 1e-6;
+/// Threshold of nfet_01v8 at zero body bias, vth0 of the tt model.
+const VT_NFET: f64 = 0.519;
+const SUPPLY: f64 = 1.8;
+
 const BOLTZMANN: f64 = 1.380649e-23;
 const CHARGE: f64 = 1.602176634e-19;
 
@@ -170,6 +177,75 @@ pub struct Analysis {
     pub parameters: Parameters,
 }
 
+/// What the loop adds to each ramp, from the sizes of the comparator, reset switch and timer.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LoopTerms {
+    /// Gate area of the comparator's gain device, um2, and the pair's tail current over I_b.
+    pub gain_gate_um2: f64,
+    pub tail_over_bias: f64,
+    /// The reset switch device on the ramp: W and L in um.
+    pub switch_w_um: f64,
+    pub switch_l_um: f64,
+    /// The timer's capacitor gate area, um2, its charging current over I_b, and the gate area
+    /// of the Schmitt trigger's input devices on the same node.
+    pub timer_gate_um2: f64,
+    pub timer_over_bias: f64,
+    pub schmitt_gate_um2: f64,
+}
+
+impl LoopTerms {
+    pub fn of(tile: &crate::looped::Rosc) -> LoopTerms {
+        let area = |m: &Mos| m.w.um() * m.l.um() * m.m.get() as f64;
+        let c = &tile.comparator;
+        let core_mirror = tile.core.bias.mirror;
+        let ratio = |m: &Mos| (m.w.um() * m.m.get() as f64 / m.l.um()) / (core_mirror.w.um() * core_mirror.m.get() as f64 / core_mirror.l.um());
+        LoopTerms {
+            gain_gate_um2: area(&c.gain),
+            tail_over_bias: ratio(&c.tail),
+            switch_w_um: tile.switch.device.w.um(),
+            switch_l_um: tile.switch.device.l.um(),
+            timer_gate_um2: area(&tile.timer.capacitor),
+            timer_over_bias: ratio(&tile.timer.source),
+            schmitt_gate_um2: 2.0 * (area(&tile.timer.schmitt.n) + area(&tile.timer.schmitt.p)),
+        }
+    }
+
+    /// The charge the switch releases onto the ramp when it opens, over C_T. Each device's
+    /// channel charge at VDD on the gate splits between its two ends. The ramp-side device
+    /// gives half of its own to the ramp, and the node between the two devices takes the other
+    /// half and half of the lower device's, which the two devices, closing together, share out
+    /// between the ramp and VSS. With equal devices that is one device's channel charge, and
+    /// the ramp-side device's gate-drain overlap swinging by VDD adds to it. The ramp starts
+    /// this far below zero.
+    pub fn released_v(&self, capacitance: f64) -> f64 {
+        let channel = COX_NFET_F_PER_UM2 * self.switch_w_um * self.switch_l_um * (SUPPLY - VT_NFET);
+        -(channel + CGDO_NFET_F_PER_UM * self.switch_w_um * SUPPLY) / capacitance
+    }
+
+    /// The timer's charge time after the comparator falls: its capacitor, inverted above the
+    /// nfet threshold, and the Schmitt trigger's input gates, charged by its copy of I_b to the
+    /// trigger's upper threshold. With the output high, the trigger's feedback device holds
+    /// its lower stack's middle node near VDD less a threshold, so the input must rise about
+    /// half way from V_T to VDD, (VDD + V_T) / 2, to pull that node down.
+    pub fn timer_s(&self, bias: f64) -> f64 {
+        let upper = (SUPPLY + VT_NFET) / 2.0;
+        let charge = COX_NFET_F_PER_UM2 * (self.timer_gate_um2 * (upper - VT_NFET) + self.schmitt_gate_um2 * upper);
+        charge / (self.timer_over_bias * bias)
+    }
+
+    /// The comparator's delay on a ramp of `slope` V/s: the first stage's output current grows
+    /// as gm (V_ramp - V_th), and the gain device trips once its gate has risen by n U_T ln 2
+    /// (twice the gain load's current), which takes sqrt(2 C ln2 n U_T / (gm slope)). C is the
+    /// gain device's whole gate capacitance, which overstates it in weak inversion and leaves
+    /// out the Miller term.
+    pub fn delay_s(&self, bias: f64, slope: f64) -> f64 {
+        let gate = COX_NFET_F_PER_UM2 * self.gain_gate_um2;
+        let nut = SLOPE_NFET * thermal_voltage(27.0);
+        let gm = self.tail_over_bias * bias / 2.0 / (SLOPE_PFET * thermal_voltage(27.0));
+        (2.0 * gate * 2f64.ln() * nut / (gm * slope)).sqrt()
+    }
+}
+
 impl Analysis {
     pub fn of(core: &RoscCore) -> Result<Analysis, RoscError> {
         Analysis::new(Parameters::of(core)?)
@@ -283,6 +359,18 @@ impl Analysis {
         Ok(self.units(code)? as f64 / (2.0 * self.k() * r * self.parameters.capacitance_farad))
     }
 
+    /// f with the loop's terms: each ramp runs from the released voltage to V_th, then waits
+    /// for the comparator's delay and the reset. At 27 C, resistors flat.
+    pub fn frequency_with_loop(&self, code: u32, terms: &LoopTerms) -> Result<f64, RoscError> {
+        let c = self.parameters.capacitance_farad;
+        let vth = self.threshold_voltage(27.0, Resistors::Flat);
+        let ic = self.charge_current(code, 27.0, Resistors::Flat)?;
+        let ib = self.bias_current(27.0, Resistors::Flat);
+        let charge = c * (vth - terms.released_v(c)) / ic;
+        let delay = terms.delay_s(ib, ic / c);
+        Ok(1.0 / (2.0 * (charge + delay + terms.timer_s(ib))))
+    }
+
     pub fn error_pct(&self, code: u32, celsius: f64, resistors: Resistors) -> Result<f64, RoscError> {
         Ok(100.0 * (self.frequency(code, celsius, resistors)? / Self::nominal_hz(code)? - 1.0))
     }
@@ -382,7 +470,7 @@ impl Analysis {
         }
         let total: f64 = lines.iter().map(|(_, a)| a).sum();
         writeln!(s, "| total of the blocks built | {:.1} |", na(total)).unwrap();
-        writeln!(s, "\nThe comparator, reset, reset timer and logic row are not built and not counted.").unwrap();
+        writeln!(s, "\nThe comparator, reset timer, toggle and logic row are not in this sum.").unwrap();
 
         writeln!(s, "\n## Mismatch of f at code 0\n").unwrap();
         writeln!(s, "| contributor | unit | gm/Id (1/V) | sigma of a unit | sigma of f |\n|---|---|---|---|---|").unwrap();
@@ -404,7 +492,32 @@ impl Analysis {
             .unwrap();
         }
         writeln!(s, "| root sum of squares | | | | {:.2}% |", Self::root_sum_square(&lines)).unwrap();
-        writeln!(s, "\nThe comparator's offset and the matching of R_th and C_T are not in this sum: the comparator is not built.").unwrap();
+        writeln!(s, "\nThe comparator's offset and the matching of R_th and C_T are not in this sum.").unwrap();
+        Ok(s)
+    }
+
+    /// The loop's terms at codes 0 and 7, and the rate with them.
+    pub fn loop_report(&self, terms: &LoopTerms) -> Result<String, RoscError> {
+        let mut s = String::new();
+        let c = self.parameters.capacitance_farad;
+        let ib = self.bias_current(27.0, Resistors::Flat);
+        writeln!(s, "\n## Loop at 27 C\n").unwrap();
+        writeln!(s, "| figure | code 0 | code {} |\n|---|---|---|", CODES - 1).unwrap();
+        let mut rows: Vec<(String, [f64; 2])> = vec![];
+        let mut per_code = |what: &str, f: &dyn Fn(u32) -> Result<f64, RoscError>| -> Result<(), RoscError> {
+            rows.push((what.to_string(), [f(0)?, f(CODES - 1)?]));
+            Ok(())
+        };
+        per_code("ramp slope, V/ms", &|code| Ok(self.charge_current(code, 27.0, Resistors::Flat)? / c * 1e-3))?;
+        per_code("comparator delay, us", &|code| Ok(terms.delay_s(ib, self.charge_current(code, 27.0, Resistors::Flat)? / c) * 1e6))?;
+        per_code("timer after the comparator falls, us", &|_| Ok(terms.timer_s(ib) * 1e6))?;
+        per_code("ramp start from the released charge, mV", &|_| Ok(terms.released_v(c) * 1e3))?;
+        per_code("f without the loop, Hz", &|code| self.frequency(code, 27.0, Resistors::Flat))?;
+        per_code("f with the loop, Hz", &|code| self.frequency_with_loop(code, terms))?;
+        for (what, [a, b]) in rows {
+            writeln!(s, "| {what} | {a:.4} | {b:.4} |").unwrap();
+        }
+        writeln!(s, "\nThe comparator's recovery before the timer starts is not counted; the codes bench prints the whole reset.").unwrap();
         Ok(s)
     }
 }

@@ -503,10 +503,12 @@ impl RoscCore {
     }
 }
 
-/// The blocks whose schematics `forge` writes, the core last.
+/// The blocks whose schematics `forge` writes: the core's, then the loop's, the tile last.
 pub fn schematics() -> Result<Vec<Schematic>, RoscError> {
     let core = rosc_core()?;
-    Ok(vec![core.bias.schematic()?, core.rail.schematic()?, core.threshold.schematic()?, core.charge.schematic()?, core.schematic()?])
+    let mut all = vec![core.bias.schematic()?, core.rail.schematic()?, core.threshold.schematic()?, core.charge.schematic()?, core.schematic()?];
+    all.extend(crate::looped::rosc()?.blocks()?);
+    Ok(all)
 }
 
 #[cfg(test)]
@@ -517,14 +519,14 @@ mod tests {
     fn every_block_writes_its_schematic_with_its_parts() {
         let all = schematics().unwrap();
         let names: Vec<&str> = all.iter().map(|s| s.name()).collect();
-        assert_eq!(names, ["bias_core", "quiet_rail", "threshold", "charge_bias", "rosc_core"]);
+        assert_eq!(names, ["bias_core", "quiet_rail", "threshold", "charge_bias", "rosc_core", "comparator", "reset_switch", "reset_timer", "toggle", "logic_row", "rosc"]);
         for s in &all {
             let text = s.spice(s.name()).unwrap();
             for part in &s.parts {
                 assert!(text.contains(&format!(".subckt {} ", part.name)), "{} lacks {}", s.name(), part.name);
             }
         }
-        let core = all.last().unwrap();
+        let core = all.iter().find(|s| s.name() == "rosc_core").unwrap();
         let ports: Vec<String> = core.top.ports.iter().map(|p| p.to_string()).collect();
         assert_eq!(ports, ["VDD", "VSS", "EN", "EN32", "EN16", "EN8", "EN4", "EN2", "EN1", "ICHG", "VTH", "PBIAS", "NBIAS"]);
     }

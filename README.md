@@ -10,11 +10,12 @@ description, so the three views cannot drift apart.
 Release 0.1 is the primitive library. The generator core, the two central cells (the
 charge-array mirror and the timing capacitor), the differential pair, the resistor array, the
 PNP array and the guard rings with their rule check are drawn and pass sign-off but for two
-items that the sign-off command cannot judge (below). Release 0.2 has begun with the
-oscillator's analog core, `rosc_core`, at schematic level: the bias core, the quiet rail, the
-threshold and the charge array, the hand analysis as code, and the supply-rejection bench. The
-comparator, reset, reset timer and logic row come next. Everything not built yet is listed in
-`signoff/pending`.
+items that the sign-off command cannot judge (below). Release 0.2 has the oscillator at
+schematic level: the analog core `rosc_core` (bias core, quiet rail, threshold and charge
+array), the comparator, reset switch, reset timer, toggle and logic row that close the loop,
+the tile `rosc`, the hand analysis as code, and the supply-rejection and codes benches. The
+supply, power, start-up and Monte Carlo benches come next. Everything not built yet is listed
+in `signoff/pending`.
 
 ## Cells
 
@@ -149,6 +150,27 @@ row open all the same, because it judges `psrr` on layouts and four blocks have 
 planted fault `short_cascode16_psrr` is caught on the same row, at 25.3 to 29.2 dB.
 `make bias-study` writes the operating points of the core at every corner and supply to
 `doc/rosc_core_bias.md`.
+
+## Oscillator loop
+
+The tile `rosc` joins `rosc_core`, both groups of `timing_capacitor` on the ramp, and the loop's
+blocks, each a typed description in `crates/rosc/src/looped.rs` with no layout yet. Their
+design note is `doc/rosc_loop.md`.
+
+| block | what it does | ports |
+|---|---|---|
+| `comparator` | `input_pair` as its PMOS input stage, an NMOS mirror load, a gain stage with hysteresis and a Schmitt trigger, biased from I_b | `VDD`, `VSS`, `EN`, `INP`, `INN`, `PBIAS`, `OUT` |
+| `reset_switch` | two nfet W 2 L 1 in series from the ramp to VSS | `RAMP`, `GATE`, `VSS` |
+| `reset_timer` | a node that the comparator empties and a copy of I_b refills; it holds the switch closed while the comparator is high and for about 8 us after | `VDD`, `VSS`, `EN`, `FIRE`, `PBIAS`, `DONE` |
+| `toggle` | the state of `OUT` on 3.4 pF, written at each reset and held by a weak keeper, with the next value held back about 100 us | `VDD`, `VSS`, `SETB`, `CLEAR`, `PBIAS`, `NBIAS`, `OUT`, `NEXT` |
+| `logic_row` | fourteen sky130_fd_sc_hd cells: the code decoder, the switch's gate with EN, and the toggle's write | `VDD`, `VSS`, `EN`, `CODE2` to `CODE0`, `DONE`, `NEXT`, `GATE`, `SETB`, `CLEAR`, `EN16` to `EN1` |
+| `rosc` | the tile | `VDD`, `VSS`, `EN`, `CODE2`, `CODE1`, `CODE0`, `OUT` |
+
+The reset and the toggle keep their state on capacitors rather than in latches, because
+latches of the kit's cells and of our own lost their state under ngspice's long time steps in
+prototype runs (`doc/rosc_loop.md`). The `codes` bench of `signoff/rosc.toml` runs each code
+for one full period of `OUT` after the first reset and prints `error_pct` and `step_pct`.
+Sign-off reports the code rows open because it judges them on layouts and the tile has none.
 
 ## Commands
 

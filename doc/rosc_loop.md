@@ -1,0 +1,105 @@
+# The oscillator loop
+
+The tile `rosc` closes the loop around `rosc_core`. The charging current `ICHG` joins the ramp
+node, which carries both groups of `timing_capacitor`. The comparator watches the ramp against
+`V_th`. When the ramp passes it, the comparator empties the timer's node, the timer closes the
+reset switch, and the ramp falls to VSS. Once the comparator has fallen again, a copy of `I_b`
+refills the timer's node, and the switch opens when that node passes a Schmitt trigger. Each
+reset writes the toggle, so `OUT` runs at half the ramp rate. All blocks are typed
+descriptions in `crates/rosc/src/looped.rs` and run as schematics until the tile is laid out.
+
+## Blocks
+
+| block | what it does | ports |
+|---|---|---|
+| `comparator` | `input_pair` (pfet W 3 L 4, four fingers a side) with a tail of I_b from `PBIAS`, an nfet mirror load (W 2 L 8, two fingers), a gain stage (nfet W 2 L 8, four fingers, with an I_b load), hysteresis and a Schmitt trigger | `VDD`, `VSS`, `EN`, `INP`, `INN`, `PBIAS`, `OUT` |
+| `reset_switch` | two nfet W 2 L 1 in series from the ramp to VSS | `RAMP`, `GATE`, `VSS` |
+| `reset_timer` | node X on an nfet capacitor (W 3 L 4), emptied by the comparator and refilled by a copy of I_b, with a Schmitt trigger and an inverter | `VDD`, `VSS`, `EN`, `FIRE`, `PBIAS`, `DONE` |
+| `toggle` | the state node with 3.4 pF of MOS capacitance, written during the reset and held by a keeper of a fraction of a nanoamp, and a delay node that gives `NEXT` about 100 us after `OUT` changes | `VDD`, `VSS`, `SETB`, `CLEAR`, `PBIAS`, `NBIAS`, `OUT`, `NEXT` |
+| `logic_row` | fourteen sky130_fd_sc_hd cells: the code decoder, `GATE`, and the toggle's write | `VDD`, `VSS`, `EN`, `CODE2` to `CODE0`, `DONE`, `NEXT`, `GATE`, `SETB`, `CLEAR`, `EN16` to `EN1` |
+| `rosc` | the tile | `VDD`, `VSS`, `EN`, `CODE2`, `CODE1`, `CODE0`, `OUT` |
+
+The comparator takes `V_th` on `INP` and the ramp on `INN`, as finding 15 of the design review
+asks. Its first stage's output rises as the ramp passes `V_th`, and the gain device, which is
+the load device at twice its multiplier, sinks the I_b of its load at the load diode's voltage,
+so the stages meet without a systematic offset. Once the comparator has fired, a switched copy
+of I_b / 4 holds the first stage's output up, so it releases only when the ramp is tens of
+millivolts below `V_th`. Before firing that copy is off, and it moves no crossing. The Schmitt
+trigger after the gain stage gives the standard cells an edge of nanoseconds, and with `EN`
+low a pfet holds the gain stage's output high.
+
+The decoder turns `CODE2` to `CODE0` into the enables of the N table. The 32 group is on at
+every code and takes `EN`.
+
+| code | N | groups on | decoder |
+|---|---|---|---|
+| 0 | 32 | 32 | |
+| 1 | 34 | 32, 2 | `EN2` = `CODE0` when `CODE2` is low |
+| 2 | 36 | 32, 4 | `EN4` = `CODE1` when `CODE2` is low |
+| 3 | 39 | 32, 4, 2, 1 | `EN1` = `CODE1` and `CODE0` when `CODE2` is low |
+| 4 | 41 | 32, 8, 1 | `EN8` = `CODE2` and not both `CODE1` and `CODE0` |
+| 5 | 44 | 32, 8, 4 | `EN4` = `CODE1` xor `CODE0` when `CODE2` is high |
+| 6 | 47 | 32, 8, 4, 2, 1 | `EN2` = `CODE1` and `EN1` = not `CODE0` when `CODE2` is high |
+| 7 | 50 | 32, 16, 2 | `EN16` = all three |
+
+The cargo test `the_decoder_switches_the_groups_of_the_n_table` evaluates the gates of the
+row at every code and compares them with the groups of the hand analysis.
+
+`EN` low closes the reset switch through `GATE`, clears the toggle through `CLEAR`, fills the
+timer's node and turns the bias core off, as `rosc_core` already does.
+
+## Memories held on capacitors
+
+The plan had a reset latch set by the comparator and a toggle flip-flop, both of standard
+cells. Prototype runs of that loop outside the repository, with the kit's `dfrbp` and `dlrbp`
+cells and with cross-coupled latches of our own, lost a latch's state in most runs at tt, ss,
+ff, sf and fs. During the ramp the time steps grow to a millisecond, and when the comparator
+or the reset moved, ngspice's Newton iterations settled a latch in its other state, or at its
+midpoint, though its inputs held still. One kit latch showed an inner node at 4.8 V on a
+1.8 V supply. Tighter tolerances (`abstol`, `chgtol`, `trtol`), `maxord=1`, KLU and a step
+limit of 20 us each moved the failures but left some at every setting.
+
+So every memory in the loop is a node with capacitance on it that a current can move only so
+far in one step. The reset is held by the timer's node itself: the comparator empties it and
+the copy of I_b refills it, so the switch stays closed while the comparator is high and for
+the refill after. The toggle's state node has 3.4 pF. It is written hard while `GATE` is high
+and otherwise held by a keeper of about 0.1 nA (pfet) and 0.6 nA (two nfet in series), which
+can move it by no more than 0.2 V in a 1 ms step, so one step cannot carry it across the
+Schmitt trigger that reads it. The keeper outweighs the off write devices' leakage, which
+first drew the state node back within 0.6 ms at ff and fs, 60 C, when the write devices had
+L 0.15 um. `NEXT`, the value written, follows `OUT` inverted through a current-starved stage
+on 1.7 pF and a Schmitt trigger, so it changes about 100 us after a write, long after the
+reset that wrote it has ended.
+
+The codes bench runs with Gear integration and KLU, which the prototype runs found needed to
+keep the hysteresis from ringing with trapezoidal steps.
+
+## The codes bench
+
+`benches/codes.sp` starts the tile from its operating point with `EN` high and the ramp held
+at 0 V by `.ic`. At each code it runs three ramps and measures one full period of `OUT` after
+the first reset: from `OUT`'s first edge after the comparator's first edge past `V_th` to its
+third. A run that holds no full period prints -100%, which is outside the row. The stop time
+allows three ramps at 70% of the nominal rate.
+
+Besides `error_pct` and `step_pct` it prints, for the first reset of each code, the ramp 2 us
+after the switch opens (`ramp_left_mv`), the reset's length (`reset_us`), its part after the
+comparator falls (`timer_us`), the comparator's delay from the crossing (`delay_us`) and what
+the comparator's tail keeps of VDD at the crossing (`tail_headroom_v`).
+
+## Hand analysis of the loop
+
+`make analysis` prints the loop's terms beside the core's. Each ramp runs from the voltage that
+the switch's released charge leaves, waits for the comparator's delay and then for the reset.
+
+| term | hand formula |
+|---|---|
+| released charge | one switch device's channel charge at VDD less its threshold (half of the ramp-side device's directly, and half of what both leave on the node between them), and the gate-drain overlap swinging by VDD, on C_T |
+| comparator delay | the first stage's output current grows as gm (V_ramp - V_th) on the gain device's gate capacitance until that gate has risen n U_T ln 2, so sqrt(2 C ln 2 n U_T / (gm slope)) |
+| timer | the timer capacitor above the nfet threshold and the Schmitt trigger's input gates, charged by the copy of I_b to the trigger's upper threshold, taken as (VDD + V_T) / 2 |
+
+The cargo test `codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop` runs the codes
+bench at code 0 on the schematic at tt and 27 C and holds the rate within 2% of the hand
+analysis with these terms (finding 5), the delay within 0.6 to 1.5 times the hand figure, the
+timer's part within 0.7 to 1.4 times its hand figure, and the ramp's start between 0.7 and 1.4
+times the released charge over C_T, below zero.
