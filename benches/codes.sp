@@ -1,13 +1,15 @@
 * codes: one full period of OUT at each code, after the first reset
-* The tile starts from its operating point with EN high and the ramp held at 0 V by .ic, so
-* the first ramp runs from an empty timing capacitor. The comparator's first edge after the
-* ramp crosses V_th is the first reset; OUT's first edge after it and its third edge span one
-* full period. error_pct is against 15.3 Hz times 1.06515 to the power of the code, and
-* step_pct is each code's rate over the code below. ramp_left_mv is the ramp 2 us after the
-* first reset ends, with the switch's charge released onto it, reset_us that reset's length
-* from the comparator's rising edge, timer_us the part of it after the comparator's falling
-* edge, delay_us the comparator's delay from the ramp crossing V_th, and tail_headroom_v what
-* the comparator's tail device keeps of VDD at that crossing.
+* The tile starts from its operating point with EN high, the ramp held at 0 V and the toggle's
+* state node at VSS by .ic, so the first ramp runs from an empty timing capacitor and the
+* operating point has one solution. The comparator's first edge after the ramp crosses V_th
+* is the first reset. OUT toggles within nanoseconds of that edge, so its edges are counted
+* from the crossing: its first edge after the crossing and its third span one full period.
+* error_pct is against 15.3 Hz times 1.06515 to the power of the code, and step_pct is each
+* code's rate over the code below. ramp_left_mv is the ramp 2 us after the first reset ends,
+* with the switch's charge released onto it, reset_us that reset's length from the
+* comparator's rising edge, timer_us the part of it after the comparator's falling edge,
+* delay_us the comparator's delay from the ramp crossing V_th, and tail_headroom_v what the
+* comparator's tail device keeps of VDD at that crossing.
 * The stop time allows three ramps at 70% of the nominal rate. Gear integration and KLU keep
 * the hysteresis and the toggle's held nodes from ringing under the long steps of the ramp
 * (doc/rosc_loop.md).
@@ -18,7 +20,7 @@ Ven en 0 {vdd}
 Vcode2 code2 0 0
 Vcode1 code1 0 0
 Vcode0 code0 0 0
-.ic v(xdut.ramp)=0
+.ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
 .option method=gear klu
 
 .control
@@ -26,9 +28,7 @@ set num_threads=1
 * figures kept across the runs, where each code's plot can reach them
 let high = 0
 let rates = vector(8)*0
-op
-let const.high = v(vdd)
-destroy
+let const.high = @vdd[dc]
 foreach code 0 1 2 3 4 5 6 7
   let level2 = floor($code/4)*const.high
   let level1 = (floor($code/2) - 2*floor($code/4))*const.high
@@ -53,8 +53,8 @@ foreach code 0 1 2 3 4 5 6 7
   if first_reset > 0
     meas tran fire_end when v(xdut.fire)=0.9 fall=1 td=$&first_reset
     meas tran reset_end when v(xdut.done)=0.9 rise=1 td=$&first_reset
-    meas tran edge1 when v(out)=0.9 cross=1 td=$&first_reset
-    meas tran edge3 when v(out)=0.9 cross=3 td=$&first_reset
+    meas tran edge1 when v(out)=0.9 cross=1 td=$&crossing
+    meas tran edge3 when v(out)=0.9 cross=3 td=$&crossing
   end
   echo code $code
   * no full period inside the run reads -100%: the rate is then below 70% of nominal

@@ -28,8 +28,17 @@ named and marked as not yet run.
        hand analysis.
      - The codes bench at every corner, printing the residual on the ramp at the end of reset,
        and the supply bench at ss_0 with 1.62 V.
-     - Not yet run: the oscillator and its benches are not built (pending rows
-       ``rosc:spec:code_error`` and ``rosc:spec:supply_shift``).
+     - The codes bench runs in CI at every bound corner on the schematic of ``rosc``
+       (``doc/rosc_loop.md``). The comparator empties the timer's node and a copy of the bias
+       current refills it, so the switch of two nfet W 2 L 1 stays closed while the
+       comparator is high and for the refill after: 10 to 14 us in the runs of
+       ``doc/study/run_codes_corner.sh`` at every corner, against a switch time constant of
+       a few kilohms on 30 pF, well under 1 us. The bench prints the ramp 2 us after the
+       switch opens, -0.5 to -1.0 mV, which is the released charge; the cargo test
+       ``codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop`` holds it and the timer
+       to the hand analysis at tt_27. The reset is held by the timer's node itself rather than
+       a latch, for the reason given in ``doc/rosc_loop.md``. The supply bench at ss_0 with
+       1.62 V is not yet built (pending row ``rosc:spec:supply_shift``).
    * - 2
      - The supply-rejection bench counted the comparator's input gate current, whose n-well is
        on VDD inside the deep-n-well ring. It read -25 dB while the real effect on the ramp is
@@ -80,7 +89,9 @@ named and marked as not yet run.
        caught too, at 25.3 to 29.2 dB over the bound corners against 49.1 dB and more without
        it (clean-clone run of commit b18b80a): the shorted group's unit-drain bus, which runs
        beside ``REF`` and ``VDDA``, then sits on the timing node. The entry on
-       ``code_error_tt`` is not yet run (pending row ``project:fault_short_cascode16_codes``).
+       ``code_error_tt`` waits for the tile's layout, because the short is drawn in the layout
+       alone and the codes bench runs the tile as schematic (pending row
+       ``project:fault_short_cascode16_codes``).
    * - 5
      - ngspice's default gmin of 1e-12 S puts about 50 pA into the ramp from the 63 unit
        drains, so code 0 reads 9% fast and the codes stop being geometric.
@@ -92,8 +103,9 @@ named and marked as not yet run.
        hand-check tests of ``crates/forge/tests/hand.rs``. The hand analysis is built
        (``make analysis``), and the cargo test ``bias_bench_reads_the_core_as_the_hand_analysis``
        holds its I_c over V_th at code 0 to the schematic within 3% (1.3% apart at tt_27). The
-       test against the oscillator's rate waits for the loop (pending row
-       ``project:hand_analysis_rate``).
+       cargo test ``codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop`` holds the
+       simulated rate at tt_27, code 0, within 2% of the hand analysis with the loop's delay,
+       reset and released charge.
    * - 6
      - CI time was estimated at 25 minutes, but one ramp costs about 10,000 Newton iterations
        and the bench list came to about 4 hours on 8 cores. One supply run per corner alone
@@ -184,7 +196,12 @@ named and marked as not yet run.
        threshold at 60 C less the pair's source-gate voltage at least 0.15 V.
      - The supply bench at ss_0 and sf_0 with 1.62 V, printing the comparator tail's
        drain-source voltage.
-     - Not yet run (pending rows ``rosc:spec:supply_shift`` and ``project:comparator``).
+     - The codes bench prints ``tail_headroom_v``, what the comparator's tail keeps of VDD as
+       the ramp crosses the threshold. Code-0 runs of it at 1.62 V
+       (``doc/study/run_codes_corner.sh``) read 0.319 V at sf_0 and 0.328 V at sf_60 at the
+       least, over tt, ss, ff, sf and fs at 60 C and ss, sf and fs at 0 C. The supply bench
+       that will print it at every corner is not yet built (pending row
+       ``rosc:spec:supply_shift``).
    * - 12
      - A pair sized for 5 mV couples 54 fF from each input to VDD. The threshold sits on
        10 MOhm with only parasitics to VSS, so a 50 mV edge on VDD moves it by tens of mV for
