@@ -30,6 +30,8 @@ let high = 0
 let rates = vector(8)*0
 let const.high = @vdd[dc]
 foreach code 0 1 2 3 4 5 6 7
+  * each code starts from the same state, whatever the code before it left
+  reset
   let level2 = floor($code/4)*const.high
   let level1 = (floor($code/2) - 2*floor($code/4))*const.high
   let level0 = ($code - 2*floor($code/2))*const.high

@@ -32,7 +32,7 @@ fn chain(first: &Net, last: &Net, prefix: &str, n: usize) -> Vec<Net> {
         .collect()
 }
 
-fn expect_kind(block: &str, role: &str, device: &Mos, kind: DeviceKind) -> Result<(), RoscError> {
+pub(crate) fn expect_kind(block: &str, role: &str, device: &Mos, kind: DeviceKind) -> Result<(), RoscError> {
     if device.kind != kind {
         return Err(parameter_error(block, format!("{role} must be {}, not {}", kind.model_name(), device.kind.model_name())));
     }

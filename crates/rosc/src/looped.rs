@@ -6,18 +6,11 @@
 //! ngspice's long time steps during the ramp (doc/rosc_loop.md), while a held capacitor cannot
 //! move further in one step than its holding current allows.
 
-use crate::blocks::{mos, net, Schematic};
+use crate::blocks::{expect_kind, mos, net, Schematic};
 use crate::{parameter_error, RoscError};
 use netlist::Subckt;
 use sky130::{Device, DeviceKind, Mos};
 use units::Net;
-
-fn expect_kind(block: &str, role: &str, device: &Mos, kind: DeviceKind) -> Result<(), RoscError> {
-    if device.kind != kind {
-        return Err(parameter_error(block, format!("{role} must be {}, not {}", kind.model_name(), device.kind.model_name())));
-    }
-    Ok(())
-}
 
 fn nets(names: &[&str]) -> Vec<Net> {
     names.iter().map(|n| net(n)).collect()
@@ -577,5 +570,11 @@ mod tests {
         r.core.mirror.weights = vec![32, 16, 8, 4, 2];
         assert!(r.schematic().is_err());
         assert!(kit_ports("dfxtp_1").is_err());
+        let mut sc = schmitt().unwrap();
+        sc.p = mos(DeviceKind::Nfet01v8, 0.5, 0.5, 1).unwrap();
+        assert_eq!(sc.schematic().unwrap_err().to_string(), "schmitt: the p device must be sky130_fd_pr__pfet_01v8, not sky130_fd_pr__nfet_01v8");
+        let mut t = reset_timer().unwrap();
+        t.source = mos(DeviceKind::Nfet01v8, 4.0, 1.0, 4).unwrap();
+        assert!(t.schematic().unwrap_err().to_string().contains("the source must be"));
     }
 }

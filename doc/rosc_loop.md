@@ -103,3 +103,22 @@ bench at code 0 on the schematic at tt and 27 C and holds the rate within 2% of 
 analysis with these terms (finding 5), the delay within 0.6 to 1.5 times the hand figure, the
 timer's part within 0.7 to 1.4 times its hand figure, and the ramp's start between 0.7 and 1.4
 times the released charge over C_T, below zero.
+
+## Results
+
+RESULTS_TABLE
+
+## Simulation cost
+
+A code-0 run of the codes deck on the schematic at tt_27, with ngspice alone through
+`doc/study/run_codes_corner.sh`, took a median of 28.7 s of CPU over three runs (22.1 to
+33.2 s) on this machine, and the same deck with a 2 us transient took 3.7 s, which is reading
+the kit and the operating point. The 140 ms run holds 4.3 nominal ramps and three resets, so
+one ramp with its reset costs about 5.8 s, against the 10 s that the design review assumed.
+Most of it is spent around the events: the comparator's approach to the threshold, the reset
+and the toggle's delay node each need short steps, while the ramp itself runs in steps of
+1 ms.
+
+Sign-off simulates 4.3 nominal ramps for each of the eight codes at thirteen corners (the
+eleven bound corners and the two passive extremes of the stretch rows), 446 ramps, and the two
+rate faults add 69 at tt_27, 515 ramps or about 50 CPU-minutes. CI_TIME
