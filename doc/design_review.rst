@@ -119,7 +119,10 @@ named and marked as not yet run.
        issue.
      - CI wall time is printed by ``.ci/run``; it was 71 s for ``make test`` on a clean clone
        of commit 5b1e32e, and 281 s on commit b18b80a with both sign-off runs and the hand
-       tests against simulation. The per-ramp cost is not yet measured: the loop is not built.
+       tests against simulation. With the loop and its codes bench, a code-0 run of that
+       bench on the schematic costs about 5.8 s of CPU a ramp with its reset
+       (``doc/rosc_loop.md``), and sign-off simulates 515 ramps. ``.ci/run`` took 1461 s for
+       ``make test`` on a clean clone of commit 1ca6a95 held to six cores, and 2797 s held to two.
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the

@@ -106,7 +106,51 @@ times the released charge over C_T, below zero.
 
 ## Results
 
-RESULTS_TABLE
+These figures come from runs of the codes deck of commit c4e9b4a at each corner with
+`doc/study/run_codes_corner.sh`, which writes the deck as sign-off does and runs ngspice alone,
+at 1.8 V on the schematic. The resistors are flat over temperature, as every simulation here
+holds them (finding 14). The worst error is the code whose error is largest in size, and the
+least step the smallest rate step between neighbouring codes.
+
+| corner | worst error (code) | least step (codes) | ramp left, mV | reset, us | delay, us |
+|---|---|---|---|---|---|
+| tt_27 | +1.40% (3) | 5.22% (3 to 4) | -0.90 to -0.67 | 9.9 to 12.5 | 86 to 208 |
+| tt_0 | +1.02% (3) | 5.00% (3 to 4) | -0.85 to -0.64 | 10.3 to 13.2 | 169 to 233 |
+| tt_60 | +2.05% (3) | 4.96% (3 to 4) | -0.90 to -0.67 | 9.3 to 11.4 | 147 to 196 |
+| ss_0 | +0.86% (3) | 5.23% (3 to 4) | -0.82 to -0.62 | 10.6 to 13.2 | 154 to 241 |
+| ss_60 | +1.96% (3) | 5.10% (3 to 4) | -0.87 to -0.67 | 9.0 to 11.6 | 135 to 190 |
+| ff_0 | -0.97% (2) | 5.07% (3 to 4) | -0.69 to -0.66 | 10.2 to 13.0 | 162 to 237 |
+| ff_60 | +1.83% (3) | 5.07% (3 to 4) | -0.93 to -0.69 | 8.4 to 11.5 | 142 to 184 |
+| sf_0 | -1.73% (2) | 5.12% (3 to 4) | -0.91 to -0.68 | 10.6 to 13.7 | 147 to 240 |
+| sf_60 | +1.13% (3) | 5.10% (3 to 4) | -0.94 to -0.70 | 5.8 to 11.4 | 8 to 187 |
+| fs_0 | +1.85% (3) | 4.85% (3 to 4) | -0.79 to -0.60 | 12.0 to 14.2 | 132 to 239 |
+| fs_60 | +2.68% (3) | 5.09% (3 to 4) | -0.69 to -0.65 | 9.8 to 11.3 | 140 to 197 |
+| rc_low_27 | +35.48% (3) | 5.05% (3 to 4) | -0.79 to -0.76 | 8.1 to 10.5 | 144 to 181 |
+| rc_high_27 | -23.13% (2) | 5.11% (3 to 4) | -0.62 to -0.59 | 11.0 to 14.9 | 211 to 258 |
+
+Every code lies within 2.7% of its nominal rate at the eleven bound corners, against the row's
+30%, and every step is above 4.8%, against the row's 0. The errors follow the N table's
+rounding (code 3 is 0.85% fast and code 2 0.84% slow by N alone) on an offset of about +0.6%
+at tt_27, of which the hand analysis with the loop's terms finds the rate 0.8% slower. The
+passive extremes move R_th C_T and with it every code by +33% to +35% (rc_low_27) and -22% to
+-23% (rc_high_27), so the stretch row `passive_extremes` is not met at rc_low_27 and
+`accuracy_10pct` is not met at either extreme; the trim DAC of the next phase is there to take
+this spread out. The delay and reset columns vary from code to code by the time steps around
+the crossing. At sf_60 the first reset of code 4 read a delay of 8 us and that of code 1 a
+reset of 5.8 us, where the comparator fired or recovered early on that ramp; their rates are in
+line with the other codes.
+
+At 1.62 V, code-0 runs at tt, ss, ff, sf and fs at 60 C and at ss, sf and fs at 0 C read the
+comparator's tail headroom at 0.319 V at the least (sf_0) and 0.328 V at 60 C (sf_60), against
+the 0.15 V that finding 11 asks. Full runs at ss_0 and sf_0 with 1.62 V kept every code within
+1.8%. These 1.62 V runs were made while the deck was being written, before commit 1ca6a95
+pinned its operating point and commit c4e9b4a reset the circuit before each code.
+
+A first version of the `half_mirror_width` fault wrote the output units at half their width
+(W 1.5 um). The codes bench then read code 0 at +4.7% at tt_27, against +0.6% without it: a
+W 1.5 unit of pfet_01v8 at L 4 passes about as much current as a W 3 unit at the same gate
+voltage in weak inversion, in this kit's models. The fault now halves each output group's
+units, and every ratio of the design is set by counts of one unit size.
 
 ## Simulation cost
 
@@ -121,4 +165,10 @@ and the toggle's delay node each need short steps, while the ramp itself runs in
 
 Sign-off simulates 4.3 nominal ramps for each of the eight codes at thirteen corners (the
 eleven bound corners and the two passive extremes of the stretch rows), 446 ramps, and the two
-rate faults add 69 at tt_27, 515 ramps or about 50 CPU-minutes. CI_TIME
+rate faults add 69 at tt_27, 515 ramps or about 50 CPU-minutes. On clean clones of commit
+1ca6a95, `.ci/run` took 1461 s for `make test` held to six cores (spec 714 s, faults 402 s)
+and 2797 s held to two (spec 1576 s, faults 366 s), within CI's 60 minutes. Sign-off runs the
+corners of a bench side by side but the faults one after another. On two cores that leaves
+about 13 minutes, or about 270 ramps at 5.8 s with two in parallel, for the supply, power,
+Monte Carlo, start-up and ripple benches, which the plan put at 360 ramps; those benches must be
+cut by about a quarter to fit.
