@@ -31,9 +31,10 @@ named and marked as not yet run.
      - The codes bench runs in CI at every bound corner on the schematic of ``rosc``
        (``doc/rosc_loop.md``). The comparator empties the timer's node and a copy of the bias
        current refills it, so the switch of two nfet W 2 L 1 stays closed while the
-       comparator is high and for the refill after: 10 to 14 us in the runs of
+       comparator is high and for the refill after: 5.8 to 14.9 us in the runs of
        ``doc/study/run_codes_corner.sh`` at every corner, against a switch time constant of
-       a few kilohms on 30 pF, well under 1 us. The bench prints the ramp 2 us after the
+       0.125 us on C_T at ss 0 C with the gate at 1.62 V (4.1 kOhm,
+       ``doc/study/run_reset_switch.sh``), so the reset lasts at least 46 of them. The bench prints the ramp 2 us after the
        switch opens, -0.5 to -1.0 mV, which is the released charge; the cargo test
        ``codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop`` holds it and the timer
        to the hand analysis at tt_27. The reset is held by the timer's node itself rather than
@@ -121,8 +122,10 @@ named and marked as not yet run.
        of commit 5b1e32e, and 281 s on commit b18b80a with both sign-off runs and the hand
        tests against simulation. With the loop and its codes bench, a code-0 run of that
        bench on the schematic costs about 5.8 s of CPU a ramp with its reset
-       (``doc/rosc_loop.md``), and sign-off simulates 515 ramps. ``.ci/run`` took 1461 s for
-       ``make test`` on a clean clone of commit 1ca6a95 held to six cores, and 2797 s held to two.
+       (``doc/rosc_loop.md``). ``.ci/run`` took 1461 s for ``make test`` on a clean clone of
+       commit 1ca6a95 held to six cores and 2797 s held to two. The bench now simulates 684
+       ramps, which scales to about 55 minutes on two cores; that form was not timed on two
+       cores.
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the

@@ -385,7 +385,7 @@ fn run_codes_code0(dir: &Path) -> Vec<(String, f64)> {
     let tile = rosc::looped::rosc().unwrap().schematic().unwrap();
     let hd = format!("{}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", pdk_root());
     let netlist = format!(".include {hd}\n{}", tile.spice("rosc").unwrap());
-    let only = [("foreach code 0 1 2 3 4 5 6 7", "foreach code 0"), ("foreach code 1 2 3 4 5 6 7", "foreach code 1")];
+    let only = [("foreach code 0 1 2 3 4 5 6 7", "foreach code 0"), ("let stop = starts[8]", "let stop = starts[1]"), ("foreach code 1 2 3 4 5 6 7", "foreach code 1")];
     run_deck("codes.sp", &Run { changes: &only, ..TYPICAL }, "rosc", &netlist, dir)
 }
 

@@ -171,10 +171,11 @@ latches of the kit's cells and of our own lost their state under ngspice's long 
 prototype runs (`doc/rosc_loop.md`). The `codes` bench of `signoff/rosc.toml` runs each code
 for one full period of `OUT` after the first reset and prints `error_pct` and `step_pct`.
 Sign-off reports the code rows open because it judges them on layouts and the tile has none.
-In runs of the bench of commit c4e9b4a at every corner (`doc/study/run_codes_corner.sh`), every
-code lies within 2.7% of its nominal rate at the eleven bound corners and every step between
-codes is 4.8% or more. The passive extremes move every code by +35.5% (rc_low_27) and -23.1%
-(rc_high_27), so the stretch rows `passive_extremes` and `accuracy_10pct` are not met there.
+In runs of the bench at every corner with `doc/study/run_codes_corner.sh`, whose table is in
+`doc/rosc_loop.md`, every code lies within 2.7% of its nominal rate at the eleven bound corners
+and every step between codes is 4.8% or more. The passive extremes move every code by up to
++35.5% (rc_low_27) and -23.1% (rc_high_27), so the stretch rows `passive_extremes` and
+`accuracy_10pct` are not met there.
 The planted faults `half_mirror_width` and `half_timing_capacitor` take half the charging
 current or half the timing capacitor and are caught on `code_error_tt`. One ramp with its reset
 costs about 5.8 s of CPU on the schematic (`doc/rosc_loop.md`).

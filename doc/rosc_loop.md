@@ -76,11 +76,23 @@ keep the hysteresis from ringing with trapezoidal steps.
 
 ## The codes bench
 
-`benches/codes.sp` starts the tile from its operating point with `EN` high and the ramp held
-at 0 V by `.ic`. At each code it runs three ramps and measures one full period of `OUT` after
-the first reset: from `OUT`'s first edge after the comparator's first edge past `V_th` to its
-third. A run that holds no full period prints -100%, which is outside the row. The stop time
-allows three ramps at 70% of the nominal rate.
+`benches/codes.sp` runs the eight codes in one transient, each in a slot of four ramps at 70%
+of its nominal rate, with the code sources stepping at the slot boundaries. The tile starts
+from its operating point with `EN` high, the ramp held at 0 V and the toggle's state node at
+VSS by `.ic`, and `.nodeset` starts that operating point from the core's bias near tt. A
+code's step moves the cascode gates of the groups it switches and disturbs the shared cascode
+bias, so each slot lets one ramp go by. The comparator's first edge after the ramp's second
+crossing of `V_th` in the slot is the first reset counted at that code, and one full period of
+`OUT` runs from its first edge after that crossing to its third. A slot that holds no full
+period prints -100%, which is outside the row. With the period taken after the first ramp
+instead, ss_0 read code 6 at +2.04%, where runs with one transient for each code read +0.45% and
++0.53%.
+
+An earlier form of the bench ran one transient per code, each from its own operating point.
+In clean-clone CI runs of commits 1ca6a95 and 9731338, one such operating point at tt_60 (and
+at sf_60 in the second) ended in an ngspice error in the resistor strings' voltage-dependent
+model, which voids the run, while the same deck run again by hand did not; with one operating
+point per corner that exposure is one eighth as large.
 
 Besides `error_pct` and `step_pct` it prints, for the first reset of each code, the ramp 2 us
 after the switch opens (`ramp_left_mv`), the reset's length (`reset_us`), its part after the
@@ -106,27 +118,27 @@ times the released charge over C_T, below zero.
 
 ## Results
 
-These figures come from runs of the codes deck of commit c4e9b4a at each corner with
-`doc/study/run_codes_corner.sh`, which writes the deck as sign-off does and runs ngspice alone,
-at 1.8 V on the schematic. The resistors are flat over temperature, as every simulation here
-holds them (finding 14). The worst error is the code whose error is largest in size, and the
-least step the smallest rate step between neighbouring codes.
+These figures come from runs of the codes deck as committed with this table, at each corner
+with `doc/study/run_codes_corner.sh`, which writes the deck as sign-off does and runs ngspice
+alone, at 1.8 V on the schematic. The resistors are flat over temperature, as every
+simulation here holds them (finding 14). The worst error is the code whose error is largest
+in size, and the least step the smallest rate step between neighbouring codes.
 
 | corner | worst error (code) | least step (codes) | ramp left, mV | reset, us | delay, us |
 |---|---|---|---|---|---|
-| tt_27 | +1.40% (3) | 5.22% (3 to 4) | -0.90 to -0.67 | 9.9 to 12.5 | 86 to 208 |
-| tt_0 | +1.02% (3) | 5.00% (3 to 4) | -0.85 to -0.64 | 10.3 to 13.2 | 169 to 233 |
-| tt_60 | +2.05% (3) | 4.96% (3 to 4) | -0.90 to -0.67 | 9.3 to 11.4 | 147 to 196 |
-| ss_0 | +0.86% (3) | 5.23% (3 to 4) | -0.82 to -0.62 | 10.6 to 13.2 | 154 to 241 |
-| ss_60 | +1.96% (3) | 5.10% (3 to 4) | -0.87 to -0.67 | 9.0 to 11.6 | 135 to 190 |
-| ff_0 | -0.97% (2) | 5.07% (3 to 4) | -0.69 to -0.66 | 10.2 to 13.0 | 162 to 237 |
-| ff_60 | +1.83% (3) | 5.07% (3 to 4) | -0.93 to -0.69 | 8.4 to 11.5 | 142 to 184 |
-| sf_0 | -1.73% (2) | 5.12% (3 to 4) | -0.91 to -0.68 | 10.6 to 13.7 | 147 to 240 |
-| sf_60 | +1.13% (3) | 5.10% (3 to 4) | -0.94 to -0.70 | 5.8 to 11.4 | 8 to 187 |
-| fs_0 | +1.85% (3) | 4.85% (3 to 4) | -0.79 to -0.60 | 12.0 to 14.2 | 132 to 239 |
-| fs_60 | +2.68% (3) | 5.09% (3 to 4) | -0.69 to -0.65 | 9.8 to 11.3 | 140 to 197 |
-| rc_low_27 | +35.48% (3) | 5.05% (3 to 4) | -0.79 to -0.76 | 8.1 to 10.5 | 144 to 181 |
-| rc_high_27 | -23.13% (2) | 5.11% (3 to 4) | -0.62 to -0.59 | 11.0 to 14.9 | 211 to 258 |
+| tt_27 | +1.34% (3) | 5.06% (3 to 4) | -0.91 to 0.00 | 10.2 to 12.1 | 175 to 216 |
+| tt_0 | -0.90% (2) | 5.17% (3 to 4) | -0.86 to 0.00 | 7.3 to 13.6 | 180 to 222 |
+| tt_60 | +1.89% (3) | 5.11% (3 to 4) | -0.70 to 0.00 | 10.3 to 11.9 | 146 to 193 |
+| ss_0 | +1.12% (3) | 4.81% (3 to 4) | -0.81 to 0.00 | 11.0 to 13.8 | 191 to 245 |
+| ss_60 | +2.07% (3) | 4.96% (3 to 4) | -0.90 to 0.00 | 8.9 to 11.9 | 130 to 202 |
+| ff_0 | -0.88% (2) | 4.94% (3 to 4) | -0.88 to 0.00 | 12.0 to 12.9 | 114 to 225 |
+| ff_60 | +1.82% (3) | 5.15% (3 to 4) | -0.93 to 0.00 | 9.7 to 11.5 | 122 to 172 |
+| sf_0 | -1.73% (2) | 5.22% (3 to 4) | -0.90 to 0.00 | 7.2 to 13.4 | 191 to 237 |
+| sf_60 | +1.09% (3) | 5.13% (3 to 4) | -0.93 to -0.69 | 10.4 to 11.6 | 102 to 190 |
+| fs_0 | +1.76% (3) | 5.02% (3 to 4) | -0.78 to -0.59 | 12.8 to 14.3 | 180 to 248 |
+| fs_60 | +2.62% (3) | 5.07% (3 to 4) | -0.89 to -0.65 | 9.6 to 12.0 | 87 to 195 |
+| rc_low_27 | +35.45% (3) | 5.09% (3 to 4) | -0.79 to -0.74 | 8.5 to 11.0 | 138 to 182 |
+| rc_high_27 | -23.12% (2) | 5.61% (1 to 2) | -0.82 to -0.57 | 10.0 to 14.7 | 196 to 256 |
 
 Every code lies within 2.7% of its nominal rate at the eleven bound corners, against the row's
 30%, and every step is above 4.8%, against the row's 0. The errors follow the N table's
@@ -135,10 +147,16 @@ at tt_27, of which the hand analysis with the loop's terms finds the rate 0.8% s
 passive extremes move R_th C_T and with it every code by +33% to +35% (rc_low_27) and -22% to
 -23% (rc_high_27), so the stretch row `passive_extremes` is not met at rc_low_27 and
 `accuracy_10pct` is not met at either extreme; the trim DAC of the next phase is there to take
-this spread out. The delay and reset columns vary from code to code by the time steps around
-the crossing. At sf_60 the first reset of code 4 read a delay of 8 us and that of code 1 a
-reset of 5.8 us, where the comparator fired or recovered early on that ramp; their rates are in
-line with the other codes.
+this spread out. The delay and reset columns vary from code to code with the time steps around
+the crossing. At eight corners one or two codes read the ramp at 0.00 mV 2 us after `DONE`
+rose, so the switch was still closed then, and at tt_0 and sf_0 such a reset read 7.2 to
+7.3 us. The rates of those codes are in line with the others. Why the switch stayed closed
+there was not examined.
+
+The reset switch has 4.1 kOhm at ss 0 C with its gate at 1.62 V, a time constant of 0.125 us
+on C_T, so the shortest reset read in these runs, 5.8 us, is 46 of them and the longer ones
+about 80. Off, with the ramp at 0.444 V, it leaks 0.49 pA at ff 60 C and 1.98 V, 0.13% of the
+code-0 charging current (`doc/study/run_reset_switch.sh`).
 
 At 1.62 V, code-0 runs at tt, ss, ff, sf and fs at 60 C and at ss, sf and fs at 0 C read the
 comparator's tail headroom at 0.319 V at the least (sf_0) and 0.328 V at 60 C (sf_60), against
@@ -154,21 +172,24 @@ units, and every ratio of the design is set by counts of one unit size.
 
 ## Simulation cost
 
-A code-0 run of the codes deck on the schematic at tt_27, with ngspice alone through
-`doc/study/run_codes_corner.sh`, took a median of 28.7 s of CPU over three runs (22.1 to
-33.2 s) on this machine, and the same deck with a 2 us transient took 3.7 s, which is reading
-the kit and the operating point. The 140 ms run holds 4.3 nominal ramps and three resets, so
-one ramp with its reset costs about 5.8 s, against the 10 s that the design review assumed.
-Most of it is spent around the events: the comparator's approach to the threshold, the reset
-and the toggle's delay node each need short steps, while the ramp itself runs in steps of
-1 ms.
+A code-0 run of the codes deck of commit c4e9b4a, which ran one transient for each code, on the
+schematic at tt_27 with ngspice alone through `doc/study/run_codes_corner.sh`, took a median of
+28.7 s of CPU over three runs (22.1 to 33.2 s) on this machine, and the same deck with a 2 us
+transient took 3.7 s, which is reading the kit and the operating point. That 140 ms run holds
+4.3 nominal ramps and three resets, so one ramp with its reset costs about 5.8 s, against the
+10 s that the design review assumed. Most of it is spent around the events: the comparator's
+approach to the threshold, the reset and the toggle's delay node each need short steps, while
+the ramp itself runs in steps of 1 ms.
 
-Sign-off simulates 4.3 nominal ramps for each of the eight codes at thirteen corners (the
-eleven bound corners and the two passive extremes of the stretch rows), 446 ramps, and the two
-rate faults add 69 at tt_27, 515 ramps or about 50 CPU-minutes. On clean clones of commit
-1ca6a95, `.ci/run` took 1461 s for `make test` held to six cores (spec 714 s, faults 402 s)
-and 2797 s held to two (spec 1576 s, faults 366 s), within CI's 60 minutes. Sign-off runs the
-corners of a bench side by side but the faults one after another. On two cores that leaves
-about 13 minutes, or about 270 ramps at 5.8 s with two in parallel, for the supply, power,
-Monte Carlo, start-up and ripple benches, which the plan put at 360 ramps; those benches must be
-cut by about a quarter to fit.
+On clean clones of commit 1ca6a95, with 4.3 nominal ramps a code, `.ci/run` took 1461 s for
+`make test` held to six cores (spec 714 s, faults 402 s) and 2797 s held to two (spec 1576 s,
+faults 366 s), and on commit 9731338 it took 1050 s on all eight cores. Sign-off runs the
+corners of a bench side by side but the faults one after another. The bench now gives each
+code 5.7 nominal ramps in one transient for each corner: 593 ramps at the thirteen corners
+(the eleven bound corners and the two passive extremes of the stretch rows) and 91 for the two
+rate faults at tt_27, 684 ramps or about 66 CPU-minutes at 5.8 s a ramp. Scaled from the runs
+above, that is about 55 minutes of `make test` on two cores, within CI's 60 minutes but with
+nothing to spare; this form was not timed on two cores. The supply, power, Monte Carlo,
+start-up and ripple benches, which the plan put at 360 ramps, do not fit beside it on two cores
+as it stands: the codes bench's slots, or the corners that only stretch rows need, must be
+shortened first.
