@@ -50,14 +50,14 @@ timer's node and turns the bias core off, as `rosc_core` already does.
 
 ## Memories held on capacitors
 
-The plan had a reset latch set by the comparator and a toggle flip-flop, both of standard
-cells. Prototype runs of that loop outside the repository, with the kit's `dfrbp` and `dlrbp`
-cells and with cross-coupled latches of our own, lost a latch's state in most runs at tt, ss,
-ff, sf and fs. During the ramp the time steps grow to a millisecond, and when the comparator
-or the reset moved, ngspice's Newton iterations settled a latch in its other state, or at its
-midpoint, though its inputs held still. One kit latch showed an inner node at 4.8 V on a
-1.8 V supply. Tighter tolerances (`abstol`, `chgtol`, `trtol`), `maxord=1`, KLU and a step
-limit of 20 us each moved the failures but left some at every setting.
+The first design of the loop had a reset latch set by the comparator and a toggle flip-flop,
+both of standard cells. Prototype runs of that loop outside the repository, with the kit's
+`dfrbp` and `dlrbp` cells and with cross-coupled latches of our own, lost a latch's state in
+most runs at tt, ss, ff, sf and fs. During the ramp the time steps grow to a millisecond, and
+when the comparator or the reset moved, ngspice's Newton iterations settled a latch in its other
+state, or at its midpoint, though its inputs held still. One kit latch showed an inner node at
+4.8 V on a 1.8 V supply. Tighter tolerances (`abstol`, `chgtol`, `trtol`), `maxord=1`, KLU and a
+step limit of 20 us each moved the failures but left some at every setting.
 
 So every memory in the loop is a node with capacitance on it that a current can move only so
 far in one step. The reset is held by the timer's node itself: the comparator empties it and
@@ -184,12 +184,12 @@ the ramp itself runs in steps of 1 ms.
 On clean clones of commit 1ca6a95, with 4.3 nominal ramps a code, `.ci/run` took 1461 s for
 `make test` held to six cores (spec 714 s, faults 402 s) and 2797 s held to two (spec 1576 s,
 faults 366 s), and on commit 9731338 it took 1050 s on all eight cores. Sign-off runs the
-corners of a bench side by side but the faults one after another. The bench now gives each
-code 5.7 nominal ramps in one transient for each corner: 593 ramps at the thirteen corners
-(the eleven bound corners and the two passive extremes of the stretch rows) and 91 for the two
-rate faults at tt_27, 684 ramps or about 66 CPU-minutes at 5.8 s a ramp. Scaled from the runs
-above, that is about 55 minutes of `make test` on two cores, within CI's 60 minutes but with
-nothing to spare; this form was not timed on two cores. The supply, power, Monte Carlo,
-start-up and ripple benches, which the plan put at 360 ramps, do not fit beside it on two cores
-as it stands: the codes bench's slots, or the corners that only stretch rows need, must be
-shortened first.
+corners of a bench side by side but the faults one after another. The bench now gives each code
+5.7 nominal ramps in one transient for each corner: 593 ramps at the thirteen corners (the
+eleven bound corners and the two passive extremes of the stretch rows) and 91 for the two rate
+faults at tt_27, 684 ramps or about 66 CPU-minutes at 5.8 s a ramp. Scaled from the runs above,
+that is about 55 minutes of `make test` on two cores, within CI's 60 minutes but with nothing to
+spare; this form was not timed on two cores. The supply, power, Monte Carlo, start-up and ripple
+benches, which the design's budget put at 360 ramps, do not fit beside it on two cores as it
+stands: the codes bench's slots, or the corners that only stretch rows need, must be shortened
+first.
