@@ -389,15 +389,28 @@ fn run_codes_code0(dir: &Path) -> Vec<(String, f64)> {
     run_deck("codes.sp", &Run { changes: &only, ..TYPICAL }, "rosc", &netlist, dir)
 }
 
-#[test]
-fn codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop() {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_codes");
-    let values = run_codes_code0(&dir);
+/// The hand analysis of the tile: the core's, the loop's terms, C_T and I_b at 27 C.
+struct LoopHand {
+    a: rosc::analysis::Analysis,
+    terms: rosc::analysis::LoopTerms,
+    c: f64,
+    ib: f64,
+}
+
+fn loop_hand() -> LoopHand {
     let tile = rosc::looped::rosc().unwrap();
     let a = rosc::analysis::Analysis::of(&tile.core).unwrap();
     let terms = rosc::analysis::LoopTerms::of(&tile);
     let c = a.parameters.capacitance_farad;
     let ib = a.bias_current(27.0, rosc::analysis::Resistors::Flat);
+    LoopHand { a, terms, c, ib }
+}
+
+#[test]
+fn codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_codes");
+    let values = run_codes_code0(&dir);
+    let LoopHand { a, terms, c, ib } = loop_hand();
     // The rate within 2% of the hand analysis (design review finding 5). ngspice's default
     // gmin would read about 14% fast here.
     let error = value(&values, "error_pct")[0];
@@ -428,11 +441,7 @@ fn codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop() {
 fn codes_bench_reads_the_comparator_delay_as_the_hand_analysis() {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_codes_delay");
     let values = run_codes_code0(&dir);
-    let tile = rosc::looped::rosc().unwrap();
-    let a = rosc::analysis::Analysis::of(&tile.core).unwrap();
-    let terms = rosc::analysis::LoopTerms::of(&tile);
-    let c = a.parameters.capacitance_farad;
-    let ib = a.bias_current(27.0, rosc::analysis::Resistors::Flat);
+    let LoopHand { a, terms, c, ib } = loop_hand();
     // a factor of two leaves this window
     let delay = value(&values, "delay_us")[0] * 1e-6;
     let slope = a.charge_current(0, 27.0, rosc::analysis::Resistors::Flat).unwrap() / c;

@@ -177,7 +177,8 @@ and every step between codes is 4.8% or more. The passive extremes move every co
 +35.5% (rc_low_27) and -23.1% (rc_high_27), so the stretch rows `passive_extremes` and
 `accuracy_10pct` are not met there.
 The planted faults `half_mirror_width` and `half_timing_capacitor` take half the charging
-current or half the timing capacitor and are caught on `code_error_tt`. One ramp with its reset
+current or half the timing capacitor and are caught on `code_error_tt` (clean-clone run of
+commit dfe6539). One ramp with its reset
 costs about 5.8 s of CPU on the schematic (`doc/rosc_loop.md`).
 
 ## Commands
