@@ -3,7 +3,7 @@ CARGO ?= cargo
 # A Python with KLayout's module, for the rule checks in rules/
 PYTHON_EXE ?= python3
 
-.PHONY: all views refresh analysis bias-study test cargo-test rules-test guard-rings signoff clean
+.PHONY: all views refresh analysis bias-study mc500 results test cargo-test rules-test guard-rings signoff clean
 
 all: views
 
@@ -26,6 +26,16 @@ bias-study: views
 	signoff sim signoff/rosc.toml bias --at vdd=1.98 > build/bias_1.98.log
 	python3 doc/study/bias_table.py $$(git rev-parse --short HEAD) build/bias_1.62.log build/bias_1.80.log build/bias_1.98.log > doc/rosc_core_bias.md
 
+# 500 Monte Carlo samples of the mc bench at tt_27, about 500 CPU-minutes; not part of make test
+mc500: views
+	signoff sim signoff/rosc.toml mc --corner tt_27 --samples 500 > build/mc500.log
+	python3 doc/study/mc_summary.py $$(git rev-parse --short HEAD) build/signoff/rosc.sim.mc/spec/mc 500 "make mc500" > doc/mc500.md
+
+# The results table from the values that the last sign-off run left; RUN names that run.
+RUN ?= the sign-off run of make test on commit $(shell git rev-parse --short HEAD)
+results:
+	python3 doc/study/results_table.py "$(RUN)" signoff/rosc.limits.toml build/signoff/rosc/spec/values.csv > doc/results.md
+
 cargo-test:
 	$(CARGO) test --workspace --quiet
 
@@ -37,6 +47,8 @@ guard-rings: views
 rules-test:
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/guard_rings
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/bias_table
+	$(PYTHON_EXE) -m unittest discover -s tests/cases/mc_summary
+	$(PYTHON_EXE) -m unittest discover -s tests/cases/results_table
 
 signoff: views
 	signoff run signoff/prims.toml

@@ -1,28 +1,40 @@
-* codes: one full period of OUT at each code, after the first reset
-* One transient runs the eight codes in turn, each in a slot of four ramps at 70% of its
-* nominal rate: slot k starts at the sum over the codes below it of 4 / (2 x 0.7 x 15.3 Hz
-* x 1.06515^code), which the code sources' steps below and the control script both use. The
-* tile starts from its operating point with EN high, the ramp held at 0 V and the toggle's
+* codes: one full period of OUT at each code
+* One transient runs the eight codes in turn. A counter of OUT's rising edges drives the code
+* inputs, so each code steps in at a reset and holds for one full period, from that rising
+* edge to the next. The counter starts at 7, so the first ramp from the operating point runs
+* at code 7 and its rising edge of OUT steps the code to 0; a code's period runs from OUT's
+* edge 2k+1 to its edge 2k+3. After code 7 the counter's fifth stage stops the transient.
+* The tile starts from its operating point with EN high, the ramp held at 0 V and the toggle's
 * state node at VSS by .ic, so the operating point has one solution, found once.
-* A code's step disturbs the cascode bias, so each slot lets one ramp go by: the comparator's
-* first edge after the ramp's second crossing of V_th in the slot is the first reset counted
-* at that code. OUT toggles within nanoseconds of that edge, so its edges are counted from the
-* crossing: its first edge after the crossing and its third span one full period, which must
-* end inside the slot. error_pct is against 15.3 Hz times 1.06515 to the power of the code,
-* and step_pct is each code's rate over the code below. ramp_left_mv is the ramp 2 us after
-* the first reset ends, with the switch's charge released onto it, reset_us that reset's
-* length from the comparator's rising edge, timer_us the part of it after the comparator's
-* falling edge, delay_us the comparator's delay from the ramp crossing V_th, and
-* tail_headroom_v what the comparator's tail device keeps of VDD at that crossing.
+* error_pct is against 15.3 Hz times 1.06515 to the power of the code, and step_pct is each
+* code's rate over the code below. For the reset in the middle of each code's period,
+* ramp_left_mv is the ramp 2 us after the reset ends, with the switch's charge released onto
+* it, reset_us that reset's length from the comparator's rising edge, timer_us the part of it
+* after the comparator's falling edge, delay_us the comparator's delay from the ramp crossing
+* V_th, and tail_headroom_v what the comparator's tail device keeps of VDD at that crossing.
 * Gear integration and KLU keep the hysteresis and the toggle's held nodes from ringing under
 * the long steps of the ramp (doc/rosc_loop.md).
 
 XDUT vdd 0 en code2 code1 code0 out rosc
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vcode2 code2 0 pwl(0 0 0.186741 0 0.186742 0 0.362060 0 0.362061 0 0.526655 0 0.526656 0 0.681182 0 0.681183 {vdd} 0.826256 {vdd} 0.826257 {vdd} 0.962457 {vdd} 0.962458 {vdd} 1.090327 {vdd} 1.090328 {vdd})
-Vcode1 code1 0 pwl(0 0 0.186741 0 0.186742 0 0.362060 0 0.362061 {vdd} 0.526655 {vdd} 0.526656 {vdd} 0.681182 {vdd} 0.681183 0 0.826256 0 0.826257 0 0.962457 0 0.962458 {vdd} 1.090327 {vdd} 1.090328 {vdd})
-Vcode0 code0 0 pwl(0 0 0.186741 0 0.186742 {vdd} 0.362060 {vdd} 0.362061 0 0.526655 0 0.526656 {vdd} 0.681182 {vdd} 0.681183 0 0.826256 0 0.826257 {vdd} 0.962457 {vdd} 0.962458 0 1.090327 0 1.090328 {vdd})
+
+* code counter on OUT's rising edges, starting at 7
+aout [out] [rise] threshold
+.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
+abit0 bit0b rise null null bit0 bit0b seven
+abit1 bit1b bit0b null null bit1 bit1b seven
+abit2 bit2b bit1b null null bit2 bit2b seven
+abit3 bit3b bit2b null null bit3 bit3b flop
+abit4 bit4b bit3b null null bit4 bit4b flop
+.model seven d_dff(ic=1)
+.model flop d_dff(ic=0)
+* the stop waits 20 us past the edge that ends code 7, so that the edge is in the data
+alate bit4 ended late
+.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
+acode [bit2 bit1 bit0 ended] [code2 code1 code0 done] level
+.model level dac_bridge(out_low=0 out_high={vdd} t_rise=1e-7 t_fall=1e-7)
+
 .ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
 * The operating point starts from the core's bias near tt. Started from zero, some runs of one
 * operating point per code ended in an ngspice error in the resistor strings' model.
@@ -37,46 +49,57 @@ Vcode0 code0 0 pwl(0 0 0.186741 0 0.186742 {vdd} 0.362060 {vdd} 0.362061 0 0.526
 .control
 set num_threads=1
 let high = @vdd[dc]
+let half = high/2
 let ratio = (23.8/15.3)^(1/7)
-let rates = vector(8)*0
-let starts = vector(9)*0
+* time for the first ramp and every code's period at 70% of nominal, below which the row fails
+let stop = 1/(2*0.7*15.3*ratio^7)
 foreach code 0 1 2 3 4 5 6 7
-  let starts[$code + 1] = starts[$code] + 4/(2*0.7*15.3*ratio^$code)
+  let stop = stop + 1/(0.7*15.3*ratio^$code)
 end
-let stop = starts[8]
+stop when v(done) > 0.9
 tran 1m $&stop 0 1m
+let rates = vector(8)*0
 foreach code 0 1 2 3 4 5 6 7
   let nominal = 15.3*ratio^$code
-  let slot = starts[$code]
-  let slot_end = starts[$code + 1]
   * a measure that finds nothing leaves its -1
+  let edge1 = -1
+  let edge2 = -1
+  let edge3 = -1
   let crossing = -1
   let first_reset = -1
-  let reset_end = -1
   let fire_end = -1
-  let edge1 = -1
-  let edge3 = -1
-  meas tran crossing when v(xdut.ramp)=v(xdut.vth) rise=2 td=$&slot
-  if crossing > 0
-    meas tran first_reset when v(xdut.fire)=0.9 rise=1 td=$&crossing
-  end
-  if first_reset > 0
-    meas tran fire_end when v(xdut.fire)=0.9 fall=1 td=$&first_reset
-    meas tran reset_end when v(xdut.done)=0.9 rise=1 td=$&first_reset
-    meas tran edge1 when v(out)=0.9 cross=1 td=$&crossing
-    meas tran edge3 when v(out)=0.9 cross=3 td=$&crossing
-  end
+  let reset_end = -1
+  let first = 2*$code + 1
+  let middle = first + 1
+  let last = first + 2
+  meas tran edge1 when v(out)=$&half cross=$&first
+  meas tran edge2 when v(out)=$&half cross=$&middle
+  meas tran edge3 when v(out)=$&half cross=$&last
   echo code $code
-  * no full period inside the slot reads -100%: the rate is then below 70% of nominal
+  * no full period, or a period at another code than the counter's, reads -100%
   let error_pct = -100
   if edge3 > 0
-    if edge3 < slot_end
+    meas tran held2 find v(code2) at=$&edge2
+    meas tran held1 find v(code1) at=$&edge2
+    meas tran held0 find v(code0) at=$&edge2
+    let held = (4*held2 + 2*held1 + held0)/high
+    if abs(held - $code) < 0.1
       let rate = 1/(edge3 - edge1)
       let rates[$code] = rate
       let error_pct = 100*(rate/nominal - 1)
     end
   end
   print error_pct
+  if edge2 > 0
+    meas tran crossing when v(xdut.ramp)=v(xdut.vth) rise=1 td=$&edge1
+  end
+  if crossing > 0
+    meas tran first_reset when v(xdut.fire)=$&half rise=1 td=$&crossing
+  end
+  if first_reset > 0
+    meas tran fire_end when v(xdut.fire)=$&half fall=1 td=$&first_reset
+    meas tran reset_end when v(xdut.done)=$&half rise=1 td=$&first_reset
+  end
   if reset_end > 0
     let released = reset_end + 2e-6
     meas tran ramp_left find v(xdut.ramp) at=$&released

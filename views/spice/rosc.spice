@@ -5,7 +5,7 @@ XCT RAMP VSS RAMP VSS timing_capacitor
 XCMP VDD VSS EN VTH RAMP PBIAS FIRE comparator
 XRST RAMP GATE VSS reset_switch
 XTIM VDD VSS EN FIRE PBIAS DONE reset_timer
-XTOG VDD VSS SETB CLEAR PBIAS NBIAS OUT NEXT toggle
+XTOG VDD VSS EN SETB CLEAR PBIAS NBIAS OUT NEXT toggle
 XLOG VDD VSS EN CODE2 CODE1 CODE0 DONE NEXT GATE SETB CLEAR EN16 EN8 EN4 EN2 EN1 logic_row
 .ends rosc
 .subckt rosc_core VDD VSS EN EN32 EN16 EN8 EN4 EN2 EN1 ICHG VTH PBIAS NBIAS
@@ -197,7 +197,7 @@ XIN DONE XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XIP DONE XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XS VDD VSS X XB schmitt
 .ends reset_timer
-.subckt toggle VDD VSS SETB CLEAR PBIAS NBIAS OUT NEXT
+.subckt toggle VDD VSS EN SETB CLEAR PBIAS NBIAS OUT NEXT
 XWC STATE CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
 XWS STATE SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 mult=1
 XCSN VSS STATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 mult=2
@@ -215,6 +215,7 @@ XDN DELAY OUT DELAYN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XDNS DELAYN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2
 XCDN VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=1 mult=1
 XCDP VDD DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=1 mult=1
+XDOFF DELAY EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XNN NEXT NEXTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XNP NEXT NEXTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XSS VDD VSS STATE OUTB schmitt

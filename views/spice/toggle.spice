@@ -1,5 +1,5 @@
 * toggle, written by forge from its description, with the subcircuits it instances; rebuilt by make views
-.subckt toggle VDD VSS SETB CLEAR PBIAS NBIAS OUT NEXT
+.subckt toggle VDD VSS EN SETB CLEAR PBIAS NBIAS OUT NEXT
 XWC STATE CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
 XWS STATE SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 mult=1
 XCSN VSS STATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 mult=2
@@ -17,6 +17,7 @@ XDN DELAY OUT DELAYN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XDNS DELAYN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2
 XCDN VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=1 mult=1
 XCDP VDD DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=1 mult=1
+XDOFF DELAY EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XNN NEXT NEXTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XNP NEXT NEXTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XSS VDD VSS STATE OUTB schmitt

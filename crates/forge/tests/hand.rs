@@ -379,14 +379,18 @@ fn psrr_bench_reads_a_planted_coupling_as_its_current() {
     }
 }
 
-/// The codes bench on the tile's schematic at tt and 27 C, code 0 alone; the kit's standard
-/// cells come from its hd library.
-fn run_codes_code0(dir: &Path) -> Vec<(String, f64)> {
+/// The tile's schematic with the kit's hd cells, as sign-off runs it.
+fn tile_netlist() -> String {
     let tile = rosc::looped::rosc().unwrap().schematic().unwrap();
     let hd = format!("{}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", pdk_root());
-    let netlist = format!(".include {hd}\n{}", tile.spice("rosc").unwrap());
-    let only = [("foreach code 0 1 2 3 4 5 6 7", "foreach code 0"), ("let stop = starts[8]", "let stop = starts[1]"), ("foreach code 1 2 3 4 5 6 7", "foreach code 1")];
-    run_deck("codes.sp", &Run { changes: &only, ..TYPICAL }, "rosc", &netlist, dir)
+    format!(".include {hd}\n{}", tile.spice("rosc").unwrap())
+}
+
+/// The codes bench on the tile's schematic at tt and 27 C, code 0 alone. The transient then
+/// runs to the first ramp and code 0's period at 70% of nominal rather than stopping after code 7.
+fn run_codes_code0(dir: &Path) -> Vec<(String, f64)> {
+    let only = [("foreach code 0 1 2 3 4 5 6 7", "foreach code 0"), ("foreach code 1 2 3 4 5 6 7", "foreach code 1")];
+    run_deck("codes.sp", &Run { changes: &only, ..TYPICAL }, "rosc", &tile_netlist(), dir)
 }
 
 /// The hand analysis of the tile: the core's, the loop's terms, C_T and I_b at 27 C.
@@ -447,4 +451,81 @@ fn codes_bench_reads_the_comparator_delay_as_the_hand_analysis() {
     let slope = a.charge_current(0, 27.0, rosc::analysis::Resistors::Flat).unwrap() / c;
     let hand = terms.delay_s(ib, slope);
     assert!(delay > 0.6 * hand && delay < 1.5 * hand, "comparator delay {delay} s simulated, {hand} s by hand");
+}
+
+#[test]
+fn power_bench_reads_the_bias_branches_and_the_comparator() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_power");
+    let power = run_deck("power.sp", &TYPICAL, "rosc", &tile_netlist(), &dir);
+    let core = rosc::blocks::rosc_core().unwrap().schematic().unwrap();
+    let bias = run_deck("bias.sp", &TYPICAL, core.name(), &core.spice("rosc_core").unwrap(), &dir.join("bias"));
+    // The core's draw at code 7 with the ramp held, and the comparator's tail and gain load,
+    // each a copy of I_b. The timer, toggle and logic draw only while they switch.
+    let idd = value(&power, "idd_na")[0];
+    let hand = value(&bias, "code7_supply_current_na")[0] + 2.0 * value(&bias, "bias_current_na")[0];
+    assert!((idd / hand - 1.0).abs() < 0.1, "supply {idd} nA simulated, {hand} nA from the branches");
+    // one whole period at code 7 is two ramps
+    let period = value(&power, "period_ms")[0] * 1e-3;
+    let LoopHand { a, terms, .. } = loop_hand();
+    let hand = 1.0 / a.frequency_with_loop(7, &terms).unwrap();
+    assert!((period / hand - 1.0).abs() < 0.03, "period {period} s simulated, {hand} s by hand");
+    // With EN low nothing is left floating: leakage alone, far below a nanoamp.
+    let disabled = value(&power, "disabled_na")[0];
+    assert!(disabled > 0.0 && disabled < 1.0, "{disabled} nA with EN low");
+}
+
+#[test]
+fn mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_mc");
+    let values = run_deck("mc.sp", &TYPICAL, "rosc", &tile_netlist(), &dir);
+    let LoopHand { a, terms, .. } = loop_hand();
+    for (figure, code) in [("freq0_hz", 0), ("freq7_hz", 7)] {
+        let sim = value(&values, figure)[0];
+        let hand = a.frequency_with_loop(code, &terms).unwrap();
+        assert!((sim / hand - 1.0).abs() < 0.02, "code {code} at {sim} Hz simulated, {hand} Hz by hand");
+    }
+}
+
+#[test]
+fn supply_bench_steps_the_supply_in_order_and_reads_its_shift() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_supply");
+    let values = run_deck("supply.sp", &TYPICAL, "rosc", &tile_netlist(), &dir);
+    let supplies = value(&values, "supply_v");
+    let want = [1.8, 1.62, 1.98, 1.98, 1.8, 1.62];
+    assert_eq!(supplies.len(), want.len());
+    for (read, want) in supplies.iter().zip(want) {
+        assert!((read - want).abs() < 0.005, "supplies {supplies:?}");
+    }
+    let codes = value(&values, "code_read");
+    assert!(codes[..3].iter().all(|c| c.abs() < 0.05) && codes[3..].iter().all(|c| (c - 1.0).abs() < 0.05), "codes {codes:?}");
+    // the rates at 1.8 V against the hand analysis
+    let rates = value(&values, "rate_hz");
+    let LoopHand { a, terms, .. } = loop_hand();
+    for (rate, code) in [(rates[0], 0), (rates[4], 7)] {
+        let hand = a.frequency_with_loop(code, &terms).unwrap();
+        assert!((rate / hand - 1.0).abs() < 0.02, "code {code} at {rate} Hz simulated, {hand} Hz by hand");
+    }
+    // the shift from the printed rates, with 1.8 V first for code 0 and second for code 7
+    assert_eq!(rates.len(), 6);
+    let shift = value(&values, "shift_pct");
+    for (k, (trio, nominal)) in [(&rates[0..3], rates[0]), (&rates[3..6], rates[4])].into_iter().enumerate() {
+        let highest = trio.iter().cloned().fold(f64::MIN, f64::max);
+        let lowest = trio.iter().cloned().fold(f64::MAX, f64::min);
+        let hand = 100.0 * (highest - lowest) / nominal;
+        assert!((shift[k] - hand).abs() < 1e-4, "shift {} % read, {hand} % from the rates", shift[k]);
+    }
+}
+
+#[test]
+fn startup_bench_reads_the_first_edge_after_one_ramp_of_code_7() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_startup");
+    let values = run_deck("startup.sp", &TYPICAL, "rosc", &tile_netlist(), &dir);
+    let LoopHand { a, terms, .. } = loop_hand();
+    // The first edge ends the first ramp, which starts once the bias core has come up (a few
+    // milliseconds, doc/study/run_core_startup.sh). A ramp is half of code 7's period.
+    let first = value(&values, "first_edge_ms")[0] * 1e-3;
+    let ramp = 0.5 / a.frequency_with_loop(7, &terms).unwrap();
+    assert!(first > ramp && first < 1.4 * ramp, "first edge at {first} s, a ramp is {ramp} s by hand");
+    assert!((value(&values, "first_edge_periods")[0] - first * 23.8).abs() < 1e-6);
+    assert!(value(&values, "out_early_v")[0] < 0.18, "OUT rose while the logic settled");
 }

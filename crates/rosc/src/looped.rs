@@ -230,6 +230,7 @@ pub struct Toggle {
     pub delay_source_p: Mos,
     pub delay_source_n: Mos,
     pub delay_capacitors: [Mos; 2],
+    pub disable: Mos,
     pub schmitt: Schmitt,
 }
 
@@ -248,6 +249,7 @@ pub fn toggle() -> Result<Toggle, RoscError> {
         delay_source_p: core.mirror,
         delay_source_n: core.nbias_diode,
         delay_capacitors: [mos(Nfet01v8, 10.0, 10.0, 1)?, mos(Pfet01v8, 10.0, 10.0, 1)?],
+        disable: mos(Pfet01v8, 0.5, 0.5, 1)?,
         schmitt: schmitt()?,
     })
 }
@@ -256,12 +258,13 @@ impl Toggle {
     pub const NAME: &'static str = "toggle";
 
     pub fn ports() -> Vec<Net> {
-        nets(&["VDD", "VSS", "SETB", "CLEAR", "PBIAS", "NBIAS", "OUT", "NEXT"])
+        nets(&["VDD", "VSS", "EN", "SETB", "CLEAR", "PBIAS", "NBIAS", "OUT", "NEXT"])
     }
 
     fn validate(&self) -> Result<(), RoscError> {
         use DeviceKind::*;
         let b = Self::NAME;
+        expect_kind(b, "the disable device", &self.disable, Pfet01v8)?;
         for [n, p] in [self.write, self.state_capacitors, self.keeper_switches, self.inverter, self.delay_capacitors] {
             expect_kind(b, "a pair's first device", &n, Nfet01v8)?;
             expect_kind(b, "a pair's second device", &p, Pfet01v8)?;
@@ -279,7 +282,7 @@ impl Toggle {
     pub fn schematic(&self) -> Result<Schematic, RoscError> {
         self.validate()?;
         let schmitt = self.schmitt.schematic()?;
-        let [vdd, vss, setb, clear, pbias, nbias, out, next] = ["VDD", "VSS", "SETB", "CLEAR", "PBIAS", "NBIAS", "OUT", "NEXT"].map(net);
+        let [vdd, vss, en, setb, clear, pbias, nbias, out, next] = ["VDD", "VSS", "EN", "SETB", "CLEAR", "PBIAS", "NBIAS", "OUT", "NEXT"].map(net);
         let [state, outb, keep_p, delay, delay_p, delay_n, nextb] = ["STATE", "OUTB", "KEEPP", "DELAY", "DELAYP", "DELAYN", "NEXTB"].map(net);
         let mut sch = Subckt::new(Self::NAME, Self::ports());
         let [n, p] = self.write;
@@ -310,6 +313,10 @@ impl Toggle {
         let [n, p] = self.delay_capacitors;
         sch.add("CDN", Device::Mos(n), &[&vss, &delay, &vss, &vss]);
         sch.add("CDP", Device::Mos(p), &[&vdd, &delay, &vdd, &vdd]);
+        // With the bias off both copies are off and DELAY would float to mid-rail, where the
+        // Schmitt trigger and the row's gates after it draw about a microamp. EN low holds it
+        // at VDD, the level that the cleared state's low OUT gives it.
+        sch.add("DOFF", Device::Mos(self.disable), &[&delay, &en, &vdd, &vdd]);
         sch.add_cell("SD", &schmitt, &[&vdd, &vss, &delay, &nextb]);
         let [n, p] = self.inverter;
         sch.add("NN", Device::Mos(n), &[&next, &nextb, &vss, &vss]);
@@ -500,7 +507,7 @@ impl Rosc {
         sch.add_cell("CMP", &comparator.top, &[&vdd, &vss, &en, &vth, &ramp, &pbias, &fire]);
         sch.add_cell("RST", &switch.top, &[&ramp, &gate, &vss]);
         sch.add_cell("TIM", &timer.top, &[&vdd, &vss, &en, &fire, &pbias, &done]);
-        sch.add_cell("TOG", &toggle.top, &[&vdd, &vss, &setb, &clear, &pbias, &nbias, &out, &next]);
+        sch.add_cell("TOG", &toggle.top, &[&vdd, &vss, &en, &setb, &clear, &pbias, &nbias, &out, &next]);
         sch.add_cell("LOG", &logic.top, &[&vdd, &vss, &en, &c2, &c1, &c0, &done, &next, &gate, &setb, &clear, &e16, &e8, &e4, &e2, &e1]);
         let mut parts = vec![core.top];
         parts.extend(core.parts);

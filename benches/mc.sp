@@ -1,0 +1,60 @@
+* mc: one full period of OUT at code 0 and at code 7, for a sample with mismatch on
+* A flag toggled by OUT's rising edges drives every code input. It starts high, so the first
+* ramp from the operating point runs at code 7; OUT's first rising edge steps the code to 0,
+* its second back to 7, and its third stops the transient. freq0_hz is the rate from the first
+* rising edge to the second, freq7_hz from the second to the third. A period whose code in its
+* middle, at OUT's falling edge, was not the one expected reads -1 Hz, which fails the row.
+
+XDUT vdd 0 en code code code out rosc
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+
+aout [out] [rise] threshold
+.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
+aflag flagb rise null null flag flagb seven
+asecond secondb flag null null second secondb flop
+athird thirdb secondb null null third thirdb flop
+* the stop waits 20 us past the third rising edge, so that the edge is in the data
+alate third ended late
+.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
+alevels [flag ended] [code done] level
+.model seven d_dff(ic=1)
+.model flop d_dff(ic=0)
+.model level dac_bridge(out_low=0 out_high={vdd} t_rise=1e-7 t_fall=1e-7)
+
+.ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
+.nodeset v(xdut.xcore.xbias.ngate)=0.95 v(xdut.xcore.xbias.e1)=0.49 v(xdut.xcore.xbias.e8)=0.43
++ v(xdut.xcore.xbias.r1top)=0.49 v(xdut.xcore.xbias.r1t1)=0.48 v(xdut.xcore.xbias.r1t2)=0.47 v(xdut.xcore.xbias.r1t3)=0.46 v(xdut.xcore.xbias.r1t4)=0.45 v(xdut.xcore.xbias.r1t5)=0.44
++ v(xdut.pbias)=1.12 v(xdut.nbias)=0.42 v(xdut.xcore.xrail.stack)=1.24 v(xdut.xcore.xrail.vg)=1.24
++ v(xdut.xcore.vdda)=0.93 v(xdut.xcore.xth.pgate)=0.8 v(xdut.vth)=0.43 v(xdut.xcore.idiv)=0.26
++ v(xdut.xcore.ref)=0.42 v(xdut.xcore.vcas)=0.25
++ v(xdut.xcore.xth.rt1)=0.387 v(xdut.xcore.xth.rt2)=0.344 v(xdut.xcore.xth.rt3)=0.301 v(xdut.xcore.xth.rt4)=0.258 v(xdut.xcore.xth.rt5)=0.215 v(xdut.xcore.xth.rt6)=0.172 v(xdut.xcore.xth.rt7)=0.129 v(xdut.xcore.xth.rt8)=0.086 v(xdut.xcore.xth.rt9)=0.043
+.option method=gear klu
+
+.control
+set num_threads=1
+let high = @vdd[dc]
+let half = high/2
+let ratio = (23.8/15.3)^(1/7)
+* the first ramp and both periods at 70% of their nominal rates
+let stop = 1/(2*0.7*15.3*ratio^7) + 1/(0.7*15.3) + 1/(0.7*15.3*ratio^7)
+stop when v(done) > 0.9
+tran 1m $&stop 0 1m
+meas tran edge1 when v(out)=$&half rise=1
+meas tran edge3 when v(out)=$&half rise=2
+meas tran edge5 when v(out)=$&half rise=3
+meas tran edge2 when v(out)=$&half fall=1 td=$&edge1
+meas tran edge4 when v(out)=$&half fall=1 td=$&edge3
+meas tran code_at2 find v(code) at=$&edge2
+meas tran code_at4 find v(code) at=$&edge4
+let freq0_hz = -1
+let freq7_hz = -1
+if code_at2 < 0.1*high
+  let freq0_hz = 1/(edge3 - edge1)
+end
+if code_at4 > 0.9*high
+  let freq7_hz = 1/(edge5 - edge3)
+end
+print freq0_hz freq7_hz
+.endc
+.end

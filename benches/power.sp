@@ -1,0 +1,53 @@
+* power: average supply current over one whole period at code 7
+* The tile runs at code 7 from its operating point, with EN high, the ramp held at 0 V and the
+* toggle's state node at VSS by .ic. The first ramp from that point is let go by: a period
+* that starts at t = 0 read 7% less current at tt_27 than the one after it. idd_na is the
+* average supply current from OUT's first rising edge to its second, one whole period, and the
+* second rising edge stops the transient 20 us later. disabled_na is the supply current with
+* EN low, from its own operating point, for the datasheet.
+
+XDUT vdd 0 en vdd vdd vdd out rosc
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+
+* two stages counting OUT's rising edges; the stop waits 20 us past the second
+aout [out] [rise] threshold
+.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
+afirst firstb rise null null first firstb flop
+asecond secondb firstb null null second secondb flop
+alate second ended late
+adone [ended] [done] level
+.model flop d_dff(ic=0)
+.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
+.model level dac_bridge(out_low=0 out_high=1)
+
+.ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
+.nodeset v(xdut.xcore.xbias.ngate)=0.95 v(xdut.xcore.xbias.e1)=0.49 v(xdut.xcore.xbias.e8)=0.43
++ v(xdut.xcore.xbias.r1top)=0.49 v(xdut.xcore.xbias.r1t1)=0.48 v(xdut.xcore.xbias.r1t2)=0.47 v(xdut.xcore.xbias.r1t3)=0.46 v(xdut.xcore.xbias.r1t4)=0.45 v(xdut.xcore.xbias.r1t5)=0.44
++ v(xdut.pbias)=1.12 v(xdut.nbias)=0.42 v(xdut.xcore.xrail.stack)=1.24 v(xdut.xcore.xrail.vg)=1.24
++ v(xdut.xcore.vdda)=0.93 v(xdut.xcore.xth.pgate)=0.8 v(xdut.vth)=0.43 v(xdut.xcore.idiv)=0.26
++ v(xdut.xcore.ref)=0.42 v(xdut.xcore.vcas)=0.25
++ v(xdut.xcore.xth.rt1)=0.387 v(xdut.xcore.xth.rt2)=0.344 v(xdut.xcore.xth.rt3)=0.301 v(xdut.xcore.xth.rt4)=0.258 v(xdut.xcore.xth.rt5)=0.215 v(xdut.xcore.xth.rt6)=0.172 v(xdut.xcore.xth.rt7)=0.129 v(xdut.xcore.xth.rt8)=0.086 v(xdut.xcore.xth.rt9)=0.043
+.option method=gear klu
+
+.control
+set num_threads=1
+let high = @vdd[dc]
+let half = high/2
+let ratio = (23.8/15.3)^(1/7)
+* three ramps at 70% of code 7's nominal rate
+let stop = 3/(2*0.7*15.3*ratio^7)
+stop when v(done) > 0.5
+tran 1m $&stop 0 1m
+meas tran edge1 when v(out)=$&half rise=1
+meas tran edge3 when v(out)=$&half rise=2
+meas tran current avg i(vdd) from=$&edge1 to=$&edge3
+let idd_na = -current*1e9
+let period_ms = (edge3 - edge1)*1e3
+print idd_na period_ms
+alter ven dc = 0
+op
+let disabled_na = -i(vdd)*1e9
+print disabled_na
+.endc
+.end

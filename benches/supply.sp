@@ -1,0 +1,133 @@
+* supply: codes 0 and 7 at VDD 1.62, 1.8 and 1.98 V in one transient
+* A counter of OUT's rising edges steps the tile through six states, each held for one full
+* period of OUT: code 0 at 1.8, 1.62 and 1.98 V, then code 7 at 1.98, 1.8 and 1.62 V. The
+* counter starts at 7, so the first ramp from the operating point runs at code 0 and 1.98 V,
+* and state s holds from OUT's rising edge 2s+1 to its edge 2s+3. The sixth state stops the
+* transient. VDD follows its level through 100 us of RC, since a supply stepped in 1 us
+* stalled ngspice's time step at the first step. shift_pct is, for code 0 and then code 7,
+* the highest rate less the lowest over the rate at 1.8 V. A state with no full period, or
+* whose period ran at another supply or code, leaves its code's shift_pct at 100%, outside the
+* row. At 1.62 V, at the ramp's crossing of V_th in each code's period, the bench prints the
+* quiet rail, its follower's gate and the comparator tail's drain-source voltage (design
+* review findings 7 and 11).
+
+XDUT vdd 0 vdd code code code out rosc
+Vlevel level 0 {vdd}
+Bsupply supply 0 V = {vdd}*(1 + 0.1*(v(bit1) - v(bit0)*(1 - v(bit1))))
+Rsupply supply smooth 100k
+Csupply smooth 0 1n
+Evdd vdd 0 smooth 0 1
+Bcode code 0 V = v(vdd)*(v(bit2)*(1 - v(bit1)*v(bit0)) + (1 - v(bit2))*v(bit1)*v(bit0))
+
+* state counter on OUT's rising edges, starting at 7; states 6 and on end the run
+aout [out] [rise] threshold
+.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
+abit0 bit0b rise null null state0 bit0b seven
+abit1 bit1b bit0b null null state1 bit1b seven
+abit2 bit2b bit1b null null state2 bit2b seven
+abit3 bit3b bit2b null null state3 bit3b flop
+* the stop waits 20 us past the edge that ends the sixth state, so that the edge is in the data
+aend [state1 state2 state3] last all
+alate last ended late
+.model all d_and
+.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
+.model seven d_dff(ic=1)
+.model flop d_dff(ic=0)
+abits [state2 state1 state0 ended] [bit2 bit1 bit0 done] level
+.model level dac_bridge(out_low=0 out_high=1 t_rise=1e-6 t_fall=1e-6)
+
+.ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
+.nodeset v(xdut.xcore.xbias.ngate)=0.95 v(xdut.xcore.xbias.e1)=0.49 v(xdut.xcore.xbias.e8)=0.43
++ v(xdut.xcore.xbias.r1top)=0.49 v(xdut.xcore.xbias.r1t1)=0.48 v(xdut.xcore.xbias.r1t2)=0.47 v(xdut.xcore.xbias.r1t3)=0.46 v(xdut.xcore.xbias.r1t4)=0.45 v(xdut.xcore.xbias.r1t5)=0.44
++ v(xdut.pbias)=1.12 v(xdut.nbias)=0.42 v(xdut.xcore.xrail.stack)=1.24 v(xdut.xcore.xrail.vg)=1.24
++ v(xdut.xcore.vdda)=0.93 v(xdut.xcore.xth.pgate)=0.8 v(xdut.vth)=0.43 v(xdut.xcore.idiv)=0.26
++ v(xdut.xcore.ref)=0.42 v(xdut.xcore.vcas)=0.25
++ v(xdut.xcore.xth.rt1)=0.387 v(xdut.xcore.xth.rt2)=0.344 v(xdut.xcore.xth.rt3)=0.301 v(xdut.xcore.xth.rt4)=0.258 v(xdut.xcore.xth.rt5)=0.215 v(xdut.xcore.xth.rt6)=0.172 v(xdut.xcore.xth.rt7)=0.129 v(xdut.xcore.xth.rt8)=0.086 v(xdut.xcore.xth.rt9)=0.043
+.option method=gear klu
+
+.control
+set num_threads=1
+let nominal_v = @vlevel[dc]
+let half = nominal_v/2
+let ratio = (23.8/15.3)^(1/7)
+* the first ramp and the six periods at 70% of nominal
+let stop = 1/(2*0.7*15.3) + 3/(0.7*15.3) + 3/(0.7*15.3*ratio^7)
+stop when v(done) > 0.5
+tran 1m $&stop 0 1m
+* each state's rate, where its period ran at the supply and code it should have
+let want_supply = vector(6)*0
+let want_supply[0] = 1
+let want_supply[1] = 0.9
+let want_supply[2] = 1.1
+let want_supply[3] = 1.1
+let want_supply[4] = 1
+let want_supply[5] = 0.9
+let want_code = vector(6)*0
+let want_code[3] = 1
+let want_code[4] = 1
+let want_code[5] = 1
+let rates = vector(6)*0
+foreach state 0 1 2 3 4 5
+  let edge1 = -1
+  let edge2 = -1
+  let edge3 = -1
+  let first = 2*$state + 1
+  let middle = first + 1
+  let last = first + 2
+  meas tran edge1 when v(out)=$&half cross=$&first
+  meas tran edge2 when v(out)=$&half cross=$&middle
+  meas tran edge3 when v(out)=$&half cross=$&last
+  if edge3 > 0
+    meas tran supply_v find v(vdd) at=$&edge2
+    meas tran code_v find v(code) at=$&edge2
+    let code_read = code_v/supply_v
+    if abs(supply_v/nominal_v - want_supply[$state]) < 0.005
+      if abs(code_read - want_code[$state]) < 0.05
+        let rates[$state] = 1/(edge3 - edge1)
+        let rate_hz = rates[$state]
+        print supply_v code_read rate_hz
+      end
+    end
+    if want_supply[$state] < 0.95
+      meas tran crossing when v(xdut.ramp)=v(xdut.vth) rise=1 td=$&edge1
+      meas tran rail_v find v(xdut.xcore.vdda) at=$&crossing
+      meas tran follower_gate_v find v(xdut.xcore.xrail.vg) at=$&crossing
+      meas tran tail_v find v(xdut.xcmp.tail) at=$&crossing
+      let tail_vds_v = supply_v - tail_v
+      print rail_v follower_gate_v tail_vds_v
+    end
+  end
+end
+* code 0 from states 0 to 2 with 1.8 V in state 0, code 7 from states 3 to 5 with 1.8 V in state 4
+foreach code 0 7
+  let shift_pct = 100
+  if $code = 0
+    let low = rates[1]
+    let high = rates[2]
+    let middle = rates[0]
+  else
+    let low = rates[5]
+    let high = rates[3]
+    let middle = rates[4]
+  end
+  if low*middle*high > 0
+    let highest = middle
+    let lowest = middle
+    if low > highest
+      let highest = low
+    end
+    if high > highest
+      let highest = high
+    end
+    if low < lowest
+      let lowest = low
+    end
+    if high < lowest
+      let lowest = high
+    end
+    let shift_pct = 100*(highest - lowest)/middle
+  end
+  print shift_pct
+end
+.endc
+.end
