@@ -27,8 +27,8 @@ abit1 bit1b bit0b null null state1 bit1b seven
 abit2 bit2b bit1b null null state2 bit2b seven
 abit3 bit3b bit2b null null state3 bit3b flop
 * the stop waits 20 us past the edge that ends the sixth state, so that the edge is in the data
-aend [state1 state2 state3] last all
-alate last ended late
+aend [state1 state2 state3] sixth all
+alate sixth ended late
 .model all d_and
 .model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
 .model seven d_dff(ic=1)
@@ -85,7 +85,7 @@ foreach state 0 1 2 3 4 5
       if abs(code_read - want_code[$state]) < 0.05
         let rates[$state] = 1/(edge3 - edge1)
         let rate_hz = rates[$state]
-        print supply_v code_read rate_hz
+        print code_read rate_hz
       end
     end
     if want_supply[$state] < 0.95
@@ -94,7 +94,7 @@ foreach state 0 1 2 3 4 5
       meas tran follower_gate_v find v(xdut.xcore.xrail.vg) at=$&crossing
       meas tran tail_v find v(xdut.xcmp.tail) at=$&crossing
       let tail_vds_v = supply_v - tail_v
-      print rail_v follower_gate_v tail_vds_v
+      print tail_vds_v
     end
   end
 end
