@@ -1,20 +1,25 @@
-* mc: one full period of OUT at code 0 and at code 7, for a sample with mismatch on
-* A flag toggled by OUT's rising edges drives every code input. It starts high, so the first
-* ramp from the operating point runs at code 7; OUT's first rising edge steps the code to 0,
-* its second back to 7, and its third stops the transient. freq0_hz is the rate from the first
-* rising edge to the second, freq7_hz from the second to the third. A period whose code in its
-* middle, at OUT's falling edge, was not the one expected reads -1 Hz, which fails the row.
+* mc: one ramp of code 0 and one of code 7, for a sample with mismatch on
+* A flag toggled by every edge of OUT drives every code input. It starts high, so the first
+* ramp from the operating point runs at code 7; OUT's first edge steps the code to 0, its
+* second back to 7, and its third stops the transient. freq0_hz is 1 / (2 T) for the ramp and
+* reset T between the first edge and the second, half of OUT's period at code 0, and freq7_hz
+* the same between the second edge and the third. A ramp whose code in its middle was not the
+* one expected reads -1 Hz, which fails the row.
 
 XDUT vdd 0 en code code code out rosc
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 
-aout [out] [rise] threshold
+aout [out] [level_out] threshold
 .model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
-aflag flagb rise null null flag flagb seven
+aechoed level_out echoed echo
+.model echo d_buffer(rise_delay=1e-6 fall_delay=1e-6)
+achange [level_out echoed] change differ
+.model differ d_xor
+aflag flagb change null null flag flagb seven
 asecond secondb flag null null second secondb flop
 athird thirdb secondb null null third thirdb flop
-* the stop waits 20 us past the third rising edge, so that the edge is in the data
+* the stop waits 20 us past the third edge, so that the edge is in the data
 alate third ended late
 .model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
 alevels [flag ended] [code done] level
@@ -36,24 +41,24 @@ set num_threads=1
 let high = @vdd[dc]
 let half = high/2
 let ratio = (23.8/15.3)^(1/7)
-* the first ramp and both periods at 70% of their nominal rates
-let stop = 1/(2*0.7*15.3*ratio^7) + 1/(0.7*15.3) + 1/(0.7*15.3*ratio^7)
+* the first ramp and the two counted at 70% of their nominal rates
+let stop = 2/(2*0.7*15.3*ratio^7) + 1/(2*0.7*15.3)
 stop when v(done) > 0.9
 tran 1m $&stop 0 1m
-meas tran edge1 when v(out)=$&half rise=1
-meas tran edge3 when v(out)=$&half rise=2
-meas tran edge5 when v(out)=$&half rise=3
-meas tran edge2 when v(out)=$&half fall=1 td=$&edge1
-meas tran edge4 when v(out)=$&half fall=1 td=$&edge3
-meas tran code_at2 find v(code) at=$&edge2
-meas tran code_at4 find v(code) at=$&edge4
+meas tran edge1 when v(out)=$&half cross=1
+meas tran edge2 when v(out)=$&half cross=2
+meas tran edge3 when v(out)=$&half cross=3
+let middle0 = (edge1 + edge2)/2
+let middle7 = (edge2 + edge3)/2
+meas tran code_at0 find v(code) at=$&middle0
+meas tran code_at7 find v(code) at=$&middle7
 let freq0_hz = -1
 let freq7_hz = -1
-if code_at2 < 0.1*high
-  let freq0_hz = 1/(edge3 - edge1)
+if code_at0 < 0.1*high
+  let freq0_hz = 1/(2*(edge2 - edge1))
 end
-if code_at4 > 0.9*high
-  let freq7_hz = 1/(edge5 - edge3)
+if code_at7 > 0.9*high
+  let freq7_hz = 1/(2*(edge3 - edge2))
 end
 print freq0_hz freq7_hz
 .endc

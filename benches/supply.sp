@@ -1,28 +1,34 @@
 * supply: codes 0 and 7 at VDD 1.62, 1.8 and 1.98 V in one transient
-* A counter of OUT's rising edges steps the tile through six states, each held for one full
-* period of OUT: code 0 at 1.8, 1.62 and 1.98 V, then code 7 at 1.98, 1.8 and 1.62 V. The
-* counter starts at 7, so the first ramp from the operating point runs at code 0 and 1.98 V,
-* and state s holds from OUT's rising edge 2s+1 to its edge 2s+3. The sixth state stops the
-* transient. VDD follows its level through 100 us of RC, since a supply stepped in 1 us
-* stalled ngspice's time step at the first step. shift_pct is, for code 0 and then code 7,
-* the highest rate less the lowest over the rate at 1.8 V. A state with no full period, or
-* whose period ran at another supply or code, leaves its code's shift_pct at 100%, outside the
-* row. At 1.62 V, at the ramp's crossing of V_th in each code's period, the bench prints the
-* quiet rail, its follower's gate and the comparator tail's drain-source voltage (design
-* review findings 7 and 11).
+* A counter of OUT's edges steps the tile through six states, each held for one ramp: code 0 at
+* 1.8 and 1.62 V, code 7 at 1.62, 1.8 and 1.98 V, and code 0 at 1.98 V, an order in which the
+* supply steps three times. The counter starts at 7, so the first ramp from the operating
+* point runs at code 0 and 1.8 V, and state s holds from OUT's edge s+1 to its edge s+2, both
+* written by the resets that end those ramps. A state's rate is 1 / (2 T) for that ramp and
+* reset T, half of OUT's period, which the toggle does not enter.
+* The sixth state stops the transient. VDD follows its level through 100 us of RC, since a
+* supply stepped in 1 us stalled ngspice's time step at the first step. shift_pct is, for code
+* 0 and then code 7, the highest rate less the lowest over the rate at 1.8 V. A state with no
+* whole ramp, or whose ramp ran at another supply or code, leaves its code's shift_pct at 100%,
+* outside the row. At 1.62 V, at the ramp's crossing of V_th in each code's state, the bench
+* prints the quiet rail, its follower's gate and the comparator tail's drain-source voltage
+* (design review findings 7 and 11).
 
 XDUT vdd 0 vdd code code code out rosc
 Vlevel level 0 {vdd}
-Bsupply supply 0 V = {vdd}*(1 + 0.1*(v(bit1) - v(bit0)*(1 - v(bit1))))
+Bsupply supply 0 V = {vdd}*(1 + 0.1*((1 - v(bit2))*(2*v(bit0)*v(bit1) - v(bit0) - v(bit1)) + v(bit2)*(1 - v(bit1)*v(bit0))))
 Rsupply supply smooth 100k
 Csupply smooth 0 1n
 Evdd vdd 0 smooth 0 1
-Bcode code 0 V = v(vdd)*(v(bit2)*(1 - v(bit1)*v(bit0)) + (1 - v(bit2))*v(bit1)*v(bit0))
+Bcode code 0 V = v(vdd)*((1 - v(bit2))*v(bit1) + v(bit2)*(1 - v(bit0))*(1 - v(bit1)))
 
-* state counter on OUT's rising edges, starting at 7; states 6 and on end the run
-aout [out] [rise] threshold
+* state counter on OUT's edges, starting at 7; states 6 and on end the run
+aout [out] [level_out] threshold
 .model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
-abit0 bit0b rise null null state0 bit0b seven
+aechoed level_out echoed echo
+.model echo d_buffer(rise_delay=1e-6 fall_delay=1e-6)
+achange [level_out echoed] change differ
+.model differ d_xor
+abit0 bit0b change null null state0 bit0b seven
 abit1 bit1b bit0b null null state1 bit1b seven
 abit2 bit2b bit1b null null state2 bit2b seven
 abit3 bit3b bit2b null null state3 bit3b flop
@@ -50,40 +56,38 @@ set num_threads=1
 let nominal_v = @vlevel[dc]
 let half = nominal_v/2
 let ratio = (23.8/15.3)^(1/7)
-* the first ramp and the six periods at 70% of nominal
-let stop = 1/(2*0.7*15.3) + 3/(0.7*15.3) + 3/(0.7*15.3*ratio^7)
+* the first ramp and the six states' ramps at 70% of nominal
+let stop = 4/(2*0.7*15.3) + 3/(2*0.7*15.3*ratio^7)
 stop when v(done) > 0.5
 tran 1m $&stop 0 1m
-* each state's rate, where its period ran at the supply and code it should have
+* each state's rate, where its ramp ran at the supply and code it should have
 let want_supply = vector(6)*0
 let want_supply[0] = 1
 let want_supply[1] = 0.9
-let want_supply[2] = 1.1
-let want_supply[3] = 1.1
-let want_supply[4] = 1
-let want_supply[5] = 0.9
+let want_supply[2] = 0.9
+let want_supply[3] = 1
+let want_supply[4] = 1.1
+let want_supply[5] = 1.1
 let want_code = vector(6)*0
+let want_code[2] = 1
 let want_code[3] = 1
 let want_code[4] = 1
-let want_code[5] = 1
 let rates = vector(6)*0
 foreach state 0 1 2 3 4 5
   let edge1 = -1
   let edge2 = -1
-  let edge3 = -1
-  let first = 2*$state + 1
-  let middle = first + 1
-  let last = first + 2
-  meas tran edge1 when v(out)=$&half cross=$&first
-  meas tran edge2 when v(out)=$&half cross=$&middle
-  meas tran edge3 when v(out)=$&half cross=$&last
-  if edge3 > 0
-    meas tran supply_v find v(vdd) at=$&edge2
-    meas tran code_v find v(code) at=$&edge2
+  let opening = $state + 1
+  let closing = $state + 2
+  meas tran edge1 when v(out)=$&half cross=$&opening
+  meas tran edge2 when v(out)=$&half cross=$&closing
+  if edge2 > 0
+    let ramp_middle = (edge1 + edge2)/2
+    meas tran supply_v find v(vdd) at=$&ramp_middle
+    meas tran code_v find v(code) at=$&ramp_middle
     let code_read = code_v/supply_v
     if abs(supply_v/nominal_v - want_supply[$state]) < 0.005
       if abs(code_read - want_code[$state]) < 0.05
-        let rates[$state] = 1/(edge3 - edge1)
+        let rates[$state] = 1/(2*(edge2 - edge1))
         let rate_hz = rates[$state]
         print code_read rate_hz
       end
@@ -98,17 +102,17 @@ foreach state 0 1 2 3 4 5
     end
   end
 end
-* code 0 from states 0 to 2 with 1.8 V in state 0, code 7 from states 3 to 5 with 1.8 V in state 4
+* code 0 in states 0 (1.8 V), 1 (1.62 V) and 5 (1.98 V), code 7 in states 3, 2 and 4
 foreach code 0 7
   let shift_pct = 100
   if $code = 0
-    let low = rates[1]
-    let high = rates[2]
     let middle = rates[0]
+    let low = rates[1]
+    let high = rates[5]
   else
-    let low = rates[5]
-    let high = rates[3]
-    let middle = rates[4]
+    let middle = rates[3]
+    let low = rates[2]
+    let high = rates[4]
   end
   if low*middle*high > 0
     let highest = middle

@@ -491,24 +491,27 @@ fn supply_bench_steps_the_supply_in_order_and_reads_its_shift() {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_supply");
     let values = run_deck("supply.sp", &TYPICAL, "rosc", &tile_netlist(), &dir);
     let supplies = value(&values, "supply_v");
-    let want = [1.8, 1.62, 1.98, 1.98, 1.8, 1.62];
+    let want = [1.8, 1.62, 1.62, 1.8, 1.98, 1.98];
     assert_eq!(supplies.len(), want.len());
     for (read, want) in supplies.iter().zip(want) {
         assert!((read - want).abs() < 0.005, "supplies {supplies:?}");
     }
     let codes = value(&values, "code_read");
-    assert!(codes[..3].iter().all(|c| c.abs() < 0.05) && codes[3..].iter().all(|c| (c - 1.0).abs() < 0.05), "codes {codes:?}");
+    let want = [0.0, 0.0, 1.0, 1.0, 1.0, 0.0];
+    assert!(codes.len() == want.len() && codes.iter().zip(want).all(|(c, w)| (c - w).abs() < 0.05), "codes {codes:?}");
     // the rates at 1.8 V against the hand analysis
     let rates = value(&values, "rate_hz");
     let LoopHand { a, terms, .. } = loop_hand();
-    for (rate, code) in [(rates[0], 0), (rates[4], 7)] {
+    for (rate, code) in [(rates[0], 0), (rates[3], 7)] {
         let hand = a.frequency_with_loop(code, &terms).unwrap();
         assert!((rate / hand - 1.0).abs() < 0.02, "code {code} at {rate} Hz simulated, {hand} Hz by hand");
     }
-    // the shift from the printed rates, with 1.8 V first for code 0 and second for code 7
+    // the shift from the printed rates: code 0 in states 0, 1 and 5, code 7 in 3, 2 and 4,
+    // each with 1.8 V first
     assert_eq!(rates.len(), 6);
     let shift = value(&values, "shift_pct");
-    for (k, (trio, nominal)) in [(&rates[0..3], rates[0]), (&rates[3..6], rates[4])].into_iter().enumerate() {
+    for (k, trio) in [[rates[0], rates[1], rates[5]], [rates[3], rates[2], rates[4]]].iter().enumerate() {
+        let nominal = trio[0];
         let highest = trio.iter().cloned().fold(f64::MIN, f64::max);
         let lowest = trio.iter().cloned().fold(f64::MAX, f64::min);
         let hand = 100.0 * (highest - lowest) / nominal;
