@@ -30,16 +30,17 @@ named and marked as not yet run.
        and the supply bench at ss_0 with 1.62 V.
      - The codes bench runs in CI at every bound corner on the schematic of ``rosc``
        (``doc/rosc_loop.md``). The comparator empties the timer's node and a copy of the bias
-       current refills it, so the switch of two nfet W 2 L 1 stays closed while the
-       comparator is high and for the refill after: 5.8 to 14.9 us in the runs of
-       ``doc/study/run_codes_corner.sh`` at every corner, against a switch time constant of
-       0.125 us on C_T at ss 0 C with the gate at 1.62 V (4.1 kOhm,
-       ``doc/study/run_reset_switch.sh``), so the reset lasts at least 46 of them. The bench prints the ramp 2 us after the
-       switch opens, -0.5 to -1.0 mV, which is the released charge; the cargo test
-       ``codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop`` holds it and the timer
-       to the hand analysis at tt_27. The reset is held by the timer's node itself rather than
-       a latch, for the reason given in ``doc/rosc_loop.md``. The supply bench at ss_0 with
-       1.62 V is not yet built (pending row ``rosc:spec:supply_shift``).
+       current refills it, so the switch of two nfet W 2 L 1 stays closed while the comparator is
+       high and for the refill after: 5.8 to 14.9 us in the runs of
+       ``doc/study/run_codes_corner.sh`` at every corner, against a switch time constant of 0.125 us
+       on C_T at ss 0 C with the gate at 1.62 V (4.1 kOhm, ``doc/study/run_reset_switch.sh``), so
+       the reset lasts at least 46 of them. The bench prints the ramp 2 us after the switch opens,
+       -0.5 to -1.0 mV, which is the released charge; the cargo test
+       ``codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop`` holds it and the timer to the
+       hand analysis at tt_27. The reset is held by the timer's node itself rather than a latch, for
+       the reason given in ``doc/rosc_loop.md``. The supply bench runs codes 0 and 7 at 1.62 V at
+       every bound corner, ss_0 among them, and the loop kept its rate there within 0.41% of its
+       rate at 1.8 V (the clean-clone CI run of commit 2e25e51, ``doc/results.md``).
    * - 2
      - The supply-rejection bench counted the comparator's input gate current, whose n-well is
        on VDD inside the deep-n-well ring. It read -25 dB while the real effect on the ramp is
@@ -60,23 +61,23 @@ named and marked as not yet run.
        about 3,000 um2 of gate.
      - The mc rows with 30 samples in CI, ``make mc500``, and the ``pair_offset`` and
        ``mirror_ratio`` rows of the primitive library.
-     - ``mirror_ratio`` runs in CI (``signoff run signoff/prims.toml``) and is met at every
-       corner. It holds the systematic ratio only. The mirror's mismatch is read by a
-       30-sample run of its bench (finding 10).
-       ``pair_offset`` runs in CI with 30 samples on the extracted ``input_pair``, sized from
-       A_vt at 48 um2 a side, and is met (``doc/differential_pair.md``). The netlist writer
-       gives every MOS device ``mult`` beside ``m``, because the kit's mismatch divides by the
-       root of ``mult`` and a schematic device of several fingers would otherwise draw the
-       mismatch of one.
-       The hand analysis (``make analysis``) sizes the ratio stages of ``rosc_core`` from A_vt
-       and gm/Id: 0.74% for the threshold copy against the divider input, 0.80% for the divider
-       and 1.20% for the code-0 group, 1.62% in all without the comparator. Thirty schematic
-       samples of the ``bias`` bench (``signoff sim signoff/rosc.toml bias --samples 30`` on
-       commit b18b80a) read 1.67% for I_c over V_th at code 0 and 1.58% at code 7
-       (``doc/rosc_core.md``). The divider is one stage of 27 to 2 units, not two, because a
-       stack of kit devices does not divide by its length. The mc rows and ``make mc500`` are
-       not yet run (pending rows ``rosc:spec:mismatch_code0``, ``rosc:spec:mismatch_code7``
-       and ``project:mc500``).
+     - ``mirror_ratio`` runs in CI (``signoff run signoff/prims.toml``) and is met at every corner.
+       It holds the systematic ratio only. The mirror's mismatch is read by a 30-sample run of its
+       bench (finding 10). ``pair_offset`` runs in CI with 30 samples on the extracted
+       ``input_pair``, sized from A_vt at 48 um2 a side, and is met (``doc/differential_pair.md``).
+       The netlist writer gives every MOS device ``mult`` beside ``m``, because the kit's mismatch
+       divides by the root of ``mult`` and a schematic device of several fingers would otherwise
+       draw the mismatch of one. The hand analysis (``make analysis``) sizes the ratio stages of
+       ``rosc_core`` from A_vt and gm/Id: 0.74% for the threshold copy against the divider input,
+       0.80% for the divider and 1.20% for the code-0 group, 1.62% in all without the comparator.
+       Thirty schematic samples of the ``bias`` bench (``signoff sim signoff/rosc.toml bias
+       --samples 30`` on commit b18b80a) read 1.67% for I_c over V_th at code 0 and 1.58% at code 7
+       (``doc/rosc_core.md``). The divider is one stage of 27 to 2 units, not two, because a stack
+       of kit devices does not divide by its length. The mc rows run in CI with 30 samples of the
+       whole tile and read sigma/mean of 0.0195 at code 0 and 0.0184 at code 7, against 0.03 (the
+       clean-clone CI run of commit 2e25e51). ``make mc500`` runs 500 samples on demand. Its run on commit
+       2e25e51 had three samples that gave no clean pair of ramps, so it has no summary yet
+       (pending row ``project:mc500``, ``doc/rosc_characterisation.md``).
    * - 4
      - A planted cascode short was expected to fail psrr, but moved it by only 0.2 dB, and a
        short in the 32 weight's cascode changes no code.
@@ -120,12 +121,11 @@ named and marked as not yet run.
        issue.
      - CI wall time is printed by ``.ci/run``; it was 71 s for ``make test`` on a clean clone
        of commit 5b1e32e, and 281 s on commit b18b80a with both sign-off runs and the hand
-       tests against simulation. With the loop and its codes bench, a code-0 run of that
-       bench on the schematic costs about 5.8 s of CPU a ramp with its reset
-       (``doc/rosc_loop.md``). ``.ci/run`` took 1461 s for ``make test`` on a clean clone of
-       commit 1ca6a95 held to six cores and 2797 s held to two. The bench now simulates 684
-       ramps, which scales to about 55 minutes on two cores; that form was not timed on two
-       cores.
+       tests against simulation. A ramp with its reset costs about 5.8 s of CPU on the
+       schematic (``doc/rosc_loop.md``). The benches now step the tile by a counter of
+       ``OUT``'s edges and simulate 501 ramps in all, where the codes bench alone simulated 684
+       (``doc/rosc_characterisation.md``). On a clean clone of commit 2e25e51, ``make test``
+       took 3383 s held to two cores with the rest of the machine idle.
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the
@@ -134,12 +134,14 @@ named and marked as not yet run.
      - The quiet rail is about 0.95 V from an lvt follower of W/L 20 or more with its body on
        VSS, and the bias core's PMOS diodes use L near 1 um.
      - The supply bench at ss_0 with 1.62 V, printing the bias and quiet-rail operating points.
-     - The quiet rail is an lvt follower W 80 L 4 with its body on VSS, and the core's PMOS
-       mirror is W 4 L 1. The ``bias`` bench of ``make bias-study`` (commit ab067b6,
-       ``doc/rosc_core_bias.md``) reads at 1.62 V a follower gate of 1.484 V and ``VDDA`` of
-       1.073 V at ss_0, 1.329 V and 0.978 V at sf_0, with 0.136 V and 0.291 V left to the copy
-       that feeds the gate; at fs_0 that copy keeps 0.099 V. The supply bench is not yet run
-       (pending row ``rosc:spec:supply_shift``).
+     - The quiet rail is an lvt follower W 80 L 4 with its body on VSS, and the core's PMOS mirror
+       is W 4 L 1. The ``bias`` bench of ``make bias-study`` (commit ab067b6,
+       ``doc/rosc_core_bias.md``) reads at 1.62 V a follower gate of 1.484 V and ``VDDA`` of 1.073 V
+       at ss_0, 1.329 V and 0.978 V at sf_0, with 0.136 V and 0.291 V left to the copy that feeds
+       the gate; at fs_0 that copy keeps 0.099 V. The supply bench prints the rail and the
+       follower's gate at 1.62 V with the whole tile running, at every bound corner: the gate at
+       1.131 V (sf_60) to 1.521 V (fs_0) and the rail at 0.862 V to 1.098 V, so the rail stays below
+       VDD and does not follow it (the clean-clone CI run of commit 2e25e51).
    * - 8
      - The quiet rail as first sized gave 32.2 dB of charging-current rejection, under the
        34 dB row, because the 63 unit drains couple 7 to 10 fF of the ramp to the rail.
@@ -186,13 +188,15 @@ named and marked as not yet run.
        pair is sized for 5 mV and measured at that size.
      - The redrawn ``charge_mirror`` signed off with W 3 L 4 units, a 30-sample run of the
        mirror bench with mismatch on, the comparator pair's own offset figure, and the mc rows.
-     - ``charge_mirror`` has W 3 L 4 units and passes drc, lvs, pex and lef in CI. The run
-       ``signoff sim signoff/prims.toml mirror --samples 30`` on commit 152a7c3 reads 1.21%
-       for the code-0 group against its reference, 1.20% by hand; the cargo test
-       ``mirror_code0_spread_follows_the_kits_threshold_mismatch`` reads 1.51% on its own
-       thirty samples of the schematic. The comparator pair at its final size and the mc rows
-       are not yet run (pending rows ``project:comparator``, ``rosc:spec:mismatch_code0`` and
-       ``rosc:spec:mismatch_code7``).
+     - ``charge_mirror`` has W 3 L 4 units and passes drc, lvs, pex and lef in CI. The run ``signoff
+       sim signoff/prims.toml mirror --samples 30`` on commit 152a7c3 reads 1.21% for the code-0
+       group against its reference, 1.20% by hand; the cargo test
+       ``mirror_code0_spread_follows_the_kits_threshold_mismatch`` reads 1.51% on its own thirty
+       samples of the schematic. The comparator's pair is ``input_pair`` at W 3 L 4, four fingers a
+       side, whose ``pair_offset`` row in ``signoff/prims.toml`` reads -4.33 to +3.83 mV at 3 sigma
+       about the mean, within the 5 mV the budget takes. The mc rows read sigma/mean of 0.0195 at
+       code 0 and 0.0184 at code 7 with 30 samples of the whole tile (the clean-clone CI run of
+       commit 2e25e51), against 1.62% by hand without the comparator (``make analysis``).
    * - 11
      - The ceiling on the threshold is the comparator's PMOS pair, whose n-well is on VDD: at
        1.62 V and sf 0 C a 48 um2 pair leaves its tail 0.20 V at 0.364 V but 0.056 V at
@@ -206,8 +210,8 @@ named and marked as not yet run.
        the ramp crosses the threshold. Code-0 runs of it at 1.62 V
        (``doc/study/run_codes_corner.sh``) read 0.319 V at sf_0 and 0.328 V at sf_60 at the
        least, over tt, ss, ff, sf and fs at 60 C and ss, sf and fs at 0 C. The supply bench
-       that will print it at every corner is not yet built (pending row
-       ``rosc:spec:supply_shift``).
+       prints it as ``tail_vds_v`` at 1.62 V for codes 0 and 7 at every bound corner: 0.319 V (sf_0)
+       at the least, against 0.15 V (the clean-clone CI run of commit 2e25e51).
    * - 12
      - A pair sized for 5 mV couples 54 fF from each input to VDD. The threshold sits on
        10 MOhm with only parasitics to VSS, so a 50 mV edge on VDD moves it by tens of mV for

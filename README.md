@@ -13,9 +13,11 @@ PNP array and the guard rings with their rule check are drawn and pass sign-off 
 items that the sign-off command cannot judge (below). Release 0.2 has the oscillator at
 schematic level: the analog core `rosc_core` (bias core, quiet rail, threshold and charge
 array), the comparator, reset switch, reset timer, toggle and logic row that close the loop,
-the tile `rosc`, the hand analysis as code, and the supply-rejection and codes benches. The
-supply, power, start-up and Monte Carlo benches come next. Everything not built yet is listed
-in `signoff/pending`.
+the tile `rosc`, the hand analysis as code, and the benches of every row of the specification
+that the schematic can meet: supply rejection, codes, supply, power, start-up and Monte Carlo.
+The results table is `doc/results.md` and the first datasheet `doc/rosc_datasheet.md`. The
+tile's layout, the ripple bench and the Verilog model come in release 1.0. Everything not built
+yet is listed in `signoff/pending`.
 
 ## Cells
 
@@ -162,24 +164,31 @@ design note is `doc/rosc_loop.md`.
 | `comparator` | `input_pair` as its PMOS input stage, an NMOS mirror load, a gain stage with hysteresis and a Schmitt trigger, biased from I_b | `VDD`, `VSS`, `EN`, `INP`, `INN`, `PBIAS`, `OUT` |
 | `reset_switch` | two nfet W 2 L 1 in series from the ramp to VSS | `RAMP`, `GATE`, `VSS` |
 | `reset_timer` | a node that the comparator empties and a copy of I_b refills; it holds the switch closed while the comparator is high and for about 8 us after | `VDD`, `VSS`, `EN`, `FIRE`, `PBIAS`, `DONE` |
-| `toggle` | the state of `OUT` on 3.4 pF, written at each reset and held by a weak keeper, with the next value held back about 100 us | `VDD`, `VSS`, `SETB`, `CLEAR`, `PBIAS`, `NBIAS`, `OUT`, `NEXT` |
+| `toggle` | the state of `OUT` on 3.4 pF, written at each reset and held by a weak keeper, with the next value held back about 100 us | `VDD`, `VSS`, `EN`, `SETB`, `CLEAR`, `PBIAS`, `NBIAS`, `OUT`, `NEXT` |
 | `logic_row` | fourteen sky130_fd_sc_hd cells: the code decoder, the switch's gate with EN, and the toggle's write | `VDD`, `VSS`, `EN`, `CODE2` to `CODE0`, `DONE`, `NEXT`, `GATE`, `SETB`, `CLEAR`, `EN16` to `EN1` |
 | `rosc` | the tile | `VDD`, `VSS`, `EN`, `CODE2`, `CODE1`, `CODE0`, `OUT` |
 
 The reset and the toggle keep their state on capacitors rather than in latches, because
 latches of the kit's cells and of our own lost their state under ngspice's long time steps in
-prototype runs (`doc/rosc_loop.md`). The `codes` bench of `signoff/rosc.toml` runs each code
-for one full period of `OUT` after the first reset and prints `error_pct` and `step_pct`.
-Sign-off reports the code rows open because it judges them on layouts and the tile has none.
-In runs of the bench at every corner with `doc/study/run_codes_corner.sh`, whose table is in
-`doc/rosc_loop.md`, every code lies within 2.7% of its nominal rate at the eleven bound corners
-and every step between codes is 4.8% or more. The passive extremes move every code by up to
-+35.5% (rc_low_27) and -23.1% (rc_high_27), so the stretch rows `passive_extremes` and
-`accuracy_10pct` are not met there.
+prototype runs (`doc/rosc_loop.md`). With `EN` low a pfet holds the toggle's delay node at VDD,
+which would otherwise float to mid-rail and draw about a microamp.
+
+Six benches of `signoff/rosc.toml` run the tile. In the codes, supply, power, start-up and Monte
+Carlo benches a counter of `OUT`'s edges, made of ngspice's XSPICE digital models, sets the code
+(and the supply) for the next period and stops the transient after the last edge it needs, so
+each bench runs only the ramps its figures use. Sign-off reports every row open because it
+judges the rows on layouts and the tile has none; `doc/results.md` gives each row's schematic
+figure at every corner. In the clean-clone CI run of commit 2e25e51, every code lies within
+2.61% of its nominal rate at the eleven bound corners and every step between codes is 4.93% or
+more; the rate moves by 0.41% at most over 1.62 to 1.98 V, the supply current is 164 nA (ff_60,
+1.98 V) at most, Monte Carlo with 30 samples gives sigma/mean of 0.0195 at code 0 and 0.0184 at
+code 7, and the first edge comes 0.77 periods after `EN` at the latest. The passive extremes
+move every code by -23.1% to +35.4%, so the stretch rows `passive_extremes` and `accuracy_10pct`
+are not met there. `doc/rosc_characterisation.md` describes the new benches, their hand checks
+and the CI budget.
 The planted faults `half_mirror_width` and `half_timing_capacitor` take half the charging
-current or half the timing capacitor and are caught on `code_error_tt` (clean-clone run of
-commit dfe6539). One ramp with its reset
-costs about 5.8 s of CPU on the schematic (`doc/rosc_loop.md`).
+current or half the timing capacitor and are caught on `code_error_tt` in the same run, whose
+`make test` took 3383 s held to two cores.
 
 ## Commands
 
@@ -188,6 +197,9 @@ costs about 5.8 s of CPU on the schematic (`doc/rosc_loop.md`).
 | `make` | builds every view into `build/`: `build/gds`, `build/spice` and `build/lef` |
 | `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml` and `signoff run signoff/rosc.toml` |
 
+`make mc500` runs the mc bench with 500 samples at tt_27 and writes its summary to
+`doc/mc500.md`, and `make results` writes `doc/results.md` from the values that the last
+sign-off run left in `build/`; neither is part of `make test`.
 `make refresh` copies the small views just built over the committed ones in `views/`, which the
 `rebuilt` check compares with every build. `make analysis` prints the oscillator's hand analysis,
 and `make bias-study` runs the `bias` bench at every corner and at 1.62, 1.8 and 1.98 V and writes
@@ -202,8 +214,8 @@ KLayout's module. `.ci/run` installs what CI needs, runs `make test` and prints
 |---|---|
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, the specification rows on the extracted netlists, the planted faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` and nothing is signed off. |
 | Rust (cargo) | the generator |
-| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests |
-| Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests, and the bias table of `make bias-study`; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
+| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests. The oscillator's benches use ngspice's XSPICE digital models (`adc_bridge`, `d_dff`, `d_and`, `d_xor`, `d_buffer`, `dac_bridge`), which ngspice loads by default |
+| Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests, and the tables of `make bias-study`, `make mc500` and `make results`; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
 | the sky130A kit under `PDK_ROOT` | models, decks and layers |
 
 The crates gds21 and lef21 are used as named, at version 0.2.0 from crates.io. lef21 0.2.0
@@ -224,7 +236,7 @@ the writer in `crates/layout/src/lef.rs` mends that line.
 | `benches` | ngspice decks for the specification rows, fed from `{vdd}` |
 | `signoff` | the sign-off configurations of the library and of the oscillator, the locked limits files and the pending list |
 | `rules` | the project's own layout rule checks in KLayout Python: the guard-ring check |
-| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases and the bias table's |
+| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases and the tests of the bias, Monte Carlo and results tables |
 | `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
 | `views` | the committed LEF and SPICE views, written by `forge`; the oscillator's blocks have SPICE only |
 | `doc` | the design review table, and design notes on each cell with the small study decks behind them |

@@ -15,7 +15,7 @@ descriptions in `crates/rosc/src/looped.rs` and run as schematics until the tile
 | `comparator` | `input_pair` (pfet W 3 L 4, four fingers a side) with a tail of I_b from `PBIAS`, an nfet mirror load (W 2 L 8, two fingers), a gain stage (nfet W 2 L 8, four fingers, with an I_b load), hysteresis and a Schmitt trigger | `VDD`, `VSS`, `EN`, `INP`, `INN`, `PBIAS`, `OUT` |
 | `reset_switch` | two nfet W 2 L 1 in series from the ramp to VSS | `RAMP`, `GATE`, `VSS` |
 | `reset_timer` | node X on an nfet capacitor (W 3 L 4), emptied by the comparator and refilled by a copy of I_b, with a Schmitt trigger and an inverter | `VDD`, `VSS`, `EN`, `FIRE`, `PBIAS`, `DONE` |
-| `toggle` | the state node with 3.4 pF of MOS capacitance, written during the reset and held by a keeper of a fraction of a nanoamp, and a delay node that gives `NEXT` about 100 us after `OUT` changes | `VDD`, `VSS`, `SETB`, `CLEAR`, `PBIAS`, `NBIAS`, `OUT`, `NEXT` |
+| `toggle` | the state node with 3.4 pF of MOS capacitance, written during the reset and held by a keeper of a fraction of a nanoamp, and a delay node that gives `NEXT` about 100 us after `OUT` changes and that `EN` low holds at VDD | `VDD`, `VSS`, `EN`, `SETB`, `CLEAR`, `PBIAS`, `NBIAS`, `OUT`, `NEXT` |
 | `logic_row` | fourteen sky130_fd_sc_hd cells: the code decoder, `GATE`, and the toggle's write | `VDD`, `VSS`, `EN`, `CODE2` to `CODE0`, `DONE`, `NEXT`, `GATE`, `SETB`, `CLEAR`, `EN16` to `EN1` |
 | `rosc` | the tile | `VDD`, `VSS`, `EN`, `CODE2`, `CODE1`, `CODE0`, `OUT` |
 
@@ -46,7 +46,12 @@ The cargo test `the_decoder_switches_the_groups_of_the_n_table` evaluates the ga
 row at every code and compares them with the groups of the hand analysis.
 
 `EN` low closes the reset switch through `GATE`, clears the toggle through `CLEAR`, fills the
-timer's node and turns the bias core off, as `rosc_core` already does.
+timer's node and turns the bias core off, as `rosc_core` already does. With the bias off, the
+two copies of I_b that drive the toggle's delay node are off too, and in the first design that
+node sat at about 0.69 V in the operating point with `EN` low, where the Schmitt trigger and the
+standard cells after it drew 0.94 to 1.7 uA at tt_27 in the first runs. A pfet W 0.5 L 0.5
+gated by `EN` now holds the node at VDD while `EN` is low, the level that the cleared state
+gives it (`doc/rosc_characterisation.md`).
 
 ## Memories held on capacitors
 
@@ -76,28 +81,31 @@ keep the hysteresis from ringing with trapezoidal steps.
 
 ## The codes bench
 
-`benches/codes.sp` runs the eight codes in one transient, each in a slot of four ramps at 70%
-of its nominal rate, with the code sources stepping at the slot boundaries. The tile starts
-from its operating point with `EN` high, the ramp held at 0 V and the toggle's state node at
-VSS by `.ic`, and `.nodeset` starts that operating point from the core's bias near tt. A
-code's step moves the cascode gates of the groups it switches and disturbs the shared cascode
-bias, so each slot lets one ramp go by. The comparator's first edge after the ramp's second
-crossing of `V_th` in the slot is the first reset counted at that code, and one full period of
-`OUT` runs from its first edge after that crossing to its third. A slot that holds no full
-period prints -100%, which is outside the row. With the period taken after the first ramp
-instead, ss_0 read code 6 at +2.04%, where runs with one transient for each code read +0.45% and
-+0.53%.
+`benches/codes.sp` runs the eight codes in one transient. A counter of `OUT`'s rising edges,
+made of XSPICE digital models in the bench, drives the code inputs, so each code steps in at a
+reset and holds for one full period of `OUT`. The counter starts at 7, so the first ramp from
+the operating point runs at code 7, and its rising edge of `OUT` steps the code to 0. After code
+7's period the counter stops the transient. The tile starts from its operating point with `EN`
+high, the ramp held at 0 V and the toggle's state node at VSS by `.ic`, and `.nodeset` starts
+that operating point from the core's bias near tt. A period that runs at another code than
+expected in its middle, or that does not end before 70% of the codes' nominal time, reads -100%,
+which is outside the row.
 
-An earlier form of the bench ran one transient per code, each from its own operating point.
-In clean-clone CI runs of commits 1ca6a95 and 9731338, one such operating point at tt_60 (and
-at sf_60 in the second) ended in an ngspice error in the resistor strings' voltage-dependent
-model, which voids the run, while the same deck run again by hand did not; with one operating
-point per corner that exposure is one eighth as large.
+An earlier form of the bench gave each code a slot of four ramps at 70% of its nominal rate,
+with the code sources stepping at fixed times in the middle of a ramp. A step there disturbed
+the shared cascode bias, so each slot let one ramp go by and then counted a period, 5.7 nominal
+ramps a code. With the code stepping during the reset instead, the first period at the new code
+reads as the one after it: in a prototype run that held each code for three ramps, the two
+agreed within 0.3% at the eleven bound corners and within 0.42% at the passive extremes. The
+bench now runs 17 ramps a corner where it ran 46. Before that, a form that ran one transient per
+code, each from its own operating point, ended in an ngspice error in the resistor strings'
+voltage-dependent model in two clean-clone CI runs (commits 1ca6a95 and 9731338), which is why
+the bench finds one operating point per corner.
 
-Besides `error_pct` and `step_pct` it prints, for the first reset of each code, the ramp 2 us
-after the switch opens (`ramp_left_mv`), the reset's length (`reset_us`), its part after the
-comparator falls (`timer_us`), the comparator's delay from the crossing (`delay_us`) and what
-the comparator's tail keeps of VDD at the crossing (`tail_headroom_v`).
+Besides `error_pct` and `step_pct` it prints, for the reset in the middle of each code's period,
+the ramp 2 us after the switch opens (`ramp_left_mv`), the reset's length (`reset_us`), its part
+after the comparator falls (`timer_us`), the comparator's delay from the crossing (`delay_us`)
+and what the comparator's tail keeps of VDD at the crossing (`tail_headroom_v`).
 
 ## Hand analysis of the loop
 
@@ -123,51 +131,49 @@ under 1% of a ramp.
 
 ## Results
 
-These figures come from runs of the codes deck as committed with this table, at each corner
-with `doc/study/run_codes_corner.sh`, which writes the deck as sign-off does and runs ngspice
-alone, at 1.8 V on the schematic. The resistors are flat over temperature, as every
-simulation here holds them (finding 14). The worst error is the code whose error is largest
-in size, and the least step the smallest rate step between neighbouring codes.
+These figures come from the codes bench in the clean-clone CI run of commit 2e25e51 held to two
+cores, on the schematic at 1.8 V. The resistors are flat over temperature, as every simulation
+here holds them (finding 14). The worst error is the code whose error is largest in size, and
+the least step the smallest rate step between neighbouring codes. The last three columns are
+read at the reset in the middle of each code's period. `doc/results.md` has every row of the
+specification at every corner.
 
 | corner | worst error (code) | least step (codes) | ramp left, mV | reset, us | delay, us |
 |---|---|---|---|---|---|
-| tt_27 | +1.34% (3) | 5.06% (3 to 4) | -0.91 to 0.00 | 10.2 to 12.1 | 175 to 216 |
-| tt_0 | -0.90% (2) | 5.17% (3 to 4) | -0.86 to 0.00 | 7.3 to 13.6 | 180 to 222 |
-| tt_60 | +1.89% (3) | 5.11% (3 to 4) | -0.70 to 0.00 | 10.3 to 11.9 | 146 to 193 |
-| ss_0 | +1.12% (3) | 4.81% (3 to 4) | -0.81 to 0.00 | 11.0 to 13.8 | 191 to 245 |
-| ss_60 | +2.07% (3) | 4.96% (3 to 4) | -0.90 to 0.00 | 8.9 to 11.9 | 130 to 202 |
-| ff_0 | -0.88% (2) | 4.94% (3 to 4) | -0.88 to 0.00 | 12.0 to 12.9 | 114 to 225 |
-| ff_60 | +1.82% (3) | 5.15% (3 to 4) | -0.93 to 0.00 | 9.7 to 11.5 | 122 to 172 |
-| sf_0 | -1.73% (2) | 5.22% (3 to 4) | -0.90 to 0.00 | 7.2 to 13.4 | 191 to 237 |
-| sf_60 | +1.09% (3) | 5.13% (3 to 4) | -0.93 to -0.69 | 10.4 to 11.6 | 102 to 190 |
-| fs_0 | +1.76% (3) | 5.02% (3 to 4) | -0.78 to -0.59 | 12.8 to 14.3 | 180 to 248 |
-| fs_60 | +2.62% (3) | 5.07% (3 to 4) | -0.89 to -0.65 | 9.6 to 12.0 | 87 to 195 |
-| rc_low_27 | +35.45% (3) | 5.09% (3 to 4) | -0.79 to -0.74 | 8.5 to 11.0 | 138 to 182 |
-| rc_high_27 | -23.12% (2) | 5.61% (1 to 2) | -0.82 to -0.57 | 10.0 to 14.7 | 196 to 256 |
+| tt_27 | +1.34% (3) | 5.06% (3 to 4) | -0.83 to -0.66 | 11.1 to 12.1 | 186 to 219 |
+| tt_0 | -0.88% (2) | 5.26% (3 to 4) | -0.82 to -0.63 | 12.0 to 13.2 | 155 to 240 |
+| tt_60 | +1.89% (3) | 5.11% (3 to 4) | -0.83 to -0.67 | 9.7 to 10.9 | 163 to 191 |
+| ss_0 | +0.87% (3) | 5.21% (3 to 4) | -0.79 to -0.59 | 11.9 to 13.4 | 121 to 245 |
+| ss_60 | +1.96% (3) | 5.08% (3 to 4) | -0.83 to -0.65 | 9.9 to 11.1 | 168 to 200 |
+| ff_0 | -0.97% (2) | 5.17% (3 to 4) | -0.83 to -0.65 | 12.2 to 13.1 | 160 to 242 |
+| ff_60 | +1.81% (3) | 5.11% (3 to 4) | -0.69 to -0.67 | 9.6 to 11.1 | 146 to 192 |
+| sf_0 | -1.79% (2) | 4.93% (3 to 4) | -0.85 to -0.66 | 12.1 to 13.2 | 144 to 245 |
+| sf_60 | +1.13% (3) | 5.09% (3 to 4) | -0.87 to -0.67 | 10.0 to 11.1 | 158 to 192 |
+| fs_0 | +1.67% (3) | 5.07% (3 to 4) | -0.77 to -0.58 | 11.6 to 13.3 | 141 to 244 |
+| fs_60 | +2.61% (3) | 5.09% (3 to 4) | -0.66 to -0.65 | 10.3 to 10.6 | 165 to 191 |
+| rc_low_27 | +35.41% (3) | 5.09% (3 to 4) | -0.76 to -0.73 | 9.7 to 10.6 | 118 to 186 |
+| rc_high_27 | -23.12% (2) | 4.98% (3 to 4) | -0.75 to -0.58 | 12.7 to 14.1 | 149 to 258 |
 
-Every code lies within 2.7% of its nominal rate at the eleven bound corners, against the row's
-30%, and every step is above 4.8%, against the row's 0. The errors follow the N table's
-rounding (code 3 is 0.85% fast and code 2 0.84% slow by N alone) on an offset of about +0.6%
-at tt_27, of which the hand analysis with the loop's terms finds the rate 0.8% slower. The
-passive extremes move R_th C_T and with it every code by +33% to +35% (rc_low_27) and -22% to
--23% (rc_high_27), so the stretch row `passive_extremes` is not met at rc_low_27 and
-`accuracy_10pct` is not met at either extreme; the trim DAC of the next phase is there to take
-this spread out. The delay and reset columns vary from code to code with the time steps around
-the crossing. At eight corners one or two codes read the ramp at 0.00 mV 2 us after `DONE`
-rose, so the switch was still closed then, and at tt_0 and sf_0 such a reset read 7.2 to
-7.3 us. The rates of those codes are in line with the others. Why the switch stayed closed
-there was not examined.
+Every code lies within 2.61% of its nominal rate at the eleven bound corners, against the row's
+30%, and every step is at least 4.93%, against the row's 0. The errors follow the N table's
+rounding (code 3 is 0.85% fast and code 2 0.84% slow by N alone) on an offset of about +0.6% at
+tt_27, of which the hand analysis with the loop's terms finds the rate 0.8% slower. The passive
+extremes move R_th C_T and with it every code by up to +35.4% (rc_low_27) and down to -23.1%
+(rc_high_27), so the stretch row `passive_extremes` is not met at rc_low_27 and `accuracy_10pct`
+is not met at either extreme; the trim DAC of the next phase is there to take this spread out.
+The delay varies from code to code with the time steps around the crossing. Every reset leaves
+the ramp -0.87 to -0.58 mV 2 us after the switch opens, the released charge. The earlier slotted
+bench read 0.00 mV there at one or two codes of eight corners, at the first reset after a code's
+step; why was not examined, and the reset now read is one at which the code does not change.
 
 The reset switch has 4.1 kOhm at ss 0 C with its gate at 1.62 V, a time constant of 0.125 us
 on C_T, so the shortest reset read in these runs, 5.8 us, is 46 of them and the longer ones
 about 80. Off, with the ramp at 0.444 V, it leaks 0.49 pA at ff 60 C and 1.98 V, 0.13% of the
 code-0 charging current (`doc/study/run_reset_switch.sh`).
 
-At 1.62 V, code-0 runs at tt, ss, ff, sf and fs at 60 C and at ss, sf and fs at 0 C read the
-comparator's tail headroom at 0.319 V at the least (sf_0) and 0.328 V at 60 C (sf_60), against
-the 0.15 V that finding 11 asks. Full runs at ss_0 and sf_0 with 1.62 V kept every code within
-1.8%. These 1.62 V runs were made while the deck was being written, before commit 1ca6a95
-pinned its operating point and commit c4e9b4a reset the circuit before each code.
+At 1.62 V the supply bench reads the comparator's tail at 0.319 V (sf_0) at the least over the
+bound corners, against the 0.15 V that finding 11 asks (the clean-clone CI run of commit 2e25e51
+held to two cores, `doc/rosc_characterisation.md`).
 
 A first version of the `half_mirror_width` fault wrote the output units at half their width
 (W 1.5 um). The codes bench then read code 0 at +4.7% at tt_27, against +0.6% without it: a
@@ -188,13 +194,9 @@ the ramp itself runs in steps of 1 ms.
 
 On clean clones of commit 1ca6a95, with 4.3 nominal ramps a code, `.ci/run` took 1461 s for
 `make test` held to six cores (spec 714 s, faults 402 s) and 2797 s held to two (spec 1576 s,
-faults 366 s), and on commit 9731338 it took 1050 s on all eight cores. Sign-off runs the
-corners of a bench side by side but the faults one after another. The bench now gives each code
-5.7 nominal ramps in one transient for each corner: 593 ramps at the thirteen corners (the
-eleven bound corners and the two passive extremes of the stretch rows) and 91 for the two rate
-faults at tt_27, 684 ramps or about 66 CPU-minutes at 5.8 s a ramp. Scaled from the runs above,
-that is about 55 minutes of `make test` on two cores, within CI's 60 minutes but with nothing to
-spare; this form was not timed on two cores. The supply, power, Monte Carlo, start-up and ripple
-benches, which the design's budget put at 360 ramps, do not fit beside it on two cores as it
-stands: the codes bench's slots, or the corners that only stretch rows need, must be shortened
-first.
+faults 366 s). The slots of 5.7 nominal ramps that followed brought the codes bench to 684
+ramps with its faults, which left no room on two cores for the supply, power, Monte Carlo and
+start-up benches. With the code stepped by a counter of `OUT`'s edges the bench simulates 17
+ramps a corner, 255 with its two faults, and a run at tt_27 took 136 s of CPU in a prototype
+that held each code for three ramps (24 in all), against 195 s for the slotted deck.
+`doc/rosc_characterisation.md` gives the ramps of every bench and the CI time.
