@@ -3,7 +3,7 @@ CARGO ?= cargo
 # A Python with KLayout's module, for the rule checks in rules/
 PYTHON_EXE ?= python3
 
-.PHONY: all views refresh analysis bias-study mc500 results test cargo-test rules-test guard-rings signoff clean
+.PHONY: all views refresh analysis bias-study mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile clean
 
 all: views
 
@@ -31,6 +31,10 @@ mc500: views
 	signoff sim signoff/rosc.toml mc --corner tt_27 --samples 500 > build/mc500.log
 	python3 doc/study/mc_summary.py $$(git rev-parse --short HEAD) build/signoff/rosc.sim.mc/spec/mc 500 "make mc500" > doc/mc500.md
 
+# Newton iterations of the codes bench at tt_27 by event of a ramp; not part of make test
+ramp-profile: views
+	doc/study/run_ramp_profile.sh
+
 # The results table from the values that the last sign-off run left; RUN names that run.
 RUN ?= the sign-off run of make test on commit $(shell git rev-parse --short HEAD)
 results:
@@ -49,12 +53,17 @@ rules-test:
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/bias_table
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/mc_summary
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/results_table
+	python3 -m unittest discover -s tests/cases/ramp_profile
 
 signoff: views
 	signoff run signoff/prims.toml
 	signoff run signoff/rosc.toml
 
-test: cargo-test rules-test guard-rings signoff
+# The hand checks that read the sign-off run of signoff/rosc.toml rather than simulate again
+hand-signoff:
+	$(CARGO) test -p forge --test hand --quiet signoff_run_ -- --ignored
+
+test: cargo-test rules-test guard-rings signoff hand-signoff
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 //! The benches' measurements held to hand calculations, on the schematic at tt and 27 C.
-//! These run ngspice on the kit's models, so they fail where either is missing.
+//! Most run their own decks on the kit's models, so they fail where ngspice or the kit is
+//! missing. Those named signoff_run_ read the runs of `signoff run signoff/rosc.toml` instead.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -68,6 +69,71 @@ fn value(values: &[(String, f64)], name: &str) -> Vec<f64> {
     let v: Vec<f64> = values.iter().filter(|(n, _)| n == name).map(|(_, v)| *v).collect();
     assert!(!v.is_empty(), "the bench printed no {name}");
     v
+}
+
+/// Every `name = value` that one run's log holds. A line that starts with a figure's name and
+/// an equals sign but whose value is no number is an error, and so is a missing log.
+fn figures_of_log(path: &Path) -> Result<Vec<(String, f64)>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let mut figures = Vec::new();
+    for line in text.lines() {
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        let figure_name = !name.is_empty() && name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_');
+        if !figure_name || rest.contains('=') {
+            continue;
+        }
+        let number = rest.trim().parse::<f64>().map_err(|_| format!("{}: no number for {name} in '{line}'", path.display()))?;
+        if !number.is_finite() {
+            return Err(format!("{}: {name} is {number}", path.display()));
+        }
+        figures.push((name.to_string(), number));
+    }
+    if figures.is_empty() {
+        return Err(format!("{}: no figure", path.display()));
+    }
+    Ok(figures)
+}
+
+/// The figures that the sign-off run of `make test` printed for one bench and run, as
+/// `signoff run signoff/rosc.toml` leaves them in `build/signoff/rosc/spec`.
+fn signoff_run(bench: &str, run: &str) -> Vec<(String, f64)> {
+    let log = root().join("build/signoff/rosc/spec").join(bench).join(run).join("run.log");
+    figures_of_log(&log).unwrap_or_else(|e| panic!("the sign-off run of {bench} at {run} cannot be read: {e}"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/signoff_runs").join(name)
+}
+
+#[test]
+fn a_run_log_gives_its_figures_in_order() {
+    let figures = figures_of_log(&case("codes_two_codes.txt")).unwrap();
+    let errors: Vec<f64> = figures.iter().filter(|(n, _)| n == "error_pct").map(|(_, v)| *v).collect();
+    assert_eq!(errors, [0.5551920636, 0.2911314417]);
+    assert_eq!(value(&figures, "edge1")[0], 0.02080566);
+    assert_eq!(value(&figures, "delay_us"), [219.12, 186.3]);
+}
+
+#[test]
+fn a_garbled_figure_in_a_run_log_fails() {
+    let e = figures_of_log(&case("codes_garbled.txt")).unwrap_err();
+    assert!(e.contains("no number for timer_us"), "{e}");
+    let e = figures_of_log(&case("codes_nan.txt")).unwrap_err();
+    assert!(e.contains("error_pct is NaN"), "{e}");
+}
+
+#[test]
+fn a_missing_run_log_or_one_without_figures_fails() {
+    assert!(figures_of_log(&case("no_such_run.txt")).unwrap_err().contains("no_such_run.txt"));
+    assert!(figures_of_log(&case("codes_empty.txt")).unwrap_err().contains("no figure"));
+}
+
+#[test]
+#[should_panic(expected = "the bench printed no timer_us")]
+fn a_figure_missing_from_a_run_log_fails() {
+    let figures = figures_of_log(&case("codes_without_timer.txt")).unwrap();
+    value(&figures, "timer_us");
 }
 
 /// One figure of a bench over seeds 1 to 30 with mismatch on, and the sigma of its values.
@@ -386,12 +452,6 @@ fn tile_netlist() -> String {
     format!(".include {hd}\n{}", tile.spice("rosc").unwrap())
 }
 
-/// The codes bench on the tile's schematic at tt and 27 C, code 0 alone. The transient then
-/// runs to the first ramp and code 0's period at 70% of nominal rather than stopping after code 7.
-fn run_codes_code0(dir: &Path) -> Vec<(String, f64)> {
-    let only = [("foreach code 0 1 2 3 4 5 6 7", "foreach code 0"), ("foreach code 1 2 3 4 5 6 7", "foreach code 1")];
-    run_deck("codes.sp", &Run { changes: &only, ..TYPICAL }, "rosc", &tile_netlist(), dir)
-}
 
 /// The hand analysis of the tile: the core's, the loop's terms, C_T and I_b at 27 C.
 struct LoopHand {
@@ -410,10 +470,13 @@ fn loop_hand() -> LoopHand {
     LoopHand { a, terms, c, ib }
 }
 
+// The tests named signoff_run_ read the runs that sign-off made at tt_27 in `make test`, so
+// `make hand-signoff` runs them after `signoff run signoff/rosc.toml`.
 #[test]
-fn codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop() {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_codes");
-    let values = run_codes_code0(&dir);
+#[ignore = "reads the sign-off run; make hand-signoff runs it after sign-off"]
+fn signoff_run_codes_at_code_0_reads_the_hand_analysis_of_the_loop() {
+    // code 0's figures are the first that the bench prints
+    let values = signoff_run("codes", "tt_27");
     let LoopHand { a, terms, c, ib } = loop_hand();
     // The rate within 2% of the hand analysis (design review finding 5). ngspice's default
     // gmin would read about 14% fast here.
@@ -440,11 +503,11 @@ fn codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop() {
 // Listed miss: with the bench's steps of up to 1 ms, the delay read at code 0 and tt_27 was
 // 121 us when the first ramp was counted and 216 us with the second, against 130 us by hand;
 // the codes bench's delays wander from 86 to 256 us over codes and corners (doc/rosc_loop.md).
+// It reads the sign-off run of the codes bench at tt_27, as the test above does.
 #[test]
 #[ignore = "listed miss: the codes bench reads the comparator delay up to 1.7 times the hand figure"]
 fn codes_bench_reads_the_comparator_delay_as_the_hand_analysis() {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_codes_delay");
-    let values = run_codes_code0(&dir);
+    let values = signoff_run("codes", "tt_27");
     let LoopHand { a, terms, c, ib } = loop_hand();
     // a factor of two leaves this window
     let delay = value(&values, "delay_us")[0] * 1e-6;
@@ -454,9 +517,10 @@ fn codes_bench_reads_the_comparator_delay_as_the_hand_analysis() {
 }
 
 #[test]
-fn power_bench_reads_the_bias_branches_and_the_comparator() {
+#[ignore = "reads the sign-off run; make hand-signoff runs it after sign-off"]
+fn signoff_run_power_reads_the_bias_branches_and_the_comparator() {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_power");
-    let power = run_deck("power.sp", &TYPICAL, "rosc", &tile_netlist(), &dir);
+    let power = signoff_run("power", "tt_27_vdd_1.8");
     let core = rosc::blocks::rosc_core().unwrap().schematic().unwrap();
     let bias = run_deck("bias.sp", &TYPICAL, core.name(), &core.spice("rosc_core").unwrap(), &dir.join("bias"));
     // The core's draw at code 7 with the ramp held, and the comparator's tail and gain load,
@@ -487,9 +551,9 @@ fn mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis() {
 }
 
 #[test]
-fn supply_bench_steps_the_supply_in_order_and_reads_its_shift() {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_supply");
-    let values = run_deck("supply.sp", &TYPICAL, "rosc", &tile_netlist(), &dir);
+#[ignore = "reads the sign-off run; make hand-signoff runs it after sign-off"]
+fn signoff_run_supply_steps_the_supply_in_order_and_reads_its_shift() {
+    let values = signoff_run("supply", "tt_27");
     let supplies = value(&values, "supply_v");
     let want = [1.8, 1.62, 1.62, 1.8, 1.98, 1.98];
     assert_eq!(supplies.len(), want.len());
@@ -520,9 +584,9 @@ fn supply_bench_steps_the_supply_in_order_and_reads_its_shift() {
 }
 
 #[test]
-fn startup_bench_reads_the_first_edge_after_one_ramp_of_code_7() {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_startup");
-    let values = run_deck("startup.sp", &TYPICAL, "rosc", &tile_netlist(), &dir);
+#[ignore = "reads the sign-off run; make hand-signoff runs it after sign-off"]
+fn signoff_run_startup_reads_the_first_edge_after_one_ramp_of_code_7() {
+    let values = signoff_run("startup", "tt_27");
     let LoopHand { a, terms, .. } = loop_hand();
     // The first edge ends the first ramp, which starts once the bias core has come up (a few
     // milliseconds, doc/study/run_core_startup.sh). A ramp is half of code 7's period.
