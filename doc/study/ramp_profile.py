@@ -171,7 +171,10 @@ def simulate(work, spiceinit):
 def main(argv):
     if len(argv) != 4:
         raise ProfileError("usage: ramp_profile.py RUN_SP SPICEINIT WORK")
-    run_sp, spiceinit, work = argv[1:]
+    run_sp, spiceinit, work = (os.path.abspath(a) for a in argv[1:])
+    for path in (run_sp, spiceinit):
+        if not os.path.isfile(path):
+            raise ProfileError(f"no file {path}")
     prepare(run_sp, work)
     times, ngspice_count, log = simulate(work, spiceinit)
     with open(os.path.join(work, "profile.log"), "w") as f:

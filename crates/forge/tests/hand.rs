@@ -53,7 +53,10 @@ fn run_deck(bench: &str, run: &Run, name: &str, netlist: &str, dir: &Path) -> Ve
     );
     let path = dir.join("deck.sp");
     std::fs::write(&path, deck).unwrap();
-    let out = Command::new("ngspice").arg("-b").arg(&path).current_dir(dir).output().expect("ngspice must be on PATH");
+    // The lines sign-off's start-up file holds for sky130; without them ngspice runs another
+    // compatibility mode, and figures differ.
+    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n").unwrap();
+    let out = Command::new("ngspice").arg("-b").arg(&path).current_dir(dir).env("SPICE_USERINIT_DIR", dir).output().expect("ngspice must be on PATH");
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
     assert!(out.status.success(), "ngspice failed:\n{text}");
     assert!(!text.contains("Error"), "ngspice reported an error:\n{text}");

@@ -58,6 +58,11 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(ramp_profile.ProfileError):
             ramp_profile.prepare(deck, os.path.join(folder, "work"))
 
+    def test_a_missing_deck_or_start_up_file_fails(self):
+        folder = tempfile.mkdtemp()
+        with self.assertRaises(ramp_profile.ProfileError):
+            ramp_profile.main(["ramp_profile.py", os.path.join(folder, "run.sp"), os.path.join(folder, ".spiceinit"), os.path.join(folder, "work")])
+
     def test_a_garbled_or_short_raw_file_fails(self):
         folder = tempfile.mkdtemp()
         path = os.path.join(folder, "a.raw")
