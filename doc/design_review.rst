@@ -3,8 +3,9 @@ Design review of the oscillator
 
 The design of the oscillator went through a review in three parts: ordinary operation; limits,
 errors and mode changes; and the budgets. A second round, on the lower threshold of 0.4 V, added
-findings 9 to 13. This table keeps the thirteen findings, the fix the design now carries, and
-the test or run that covers each. A covering test that belongs to a later part of the work is
+findings 9 to 13, and a later look at repeatable runs finding 16. This table keeps findings 1 to
+13 and the part of finding 16 on the cost of a run, the fix the design now carries, and the test
+or run that covers each. A covering test that belongs to a later part of the work is
 named and marked as not yet run.
 
 .. list-table::
@@ -36,8 +37,8 @@ named and marked as not yet run.
        on C_T at ss 0 C with the gate at 1.62 V (4.1 kOhm, ``doc/study/run_reset_switch.sh``), so
        the reset lasts at least 46 of them. The bench prints the ramp 2 us after the switch opens,
        -0.5 to -1.0 mV, which is the released charge; the cargo test
-       ``codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop`` holds it and the timer to the
-       hand analysis at tt_27. The reset is held by the timer's node itself rather than a latch, for
+       ``signoff_run_codes_at_code_0_reads_the_hand_analysis_of_the_loop`` holds it and the timer
+       to the hand analysis in sign-off's run at tt_27. The reset is held by the timer's node itself rather than a latch, for
        the reason given in ``doc/rosc_loop.md``. The supply bench runs codes 0 and 7 at 1.62 V at
        every bound corner, ss_0 among them, and the loop kept its rate there within 0.41% of its
        rate at 1.8 V (the clean-clone CI run of commit 2e25e51, ``doc/results.md``).
@@ -102,12 +103,13 @@ named and marked as not yet run.
        configuration.
      - A test that holds the hand analysis to the simulated rate at tt_27, code 0, within 2%.
      - The option is set in ``signoff/prims.toml``, in ``signoff/rosc.toml`` and in the
-       hand-check tests of ``crates/forge/tests/hand.rs``. The hand analysis is built
+       hand-check tests of ``crates/forge/tests/hand.rs``, which run their own decks with
+       sign-off's start-up lines. The hand analysis is built
        (``make analysis``), and the cargo test ``bias_bench_reads_the_core_as_the_hand_analysis``
        holds its I_c over V_th at code 0 to the schematic within 3% (1.3% apart at tt_27). The
-       cargo test ``codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop`` holds the
-       simulated rate at tt_27, code 0, within 2% of the hand analysis with the loop's delay,
-       reset and released charge.
+       cargo test ``signoff_run_codes_at_code_0_reads_the_hand_analysis_of_the_loop`` holds the
+       rate of sign-off's codes run at tt_27, code 0, within 2% of the hand analysis with the
+       loop's delay, reset and released charge.
    * - 6
      - CI time was estimated at 25 minutes, but one ramp costs about 10,000 Newton iterations
        and the bench list came to about 4 hours on 8 cores. One supply run per corner alone
@@ -125,7 +127,9 @@ named and marked as not yet run.
        schematic (``doc/rosc_loop.md``). The benches now step the tile by a counter of
        ``OUT``'s edges and simulate 501 ramps in all, where the codes bench alone simulated 684
        (``doc/rosc_characterisation.md``). On a clean clone of commit 2e25e51, ``make test``
-       took 3383 s held to two cores with the rest of the machine idle.
+       took 3383 s held to two cores with the rest of the machine idle. The hand checks of the
+       loop's benches now read sign-off's runs, and on a clean clone of commit b3481d5
+       ``make test`` took 1580 s held to two cores and 562 s on eight.
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the
@@ -235,3 +239,22 @@ named and marked as not yet run.
        rails of 0.95 and 0.85 V and the floor at 0.09 V, which takes over on the 0.85 V rail at
        tt_27, ss_0 and sf_27. ``mirror_ratio`` is met at all four points of every corner, at
        most 0.71% (commit 152a7c3).
+   * - 16
+     - The cost baseline of a ramp, 78,340 Newton iterations for the codes bench at tt_27, was
+       taken without sign-off's start-up file, whose ``ngbehavior=hsa`` and ``numdgt=10`` change
+       the run: with the file the same deck takes 71,929 iterations and reads code 2 at -0.376%
+       rather than -0.214% (runs of the codes deck that ``signoff sim`` wrote at tt_27 for commit
+       2954a24, one with sign-off's start-up file and one with ``num_threads=1`` alone).
+     - high
+     - Every study of cost or repeatability runs with sign-off's start-up file, and the cost is
+       counted by event of a ramp.
+     - The profile of the codes bench at tt_27 as sign-off runs it, and the cost cut to a third.
+     - ``make ramp-profile`` (``doc/study/ramp_profile.py``) runs the codes deck that ``signoff
+       sim`` writes with the lines of sign-off's ``.spiceinit`` through libngspice and counts
+       every iteration by a probe source. It reads 71,929 transient iterations on commit
+       b3481d5, equal to ngspice's own count, 47% of them in 333 time points that fail to
+       converge at the loop's events (``doc/rosc_characterisation.md``). The cut to a third is
+       not met: options that reached 56,058 moved the events past tolerance, and two circuit
+       changes gained nothing or broke the bench's count of ``OUT``'s edges. It stays open as
+       ``project:ramp_cost``. The hand checks that run decks of their own run them with the same
+       start-up lines.

@@ -190,13 +190,23 @@ The planted faults `half_mirror_width` and `half_timing_capacitor` take half the
 current or half the timing capacitor and are caught on `code_error_tt` in the same run, whose
 `make test` took 3383 s held to two cores.
 
+The hand checks of the codes, supply, power and start-up benches read the runs that sign-off
+made at tt_27 rather than simulate them again. A profile of the codes run at tt_27
+(`make ramp-profile`) counts 71,929 Newton iterations, 47% of them in time points that fail to
+converge at the loop's events, and the cut of that count to a third is not met; the profile,
+the attempts and why each fell short are in `doc/rosc_characterisation.md`, and the miss stays
+open as `project:ramp_cost`. On clean clones of commit b3481d5, `make test` took 562 s on eight
+cores and 1580 s held to two.
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/`: `build/gds`, `build/spice` and `build/lef` |
-| `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml` and `signoff run signoff/rosc.toml` |
+| `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml` and `signoff run signoff/rosc.toml`, then the hand checks that read sign-off's runs (`make hand-signoff`) |
 
+`make ramp-profile` runs the codes bench at tt_27 as sign-off runs it and prints its Newton
+iterations by event of a ramp (`doc/rosc_characterisation.md`); it is not part of `make test`.
 `make mc500` runs the mc bench with 500 samples at tt_27 and writes its summary to
 `doc/mc500.md`, and `make results` writes `doc/results.md` from the values that the last
 sign-off run left in `build/`; neither is part of `make test`.
@@ -214,7 +224,7 @@ KLayout's module. `.ci/run` installs what CI needs, runs `make test` and prints
 |---|---|
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, the specification rows on the extracted netlists, the planted faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` and nothing is signed off. |
 | Rust (cargo) | the generator |
-| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests. The oscillator's benches use ngspice's XSPICE digital models (`adc_bridge`, `d_dff`, `d_and`, `d_xor`, `d_buffer`, `dac_bridge`), which ngspice loads by default |
+| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests, and its shared library libngspice by `make ramp-profile`. The oscillator's benches use ngspice's XSPICE digital models (`adc_bridge`, `d_dff`, `d_and`, `d_xor`, `d_buffer`, `dac_bridge`), which ngspice loads by default |
 | Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests, and the tables of `make bias-study`, `make mc500` and `make results`; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
 | the sky130A kit under `PDK_ROOT` | models, decks and layers |
 
@@ -236,7 +246,7 @@ the writer in `crates/layout/src/lef.rs` mends that line.
 | `benches` | ngspice decks for the specification rows, fed from `{vdd}` |
 | `signoff` | the sign-off configurations of the library and of the oscillator, the locked limits files and the pending list |
 | `rules` | the project's own layout rule checks in KLayout Python: the guard-ring check |
-| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases and the tests of the bias, Monte Carlo and results tables |
+| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases, the tests of the bias, Monte Carlo and results tables and of the ramp profile, and the run logs that the reader of sign-off's runs is tested on |
 | `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
 | `views` | the committed LEF and SPICE views, written by `forge`; the oscillator's blocks have SPICE only |
 | `doc` | the design review table, and design notes on each cell with the small study decks behind them |

@@ -78,14 +78,24 @@ the events. The largest figure, 164 nA, is 33% of the row's 500 nA.
 ## Hand checks
 
 Each new bench is held at tt_27 by a cargo test in `crates/forge/tests/hand.rs`, tightly enough
-that a factor of two or a swapped edge fails.
+that a factor of two or a swapped edge fails. The tests whose names begin with `signoff_run_`
+read the run that `signoff run signoff/rosc.toml` made of the same bench at tt_27, from its log in
+`build/signoff/rosc/spec`, rather than simulate it again. They are ignored by the plain
+`cargo test` and run by `make hand-signoff` after sign-off, as `make test` does. A missing log, a
+figure whose value is no number and a figure that the log lacks each fail; the tests
+`a_garbled_figure_in_a_run_log_fails`, `a_missing_run_log_or_one_without_figures_fails` and
+`a_figure_missing_from_a_run_log_fails` hold that on the logs in `tests/cases/signoff_runs`. The
+Monte Carlo check keeps its own deck, since sign-off runs that bench with mismatch on. Every
+test that runs a deck of its own runs it with the start-up lines of sign-off for sky130
+(`num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`, `ngbehavior=hsa`), as sign-off does.
 
 | test | holds |
 |---|---|
-| `power_bench_reads_the_bias_branches_and_the_comparator` | `idd_na` at code 7 within 10% of the `bias` bench's supply current at code 7 plus twice its I_b (the comparator's tail and gain load); the period within 3% of the hand analysis; `disabled_na` above 0 and below 1 nA |
-| `supply_bench_steps_the_supply_in_order_and_reads_its_shift` | the six supplies and codes in their order, the 1.8 V rates of codes 0 and 7 within 2% of the hand analysis, and `shift_pct` as computed from the printed rates |
-| `startup_bench_reads_the_first_edge_after_one_ramp_of_code_7` | the first edge later than one ramp of code 7 by hand and earlier than 1.4 ramps, and `out_early_v` below 10% of VDD |
-| `mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis` | both rates within 2% of the hand analysis |
+| `signoff_run_codes_at_code_0_reads_the_hand_analysis_of_the_loop` | code 0's rate within 2% of the hand analysis, its timer within 0.7 to 1.4 times and its released charge within 0.7 to 1.4 times the hand figures (`doc/rosc_loop.md`) |
+| `signoff_run_power_reads_the_bias_branches_and_the_comparator` | `idd_na` at code 7 within 10% of the `bias` bench's supply current at code 7 plus twice its I_b (the comparator's tail and gain load); the period within 3% of the hand analysis; `disabled_na` above 0 and below 1 nA |
+| `signoff_run_supply_steps_the_supply_in_order_and_reads_its_shift` | the six supplies and codes in their order, the 1.8 V rates of codes 0 and 7 within 2% of the hand analysis, and `shift_pct` as computed from the printed rates |
+| `signoff_run_startup_reads_the_first_edge_after_one_ramp_of_code_7` | the first edge later than one ramp of code 7 by hand and earlier than 1.4 ramps, and `out_early_v` below 10% of VDD |
+| `mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis` | both rates within 2% of the hand analysis, on its own deck without mismatch |
 
 ## A spurious solution in the threshold resistor
 
@@ -111,6 +121,128 @@ report yet. Whether these samples meet the spurious solution above or a mismatch
 loop was not examined. It is a listed miss and stays open in `signoff/pending`
 (`project:mc500`); a loop that can stop for 0.6% of parts would matter far more than the rate's
 spread.
+
+## Cost of a ramp
+
+`doc/study/ramp_profile.py` counts the Newton iterations of one run of a loop bench and splits
+them by the events of each ramp. ngspice loads every device once per iteration, and a voltage
+source whose value is `external` calls back into libngspice's host at each load, with the time
+of the point being tried. The script adds such a source on a node of its own to the run.sp that
+`signoff sim` writes, runs it through libngspice with the lines of sign-off's `.spiceinit`, and
+takes every callback as one iteration. Calls at one time form one attempt at a time point; an
+attempt followed by one at an earlier time was rejected, and one of 101 iterations failed to
+converge, since ngspice tries at least 100 before it gives up a point, whatever `itl4` says. The
+probe touches no node of the circuit: its total must equal ngspice's own `rusage` count, or the
+script fails. It then reads the ramp, `V_th`, the comparator's output, the timer's `DONE` and
+the toggle's `NEXT` at every accepted point and sorts the attempts into windows.
+
+| window | from | to |
+|---|---|---|
+| approach | 50 us before the ramp passes `V_th` | the comparator's firing |
+| fire | the firing | 0.5 us before the comparator falls again |
+| release | there | 0.5 us before the timer ends the reset |
+| done | there | 20 us after the end of the reset |
+| next | 50 us before `NEXT` changes | 50 us after |
+| ramp | every other time | |
+
+`make ramp-profile` (`doc/study/run_ramp_profile.sh`) runs the codes bench at tt_27 as sign-off
+runs it and prints the table. On commit b3481d5 it reads:
+
+| window | attempts | accepted | failed | iterations | share | a ramp |
+|---|---|---|---|---|---|---|
+| operating point | 1 | 1 | 0 | 55 | 0.1% | 3 |
+| approach | 606 | 487 | 79 | 14,118 | 19.6% | 830 |
+| fire | 3,471 | 2,448 | 119 | 30,898 | 42.9% | 1,818 |
+| release | 464 | 318 | 15 | 3,860 | 5.4% | 227 |
+| done | 701 | 502 | 38 | 7,334 | 10.2% | 431 |
+| next | 600 | 408 | 37 | 7,201 | 10.0% | 424 |
+| ramp | 978 | 825 | 45 | 8,518 | 11.8% | 501 |
+| all | 6,821 | 4,989 | 333 | 71,984 | 100% | 4,234 |
+
+The 17 ramps of the run take 71,929 transient iterations, as ngspice counts them too. The 333
+failed attempts cost 33,633 iterations, 47% of the run; the 1,498 attempts that converged and
+were rejected for their truncation error cost another 14,600, and the 4,989 accepted points
+23,743. The quiet part of a ramp costs almost nothing: a run of the same deck to 15 ms, inside
+the first ramp, takes 72 iterations for 26 points. Every failure lies within a millisecond of a
+firing; the 45 of the ramp window come in the millisecond before the crossing, as the
+comparator's first stage starts to move. Ahead of an event, ngspice runs in steps of 0.1 to
+1 ms. When a node switches inside a step, Newton's method does not converge in 100
+iterations, the step is cut by eight, and so on until it is near the 10 to 100 ps in which a
+Schmitt trigger or a kit cell switches. A reset holds about eight such
+edges in sequence (the comparator's Schmitt trigger, the timer's discharge and trigger, `DONE`,
+`GATE`, `SETB` or `CLEAR`, the toggle's state and `OUT`, and at every second reset the code and
+the decoder), and four trips of a Schmitt trigger on a slow input: the comparator's output in
+the approach and again as it releases, the timer's node as it refills, and the toggle's delay
+node. Each such trip costs three to six failed attempts. The bench's XSPICE counter also sets
+ngspice's `trtol` to 1 for the whole circuit (its log says "Reducing trtol to 1 for xspice 'A'
+devices"), so the truncation error is held seven times tighter than ngspice's default.
+
+The target is a third of the baseline, 24,000 iterations or fewer. It is not met: the accepted
+points alone cost 23,743. The attempts below were each run on the tt_27 codes deck of commit
+2954a24, with sign-off's start-up file, and counted by the probe or by `rusage`. None of them is
+in the design.
+
+| attempt | iterations | what moved | why it fell short |
+|---|---|---|---|
+| baseline | 71,929 | | |
+| `itl4` of 5, 20 or 40 | 71,929 | nothing | ngspice tries 100 iterations before it rejects a point whatever `itl4` is |
+| `trtol` of 1, 14 or 50 | 71,929 | nothing | the bench's XSPICE devices set it to 1 |
+| `set xtrtol=7` | 57,641 | code 4 by 0.32% of its rate | past the 0.3% allowed |
+| `set xtrtol=7` and steps of at most 100 us | 56,058 | codes by 0.22% at most at tt_27, ss_0 and fs_60; code 0's timer 3.79 us against 7.42 us and its ramp left +0.001 mV against -0.668 mV; `idd_na` up to 4.7% (fs_60, 1.98 V); `shift_pct` by 0.39 points (tt_27); one Monte Carlo sample by 0.36% | the rates hold but the events do not: the timer ends code 0's middle reset after 3.79 us, and in a run of the toggle prototype below under the same setting the timer's Schmitt trigger switched with its input at 0.60 V, far below its threshold; why was not examined |
+| `chgtol` of 1e-13 or 1e-12 | 63,962 or 53,042 | code 2 by 0.41 or 1.2 points | past the 0.3% allowed |
+| `reltol` of 1e-4, `maxord` of 1, KLU off | 107,603, 149,164, 78,415 | | more iterations |
+| trapezoidal integration | 65,069 | codes by 0.05 points at most | the loop note keeps Gear for the hysteresis and the held nodes; 10% is far from a third |
+| steps of at most 100 us | 75,688 | | every quiet millisecond costs points and the failures stay |
+| the comparator's hysteresis switched by the inverse of its output rather than by its gain stage, so the approach is not regenerative | 71,880 | code 3 by 0.17 points | the approach fell from 830 to 477 iterations a ramp and the fire and release windows rose by as much |
+| the toggle's next value sampled by `GATE` on a node of its own, with no delay node or its Schmitt trigger | 53,627 | codes 6 and 7 read -100% | the transient stopped after 14 firings rather than 17, so the bench's counter saw more edges of `OUT` than `OUT` made full swings; a short pulse on `OUT` as `NEXT` changes at `GATE`'s fall is the likely cause, which was not examined; with the hysteresis change above it ran all codes at 62,905 (within 0.07 points), but a cause not found is not a fix |
+| an 80 fF MOS load on every Schmitt trigger's output, their feedback devices or their input devices at L 2, about 9 fF of MOS gate on `GATE`, `SETB`, `CLEAR` and `DONE`, or code edges of 1 ns | 69,874 to 84,159 | code 0 by 6.4 points with the gate loads | none gains more than 3%, within the spread of the count itself |
+
+The table below sets the option attempt with the lowest count that kept every rate beside the
+baseline: `set xtrtol=7` with steps of at most 100 us, put into the codes, supply, power and
+Monte Carlo decks. Both columns come from `signoff sim signoff/rosc.toml codes supply power` at
+each corner and `signoff sim signoff/rosc.toml mc --samples 30` at tt_27, before on commit
+2954a24 and after on the same commit with the option, all with sign-off's start-up file. The
+rates move by 0.22% of their value at the most, within the 0.3% allowed, but `shift_pct` moves
+by 0.39 points at tt_27, `idd_na` by 4.7% at fs_60 and 1.98 V and sigma/mean by 1.2% of its
+value, and one Monte Carlo sample's rate by 0.36%. The supply current and the supply shift are
+therefore not settled to that accuracy by the step control of either run; that was not
+examined further.
+
+| figure | tt_27 before | tt_27 after | ss_0 before | ss_0 after | fs_60 before | fs_60 after |
+|---|---|---|---|---|---|---|
+| `error_pct` code 0 | 0.555 | 0.539 | 0.281 | 0.097 | 1.825 | 1.799 |
+| `error_pct` code 1 | 0.291 | 0.333 | -0.061 | -0.035 | 1.564 | 1.544 |
+| `error_pct` code 2 | -0.376 | -0.357 | -0.824 | -0.771 | 0.906 | 0.908 |
+| `error_pct` code 3 | 1.341 | 1.316 | 0.874 | 0.835 | 2.610 | 2.606 |
+| `error_pct` code 4 | -0.045 | -0.039 | -0.360 | -0.506 | 1.240 | 1.231 |
+| `error_pct` code 5 | 0.676 | 0.660 | 0.211 | 0.185 | 1.958 | 1.942 |
+| `error_pct` code 6 | 0.928 | 0.924 | 0.453 | 0.410 | 2.226 | 2.195 |
+| `error_pct` code 7 | 0.756 | 0.722 | 0.482 | 0.261 | 2.045 | 2.088 |
+| `step_pct` codes 0 to 1 | 6.236 | 6.297 | 6.151 | 6.376 | 6.242 | 6.248 |
+| `step_pct` codes 1 to 2 | 5.807 | 5.783 | 5.702 | 5.730 | 5.825 | 5.848 |
+| `step_pct` codes 2 to 3 | 8.351 | 8.304 | 8.340 | 8.240 | 8.313 | 8.308 |
+| `step_pct` codes 3 to 4 | 5.058 | 5.091 | 5.212 | 5.099 | 5.093 | 5.087 |
+| `step_pct` codes 4 to 5 | 7.284 | 7.259 | 7.126 | 7.256 | 7.271 | 7.264 |
+| `step_pct` codes 5 to 6 | 6.782 | 6.795 | 6.772 | 6.754 | 6.795 | 6.780 |
+| `step_pct` codes 6 to 7 | 6.334 | 6.302 | 6.545 | 6.357 | 6.327 | 6.403 |
+| `shift_pct` code 0 | 0.044 | 0.285 | 0.335 | 0.158 | 0.157 | 0.039 |
+| `shift_pct` code 7 | 0.012 | 0.397 | 0.347 | 0.106 | 0.076 | 0.005 |
+| `idd_na` at 1.8 V | 127.6 | 129.6 | 110.1 | 107.1 | 142.0 | 140.6 |
+| `idd_na` at 1.98 V | 128.0 | 129.9 | 128.4 | 126.5 | 156.8 | 164.1 |
+| `freq0_hz` sigma/mean, 30 samples | 0.01954 | 0.01935 | | | | |
+| `freq7_hz` sigma/mean, 30 samples | 0.01842 | 0.01819 | | | | |
+
+Two runs that change the circuit more than a design could show where the cost is not. With
+`rosc_core` replaced by ideal sources the run takes 72,643 iterations, though it loads in 25 s
+rather than 62 s; the core costs device evaluations but not iterations. With every Schmitt
+trigger a plain inverter and no hysteresis it takes 60,023, of which 27,019 in 3,956 attempts
+fall in the 5 us before each firing. Small changes of the deck move the count by up to 11%: one
+`stop` and `resume` at 100 ms, inside a quiet ramp, took 79,870.
+
+A cut to a third needs a reset whose edges fall in fewer clusters and whose regenerative
+elements never see a slow input, with a toggle that needs no delay node and makes no extra
+edge on `OUT`. That is a redesign of the comparator's output, the timer and the toggle, which
+release 1.0 draws anyway. It stays open as `project:ramp_cost` in `signoff/pending`.
 
 ## Cost and the CI budget
 
@@ -142,5 +274,43 @@ nominal at the bound corners.
 
 On a clean clone of commit 2e25e51, `.ci/run` took 3383 s for `make test` held to two cores
 (`taskset -c 0,1`) with the rest of the machine idle, against CI's 60 minutes: the hand tests
-743 s, the oscillator's rows 2074 s and its faults 174 s. That leaves about three minutes, so
-the next bench must come with a cut of its own.
+743 s, the oscillator's rows 2074 s and its faults 174 s.
+
+The hand checks of the codes, supply, power and start-up benches now read sign-off's runs
+rather than simulate the same benches again. Clean clones of commit b3481d5 ran `.ci/run` with
+an empty HOME, once on all eight cores and once held to two with the other six idle:
+
+| part of `make test` | 8 cores, b3481d5 | 2 cores, b3481d5 | 2 cores, 2e25e51 |
+|---|---|---|---|
+| hand tests with decks of their own (`cargo test`) | 80 s | 247 s | 743 s |
+| the oscillator's rows (`spec` of `signoff/rosc.toml`) | 324 s | 1088 s | 2074 s |
+| its faults | 83 s | 103 s | 174 s |
+| hand checks that read sign-off's runs (`make hand-signoff`) | 6 s | 5 s | |
+| `make test` | 562 s | 1580 s | 3383 s |
+
+`make test` held to two cores is within 30 minutes on this machine, with 220 s to spare. The
+rows ran the same decks as in the run of 2e25e51, and took 1088 s against 2074 s, so this
+machine runs them about 1.9 times as fast; the iterations above do not depend on the machine,
+and a machine as slow as that of the earlier run would take about 3,000 s. The hand tests' cut
+is a third on either.
+
+The runs of each bench in the eight-core run, timed from the deck written to the log last
+written in each run's folder, show where the rows' time goes. Each run holds one ngspice on one
+core, so on two cores a bench takes about half its CPU time of the wall.
+
+| bench | runs | ramps | CPU | share of 60 minutes on two cores |
+|---|---|---|---|---|
+| `codes` | 13 | 221 | 1020 s | 14% |
+| `mc` | 30 | 90 | 460 s | 6% |
+| `supply` | 11 | 77 | 439 s | 6% |
+| `power` | 22 | 66 | 247 s | 3% |
+| `startup` | 13 | 13 | 76 s | 1% |
+| `psrr` | 13 | | 18 s | 0.3% |
+| faults on `code_error_tt` and `psrr` | 3 | 34 | | 3% (103 s of wall) |
+
+A ramp with its reset costs about 4.8 s of CPU on the schematic. The extracted tile has not been
+run. Its parasitics add nodes and capacitance to every event; if a ramp then costs twice as
+much, the rows and faults would take about 2,400 s on two cores of this machine and `make test`
+about 2,800 s, within the 60 minutes but not within 30. That estimate is no measurement; the cost of
+a ramp on the extracted tile is to be measured on the tile's first skeleton with
+`make ramp-profile`.

@@ -118,13 +118,13 @@ the switch's released charge leaves, waits for the comparator's delay and then f
 | comparator delay | the first stage's output current grows as gm (V_ramp - V_th) on the gain device's gate capacitance until that gate has risen n U_T ln 2, so sqrt(2 C ln 2 n U_T / (gm slope)) |
 | timer | the timer capacitor above the nfet threshold and the Schmitt trigger's input gates, charged by the copy of I_b to the trigger's upper threshold, taken as (VDD + V_T) / 2 |
 
-The cargo test `codes_bench_at_code_0_reads_the_hand_analysis_of_the_loop` runs the codes
-bench at code 0 on the schematic at tt and 27 C and holds the rate within 2% of the hand
-analysis with these terms (finding 5), the timer's part within 0.7 to 1.4 times its hand
-figure, and the ramp's start between 0.7 and 1.4 times the released charge over C_T, below
-zero. The delay is held within 0.6 to 1.5 times the hand figure by the test
-`codes_bench_reads_the_comparator_delay_as_the_hand_analysis`, which is a listed miss and does
-not run in CI: the bench read 121 us when it counted the first ramp and 216 us now that it
+The cargo test `signoff_run_codes_at_code_0_reads_the_hand_analysis_of_the_loop` reads code
+0's figures from the codes run that `signoff run signoff/rosc.toml` makes at tt_27 on the
+schematic, and holds the rate within 2% of the hand analysis with these terms (finding 5), the
+timer's part within 0.7 to 1.4 times its hand figure, and the ramp's start between 0.7 and 1.4
+times the released charge over C_T, below zero. `make hand-signoff` runs it after sign-off. The delay is held within 0.6 to 1.5 times the hand figure by the test
+`codes_bench_reads_the_comparator_delay_as_the_hand_analysis`, which reads the same run, is a
+listed miss and does not run in CI: the bench read 121 us when it counted the first ramp and 216 us now that it
 counts the second, against 130 us by hand, and its delays wander from 86 to 256 us over codes
 and corners with steps of up to 1 ms. The rate's 2% holds all the same, since the delay is
 under 1% of a ramp.
