@@ -455,7 +455,6 @@ fn tile_netlist() -> String {
     format!(".include {hd}\n{}", tile.spice("rosc").unwrap())
 }
 
-
 /// The hand analysis of the tile: the core's, the loop's terms, C_T and I_b at 27 C.
 struct LoopHand {
     a: rosc::analysis::Analysis,
