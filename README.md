@@ -192,7 +192,7 @@ current or half the timing capacitor and are caught on `code_error_tt` in the sa
 
 The hand checks of the codes, supply, power and start-up benches read the runs that sign-off
 made at tt_27 rather than simulate them again. A profile of the codes run at tt_27
-(`make ramp-profile`) counts 71,929 Newton iterations, 47% of them in time points that fail to
+(`make ramp-profile` on commit b3481d5) counts 71,929 Newton iterations, 47% of them in time points that fail to
 converge at the loop's events, and the cut of that count to a third is not met; the profile,
 the attempts and why each fell short are in `doc/rosc_characterisation.md`, and the miss stays
 open as `project:ramp_cost`. On clean clones of commit b3481d5, `make test` took 562 s on eight
