@@ -3,7 +3,7 @@ CARGO ?= cargo
 # A Python with KLayout's module, for the rule checks in rules/
 PYTHON_EXE ?= python3
 
-.PHONY: all views refresh analysis bias-study mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile clean
+.PHONY: all views refresh analysis bias-study mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
 
 all: views
 
@@ -35,6 +35,14 @@ mc500: views
 ramp-profile: views
 	doc/study/run_ramp_profile.sh
 
+# Eight copies of the codes deck and of one Monte Carlo sample run at once; not part of make test
+repeatability: views
+	doc/study/run_repeatability.sh
+
+# The tile restarted from 26 states at tt_27 and ss_0; not part of make test
+restart: views
+	doc/study/run_restart.sh "make restart on commit $$(git rev-parse --short HEAD)" > doc/rosc_restart.md
+
 # The results table from the values that the last sign-off run left; RUN names that run.
 RUN ?= the sign-off run of make test on commit $(shell git rev-parse --short HEAD)
 results:
@@ -54,6 +62,9 @@ rules-test:
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/mc_summary
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/results_table
 	python3 -m unittest discover -s tests/cases/ramp_profile
+	python3 -m unittest discover -s tests/cases/repeatability
+	python3 -m unittest discover -s tests/cases/restart_table
+	python3 -m unittest discover -s tests/cases/compare_runs
 
 signoff: views
 	signoff run signoff/prims.toml

@@ -19,11 +19,26 @@ Ven1 en1 0 0
 Vcharge ichg ramp 0
 Vramp ramp 0 0.2
 
+.include $ROOT/views/spice/xhigh_guard_rosc_core.spice
+
 .control
 set num_threads=1
+set watched = ( pbias nbias vth xdut.xrail.vg xdut.xbias.r1t1 xdut.xbias.r1t2 xdut.xbias.r1t3 xdut.xbias.r1t4 xdut.xbias.r1t5 xdut.xbias.e8 xdut.xth.rt1 xdut.xth.rt2 xdut.xth.rt3 xdut.xth.rt4 xdut.xth.rt5 xdut.xth.rt6 xdut.xth.rt7 xdut.xth.rt8 xdut.xth.rt9 )
 * V_th of code 0, kept where the second operating point can read it
 let threshold = 0
 op
+* a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
+let largest_v = 0
+foreach node $watched
+  let node_v = vecmax(abs(v($node)))
+  if node_v > largest_v
+    let largest_v = node_v
+  end
+end
+print largest_v
+if largest_v > 5
+  echo Error: the spurious solution of the xhigh_po resistor model was reached, a bias or string node at $&largest_v V
+end
 let const.threshold = v(vth)
 let bias_current_na = @m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]*1e9
 let threshold_v = v(vth)
@@ -44,12 +59,36 @@ let high = v(vdd)
 alter ven16 dc = $&high
 alter ven2 dc = $&high
 op
+* a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
+let largest_v = 0
+foreach node $watched
+  let node_v = vecmax(abs(v($node)))
+  if node_v > largest_v
+    let largest_v = node_v
+  end
+end
+print largest_v
+if largest_v > 5
+  echo Error: the spurious solution of the xhigh_po resistor model was reached, a bias or string node at $&largest_v V
+end
 let code7_current_na = i(vcharge)*1e9
 let code7_supply_current_na = -i(vdd)*1e9
 let code7_na_per_v = code7_current_na/const.threshold
 print code7_current_na code7_supply_current_na code7_na_per_v
 alter ven dc = 0
 op
+* a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
+let largest_v = 0
+foreach node $watched
+  let node_v = vecmax(abs(v($node)))
+  if node_v > largest_v
+    let largest_v = node_v
+  end
+end
+print largest_v
+if largest_v > 5
+  echo Error: the spurious solution of the xhigh_po resistor model was reached, a bias or string node at $&largest_v V
+end
 let disabled_supply_current_na = -i(vdd)*1e9
 print disabled_supply_current_na
 .endc

@@ -21,8 +21,11 @@ Een1 en1 0 vdd 0 0
 Vcharge ichg ramp 0
 Vramp ramp 0 0.2
 
+.include $ROOT/views/spice/xhigh_guard_core_blocks.spice
+
 .control
 set num_threads=1
+set watched = ( pbias nbias vth xrail.vg xbias.r1t1 xbias.r1t2 xbias.r1t3 xbias.r1t4 xbias.r1t5 xbias.e8 xth.rt1 xth.rt2 xth.rt3 xth.rt4 xth.rt5 xth.rt6 xth.rt7 xth.rt8 xth.rt9 )
 * figures of the operating point, kept where the ac plot can read them
 let supply = 0
 let charge = 0
@@ -33,6 +36,18 @@ foreach code 0 7
     alter @een2[gain] = 1
   end
   op
+  * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
+  let largest_v = 0
+  foreach node $watched
+    let node_v = vecmax(abs(v($node)))
+    if node_v > largest_v
+      let largest_v = node_v
+    end
+  end
+  print largest_v
+  if largest_v > 5
+    echo Error: the spurious solution of the xhigh_po resistor model was reached, a bias or string node at $&largest_v V
+  end
   let const.supply = v(vdd)
   let const.charge = i(vcharge)
   echo code $code

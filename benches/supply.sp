@@ -51,8 +51,11 @@ abits [state2 state1 state0 ended] [bit2 bit1 bit0 done] level
 + v(xdut.xcore.xth.rt1)=0.387 v(xdut.xcore.xth.rt2)=0.344 v(xdut.xcore.xth.rt3)=0.301 v(xdut.xcore.xth.rt4)=0.258 v(xdut.xcore.xth.rt5)=0.215 v(xdut.xcore.xth.rt6)=0.172 v(xdut.xcore.xth.rt7)=0.129 v(xdut.xcore.xth.rt8)=0.086 v(xdut.xcore.xth.rt9)=0.043
 .option method=gear klu
 
+.include $ROOT/views/spice/xhigh_guard_rosc.spice
+
 .control
 set num_threads=1
+set watched = ( xdut.pbias xdut.nbias xdut.vth xdut.xcore.xrail.vg xdut.xcore.xbias.r1t1 xdut.xcore.xbias.r1t2 xdut.xcore.xbias.r1t3 xdut.xcore.xbias.r1t4 xdut.xcore.xbias.r1t5 xdut.xcore.xbias.e8 xdut.xcore.xth.rt1 xdut.xcore.xth.rt2 xdut.xcore.xth.rt3 xdut.xcore.xth.rt4 xdut.xcore.xth.rt5 xdut.xcore.xth.rt6 xdut.xcore.xth.rt7 xdut.xcore.xth.rt8 xdut.xcore.xth.rt9 )
 let nominal_v = @vlevel[dc]
 let half = nominal_v/2
 let ratio = (23.8/15.3)^(1/7)
@@ -60,6 +63,18 @@ let ratio = (23.8/15.3)^(1/7)
 let stop = 4/(2*0.7*15.3) + 3/(2*0.7*15.3*ratio^7)
 stop when v(done) > 0.5
 tran 1m $&stop 0 1m
+* a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
+let largest_v = 0
+foreach node $watched
+  let node_v = vecmax(abs(v($node)))
+  if node_v > largest_v
+    let largest_v = node_v
+  end
+end
+print largest_v
+if largest_v > 5
+  echo Error: the spurious solution of the xhigh_po resistor model was reached, a bias or string node at $&largest_v V
+end
 * each state's rate, where its ramp ran at the supply and code it should have
 let want_supply = vector(6)*0
 let want_supply[0] = 1

@@ -2,7 +2,8 @@
 
 usage: python3 doc/study/mc_summary.py COMMIT FOLDER COUNT COMMAND
 FOLDER holds one run folder per sample, CORNER_sample_N for N from 1 to COUNT, each with the
-run.log in which the bench printed freq0_hz and freq7_hz. COMMAND is the one that made the run.
+run.log in which the bench printed freq0_hz and freq7_hz and the run.sp whose option line gives
+the sample's seed. COMMAND is the one that made the run.
 """
 import math
 import os
@@ -12,6 +13,9 @@ import sys
 FIGURES = [("freq0_hz", "code 0"), ("freq7_hz", "code 7")]
 LIMIT = 0.03
 VALUE = re.compile(r"^(freq[07]_hz)\s*=\s*(\S+)\s*$")
+SEED = re.compile(r"^\.option\b.*\bseed=(\d+)", re.IGNORECASE)
+EXTREMES = 5
+BIN_PCT = 0.5
 
 
 def read_sample(path):
@@ -34,7 +38,16 @@ def read_sample(path):
     missing = [n for n, _ in FIGURES if n not in figures]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
+    figures["seed"] = read_seed(os.path.join(os.path.dirname(path), "run.sp"))
     return figures
+
+
+def read_seed(path):
+    with open(path) as f:
+        seeds = [int(m.group(1)) for m in (SEED.match(line.strip()) for line in f) if m]
+    if len(seeds) != 1:
+        raise ValueError(f"{path}: {len(seeds)} seeds on option lines, not one")
+    return seeds[0]
 
 
 def read_samples(folder, count):
@@ -77,7 +90,34 @@ def summary(commit, command, samples):
             f"| {label} | {len(samples)} | {s['mean']:.4f} | {s['sigma']:.4f} | {s['ratio']:.4f} | {300 * s['ratio']:.2f} | "
             f"{s['worst']} | {s['worst_value']:.4f} | {distance:+.2f} |"
         )
+    for name, label in FIGURES:
+        out += ["", f"## {label.capitalize()}", ""] + extremes(samples, name) + [""] + histogram([x[name] for x in samples])
     return "\n".join(out) + "\n"
+
+
+def extremes(samples, name):
+    """The slowest and the fastest samples, each with its seed; ties keep the lower sample."""
+    mean = sum(x[name] for x in samples) / len(samples)
+    order = sorted(range(len(samples)), key=lambda k: (samples[k][name], k))
+    rows = ["| | sample | seed | rate (Hz) | from the mean (%) |", "|---|---|---|---|---|"]
+    for side, picked in (("slowest", order[:EXTREMES]), ("fastest", order[::-1][:EXTREMES])):
+        for k in picked:
+            rows.append(f"| {side} | {k + 1} | {samples[k]['seed']} | {samples[k][name]:.4f} | {100 * (samples[k][name] / mean - 1):+.2f} |")
+    return rows
+
+
+def histogram(values):
+    """Counts in bins of BIN_PCT of the mean, from the mean outwards, with a bar of one # a sample."""
+    mean = sum(values) / len(values)
+    bins = {}
+    for v in values:
+        k = math.floor(100 * (v / mean - 1) / BIN_PCT)
+        bins[k] = bins.get(k, 0) + 1
+    rows = ["| from the mean (%) | samples | |", "|---|---|---|"]
+    for k in range(min(bins), max(bins) + 1):
+        count = bins.get(k, 0)
+        rows.append(f"| {k * BIN_PCT:+.1f} to {(k + 1) * BIN_PCT:+.1f} | {count} | {'#' * count} |")
+    return rows
 
 
 if __name__ == "__main__":

@@ -30,11 +30,11 @@ kit=$PDK_ROOT/sky130A/libs.tech/combined
     echo ".include $kit/corners/$process/specialized_cells.spice"
     echo ".include $kit/rescap/$rescap.spice"
     echo ".include $kit/rescap/${rescap}__lin.spice"
-    echo ".option seed=1 gmin=1e-15"
+    grep '^\.option seed=' "$source/run.sp"
     echo ".temp $temp"
     echo ".param vdd=${VDD:-1.8}"
     echo ".include cells.spice"
-    tail -n +2 "$deck"
+    tail -n +2 "$deck" | sed "s#\$ROOT#$root#"
 } > "$dir/run.sp"
 cd "$dir"
 ngspice -b run.sp > run.log 2>&1 || { echo "$name: ngspice failed, see $dir/run.log" >&2; exit 1; }

@@ -83,6 +83,15 @@ fn run(opts: &Options) -> Result<(), String> {
         let path = write_schematic(block, &opts.out)?;
         println!("{}: schematic only\n  wrote {}", block.name(), path.display());
     }
+    if opts.cells.is_empty() {
+        for guard in &rosc::guard::GUARDS {
+            let block = blocks.iter().find(|b| b.name() == guard.top).ok_or(format!("no block {}", guard.top))?;
+            let text = rosc::guard::text(guard, &block.spice(guard.top).map_err(|e| e.to_string())?)?;
+            let path = opts.out.join("spice").join(format!("{}.spice", guard.file));
+            std::fs::write(&path, text).map_err(|e| format!("{}: {e}", path.display()))?;
+            println!("{}: clamps for the benches\n  wrote {}", guard.file, path.display());
+        }
+    }
     for view in views.iter().filter(|v| opts.cells.is_empty() || opts.cells.iter().any(|c| c == v.name())) {
         let paths = write_views(view, &opts.out)?;
         let bb = view.layout.bounding_box().unwrap();

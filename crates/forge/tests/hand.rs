@@ -35,6 +35,14 @@ fn run_bench_as(bench: &str, run: &Run, cell: &prims::CellView, dir: &Path) -> V
 
 /// The same on a netlist of one or more subcircuits, named after its first.
 fn run_deck(bench: &str, run: &Run, name: &str, netlist: &str, dir: &Path) -> Vec<(String, f64)> {
+    let (ok, text) = run_deck_text(bench, run, name, netlist, dir);
+    assert!(ok, "ngspice failed:\n{text}");
+    assert!(!text.contains("Error"), "ngspice reported an error:\n{text}");
+    figures_of_text(&text)
+}
+
+/// The same, giving whether ngspice ended well and all it printed.
+fn run_deck_text(bench: &str, run: &Run, name: &str, netlist: &str, dir: &Path) -> (bool, String) {
     std::fs::create_dir_all(dir).unwrap();
     let schematic = dir.join(format!("{name}.spice"));
     std::fs::write(&schematic, netlist).unwrap();
@@ -43,10 +51,10 @@ fn run_deck(bench: &str, run: &Run, name: &str, netlist: &str, dir: &Path) -> Ve
         assert!(body.lines().any(|l| l == *line), "{bench} has no line '{line}'");
         body = body.replace(line, replacement);
     }
-    let body: String = body.lines().skip(1).collect::<Vec<_>>().join("\n");
+    let body: String = body.lines().skip(1).collect::<Vec<_>>().join("\n").replace("$ROOT", root().to_str().unwrap());
     let seed = run.seed.map(|s| format!(" seed={s}")).unwrap_or_default();
     let deck = format!(
-        "* {bench} on the schematic\n.lib {}/sky130A/libs.tech/combined/sky130.lib.spice {}\n.option gmin=1e-15{seed}\n.temp 27\n.param vdd=1.8\n.include {}\n{body}\n",
+        "* {bench} on the schematic\n.lib {}/sky130A/libs.tech/combined/sky130.lib.spice {}\n.option gmin=1e-15 chgtol=1e-16{seed}\n.temp 27\n.param vdd=1.8\n.include {}\n{body}\n",
         pdk_root(),
         run.section,
         schematic.display()
@@ -58,8 +66,10 @@ fn run_deck(bench: &str, run: &Run, name: &str, netlist: &str, dir: &Path) -> Ve
     std::fs::write(dir.join(".spiceinit"), "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n").unwrap();
     let out = Command::new("ngspice").arg("-b").arg(&path).current_dir(dir).env("SPICE_USERINIT_DIR", dir).output().expect("ngspice must be on PATH");
     let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
-    assert!(out.status.success(), "ngspice failed:\n{text}");
-    assert!(!text.contains("Error"), "ngspice reported an error:\n{text}");
+    (out.status.success(), text)
+}
+
+fn figures_of_text(text: &str) -> Vec<(String, f64)> {
     text.lines()
         .filter_map(|l| {
             let (name, value) = l.split_once(" = ")?;
@@ -550,6 +560,39 @@ fn mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis() {
         let hand = a.frequency_with_loop(code, &terms).unwrap();
         assert!((sim / hand - 1.0).abs() < 0.02, "code {code} at {sim} Hz simulated, {hand} Hz by hand");
     }
+    let largest = value(&values, "largest_v")[0];
+    assert!(largest > 1.0 && largest < 1.8, "the watched nodes reach {largest} V");
+}
+
+const GUARD_LINE: &str = ".include $ROOT/views/spice/xhigh_guard_rosc.spice";
+const START: &str = ".ic v(xdut.ramp)=0 v(xdut.xtog.state)=0";
+const PLANTED: &str = ".ic v(xdut.ramp)=0 v(xdut.xtog.state)=0 v(xdut.xcore.xbias.r1t2)=2000";
+const SPURIOUS: &str = "Error: the spurious solution of the xhigh_po resistor model was reached";
+
+#[test]
+fn a_string_started_at_2000_v_without_the_clamps_voids_the_mc_run() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_mc_planted");
+    let changes = [(GUARD_LINE, "* no clamps"), (START, PLANTED)];
+    let (_, text) = run_deck_text("mc.sp", &Run { changes: &changes, ..TYPICAL }, "rosc", &tile_netlist(), &dir);
+    assert!(text.contains(SPURIOUS), "the planted run was not named:\n{text}");
+    let largest = value(&figures_of_text(&text), "largest_v")[0];
+    assert!(largest > 1e3, "the planted string reads only {largest} V");
+}
+
+#[test]
+fn the_clamps_bring_a_string_started_at_2000_v_back_to_its_bias() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_mc_clamped");
+    let changes = [(START, PLANTED)];
+    let (_, text) = run_deck_text("mc.sp", &Run { changes: &changes, ..TYPICAL }, "rosc", &tile_netlist(), &dir);
+    // The check still names the run, for the planted start itself is past its 5 V.
+    assert!(text.contains(SPURIOUS), "the planted start was not named:\n{text}");
+    let values = figures_of_text(&text);
+    let largest = value(&values, "largest_v")[0];
+    assert!(largest < 2000.5, "the clamped string ran away to {largest} V");
+    let LoopHand { a, terms, .. } = loop_hand();
+    let sim = value(&values, "freq0_hz")[0];
+    let hand = a.frequency_with_loop(0, &terms).unwrap();
+    assert!((sim / hand - 1.0).abs() < 0.02, "code 0 at {sim} Hz simulated, {hand} Hz by hand");
 }
 
 #[test]

@@ -158,6 +158,62 @@ pub fn read_ports(text: &str, name: &str) -> Result<Vec<String>, String> {
     Err(format!("no .subckt {name} in the netlist"))
 }
 
+/// The lines of a SPICE text with continuation lines joined.
+fn joined_lines(text: &str) -> Vec<String> {
+    let mut lines: Vec<String> = Vec::new();
+    for raw in text.lines() {
+        let l = raw.trim();
+        if let Some(rest) = l.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.push(' ');
+                last.push_str(rest);
+            }
+            continue;
+        }
+        lines.push(l.to_string());
+    }
+    lines
+}
+
+/// The hierarchical paths, in ngspice's lower-case form, of every instance under `top` whose
+/// model or subcircuit name starts with `model`, each after `prefix`. A missing top cell, an
+/// instance line without a model, or no such instance at all is an error.
+pub fn instance_paths(text: &str, top: &str, model: &str, prefix: &str) -> Result<Vec<String>, String> {
+    let mut cells: Vec<(String, Vec<(String, String)>)> = Vec::new();
+    for l in joined_lines(text) {
+        let words: Vec<&str> = l.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        if first.eq_ignore_ascii_case(".subckt") {
+            let name = words.get(1).ok_or_else(|| format!("'{l}' names no subcircuit"))?;
+            cells.push((name.to_string(), Vec::new()));
+        } else if first.starts_with(['X', 'x']) {
+            let (_, instances) = cells.last_mut().ok_or_else(|| format!("'{l}' stands outside any subcircuit"))?;
+            let cell = words[1..].iter().rev().find(|w| !w.contains('=')).ok_or_else(|| format!("'{l}' names no model"))?;
+            instances.push((first.to_lowercase(), cell.to_string()));
+        }
+    }
+    fn walk(cells: &[(String, Vec<(String, String)>)], cell: &str, model: &str, path: &str, found: &mut Vec<String>, depth: usize) -> Result<(), String> {
+        if depth > 32 {
+            return Err(format!("the hierarchy under {cell} is deeper than 32 levels"));
+        }
+        let (_, instances) = cells.iter().find(|(n, _)| n == cell).ok_or_else(|| format!("no .subckt {cell} in the netlist"))?;
+        for (name, inner) in instances {
+            if inner.starts_with(model) {
+                found.push(format!("{path}{name}"));
+            } else if cells.iter().any(|(n, _)| n == inner) {
+                walk(cells, inner, model, &format!("{path}{name}."), found, depth + 1)?;
+            }
+        }
+        Ok(())
+    }
+    let mut found = Vec::new();
+    walk(&cells, top, model, prefix, &mut found, 0)?;
+    if found.is_empty() {
+        return Err(format!("{top} holds no instance of {model}"));
+    }
+    Ok(found)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -228,5 +284,23 @@ mod tests {
         assert!(read_ports("", "unit").is_err());
         assert!(read_ports("garbage\x00 text", "unit").is_err());
         assert_eq!(read_ports(".subckt unit A\n+ B C\n.ends", "unit").unwrap(), ["A", "B", "C"]);
+    }
+
+    const HIERARCHY: &str = "* two levels\n.subckt top A B\nXS A M string\nXR M B VSS sky130_fd_pr__res_xhigh_po_0p35 l=10\n+ m=1\nXM A A B B sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends top\n.subckt string T0 T1\nXR0 T0 T1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5 m=1\n.ends string\n";
+
+    #[test]
+    fn instance_paths_walk_the_hierarchy_in_order() {
+        let paths = instance_paths(HIERARCHY, "top", "sky130_fd_pr__res_xhigh_po", "xdut.").unwrap();
+        assert_eq!(paths, ["xdut.xs.xr0", "xdut.xr"]);
+        assert_eq!(instance_paths(HIERARCHY, "string", "sky130_fd_pr__res_xhigh_po", "").unwrap(), ["xr0"]);
+    }
+
+    #[test]
+    fn instance_paths_fail_on_a_missing_top_a_garbled_line_or_no_instance() {
+        assert!(instance_paths(HIERARCHY, "nocell", "sky130_fd_pr__res_xhigh_po", "").is_err());
+        assert!(instance_paths(HIERARCHY, "top", "sky130_fd_pr__res_generic_nd", "").is_err());
+        assert!(instance_paths("XR a b sky130_fd_pr__res_xhigh_po_0p35\n", "top", "sky130", "").is_err());
+        assert!(instance_paths(".subckt top A\nXR l=1\n.ends top\n", "top", "sky130", "").is_err());
+        assert!(instance_paths("", "top", "sky130", "").is_err());
     }
 }

@@ -97,30 +97,96 @@ test that runs a deck of its own runs it with the start-up lines of sign-off for
 | `signoff_run_startup_reads_the_first_edge_after_one_ramp_of_code_7` | the first edge later than one ramp of code 7 by hand and earlier than 1.4 ramps, and `out_early_v` below 10% of VDD |
 | `mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis` | both rates within 2% of the hand analysis, on its own deck without mismatch |
 
-## A spurious solution in the threshold resistor
+## The resistor model's spurious solution
 
-In one prototype run of the supply bench at tt_27, `V_th` read -6673 V at the comparator's
-crossing, and the tile stayed in reset from then on while the toggle rang. The kit writes the
-res_xhigh_po body as r (1.1228 - 0.1228 sqrt(1 + (1.304 |V| / L)^2)) with L the body's length in
-um, which turns negative beyond about 940 V across a 135.6 um segment, so the string has an
-equilibrium at hundreds of volts that a wild Newton iteration can land in. Runs of the same
-deck failed at different times, and one stopped at 70 ms ran clean, as ngspice's runs here are
-not always repeatable. The two runs of the
-codes bench at rc_high_27 that read -100% in earlier CI runs (`doc/rosc_loop.md`) may be the
-same failure; that was not examined. A run that lands there reads a code at -100% or misses a
-figure, so it fails its row and is never read as a pass. This is a listed miss: the benches
-cannot keep ngspice out of that solution, and CI can fail on it by chance.
+The kit writes the body of `res_xhigh_po` as a behavioural resistor of value
+r (1.1228 - 0.1228 sqrt(1 + (1.304 |V| E)^2)), where E is about 0.8 / L for the lengths of the
+tile, so the value turns negative at |V| = 6.97 / E: 1,088 V across a 124.31 um segment of R1
+and 1,174 V across a 135.6 um segment of the threshold resistor or the rail's filter. Past that
+pole the body passes a current of about 0.8 mA from its lower end to its higher one, whatever
+the voltage, so it pumps its two nodes apart. With the small capacitance of a tap, the
+equations that ngspice solves at each time step then have a second root past the pole, at any
+step, in which the string runs away. Nothing in silicon comes near it, and ngspice can accept
+it, since its convergence test is relative to the node's own voltage.
+
+Sample 247 of `make mc500` on commit 2e25e51 reached it. Its deck, as sign-off runs it with its
+start-up file, was run again with the probe of `doc/study/ramp_profile.py` on this change. At
+53.5088 ms the ramp is about to pass V_th. The next attempt, a step of 3.3 us across the
+crossing, took 50 Newton iterations and settled with R1's inner taps at hundreds of kilovolts.
+The truncation test rejected it twice, but each retry starts from the solution it rejected, and
+the third, 1.1 us long, was accepted: R1's taps at -557 V, +5.6e5 V and -2.8e5 V, E8 at
+-2.4e5 V, `PBIAS` at -0.19 V, `NBIAS` at 1.73 V and V_th at 0.60 V. Sample 422 reached it too.
+Sample 429 did not: it lost its run to another failure, described in the next part.
+
+Whether the comparator's event or `PBIAS`'s coupling to it threw that step could not be found by
+changing one of them. 1 fF added on E8 moved the attempts from the first firing on (its attempt
+at 20.30 ms took 85 iterations rather than 101), and the solver changed from KLU to Sparse let
+sample 247 run while sample 422 then read 3.4 kHz. Every such change gives another run, so a
+single run that passes shows nothing. What every
+run shares is the root itself, so the benches remove it.
+
+### The clamps and the check
+
+`forge` writes `views/spice/xhigh_guard_rosc.spice` and two like it, one for each way a bench
+instances the blocks. Each holds a behavioural clamp across every xhigh_po body of the tile,
+named by the kit's inner nodes `x0.t1` and `x0.t2` of the segment, that passes 1 A per volt
+beyond 20 V and nothing below it. The bodies of the tile carry at most tens of millivolts, so
+the clamps pass no current in any run that stays out of the solution, and with them no body can
+reach its pole. The loop benches, the psrr bench and the bias bench include them. They are
+bench elements, never part of a block.
+
+Every one of these benches also prints `largest_v`, the largest magnitude that `PBIAS`,
+`NBIAS`, V_th, the rail's filter node and every inner tap of both strings reach in each of its
+analyses, and fails its run with the message "the spurious solution of the xhigh_po resistor
+model was reached" where that passes 5 V. The cargo tests in `crates/forge/tests/hand.rs` hold
+the check and the clamps:
+
+| test | what it runs | holds |
+|---|---|---|
+| `a_string_started_at_2000_v_without_the_clamps_voids_the_mc_run` | the mc bench without the clamps, with R1's second tap started at 2000 V by `.ic` | the message is printed and `largest_v` passes 1 kV (1.3e11 V) |
+| `the_clamps_bring_a_string_started_at_2000_v_back_to_its_bias` | the same start with the clamps | no node passes the planted 2000 V, and code 0 runs within 2% of the hand analysis |
+| `mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis` | the mc bench as it stands | no message, and `largest_v` between 1 and 1.8 V |
+
+### A false edge of OUT from the toggle's Schmitt trigger
+
+Sample 429 lost its run at its first firing, at 21.098 ms: `OUT` rose, fell and rose again
+within 160 ns, so the bench read three edges where the tile made one. One accepted step of 124 ns
+held the whole reset: the comparator firing, the timer, `GATE`, `SETB` and the toggle's state
+node rising to 0.656 V. In it ngspice settled the Schmitt trigger that reads the state half
+switched, its output at 0.49 V, though the state was still below the trigger's threshold, and
+the steps after it pulled that output back high before the state crossed for real. No
+continuous path does that, so it is a wrong root of the time step, as the string's was. The
+step control let it through because it ignores any charge below `chgtol`, 1e-14 C by default,
+while the logic nodes of the reset hold a few femtofarads and swing 2 to 9e-15 C. `[spice]
+options` now sets `chgtol=1e-16`, so the control sees them. With it the three lost samples
+oscillate, with or without the clamps for sample 247. A run of the 500 decks of the mc bench with the clamps and without
+the new `chgtol` (sign-off's deck of sample 1 with only its seed changed, run by ngspice with
+sign-off's start-up file) lost sample 429 alone.
+
+### Before and after
+
+BEFORE_AFTER
+
+The figures move by more than the 0.1% that the change was to keep to. The clamps alone pass no
+current in these runs and change only the order in which ngspice's solver meets its entries,
+yet they move codes 4 to 7 at tt_27 by up to 0.15 points, and `chgtol` swept over 1e-15,
+1e-16 and 1e-17 moves the codes at tt_27 by up to 0.35 points and code 0's comparator delay from
+208 to 216 us. So the loop benches resolve a rate to about 0.2 points, set by the time steps at
+the events, and any change to a deck moves a figure by that much. This is a listed miss: the
+0.1% is not met by the clamps or by `chgtol`, and cannot be by any change of a deck until the
+events are resolved more finely.
+
+## Repeatable runs
+
+REPEAT
+
+## Restarts from any state
+
+RESTART
 
 ## Five hundred samples
 
-`make mc500` ran on commit 2e25e51 (`signoff sim signoff/rosc.toml mc --corner tt_27 --samples
-500`, all eight cores). In samples 247, 422 and 429 the bench read -1 Hz for a code: in sample
-247 the loop stopped after its first reset and ran no second ramp. Sign-off then gave no figure
-for the 500, and `doc/study/mc_summary.py` refuses a run with a missing sample, so there is no
-report yet. Whether these samples meet the spurious solution above or a mismatch that stops the
-loop was not examined. It is a listed miss and stays open in `signoff/pending`
-(`project:mc500`); a loop that can stop for 0.6% of parts would matter far more than the rate's
-spread.
+MC500
 
 ## Cost of a ramp
 
