@@ -4,8 +4,8 @@ Design review of the oscillator
 The design of the oscillator went through a review in three parts: ordinary operation; limits,
 errors and mode changes; and the budgets. A second round, on the lower threshold of 0.4 V, added
 findings 9 to 13, and a later look at repeatable runs finding 16. This table keeps findings 1 to
-13 and the part of finding 16 on the cost of a run, the fix the design now carries, and the test
-or run that covers each. A covering test that belongs to a later part of the work is
+13 and finding 16 in two rows, one on the cost of a run and one on runs lost to the resistor
+model, the fix the design now carries, and the test or run that covers each. A covering test that belongs to a later part of the work is
 named and marked as not yet run.
 
 .. list-table::
@@ -258,3 +258,35 @@ named and marked as not yet run.
        changes gained nothing or broke the bench's count of ``OUT``'s edges. It stays open as
        ``project:ramp_cost``. The hand checks that run decks of their own run them with the same
        start-up lines.
+   * - 16
+     - Three of 500 Monte Carlo samples (247, 422 and 429 of ``make mc500`` on commit 2e25e51)
+       gave no clean pair of ramps, and run as sign-off runs them they stop every time. In
+       sample 247 R1's taps jump to -557 V, -2.8e5 V and +5.7e5 V in one step just before the
+       comparator fires, ``PBIAS`` to -0.19 V and V_th to 1.78 V: the spurious solution of the
+       kit's xhigh_po body, whose value turns negative past about 1,100 V across a segment.
+     - high
+     - The loop, psrr and bias benches include clamps that ``forge`` writes across every
+       xhigh_po body, which pass nothing below 20 V, and each prints ``largest_v`` and fails a run
+       that passes 5 V with a message naming the solution. Sample 429 was another failure: a
+       step that held the whole reset settled the toggle's Schmitt trigger half switched, and
+       ``OUT`` made two false edges. The step control ignored the charge of the reset's logic
+       nodes, so ``[spice] options`` sets ``chgtol=1e-16``. Every cost or repeatability study
+       runs with sign-off's start-up file, and the loop is started from every state it could
+       hold.
+     - The cargo tests ``a_string_started_at_2000_v_without_the_clamps_voids_the_mc_run``,
+       ``the_clamps_bring_a_string_started_at_2000_v_back_to_its_bias`` and
+       ``mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis``; the three samples
+       run again; ``make mc500``; ``make repeatability``; ``make restart``.
+     - The three cargo tests run in CI: without the clamps the planted string reaches 1.3e11 V
+       and the run is named, with them it comes back and code 0 runs within 2% of the hand
+       analysis. Samples 247, 422 and 429 oscillate as sign-off runs them, and ``make mc500`` on
+       commit c4655fe ran all 500 samples (sigma/mean 0.0169 and 0.0161, ``doc/mc500.md``).
+       ``make repeatability`` on the same commit gave the same figures to every printed digit
+       in eight copies of the codes deck and of one sample run at once. ``make restart``
+       (``doc/rosc_restart.md``) recovers from all 26 starts within 0.513 periods at tt_27 and
+       ss_0, but at ss_0 a 3 us low pulse on ``EN`` gives a 138 us pulse of ``OUT`` and a 1 ms
+       one an early first edge, while the bias core comes back; that stays open as
+       ``project:restart_after_en``. The clamps and ``chgtol`` moved the loop benches' figures
+       by up to 0.33 points of rate and 5.2% of supply current against commit 6b068d5, past the
+       0.1% asked, which is about the benches' own resolution
+       (``doc/rosc_characterisation.md``, ``project:run_resolution``).

@@ -198,6 +198,20 @@ the attempts and why each fell short are in `doc/rosc_characterisation.md`, and 
 open as `project:ramp_cost`. On clean clones of commit b3481d5, `make test` took 562 s on eight
 cores and 1580 s held to two.
 
+The kit's xhigh_po body has a spurious solution past about 1,100 V across a segment, which lost
+Monte Carlo samples 247 and 422, and a step that held a whole reset settled the toggle's Schmitt
+trigger half switched in sample 429. The loop, psrr and bias benches now include clamps across
+every xhigh_po body, which pass nothing below 20 V, and fail a run whose bias or string nodes
+pass 5 V with a message naming the solution. Every simulation of `signoff/rosc.toml` runs with
+`chgtol=1e-16`, so the time-step control sees the reset's logic nodes. With them `make mc500`
+on commit c4655fe ran all 500 samples (`doc/mc500.md`), eight copies of a deck run at once give
+the same figures, and the tile recovers from 26 starting states (`doc/rosc_restart.md`), though
+at ss_0 a short low pulse on `EN` gives a pulse of `OUT` (`project:restart_after_en`). These
+changes moved the loop benches' figures by up to 0.33 points of rate and 5.2% of supply
+current, about the benches' own resolution (`doc/rosc_characterisation.md`,
+`project:run_resolution`). The codes run at tt_27 now takes 96,468 Newton iterations
+(`make ramp-profile` on commit c4655fe).
+
 ## Commands
 
 | command | what it does |
@@ -206,7 +220,10 @@ cores and 1580 s held to two.
 | `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml` and `signoff run signoff/rosc.toml`, then the hand checks that read sign-off's runs (`make hand-signoff`) |
 
 `make ramp-profile` runs the codes bench at tt_27 as sign-off runs it and prints its Newton
-iterations by event of a ramp (`doc/rosc_characterisation.md`); it is not part of `make test`.
+iterations by event of a ramp (`doc/rosc_characterisation.md`). `make repeatability` starts eight
+copies each of the tt_27 codes deck and of one Monte Carlo sample at once and compares their
+figures, and `make restart` starts the tile from 26 states at tt_27 and ss_0 and writes
+`doc/rosc_restart.md`. None of the three is part of `make test`.
 `make mc500` runs the mc bench with 500 samples at tt_27 and writes its summary to
 `doc/mc500.md`, and `make results` writes `doc/results.md` from the values that the last
 sign-off run left in `build/`; neither is part of `make test`.
@@ -246,7 +263,7 @@ the writer in `crates/layout/src/lef.rs` mends that line.
 | `benches` | ngspice decks for the specification rows, fed from `{vdd}` |
 | `signoff` | the sign-off configurations of the library and of the oscillator, the locked limits files and the pending list |
 | `rules` | the project's own layout rule checks in KLayout Python: the guard-ring check |
-| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases, the tests of the bias, Monte Carlo and results tables and of the ramp profile, and the run logs that the reader of sign-off's runs is tested on |
+| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases, the tests of the bias, Monte Carlo, results and restart tables, of the ramp profile, of the repeatability study and of the before-and-after comparison, and the run logs that the reader of sign-off's runs is tested on |
 | `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
-| `views` | the committed LEF and SPICE views, written by `forge`; the oscillator's blocks have SPICE only |
+| `views` | the committed LEF and SPICE views, written by `forge`; the oscillator's blocks have SPICE only, and the three `xhigh_guard_*` files hold the clamps that the benches include |
 | `doc` | the design review table, and design notes on each cell with the small study decks behind them |

@@ -165,28 +165,92 @@ sign-off's start-up file) lost sample 429 alone.
 
 ### Before and after
 
-BEFORE_AFTER
+Each column below is a set of `signoff sim signoff/rosc.toml` runs of the codes, supply and
+power benches at tt_27, ss_0 and fs_60 and of the mc bench with 30 samples at tt_27: before, on
+commit 6b068d5; with the clamps alone, on this change's benches with `chgtol` at its default;
+and with both, on commit c4655fe. `doc/study/compare_runs.py` pairs the figures run by run. A
+change of a figure named `*_pct`, a percentage of a rate, is given in points.
+
+| bench | runs | clamps alone | clamps and `chgtol=1e-16` |
+|---|---|---|---|
+| codes, `error_pct` and `step_pct` | tt_27, ss_0, fs_60 | 0.151, 0.148 and 0.037 points at the most | 0.229, 0.254 and 0.157 points at the most |
+| codes, `delay_us` and `ramp_left_mv` of each reset | the same | up to 28% | up to 75% (`delay_us` of one code at ss_0) |
+| supply, `shift_pct` and `rate_hz` | the same | 0.292 points and 0.351% at the most (ss_0) | 0.329 points and 0.400% at the most (ss_0) |
+| power, `idd_na` | the same at 1.8 and 1.98 V | +1.08% at the most (fs_60, 1.98 V) | -5.18% (ss_0, 1.98 V) to +0.99% |
+| mc, each sample's rates | 30 samples | 0.36% at the most | 0.36% at the most |
+| mc, sigma/mean at codes 0 and 7 | 30 samples | 0.01954 and 0.01842 before, 0.01946 and 0.01832 | 0.01934 and 0.01799 |
 
 The figures move by more than the 0.1% that the change was to keep to. The clamps alone pass no
-current in these runs and change only the order in which ngspice's solver meets its entries,
-yet they move codes 4 to 7 at tt_27 by up to 0.15 points, and `chgtol` swept over 1e-15,
-1e-16 and 1e-17 moves the codes at tt_27 by up to 0.35 points and code 0's comparator delay from
-208 to 216 us. So the loop benches resolve a rate to about 0.2 points, set by the time steps at
-the events, and any change to a deck moves a figure by that much. This is a listed miss: the
-0.1% is not met by the clamps or by `chgtol`, and cannot be by any change of a deck until the
-events are resolved more finely.
+current in these runs, so they act only through the solver's rounding, yet they move codes 2 to
+7 at tt_27 by up to 0.15 points. Runs of the tt_27 codes deck with `chgtol` at 1e-15, 1e-16 and
+1e-17 (with the clamps) move its codes by up to 0.35 points from one another, and the power
+deck at tt_27 and 1.8 V reads 127.6, 123.8, 125.1 and 127.0 nA for `chgtol` at its default and
+at 1e-16, 1e-17 and 1e-18. The figures do not settle as the control tightens. So the loop
+benches resolve a rate to about 0.3 points, the supply current to a few percent and the
+comparator's delay to tens of percent, set by the steps at the events, and any change to a deck
+moves a figure by that much. This is a listed miss: the 0.1% is not met by the clamps or by
+`chgtol`, and no change of a deck can meet it until the events are resolved more finely.
 
 ## Repeatable runs
 
-REPEAT
+`make repeatability` (`doc/study/run_repeatability.sh`) writes the tt_27 codes deck and the
+deck of Monte Carlo sample 1 with `signoff sim`, copies each eight times into folders of their
+own, starts the eight copies of a deck at once under sign-off's start-up file, and compares
+every figure they print, as printed. `doc/study/repeatability.py` fails on a missing deck, a
+garbled figure or a run without figures, and its cases are in `tests/cases/repeatability`.
+
+| deck | copies | figures each | agree to every printed digit |
+|---|---|---|---|
+| codes at tt_27 | 8 | 152 | yes |
+| mc, sample 1 | 8 | 8 | yes |
+
+That is the run of `make repeatability` on commit c4655fe, which took 5 minutes on eight cores.
+A run's figures thus depend on its deck alone, which is why a change of a deck that should be
+neutral, such as the clamps, shows as a change of its figures rather than as noise between
+runs.
 
 ## Restarts from any state
 
-RESTART
+`make restart` runs `doc/study/restart.sp` through `signoff sim doc/study/restart.toml`, a
+configuration that adds the deck to `signoff/rosc.toml` as a bench of its own, so each run has
+sign-off's models, options and start-up file. The tile runs at code 0 from 26 starting states
+at tt_27 and ss_0. Starts 1 to 24 are set by `.ic` at the operating point: the ramp at 0 V, at
+0.43 V (V_th at tt_27) or at 1.0 V, the toggle's state node low or high, the timer's node full
+or empty, and the comparator's output low or high, every combination. Starts 25 and 26 take
+`EN` low in the first ramp, for 1 ms from 20 ms or for 3 us from 10 ms. The deck prints the
+first two full-swing edges of `OUT` (from below 10% of VDD to above 90%, or back) after the
+start or after `EN` returns, in periods of code 0. `doc/study/restart_table.py` writes
+`doc/rosc_restart.md`, which marks a start that gives no such edge within two periods, and fails
+on a missing run or figure.
+
+On commit c4655fe every start recovers: the first edge comes within 0.513 periods at both
+corners, and but for start 26 at ss_0 the second comes half a period after it. A start that leaves the loop in a reset or past
+V_th gives its first edge at once. Two restarts at ss_0 show what the table's criterion does
+not catch, and they are listed misses of the design:
+
+- After `EN` is low for 3 us (start 26), `OUT` rises 5.5 ms after `EN` returns and falls again
+  138 us later, then runs normally. With its nodes written out, that run shows `PBIAS` settling
+  5.5 ms after `EN` returns, from VDD, and V_th, which fell to 0 V meanwhile, coming back after
+  it. The comparator fires with the ramp at 10.9 mV and V_th at 2.3 mV, and as V_th creeps up
+  through its hysteresis the reset lasts 164 us, longer than the toggle's 100 us delay to
+  `NEXT`, so the toggle is written twice. A stimulator that counts edges of `OUT` would count
+  two pulses.
+- After `EN` is low for 1 ms (start 25) the first edge comes 5.5 ms after `EN` returns, one
+  sixth of a ramp, for the same reason.
+
+At tt_27 neither happens, and the start-up bench, which starts from every node at 0 V, gives
+its first edge after a full ramp at every corner. A fix needs the loop held in reset until
+V_th has come back, or the toggle written once a reset however long; it is not made here
+(`project:restart_after_en`).
 
 ## Five hundred samples
 
-MC500
+`make mc500` on commit c4655fe ran all 500 samples at tt_27 in 36 minutes on eight cores (281
+CPU-minutes), and `doc/study/mc_summary.py` wrote `doc/mc500.md`: sigma/mean of 0.0169 at code 0
+and 0.0161 at code 7, against the row's 0.03, with the five slowest and fastest samples, their
+seeds and a histogram of each rate. Samples 247, 422 and 429 oscillate in it, at 15.287, 15.038
+and 15.202 Hz for code 0, and no sample's watched nodes pass 1.38 V. The summary now also reads
+each sample's seed from its deck, and fails where a deck holds no seed or two.
 
 ## Cost of a ramp
 

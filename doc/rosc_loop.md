@@ -77,7 +77,10 @@ on 1.7 pF and a Schmitt trigger, so it changes about 100 us after a write, long 
 reset that wrote it has ended.
 
 The codes bench runs with Gear integration and KLU, which the prototype runs found needed to
-keep the hysteresis from ringing with trapezoidal steps.
+keep the hysteresis from ringing with trapezoidal steps. Every bench of the tile runs with
+`chgtol=1e-16` from the sign-off configuration, so that the step control sees the reset's logic
+nodes, and includes clamps across the bodies of the xhigh_po resistors, which keep ngspice out of
+the kit model's spurious solution; `doc/rosc_characterisation.md` gives the runs behind both.
 
 ## The codes bench
 
