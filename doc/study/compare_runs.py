@@ -10,10 +10,10 @@ Usage: compare_runs.py BEFORE AFTER
 """
 
 import os
-import re
 import sys
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+import run_log
+
 # figures that only steer the bench, and the check's own figure
 SKIPPED = {"largest_v"}
 
@@ -24,19 +24,9 @@ class CompareError(Exception):
 
 def figures(path):
     try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        raise CompareError(f"{path}: {e.strerror}")
-    found = []
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) in SKIPPED:
-            continue
-        try:
-            found.append((match.group(1), float(match.group(2))))
-        except ValueError:
-            raise CompareError(f"{path}: '{line.strip()}' gives no number")
+        found = [(n, float(v)) for n, v in run_log.figure_lines(run_log.read(path), path) if n not in SKIPPED]
+    except run_log.LogError as e:
+        raise CompareError(str(e))
     if not found:
         raise CompareError(f"{path}: no figure")
     return found

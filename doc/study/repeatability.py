@@ -9,12 +9,11 @@ Usage: repeatability.py SPICEINIT COPIES WORK RUN_DIR...
 """
 
 import os
-import re
 import shutil
 import subprocess
 import sys
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+import run_log
 
 
 class RepeatError(Exception):
@@ -23,17 +22,10 @@ class RepeatError(Exception):
 
 def figures(log):
     """(name, value as printed) of every figure line of a log, in order."""
-    found = []
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            float(value)
-        except ValueError:
-            raise RepeatError(f"'{line.strip()}' gives {name} no number")
-        found.append((name, value))
+    try:
+        found = run_log.figure_lines(log, "a run")
+    except run_log.LogError as e:
+        raise RepeatError(str(e))
     if not found:
         raise RepeatError("a run printed no figure")
     return found

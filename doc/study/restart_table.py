@@ -8,12 +8,12 @@ Usage: restart_table.py RUN_NAME SPEC_DIR CORNER...
 """
 
 import os
-import re
 import sys
+
+import run_log
 
 STARTS = 26
 LIMIT = 2.0
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class TableError(Exception):
@@ -35,19 +35,9 @@ def describe(start):
 
 def read_figures(path):
     try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        raise TableError(f"{path}: {e.strerror}")
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            name, value = match.groups()
-            try:
-                found[name] = float(value)
-            except ValueError:
-                raise TableError(f"{path}: '{line.strip()}' gives {name} no number")
+        found = {n: float(v) for n, v in run_log.figure_lines(run_log.read(path), path)}
+    except run_log.LogError as e:
+        raise TableError(str(e))
     for name in ("first_edge_periods", "second_edge_periods"):
         if name not in found:
             raise TableError(f"{path}: no {name}")

@@ -36,7 +36,9 @@ kit=$PDK_ROOT/sky130A/libs.tech/combined
     echo ".include cells.spice"
     tail -n +2 "$deck" | sed "s#\$ROOT#$root#"
 } > "$dir/run.sp"
+cp "$root/build/signoff/rosc.sim.codes/spice/.spiceinit" "$dir/"
 cd "$dir"
-ngspice -b run.sp > run.log 2>&1 || { echo "$name: ngspice failed, see $dir/run.log" >&2; exit 1; }
+# sign-off's start-up lines, whose compatibility mode changes the figures
+SPICE_USERINIT_DIR="$dir" ngspice -b run.sp > run.log 2>&1 || { echo "$name: ngspice failed, see $dir/run.log" >&2; exit 1; }
 figure() { grep "^$1 = " run.log | awk '{printf "%.2f ", $3}'; }
 echo "$name: error_pct $(figure error_pct)| step_pct $(figure step_pct)| ramp_left_mv $(figure ramp_left_mv)| reset_us $(figure reset_us)| timer_us $(figure timer_us)| delay_us $(figure delay_us)| tail_headroom_v $(figure tail_headroom_v)"

@@ -58,22 +58,24 @@ CI run of commit 2e25e51 held to two cores).
 
 ## Results
 
-The rows of these benches in the clean-clone CI run of commit 2e25e51 held to two cores, on the
-schematic. `doc/results.md` has every corner.
+The rows of these benches in the clean-clone CI run of commit a599a35, on the schematic.
+`doc/results.md` has every corner.
 
 | row | limit | worst figure | where | margin |
 |---|---|---|---|---|
-| `supply_shift` | at most 3% | 0.41% | ff_0 | 2.59% |
-| `supply_current` | at most 500 nA | 164.1 nA | ff_60, 1.98 V | 336 nA |
-| `mismatch_code0` | sigma/mean at most 0.03 | 0.0195 | 30 samples at tt_27 | 0.0105 |
-| `mismatch_code7` | sigma/mean at most 0.03 | 0.0184 | 30 samples at tt_27 | 0.0116 |
+| `supply_shift` | at most 3% | 0.40% | ss_0 | 2.60% |
+| `supply_current` | at most 500 nA | 160.3 nA | ff_60, 1.98 V | 340 nA |
+| `mismatch_code0` | sigma/mean at most 0.03 | 0.0193 | 30 samples at tt_27 | 0.0107 |
+| `mismatch_code7` | sigma/mean at most 0.03 | 0.0180 | 30 samples at tt_27 | 0.0120 |
 | `startup` (stretch) | at most 1.5 periods | 0.77 periods | rc_high_27 | 0.73 periods |
 
-From 1.8 to 1.98 V the running current rises by 0.3% at tt_27 but by up to 22.1% (fs_0) over the
-bound corners. Why it moves so unevenly was not examined. The timer and the toggle's delay put
-slow edges on their Schmitt triggers and on the standard cells after them, which conduct while
-those edges pass, and the share of that current in a period may depend on the time steps around
-the events. The largest figure, 164 nA, is 33% of the row's 500 nA.
+From 1.8 to 1.98 V the running current rises by 4.3% at tt_27 but by 2.8% (fs_0) to 21.2% (sf_0)
+over the bound corners in that run. The timer and the toggle's delay put slow edges on their
+Schmitt triggers and on the standard cells after them, which conduct while those edges pass,
+and the share of that current in a period depends on the time steps around the events: the
+power deck at tt_27 and 1.8 V reads 123.8 to 127.6 nA as `chgtol` goes from 1e-16 to 1e-18 and
+its default (part "Before and after" below). So a change of a few percent in `idd_na` is within
+the bench's resolution. The largest figure, 160 nA, is 32% of the row's 500 nA.
 
 ## Hand checks
 
