@@ -26,7 +26,7 @@ bias-study: views
 	signoff sim signoff/rosc.toml bias --at vdd=1.98 > build/bias_1.98.log
 	python3 doc/study/bias_table.py $$(git rev-parse --short HEAD) build/bias_1.62.log build/bias_1.80.log build/bias_1.98.log > doc/rosc_core_bias.md
 
-# 500 Monte Carlo samples of the mc bench at tt_27, about 500 CPU-minutes; not part of make test
+# 500 Monte Carlo samples of the mc bench at tt_27, about 280 CPU-minutes; not part of make test
 mc500: views
 	signoff sim signoff/rosc.toml mc --corner tt_27 --samples 500 > build/mc500.log
 	python3 doc/study/mc_summary.py $$(git rev-parse --short HEAD) build/signoff/rosc.sim.mc/spec/mc 500 "make mc500" > doc/mc500.md

@@ -129,7 +129,9 @@ named and marked as not yet run.
        (``doc/rosc_characterisation.md``). On a clean clone of commit 2e25e51, ``make test``
        took 3383 s held to two cores with the rest of the machine idle. The hand checks of the
        loop's benches now read sign-off's runs, and on a clean clone of commit b3481d5
-       ``make test`` took 1580 s held to two cores and 562 s on eight.
+       ``make test`` took 1580 s held to two cores and 562 s on eight. With ``chgtol=1e-16``
+       (finding 16) it took 2015 s held to two cores on a clean clone of commit d7ccaae and
+       831 s on eight on one of commit a599a35.
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the

@@ -210,7 +210,8 @@ at ss_0 a short low pulse on `EN` gives a pulse of `OUT` (`project:restart_after
 changes moved the loop benches' figures by up to 0.33 points of rate and 5.2% of supply
 current, about the benches' own resolution (`doc/rosc_characterisation.md`,
 `project:run_resolution`). The codes run at tt_27 now takes 96,468 Newton iterations
-(`make ramp-profile` on commit c4655fe).
+(`make ramp-profile` on commit c4655fe), and on clean clones `make test` took 831 s on eight
+cores (commit a599a35) and 2015 s held to two (commit d7ccaae).
 
 ## Commands
 

@@ -111,13 +111,17 @@ equations that ngspice solves at each time step then have a second root past the
 step, in which the string runs away. Nothing in silicon comes near it, and ngspice can accept
 it, since its convergence test is relative to the node's own voltage.
 
-Sample 247 of `make mc500` on commit 2e25e51 reached it. Its deck, as sign-off runs it with its
-start-up file, was run again with the probe of `doc/study/ramp_profile.py` on this change. At
+Sample 247 of `make mc500` on commit 2e25e51 reached it. The deck of sample 1 that `signoff sim`
+wrote on commit 6b068d5, with its seed set to 247, was run by ngspice with sign-off's start-up
+file, once writing every node out and once through the probe of `doc/study/ramp_profile.py`,
+which gives every attempt and its iterations; both runs took the same 7,966 iterations. At
 53.5088 ms the ramp is about to pass V_th. The next attempt, a step of 3.3 us across the
 crossing, took 50 Newton iterations and settled with R1's inner taps at hundreds of kilovolts.
 The truncation test rejected it twice, but each retry starts from the solution it rejected, and
 the third, 1.1 us long, was accepted: R1's taps at -557 V, +5.6e5 V and -2.8e5 V, E8 at
--2.4e5 V, `PBIAS` at -0.19 V, `NBIAS` at 1.73 V and V_th at 0.60 V. Sample 422 reached it too.
+-2.4e5 V, `PBIAS` at -0.19 V, `NBIAS` at 1.73 V and V_th at 0.60 V. Sample 422, run the same
+way, reached it in the threshold resistor, whose fifth tap stood at 7.2e9 V by the end of the
+run and gave no edge of `OUT`.
 Sample 429 did not: it lost its run to another failure, described in the next part.
 
 Whether the comparator's event or `PBIAS`'s coupling to it threw that step could not be found by
@@ -440,8 +444,24 @@ core, so on two cores a bench takes about half its CPU time of the wall.
 | `psrr` | 13 | | 18 s | 0.3% |
 | faults on `code_error_tt` and `psrr` | 3 | 34 | | 3% (103 s of wall) |
 
-A ramp with its reset costs about 4.8 s of CPU on the schematic. The extracted tile has not been
-run. Its parasitics add nodes and capacitance to every event; if a ramp then costs twice as
+The clamps, the check and `chgtol=1e-16` raised the cost of the codes run at tt_27 from 71,929
+to 96,468 Newton iterations (`make ramp-profile` on commit c4655fe). Clean clones of the
+following commits ran `.ci/run` with an empty HOME:
+
+| part of `make test` | 8 cores, a599a35 | 2 cores, d7ccaae |
+|---|---|---|
+| hand tests with decks of their own (`cargo test`) | 79 s | 286 s |
+| the oscillator's rows (`spec` of `signoff/rosc.toml`) | 537 s | 1431 s |
+| its faults | 140 s | 140 s |
+| hand checks that read sign-off's runs (`make hand-signoff`) | 7 s | 6 s |
+| `make test` | 831 s | 2015 s |
+
+Commit d7ccaae differs from a599a35 only in study scripts and documents, so both ran the same
+decks. Held to two cores, `make test` now takes 34 minutes, past the 30 minutes aimed at for
+the schematic and within CI's 60.
+
+A ramp with its reset costs about 4.8 s of CPU on the schematic, measured before `chgtol` was
+set. The extracted tile has not been run. Its parasitics add nodes and capacitance to every event; if a ramp then costs twice as
 much, the rows and faults would take about 2,400 s on two cores of this machine and `make test`
 about 2,800 s, within the 60 minutes but not within 30. That estimate is no measurement; the cost of
 a ramp on the extracted tile is to be measured on the tile's first skeleton with
