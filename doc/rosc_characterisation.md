@@ -73,8 +73,8 @@ From 1.8 to 1.98 V the running current rises by 4.3% at tt_27 but by 2.8% (fs_0)
 over the bound corners in that run. The timer and the toggle's delay put slow edges on their
 Schmitt triggers and on the standard cells after them, which conduct while those edges pass,
 and the share of that current in a period depends on the time steps around the events: the
-power deck at tt_27 and 1.8 V reads 123.8 to 127.6 nA as `chgtol` goes from 1e-16 to 1e-18 and
-its default (part "Before and after" below). So a change of a few percent in `idd_na` is within
+power deck at tt_27 and 1.8 V reads 123.8 to 127.6 nA as `chgtol` goes from its default to
+1e-18 (part "Before and after" below, which names the runs). So a change of a few percent in `idd_na` is within
 the bench's resolution. The largest figure, 160 nA, is 32% of the row's 500 nA.
 
 ## Hand checks
@@ -188,10 +188,12 @@ change of a figure named `*_pct`, a percentage of a rate, is given in points.
 
 The figures move by more than the 0.1% that the change was to keep to. The clamps alone pass no
 current in these runs, so they act only through the solver's rounding, yet they move codes 2 to
-7 at tt_27 by up to 0.15 points. Runs of the tt_27 codes deck with `chgtol` at 1e-15, 1e-16 and
-1e-17 (with the clamps) move its codes by up to 0.35 points from one another, and the power
-deck at tt_27 and 1.8 V reads 127.6, 123.8, 125.1 and 127.0 nA for `chgtol` at its default and
-at 1e-16, 1e-17 and 1e-18. The figures do not settle as the control tightens. So the loop
+7 at tt_27 by up to 0.15 points. The tt_27 codes deck that `signoff sim` wrote
+with the clamps and without `chgtol`, run by ngspice with sign-off's start-up file and `chgtol`
+set in it to 1e-15, 1e-16 and 1e-17, moves its codes by up to 0.35 points from one run to
+another. The power deck at tt_27 and 1.8 V reads 127.6 nA in the run with the clamps alone, and
+123.8, 125.1 and 127.0 nA with `chgtol` at 1e-16 (the run on commit c4655fe) and at 1e-17 and
+1e-18 (that run's deck with `chgtol` set by hand). The figures do not settle as the control tightens. So the loop
 benches resolve a rate to about 0.3 points, the supply current to a few percent and the
 comparator's delay to tens of percent, set by the steps at the events, and any change to a deck
 moves a figure by that much. This is a listed miss: the 0.1% is not met by the clamps or by
