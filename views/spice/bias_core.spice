@@ -1,4 +1,4 @@
-* bias_core, written by forge from its description, with the subcircuits it instances; rebuilt by make views
+* bias_core, written by forge from the same description as its GDS and LEF, with the subcircuits it instances; rebuilt by make views
 .subckt bias_core VDD VSS EN PBIAS NBIAS
 XN1 NGATE NGATE E1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2
 XN2 PBIAS NGATE R1TOP VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2

@@ -1,4 +1,4 @@
-* threshold, written by forge from its description, with the subcircuits it instances; rebuilt by make views
+* threshold, written by forge from the same description as its GDS and LEF, with the subcircuits it instances; rebuilt by make views
 .subckt threshold VDD VSS NBIAS VTH IDIV
 XNS PGATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2
 XPDA PD1 PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 m=2 mult=2

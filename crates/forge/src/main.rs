@@ -53,6 +53,23 @@ fn write_views(view: &prims::CellView, out: &Path) -> Result<Vec<PathBuf>, Strin
     Ok(vec![gds, spice, lef])
 }
 
+/// A laid-out block: its GDS with every subcell, its SPICE with every part, and its LEF.
+fn write_laid_out(view: &rosc::drawing::LaidOut, out: &Path) -> Result<Vec<PathBuf>, String> {
+    let name = view.name();
+    let gds = out.join("gds").join(format!("{name}.gds"));
+    let spice = out.join("spice").join(format!("{name}.spice"));
+    let lef = out.join("lef").join(format!("{name}.lef"));
+    for p in [&gds, &spice, &lef] {
+        std::fs::create_dir_all(p.parent().unwrap()).map_err(|e| format!("{}: {e}", p.display()))?;
+    }
+    layout::gds::write(&view.layout, &gds).map_err(|e| e.to_string())?;
+    let header = format!("{name}, written by forge from the same description as its GDS and LEF, with the subcircuits it instances; rebuilt by make views");
+    let text = view.schematic.spice(&header).map_err(|e| format!("{name}: {e}"))?;
+    std::fs::write(&spice, text).map_err(|e| format!("{}: {e}", spice.display()))?;
+    layout::lef::write(&view.layout, &view.port_uses(), &header, &lef).map_err(|e| e.to_string())?;
+    Ok(vec![gds, spice, lef])
+}
+
 /// A block with no layout yet: its SPICE alone.
 fn write_schematic(block: &rosc::blocks::Schematic, out: &Path) -> Result<PathBuf, String> {
     let name = block.name();
@@ -74,19 +91,37 @@ fn run(opts: &Options) -> Result<(), String> {
     }
     let views = prims::library().map_err(|e| e.to_string())?;
     let blocks = rosc::blocks::schematics().map_err(|e| e.to_string())?;
+    let laid_out = rosc::drawing::blocks().map_err(|e| e.to_string())?;
     for wanted in &opts.cells {
         if !views.iter().any(|v| v.name() == wanted) && !blocks.iter().any(|b| b.name() == wanted) {
             return Err(format!("no cell named {wanted}"));
         }
     }
-    for block in blocks.iter().filter(|b| opts.cells.is_empty() || opts.cells.iter().any(|c| c == b.name())) {
+    let wanted = |name: &str| opts.cells.is_empty() || opts.cells.iter().any(|c| c == name);
+    for block in blocks.iter().filter(|b| wanted(b.name())) {
+        if laid_out.iter().any(|v| v.name() == block.name()) {
+            continue;
+        }
         let path = write_schematic(block, &opts.out)?;
         println!("{}: schematic only\n  wrote {}", block.name(), path.display());
+    }
+    for view in laid_out.iter().filter(|v| wanted(v.name())) {
+        let paths = write_laid_out(view, &opts.out)?;
+        let bb = view.layout.bounding_box().unwrap();
+        println!("{}: {} x {} um, {:.0} um2", view.name(), bb.width(), bb.height(), view.layout.area_um2());
+        for p in paths {
+            println!("  wrote {}", p.display());
+        }
     }
     if opts.cells.is_empty() {
         for guard in &rosc::guard::GUARDS {
             let block = blocks.iter().find(|b| b.name() == guard.top).ok_or(format!("no block {}", guard.top))?;
-            let text = rosc::guard::text(guard, &block.spice(guard.top).map_err(|e| e.to_string())?)?;
+            let text = if guard.blocks_run_extracted {
+                let names: Vec<&str> = laid_out.iter().map(|v| v.name()).collect();
+                rosc::guard::text_with_layouts(guard, block, &names)?
+            } else {
+                rosc::guard::text(guard, &block.spice(guard.top).map_err(|e| e.to_string())?)?
+            };
             let path = opts.out.join("spice").join(format!("{}.spice", guard.file));
             std::fs::write(&path, text).map_err(|e| format!("{}: {e}", path.display()))?;
             println!("{}: clamps for the benches\n  wrote {}", guard.file, path.display());

@@ -196,3 +196,37 @@ fn forge_analysis_prints_the_hand_analysis_and_builds_the_blocks() {
     assert!(!dir.join("gds/rosc_core.gds").exists(), "a block with no layout has no GDS");
     assert!(!forge(&["build", "--cell", "nosuchcell"]).status.success());
 }
+
+#[test]
+fn every_laid_out_block_writes_views_that_agree() {
+    let out = scratch("laid_out");
+    let blocks = rosc::drawing::blocks().unwrap();
+    let names: Vec<&str> = blocks.iter().map(|b| b.name()).collect();
+    assert_eq!(names, ["bias_core", "threshold"]);
+    for b in &blocks {
+        let name = b.name();
+        let run = forge(&["build", "--out", out.to_str().unwrap(), "--cell", name]);
+        assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+        let spice = std::fs::read_to_string(out.join(format!("spice/{name}.spice"))).unwrap();
+        let spice_ports = netlist::read_ports(&spice, name).unwrap();
+        for part in &b.schematic.parts {
+            assert!(spice.contains(&format!(".subckt {} ", part.name)), "{name}.spice lacks {}", part.name);
+        }
+        let read = gds::read(&out.join(format!("gds/{name}.gds")), name).unwrap();
+        // the labels that name the strings' inner junctions are no ports
+        let names: Vec<&str> = b.layout.labels.iter().map(|l| l.text.as_str()).collect();
+        let ports: Vec<String> = read.port_labels().into_iter().filter(|l| !names.contains(&l.as_str())).collect();
+        assert_eq!(sorted(spice_ports.clone()), ports, "{name}: SPICE and GDS ports");
+        assert!(names.iter().all(|n| !spice_ports.iter().any(|p| p == n)), "{name}: a port is also a plain label");
+        let abstract_ = lef::read(&out.join(format!("lef/{name}.lef")), name).unwrap();
+        let lef_pins = sorted(abstract_.pins.iter().map(|p| p.name.clone()).collect());
+        assert_eq!(sorted(spice_ports), lef_pins, "{name}: SPICE and LEF ports");
+        let bb = b.layout.bounding_box().unwrap();
+        let (w, h) = abstract_.size.clone().unwrap();
+        assert_eq!((w.to_string(), h.to_string()), (units::format_um(bb.width().0), units::format_um(bb.height().0)), "{name}: LEF size");
+        // every subcell is written into the same file
+        for sub in b.layout.descendants().unwrap() {
+            assert!(gds::read(&out.join(format!("gds/{name}.gds")), &sub.name).is_ok(), "{name}.gds lacks {}", sub.name);
+        }
+    }
+}

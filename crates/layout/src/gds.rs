@@ -1,9 +1,9 @@
 //! GDS out and back in, through gds21. Database unit 1 nm, user unit 1 um.
 
-use crate::{label_metal, Cell, LayoutError, Rect};
+use crate::{label_metal, Cell, LayoutError, Rect, Turn};
 use chrono::NaiveDate;
 use gds21::{
-    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
 };
 use sky130::Layer;
 use std::collections::BTreeMap;
@@ -53,14 +53,38 @@ pub fn to_struct(cell: &Cell) -> Result<GdsStruct, LayoutError> {
     for label in &cell.labels {
         s.elems.push(text(label.layer, &label.text, label.at.x, label.at.y));
     }
+    for p in &cell.subcells {
+        let strans = match p.turn {
+            Turn::None => None,
+            t => Some(GdsStrans { reflected: false, abs_mag: false, abs_angle: false, mag: None, angle: Some(t.degrees()) }),
+        };
+        s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: p.cell.name.clone(),
+            xy: GdsPoint::new(p.at.x.0 as i32, p.at.y.0 as i32),
+            strans,
+            ..Default::default()
+        }));
+    }
     Ok(s)
 }
 
+/// A library of the given cells and every cell placed under them, each once.
 pub fn to_library(cells: &[&Cell]) -> Result<GdsLibrary, LayoutError> {
     let mut lib = GdsLibrary::new("cistern_forge");
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
+    let mut written: Vec<Cell> = Vec::new();
     for c in cells {
+        for d in c.descendants()? {
+            match written.iter().find(|w| w.name == d.name) {
+                Some(w) if *w != d => return Err(LayoutError::NameClash { cell: d.name.clone() }),
+                Some(_) => {}
+                None => {
+                    lib.structs.push(to_struct(&d)?);
+                    written.push(d);
+                }
+            }
+        }
         lib.structs.push(to_struct(c)?);
     }
     Ok(lib)

@@ -67,7 +67,7 @@ pub fn to_macro(cell: &Cell, uses: &[(&str, PortUse)]) -> Result<LefMacro, Layou
         m.pins.push(pin);
     }
     let mut obs: BTreeMap<Metal, Vec<Rect>> = BTreeMap::new();
-    for s in &cell.shapes {
+    for s in &cell.flatten().shapes {
         if let Some(metal) = layers::metal_of(s.layer) {
             obs.entry(metal).or_default().push(s.rect);
         }

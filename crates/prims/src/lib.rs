@@ -8,6 +8,7 @@ pub mod mirror;
 pub mod mos;
 pub mod pair;
 pub mod resistor;
+pub mod route;
 pub mod pnp;
 
 use layout::lef::PortUse;

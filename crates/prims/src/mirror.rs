@@ -302,7 +302,7 @@ impl BinaryMirror {
         let ports = self.ports();
         let first = [net("VDDA"), net("REF")];
         let straps_first = self.straps_first();
-        let block = Block { rows: &rows, paired: grid.len(), first: &first, ports: &ports, straps_first: &straps_first, strap_clearance: Nm(3500), tap_bands: true };
+        let block = Block { rows: &rows, paired: grid.len(), first: &first, ports: &ports, straps_first: &straps_first, strap_clearance: Nm(3500), tap_bands: true, trim: false };
         mos::draw_block(cell, &block)
     }
 

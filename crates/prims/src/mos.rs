@@ -305,6 +305,9 @@ pub struct Block<'a> {
     /// A tap band between each pair or lone row and the next, so that no device sits far from
     /// a tap (LU.3 asks 15 um at most).
     pub tap_bands: bool,
+    /// Buses of shared channels start at their net's first riser rather than at the rows' left
+    /// end, which keeps a net that leaves at the right off the length of the channel.
+    pub trim: bool,
 }
 
 /// What a block leaves for its body ring: the buses, for ties, and the tap bands' spans in y.
@@ -365,14 +368,14 @@ pub fn draw_block(cell: &mut Cell, block: &Block) -> Drawn {
         }
         let upper = if i + 1 < rows.len() && i + 1 < block.paired { Some(&rows[i + 1]) } else { None };
         let drawn = draw_row(cell, &lower.islands, lower.w, lower.l, Nm::ZERO, y, Facing::Up, Facing::Up);
-        let (mid, buses) = channel_half(cell, &drawn.risers(), &lower.nets(block.first), drawn.near, Nm::ZERO, false, &straps);
+        let (mid, buses) = channel_half(cell, &drawn.risers(), &lower.nets(block.first), drawn.near, Nm::ZERO, block.trim, &straps);
         bus_at.extend(buses);
         let mut top = mid;
         if let Some(upper) = upper {
             let nets = upper.nets(block.first);
             let upper_y0 = mid + channel_height(nets.len()) + BAR_REACH;
             let drawn_up = draw_row(cell, &upper.islands, upper.w, upper.l, Nm::ZERO, upper_y0, Facing::Down, Facing::Down);
-            let (_, buses) = channel_half(cell, &drawn_up.risers(), &nets, mid, Nm::ZERO, false, &straps);
+            let (_, buses) = channel_half(cell, &drawn_up.risers(), &nets, mid, Nm::ZERO, block.trim, &straps);
             bus_at.extend(buses);
             top = drawn_up.far;
             i += 2;
@@ -467,4 +470,29 @@ pub fn devices_box(cell: &Cell) -> Rect {
         .map(|s| s.rect)
         .reduce(|a, b| a.union(&b))
         .expect("a block has devices")
+}
+
+/// A cell of MOS rows on one body: the rows with their channels and straps, the body ring tied
+/// to `tie`, and for low-threshold devices the lvtn implant over them, moved to the origin.
+/// Ports get their pins at the tops of their straps.
+pub fn block_cell(name: &str, block: &Block, body: Body, tie: &Net, lvt: bool) -> Cell {
+    let mut cell = Cell::new(name);
+    let drawn = draw_block(&mut cell, block);
+    let devices = devices_box(&cell);
+    if lvt {
+        cell.add(LVTN, devices.grow(LVTN_ENCLOSE_GATE));
+    }
+    // the ring reaches over every bus of its tie net, so that each bus crosses its right side
+    let mut inner = devices.grow(Nm(500));
+    for bus in drawn.buses.iter().filter(|b| &b.net == tie) {
+        inner = inner.union(&Rect::new(devices.x0, bus.y - BUS, devices.x1, bus.y + BUS));
+    }
+    body_ring(&mut cell, body, inner, tie, &drawn);
+    cell.normalise();
+    cell
+}
+
+/// The pin of a net at the top of its strap in a block cell.
+pub fn strap_pin(cell: &Cell, net: &str) -> Option<Rect> {
+    cell.pins.iter().filter(|p| p.net.as_str() == net).map(|p| p.rect).max_by_key(|r| r.y1)
 }

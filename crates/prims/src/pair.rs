@@ -117,7 +117,7 @@ impl DifferentialPair {
         let ports = self.ports();
         let body = net("BODY");
         let first = [net("TAIL"), net("DP"), net("DN")];
-        let block = Block { rows: &rows, paired: rows.len(), first: &first, ports: &ports, straps_first: &[], strap_clearance: Nm(3500), tap_bands: false };
+        let block = Block { rows: &rows, paired: rows.len(), first: &first, ports: &ports, straps_first: &[], strap_clearance: Nm(3500), tap_bands: false, trim: false };
 
         let mut cell = Cell::new(&self.name);
         let drawn = mos::draw_block(&mut cell, &block);

@@ -3,6 +3,7 @@
 pub mod analysis;
 pub mod blocks;
 pub mod guard;
+pub mod drawing;
 pub mod looped;
 
 use std::fmt;

@@ -108,3 +108,6 @@ pub const MET3_ENCLOSE_CAPM: Nm = Nm(140); // capm.3
 pub const CAPM_ENCLOSE_VIA3: Nm = Nm(140); // capm.4
 pub const CAPM_SPACE_VIA3: Nm = Nm(140); // capm.5, via3 on met3 outside the plate
 pub const CAPM_MAX_SIDE: Nm = Nm(30_000); // capm.11 aspect and the model's range
+
+// lvtn
+pub const LVTN_ENCLOSE_GATE: Nm = Nm(180); // lvtn.4b, in Magic's rules
