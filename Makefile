@@ -3,7 +3,7 @@ CARGO ?= cargo
 # A Python with KLayout's module, for the rule checks in rules/
 PYTHON_EXE ?= python3
 
-.PHONY: all views refresh analysis bias-study mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
+.PHONY: all views refresh analysis bias-study core-extracted mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
 
 all: views
 
@@ -25,6 +25,10 @@ bias-study: views
 	signoff sim signoff/rosc.toml bias --at vdd=1.62 > build/bias_1.62.log
 	signoff sim signoff/rosc.toml bias --at vdd=1.98 > build/bias_1.98.log
 	python3 doc/study/bias_table.py $$(git rev-parse --short HEAD) build/bias_1.62.log build/bias_1.80.log build/bias_1.98.log > doc/rosc_core_bias.md
+
+# psrr and the core's operating point with bias_core and threshold extracted and as schematics; not part of make test
+core-extracted: views
+	doc/study/run_core_extracted.sh "make core-extracted on commit $$(git rev-parse --short HEAD)" > doc/rosc_core_extracted.md
 
 # 500 Monte Carlo samples of the mc bench at tt_27, about 280 CPU-minutes; not part of make test
 mc500: views
@@ -65,6 +69,8 @@ rules-test:
 	python3 -m unittest discover -s tests/cases/repeatability
 	python3 -m unittest discover -s tests/cases/restart_table
 	python3 -m unittest discover -s tests/cases/compare_runs
+	python3 -m unittest discover -s tests/cases/figure_table
+	python3 -m unittest discover -s tests/cases/coupling
 
 signoff: views
 	signoff run signoff/prims.toml
