@@ -1,9 +1,5 @@
 * psrr: charging-current rejection of VDD at 100 kHz, codes 0 and 7
-* The core's blocks are instanced one by one so that the charge mirror runs as its extracted
-* layout while the blocks without a layout run as schematics. The joined outputs go to the
-* timing node through a 0 V source that reads the charging current, and the node is held at
-* mid-ramp, 0.2 V. EN and every enable that is high follow VDD, ripple included, as the logic
-* row's outputs would. PSRR = 20 log10 of (|v_dd| / VDD) / (|i_c| / I_c).
+* The core's blocks are instanced one by one, so each laid-out block runs as its extraction.
 
 XBIAS vdd 0 en pbias nbias bias_core
 XRAIL vdd 0 pbias nbias vdda quiet_rail
