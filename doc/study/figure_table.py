@@ -2,7 +2,8 @@
 
 Each folder is one `signoff sim ... --out FOLDER`. For every run present in both, each named
 figure is given as often as the run prints it (a bench that prints psrr_db for code 0 and then
-for code 7 gives two rows), before and after, with the change in the unit of compare_runs.py.
+for code 7 gives two rows), before and after, with the change in the unit of compare_runs.py,
+except that a figure in dB changes in dB.
 A run on one side only, a named figure that a run does not print, or printed a different
 number of times on the two sides, fails.
 
@@ -32,8 +33,11 @@ def table(title, before_folder, after_folder, names):
                 raise CompareError(f"{key[0]} {key[1]}: {name} printed {len(vb)} times before and {len(va)} after")
             for k, (x, y) in enumerate(zip(vb, va)):
                 label = name if len(vb) == 1 else f"{name} ({k + 1})"
-                c = compare_runs.change(name, x, y)
-                unit = "points" if name.endswith("_pct") else "%"
+                if name.endswith("_db"):
+                    c, unit = y - x, "dB"
+                else:
+                    c = compare_runs.change(name, x, y)
+                    unit = "points" if name.endswith("_pct") else "%"
                 rows.append(f"| {key[0]} | {key[1]} | {label} | {x:.4g} | {y:.4g} | {c:+.2f} {unit} |")
     return "\n".join(rows) + "\n"
 

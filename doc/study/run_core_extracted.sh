@@ -16,8 +16,8 @@ followers=(VDD PGATE "pt*" "pd*" "pv*")
 cat <<TEXT
 # The core with bias_core and threshold extracted
 
-Written by \`doc/study/run_core_extracted.sh\` (\`make core-extracted\`) from $1. In the
-layout columns \`bias_core\`, \`threshold\` and \`charge_mirror\` run as their extractions
+Written by \`doc/study/run_core_extracted.sh\` in the run named $1. In the layout
+columns \`bias_core\`, \`threshold\` and \`charge_mirror\` run as their extractions
 (capacitance only, as sign-off extracts them), while \`quiet_rail\` and \`charge_bias\` run as
 schematics. In the schematic columns only \`charge_mirror\` is extracted.
 
@@ -37,8 +37,9 @@ cat <<TEXT
 
 ## Extracted coupling
 
-From the extracted \`threshold\` of the layout's psrr run, to VDD and the nets that follow it
-(PGATE and the inner nodes of the three copies' stacks):
+From the extracted \`threshold\` of the layout's psrr run, VTH and IDIV to VDD and the nets
+that follow it (PGATE and the inner nodes of the three copies' stacks), and from the extracted
+\`bias_core\`, NBIAS to VDD and the nets that follow it:
 
 TEXT
 echo '```'

@@ -641,3 +641,68 @@ fn signoff_run_startup_reads_the_first_edge_after_one_ramp_of_code_7() {
     assert!((value(&values, "first_edge_periods")[0] - first * 23.8).abs() < 1e-6);
     assert!(value(&values, "out_early_v")[0] < 0.18, "OUT rose while the logic settled");
 }
+
+#[test]
+fn bias_blocks_study_reads_i_b_as_the_hand_analysis() {
+    use rosc::analysis::Resistors::Flat;
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("hand_bias_blocks");
+    let values = run_deck("../doc/study/bias_blocks.sp", &TYPICAL, "rosc_core_blocks", &core_netlist(), &dir);
+    // the core's draw from VDD over its three copies, against (kT/q) ln 8 / R1 with the array's
+    // delta VBE 2.6% above it (doc/pnp_array.md)
+    let ib = value(&values, "bias_current_na")[0] * 1e-9;
+    let hand = analysis().bias_current(27.0, Flat);
+    assert!((ib / hand - 1.0).abs() < 0.08, "I_b {ib} A simulated, {hand} A by hand");
+    // the threshold branch draws eleven units' worth: the diode's I_b and its copies of 8 and 1
+    // units over the diode's 2
+    let branch = value(&values, "threshold_branch_na")[0] * 1e-9;
+    assert!((branch / (ib * 5.5) - 1.0).abs() < 0.12, "threshold branch {branch} A for I_b {ib} A");
+}
+
+/// The summed capacitance from `net` to every net that starts with one of `prefixes`, from
+/// the capacitor lines of an extracted netlist.
+fn coupling(netlist: &str, net: &str, prefixes: &[&str]) -> f64 {
+    let mut total = 0.0;
+    for line in netlist.lines().filter(|l| l.starts_with('C')) {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        assert!(w.len() >= 4, "'{line}' reads as no capacitor");
+        let (a, b) = (w[1].to_lowercase(), w[2].to_lowercase());
+        let other = if a == net { b } else if b == net { a } else { continue };
+        if prefixes.iter().any(|p| other.starts_with(p)) {
+            total += w[3].parse::<f64>().unwrap_or_else(|_| panic!("'{line}' has no value"));
+        }
+    }
+    total
+}
+
+#[test]
+#[ignore = "reads the sign-off run; make hand-signoff runs it after sign-off"]
+fn signoff_run_threshold_coupling_reads_as_an_ac_run_of_the_extraction() {
+    // With the sink off the stack carries no current, so with VTH and IDIV held the current
+    // into VTH at 100 kHz is its capacitance to what moves with VDD. The extraction adds its
+    // wiring to the devices' own, so the difference of the two runs is the wiring's coupling.
+    let extracted = std::fs::read_to_string(root().join("build/signoff/rosc/netlists/threshold.spice")).expect("sign-off's extraction of threshold");
+    let schematic = rosc::blocks::threshold().unwrap().schematic().unwrap();
+    let deck = ["XTH vdd 0 nbias vth idiv threshold", "Vdd vdd 0 dc 1.8 ac 1", "Vnbias nbias 0 0", "Vvth vth 0 0.4", "Vidiv idiv 0 0.4"].join("\n");
+    let control = ".control\nset num_threads=1\nac lin 1 100k 100k\nlet vth_ff = abs(i(vvth))/(2*3.14159265*1e5)*1e15\nprint vth_ff\n.endc\n.end\n";
+    let mut read = Vec::new();
+    for (name, netlist) in [("schematic", schematic.spice("threshold").unwrap()), ("extracted", extracted.clone())] {
+        let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("hand_vth_{name}"));
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("threshold.spice"), &netlist).unwrap();
+        let text = format!(
+            "* VTH coupling\n.lib {}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option gmin=1e-15\n.temp 27\n.include {}\n{deck}\n{control}",
+            pdk_root(),
+            dir.join("threshold.spice").display()
+        );
+        std::fs::write(dir.join("deck.sp"), text).unwrap();
+        let out = std::process::Command::new("ngspice").arg("-b").arg(dir.join("deck.sp")).output().expect("ngspice runs");
+        let text = String::from_utf8_lossy(&out.stdout).to_string() + &String::from_utf8_lossy(&out.stderr);
+        assert!(out.status.success(), "ngspice failed:\n{text}");
+        read.push(value(&figures_of_text(&text), "vth_ff")[0]);
+    }
+    let wiring = read[1] - read[0];
+    let summed = coupling(&extracted, "vth", &["vdd", "pgate", "pt", "pd", "pv"]) * 1e15;
+    eprintln!("VTH: {} fF schematic, {} fF extracted, {summed} fF summed", read[0], read[1]);
+    assert!(summed > 1.0, "the extraction couples VTH to nothing that follows VDD");
+    assert!((wiring / summed - 1.0).abs() < 0.35, "the AC runs read {wiring} fF of wiring, the netlist sums {summed} fF");
+}

@@ -26,10 +26,14 @@ class FigureTable(unittest.TestCase):
         after = RUN.replace("50.61", "45.69")
         a, b = folder({("psrr", "tt_27"): RUN}), folder({("psrr", "tt_27"): after})
         text = t.table(TITLE, a, b, ["psrr_db"])
-        self.assertIn("| psrr | tt_27 | psrr_db (1) | 50.61 | 45.69 | -9.72 % |", text)
-        self.assertIn("| psrr | tt_27 | psrr_db (2) | 52.77 | 52.77 | +0.00 % |", text)
-        # the other way round the change turns sign and grows
-        self.assertIn("| psrr_db (1) | 45.69 | 50.61 | +10.77 % |", t.table(TITLE, b, a, ["psrr_db"]))
+        self.assertIn("| psrr | tt_27 | psrr_db (1) | 50.61 | 45.69 | -4.92 dB |", text)
+        self.assertIn("| psrr | tt_27 | psrr_db (2) | 52.77 | 52.77 | +0.00 dB |", text)
+        self.assertIn("| psrr_db (1) | 45.69 | 50.61 | +4.92 dB |", t.table(TITLE, b, a, ["psrr_db"]))
+        # other figures change in percent of the first column, which the order changes
+        currents = t.table(TITLE, a, folder({("psrr", "tt_27"): RUN.replace("0.398", "0.4")}), ["charge_current_na"])
+        self.assertIn("| charge_current_na (1) | 0.398 | 0.4 | +0.50 % |", currents)
+        back = t.table(TITLE, folder({("psrr", "tt_27"): RUN.replace("0.398", "0.4")}), a, ["charge_current_na"])
+        self.assertIn("| charge_current_na (1) | 0.4 | 0.398 | -0.50 % |", back)
 
     def test_percentages_change_in_points(self):
         a = folder({("codes", "tt_27"): "error_pct = 0.5\n"})
