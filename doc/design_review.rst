@@ -227,7 +227,12 @@ named and marked as not yet run.
      - The ripple bench, printing the threshold during the step.
      - The threshold block has an nfet_01v8_lvt decap W 10 L 10 x 12 from ``VTH`` to VSS,
        6.8 pF at 0.4 V and 5.7 pF at the least at the cold corners' 0.355 V
-       (``doc/study/run_threshold_decap.sh``). The ripple bench is not yet run (pending row
+       (``doc/study/run_threshold_decap.sh``). The laid-out ``threshold`` couples 21.7 fF from
+       ``VTH`` to VDD and the nets that follow it, 14.9 fF of it to VDD (``make core-extracted``,
+       ``doc/rosc_core_extracted.md``), and an AC run of the extraction reads 26.2 fF of wiring
+       (the cargo test ``signoff_run_threshold_coupling_reads_as_an_ac_run_of_the_extraction``).
+       With the comparator's 54 fF that divides a 50 mV step by about 75 on 5.7 pF, 0.7 mV, or
+       0.17% of a 0.4 V threshold. The ripple bench is not yet run (pending row
        ``project:stretch_ripple``).
    * - 13
      - The signed-off mirror bench still ran 17.2 pA units with outputs at 0.3 V, and its
@@ -268,7 +273,8 @@ named and marked as not yet run.
        kit's xhigh_po body, whose value turns negative past about 1,100 V across a segment.
      - high
      - The loop, psrr and bias benches include clamps that ``forge`` writes across every
-       xhigh_po body, which pass nothing below 20 V, and each prints ``largest_v`` and fails a run
+       xhigh_po body (across each segment's labelled junctions where a bench runs a laid-out
+       block as its extraction), which pass nothing below 20 V, and each prints ``largest_v`` and fails a run
        that passes 5 V with a message naming the solution. Sample 429 was another failure: a
        step that held the whole reset settled the toggle's Schmitt trigger half switched, and
        ``OUT`` made two false edges. The step control ignored the charge of the reset's logic

@@ -126,9 +126,11 @@ for `make test`, and the run at 8706738, with the four ring cells and the rule c
 
 ## Oscillator core
 
-`rosc_core` joins five blocks. Four of them are typed descriptions in `crates/rosc` that have no
-layout yet and run as schematics; the fifth is `charge_mirror`. Their design note is
-`doc/rosc_core.md`.
+`rosc_core` joins five blocks, each a typed description in `crates/rosc` or, for
+`charge_mirror`, in `crates/prims`. `bias_core` and `threshold` are laid out from the
+primitives (`crates/rosc/src/drawing.rs`, `doc/rosc_layout.md`) and pass drc, lvs, pex and lef
+in `signoff run signoff/rosc.toml`; `quiet_rail` and `charge_bias` have no layout yet and run as
+schematics. Their design note is `doc/rosc_core.md`.
 
 | block | what it does | ports |
 |---|---|---|
@@ -144,14 +146,17 @@ as sign-off simulates them and with the kit's temperature coefficient, the suppl
 branch and the mismatch budget, 1.62% sigma of f at code 0 without the comparator.
 
 The `psrr` bench of `signoff/rosc.toml` reads the charging current through a 0 V source at
-`ICHG`, with the timing node held at 0.2 V and 1 V of ripple on `VDD` at 100 kHz. The four
-blocks run as schematics and `charge_mirror` as its extracted layout. In the `.ci/run` of a
-clean clone of commit b18b80a, and again of 00fb261, it read 49.1 dB (sf_0, code 0) to 54.5 dB
-over every corner, against the row's 34 dB and the stretch row's 46 dB. Sign-off reports the
-row open all the same, because it judges `psrr` on layouts and four blocks have none. The
-planted fault `short_cascode16_psrr` is caught on the same row, at 25.3 to 29.2 dB.
+`ICHG`, with the timing node held at 0.2 V and 1 V of ripple on `VDD` at 100 kHz. It instances
+the blocks one by one, so `bias_core`, `threshold` and `charge_mirror` run as their extractions
+and the other two as schematics. With the bias core and the threshold extracted it reads 45.7 dB
+(sf_0, code 0) to 49.2 dB over every corner, against the row's 34 dB and the stretch row's
+46 dB; with them as schematics it read 49.1 to 54.5 dB (`make core-extracted`,
+`doc/rosc_core_extracted.md`). Sign-off reports the row open all the same, because it judges
+`psrr` on layouts and two blocks have none. The planted fault `short_cascode16_psrr` is caught
+on the same row, at 25.3 to 29.2 dB in the `.ci/run` of a clean clone of commit b18b80a.
 `make bias-study` writes the operating points of the core at every corner and supply to
-`doc/rosc_core_bias.md`.
+`doc/rosc_core_bias.md`, and `make core-extracted` the core's operating point at tt_27 with the
+two laid-out blocks extracted beside their schematics.
 
 ## Oscillator loop
 

@@ -143,6 +143,26 @@ ripple account for the figure: 8 fF at 100 kHz on a rail at -77.4 dB carries 0.6
 against 0.221 nA per volt of I_c / VDD at code 0, which is 50.3 dB by hand against 50.6 dB
 simulated at tt_27.
 
+### With the bias core and the threshold laid out
+
+`bias_core` and `threshold` are laid out (`doc/rosc_layout.md`), and the psrr bench instances them
+directly, so they run as their extractions beside the extracted `charge_mirror`. `make
+core-extracted` runs the bench at every corner both ways and writes `doc/rosc_core_extracted.md`.
+With both blocks extracted the row holds at every bound corner, 45.7 dB at the least (sf_0,
+code 0), 3.4 to 4.9 dB under the schematic blocks' figures. The stretch row `psrr_46db` is missed
+at sf_0 code 0 alone. The operating point at tt_27 is the same to four digits both ways, since
+sign-off extracts capacitance alone.
+
+The first drawing of the threshold read 33.0 dB at sf_0, under the row. Its `IDIV` bus ran the
+whole length of a stack channel beside `PGATE` and `VDD` buses, about 20 fF in all, and every
+femtofarad of that reaches the divider's input, a node of a few megohms. Buses that start at
+their net's first riser, `IDIV`'s strap beside the devices and its track between VSS-referenced
+tracks brought the coupling of `IDIV` to 3.8 fF and the figure to 43.8 dB. Keeping `NBIAS` on the
+VSS side of the bias core's channel, away from `PBIAS` and `EN`, gave the rest. What the layout
+still adds is the coupling of `PGATE` and `PBIAS` to VSS-referenced nets (20.6 fF and 24.3 fF,
+11.9 fF and 12.8 fF of it to VSS), which lets the mirrors' gates move against VDD, and `VDDA`'s ripple is 2.4 dB higher, from the
+same cause in the rail's gate copy.
+
 The planted fault `short_cascode16_psrr` shorts the 16 weight's cascode in the layout. Sign-off
 catches it on `psrr`, 25.3 to 29.2 dB over the bound corners in the same run: the unit drains of
 that group, whose bus runs beside `REF` and `VDDA` for 57 and 11 fF in the fault's extracted
@@ -168,7 +188,10 @@ threshold decap reads 5.7 pF at the least at the cold corners' lowest threshold,
 
 ## What is not checked here
 
-The blocks have no layout, so their own wiring is not in any figure. `V_th` moves by 9% from
+`quiet_rail` and `charge_bias` have no layout yet, so their own wiring is in no figure, and
+the figures above hold the psrr bench's blocks apart: the timing capacitor's bottom plate over
+the threshold, where the floorplan puts it, adds coupling to VSS that only the tile's extraction
+will show. `V_th` moves by 9% from
 1.62 to 1.98 V, because the core's L 1 um mirror and the `NBIAS` copy follow the supply; the
 charging current moves with it, and `I_c` / `V_th` moves by 0.1% (`doc/rosc_core_bias.md`), but
 the comparator's input range must allow for it. Start-up is simulated only as the bias core's
