@@ -27,7 +27,8 @@ pub struct Subckt {
     pub ports: Vec<Net>,
     pub instances: Vec<Instance>,
     pub cells: Vec<CellInstance>,
-    /// Ports that hold only a well or the substrate, and so may reach no device.
+    /// Ports that may reach no device: a well's or the substrate's tie, or a port of a
+    /// skeleton whose blocks are not drawn yet.
     pub ties: Vec<Net>,
 }
 

@@ -2,6 +2,7 @@
 
 pub mod analysis;
 pub mod blocks;
+pub mod floorplan;
 pub mod guard;
 pub mod looped;
 

@@ -29,11 +29,16 @@ pub const VIA2: Layer = layer("via2", 69, 44);
 pub const MET3: Layer = layer("met3", 70, 20);
 pub const VIA3: Layer = layer("via3", 70, 44);
 pub const MET4: Layer = layer("met4", 71, 20);
+// No generator draws met5; the floorplan marks a route planned on it.
+pub const MET5: Layer = layer("met5", 72, 20);
 pub const CAPM: Layer = layer("capm", 89, 44);
 pub const PNPID: Layer = layer("pnpid", 82, 44);
 pub const BOUNDARY: Layer = layer("prBoundary", 235, 4);
 // Text and marks that connect nothing: Magic reads this layer as a comment
 pub const TEXT: Layer = layer("text", 83, 44);
+// Floorplan outlines and their names. The kit's KLayout decks read no 236/0, and Magic's GDS
+// input lists it as OUTLINE and ignores it, so it makes no mask and no device.
+pub const OUTLINE: Layer = layer("outline", 236, 0);
 // The xhigh_po resistor: its implant, and its body marker between the contact heads
 pub const URPM: Layer = layer("urpm", 79, 20);
 pub const POLY_RS: Layer = layer("poly_rs", 66, 13);
@@ -77,6 +82,7 @@ pub const DRAWING: &[Layer] = &[
     URPM, POLY_RS,
     PNPID,
     TEXT,
+    OUTLINE,
 ];
 
 pub fn by_number(layer: i16, datatype: i16) -> Option<Layer> {
