@@ -3,7 +3,7 @@ CARGO ?= cargo
 # A Python with KLayout's module, for the rule checks in rules/
 PYTHON_EXE ?= python3
 
-.PHONY: all views refresh analysis bias-study mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
+.PHONY: all views refresh analysis floorplan-density bias-study mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
 
 all: views
 
@@ -18,6 +18,10 @@ refresh: views
 # The oscillator's hand analysis, from the descriptions
 analysis:
 	$(CARGO) run --release --quiet -p forge -- analysis
+
+# Metal of the built floorplan and of the finished tile's estimate against the density cap
+floorplan-density: views
+	$(CARGO) run --release --quiet -p forge -- density --out build
 
 # The bias study of rosc_core over every corner at 1.62, 1.8 and 1.98 V; not part of make test
 bias-study: views

@@ -1,9 +1,11 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: forge [build] [--out DIR] [--cell NAME]...\n       forge analysis\n\
-  build     write the GDS, SPICE and LEF of every primitive, and the SPICE of every oscillator block (the default)\n\
+const USAGE: &str = "usage: forge [build] [--out DIR] [--cell NAME]...\n       forge analysis\n       forge density [--out DIR]\n       forge floorplan\n\
+  build     write the GDS, SPICE and LEF of every primitive and of the tile's floorplan, and the SPICE of every oscillator block (the default)\n\
   analysis  print the oscillator's hand analysis\n\
+  floorplan print the tile's floorplan: its outline and each block's\n\
+  density   print the metal of the built rosc_floorplan and of the finished tile's estimate against the density cap\n\
   --out     the build folder (default build)\n\
   --cell    build only the named cells";
 
@@ -11,15 +13,19 @@ struct Options {
     out: PathBuf,
     cells: Vec<String>,
     analysis: bool,
+    density: bool,
+    floorplan: bool,
 }
 
 fn parse(args: &[String]) -> Result<Options, String> {
-    let mut opts = Options { out: PathBuf::from("build"), cells: vec![], analysis: false };
+    let mut opts = Options { out: PathBuf::from("build"), cells: vec![], analysis: false, density: false, floorplan: false };
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
             "build" => {}
             "analysis" => opts.analysis = true,
+            "density" => opts.density = true,
+            "floorplan" => opts.floorplan = true,
             "--out" => {
                 i += 1;
                 opts.out = PathBuf::from(args.get(i).ok_or("--out needs a folder")?);
@@ -72,7 +78,18 @@ fn run(opts: &Options) -> Result<(), String> {
         print!("{}", analysis.loop_report(&rosc::analysis::LoopTerms::of(&tile)).map_err(|e| e.to_string())?);
         return Ok(());
     }
-    let views = prims::library().map_err(|e| e.to_string())?;
+    if opts.density {
+        return density(&opts.out);
+    }
+    if opts.floorplan {
+        let plan = rosc::floorplan::rosc_floorplan().map_err(|e| e.to_string())?;
+        plan.check()?;
+        println!("tile {} x {} um, {:.0} um2\n", plan.tile.width(), plan.tile.height(), plan.area_um2());
+        print!("{}", plan.block_table());
+        return Ok(());
+    }
+    let mut views = prims::library().map_err(|e| e.to_string())?;
+    views.push(rosc::floorplan::rosc_floorplan().and_then(|p| p.skeleton()).map_err(|e| e.to_string())?);
     let blocks = rosc::blocks::schematics().map_err(|e| e.to_string())?;
     for wanted in &opts.cells {
         if !views.iter().any(|v| v.name() == wanted) && !blocks.iter().any(|b| b.name() == wanted) {
@@ -101,6 +118,21 @@ fn run(opts: &Options) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+/// The density table of the built floorplan. Fails on a metal over the cap, in the skeleton
+/// or in the finished tile's estimate.
+fn density(out: &Path) -> Result<(), String> {
+    use rosc::floorplan;
+    let plan = floorplan::rosc_floorplan().map_err(|e| e.to_string())?;
+    let read = |cell: &str| layout::gds::read(&out.join("gds").join(format!("{cell}.gds")), cell).map_err(|e| e.to_string());
+    let skeleton = read(floorplan::NAME)?;
+    let drawn = vec![read("charge_mirror")?, read("guarded_input_pair")?];
+    let shares = floorplan::metal_shares(&skeleton)?;
+    let finished = floorplan::finished_shares(&plan, &skeleton, &drawn)?;
+    print!("{}", floorplan::density_table(&shares, &finished));
+    floorplan::check_shares("the skeleton", &shares)?;
+    floorplan::check_shares("the finished tile's estimate", &finished)
 }
 
 fn main() -> ExitCode {
