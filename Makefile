@@ -73,6 +73,7 @@ rules-test:
 signoff: views
 	signoff run signoff/prims.toml
 	signoff run signoff/rosc.toml
+	signoff run signoff/floorplan.toml
 
 # The hand checks that read the sign-off run of signoff/rosc.toml rather than simulate again
 hand-signoff:
