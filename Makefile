@@ -3,7 +3,7 @@ CARGO ?= cargo
 # A Python with KLayout's module, for the rule checks in rules/
 PYTHON_EXE ?= python3
 
-.PHONY: all views refresh analysis floorplan-density bias-study mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
+.PHONY: all views refresh analysis floorplan-density pictures bias-study mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
 
 all: views
 
@@ -22,6 +22,10 @@ analysis:
 # Metal of the built floorplan and of the finished tile's estimate against the density cap
 floorplan-density: views
 	$(CARGO) run --release --quiet -p forge -- density --out build
+
+# Pictures of layouts for the docs
+pictures: views
+	$(PYTHON_EXE) doc/layout/picture.py build/gds/rosc_floorplan.gds rosc_floorplan doc/rosc_floorplan.png
 
 # The bias study of rosc_core over every corner at 1.62, 1.8 and 1.98 V; not part of make test
 bias-study: views
@@ -65,6 +69,7 @@ rules-test:
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/bias_table
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/mc_summary
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/results_table
+	$(PYTHON_EXE) -m unittest discover -s tests/cases/picture
 	python3 -m unittest discover -s tests/cases/ramp_profile
 	python3 -m unittest discover -s tests/cases/repeatability
 	python3 -m unittest discover -s tests/cases/restart_table
