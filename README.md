@@ -213,12 +213,22 @@ current, about the benches' own resolution (`doc/rosc_characterisation.md`,
 (`make ramp-profile` on commit c4655fe), and on clean clones `make test` took 831 s on eight
 cores (commit a599a35) and 2015 s held to two (commit d7ccaae).
 
+## Tile floorplan
+
+The tile's floorplan is fixed before its blocks are drawn (`doc/rosc_layout.md`). It is data in
+`crates/rosc/src/floorplan.rs`, from which `forge` draws the skeleton cell `rosc_floorplan`: the
+tile's outline, the guarded timing capacitor in place, the met4 supply straps, the tile's ports,
+and every block's outline on 236/0, which makes no mask. The tile comes to 220.05 x 221.605 um,
+48,764 um2, over the 36,000 um2 aimed at and under the specification's 50,000 um2.
+`signoff run signoff/floorplan.toml` on commit b9aeac9 passed drc with the kit's density rules,
+lvs, pex, lef, the floorplan's area and the capacitor's ratio as the tile holds it.
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/`: `build/gds`, `build/spice` and `build/lef` |
-| `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml` and `signoff run signoff/rosc.toml`, then the hand checks that read sign-off's runs (`make hand-signoff`) |
+| `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml`, `signoff run signoff/rosc.toml` and `signoff run signoff/floorplan.toml`, then the hand checks that read sign-off's runs (`make hand-signoff`) |
 
 `make ramp-profile` runs the codes bench at tt_27 as sign-off runs it and prints its Newton
 iterations by event of a ramp (`doc/rosc_characterisation.md`). `make repeatability` starts eight
@@ -228,6 +238,9 @@ figures, and `make restart` starts the tile from 26 states at tt_27 and ss_0 and
 `make mc500` runs the mc bench with 500 samples at tt_27 and writes its summary to
 `doc/mc500.md`, and `make results` writes `doc/results.md` from the values that the last
 sign-off run left in `build/`; neither is part of `make test`.
+`make floorplan-density` prints the metal of the built floorplan and of the finished tile's
+estimate against the kit's density cap, and `make pictures` draws the floorplan to
+`doc/rosc_floorplan.png`; neither is part of `make test`.
 `make refresh` copies the small views just built over the committed ones in `views/`, which the
 `rebuilt` check compares with every build. `make analysis` prints the oscillator's hand analysis,
 and `make bias-study` runs the `bias` bench at every corner and at 1.62, 1.8 and 1.98 V and writes
@@ -243,7 +256,7 @@ KLayout's module. `.ci/run` installs what CI needs, runs `make test` and prints
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, the specification rows on the extracted netlists, the planted faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` and nothing is signed off. |
 | Rust (cargo) | the generator |
 | ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests, and its shared library libngspice by `make ramp-profile`. The oscillator's benches use ngspice's XSPICE digital models (`adc_bridge`, `d_dff`, `d_and`, `d_xor`, `d_buffer`, `dac_bridge`), which ngspice loads by default |
-| Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests, and the tables of `make bias-study`, `make mc500` and `make results`; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
+| Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests, the layout pictures of `make pictures` (`klayout.lay`, with no display), and the tables of `make bias-study`, `make mc500` and `make results`; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
 | the sky130A kit under `PDK_ROOT` | models, decks and layers |
 
 The crates gds21 and lef21 are used as named, at version 0.2.0 from crates.io. lef21 0.2.0
@@ -259,12 +272,12 @@ the writer in `crates/layout/src/lef.rs` mends that line.
 | `crates/layout` | rectangles, cells, pins and texts; GDS out and back through gds21, LEF out and back through lef21 |
 | `crates/netlist` | SPICE subcircuits with the kit's device names |
 | `crates/prims` | the primitives: MOS rows and channels, the binary mirror, the MiM array, the differential pair, the resistor array, the PNP array, the guard rings and the guarded cells |
-| `crates/rosc` | the oscillator's blocks as descriptions, and the hand analysis |
+| `crates/rosc` | the oscillator's blocks as descriptions, the tile's floorplan, and the hand analysis |
 | `crates/forge` | the command line that writes every view and prints the hand analysis, and the tests across views and against simulation |
 | `benches` | ngspice decks for the specification rows, fed from `{vdd}` |
-| `signoff` | the sign-off configurations of the library and of the oscillator, the locked limits files and the pending list |
+| `signoff` | the sign-off configurations of the library, of the oscillator and of its floorplan, the locked limits files and the pending list |
 | `rules` | the project's own layout rule checks in KLayout Python: the guard-ring check |
-| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases, the tests of the bias, Monte Carlo, results and restart tables, of the ramp profile, of the repeatability study and of the before-and-after comparison, and the run logs that the reader of sign-off's runs is tested on |
+| `tests/cases` | test inputs and tests the project writes: the guard-ring check's cases, the tests of the bias, Monte Carlo, results and restart tables, of the ramp profile, of the repeatability study, of the before-and-after comparison and of the picture script, and the run logs that the reader of sign-off's runs is tested on |
 | `tests/faults` | planted faults, each a patch that says in its first lines that it is a deliberate test bug |
 | `views` | the committed LEF and SPICE views, written by `forge`; the oscillator's blocks have SPICE only, and the three `xhigh_guard_*` files hold the clamps that the benches include |
-| `doc` | the design review table, and design notes on each cell with the small study decks behind them |
+| `doc` | the design review table, and design notes on each cell with the small study decks behind them; `doc/layout/picture.py` draws a cell of a GDS file to a PNG |
