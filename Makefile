@@ -3,7 +3,7 @@ CARGO ?= cargo
 # A Python with KLayout's module, for the rule checks in rules/
 PYTHON_EXE ?= python3
 
-.PHONY: all views refresh analysis bias-study core-extracted mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
+.PHONY: all views refresh analysis floorplan-density pictures bias-study core-extracted mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
 
 all: views
 
@@ -18,6 +18,16 @@ refresh: views
 # The oscillator's hand analysis, from the descriptions
 analysis:
 	$(CARGO) run --release --quiet -p forge -- analysis
+
+# Metal of the built floorplan and of the finished tile's estimate against the density cap
+floorplan-density: views
+	$(CARGO) run --release --quiet -p forge -- density --out build
+
+# Pictures of layouts for the docs
+pictures: views
+	$(PYTHON_EXE) doc/layout/picture.py build/gds/rosc_floorplan.gds rosc_floorplan doc/rosc_floorplan.png
+	$(PYTHON_EXE) doc/layout/picture.py build/gds/bias_core.gds bias_core doc/bias_core.png
+	$(PYTHON_EXE) doc/layout/picture.py build/gds/threshold.gds threshold doc/threshold.png
 
 # The bias study of rosc_core over every corner at 1.62, 1.8 and 1.98 V; not part of make test
 bias-study: views
@@ -65,6 +75,7 @@ rules-test:
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/bias_table
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/mc_summary
 	$(PYTHON_EXE) -m unittest discover -s tests/cases/results_table
+	$(PYTHON_EXE) -m unittest discover -s tests/cases/picture
 	python3 -m unittest discover -s tests/cases/ramp_profile
 	python3 -m unittest discover -s tests/cases/repeatability
 	python3 -m unittest discover -s tests/cases/restart_table
@@ -75,6 +86,7 @@ rules-test:
 signoff: views
 	signoff run signoff/prims.toml
 	signoff run signoff/rosc.toml
+	signoff run signoff/floorplan.toml
 
 # The hand checks that read the sign-off run of signoff/rosc.toml rather than simulate again
 hand-signoff:

@@ -23,7 +23,7 @@ Vramp ramp 0 0.2
 
 .control
 set num_threads=1
-set watched = ( pbias nbias vth xdut.xrail.vg xdut.xbias.r1t1 xdut.xbias.r1t2 xdut.xbias.r1t3 xdut.xbias.r1t4 xdut.xbias.r1t5 xdut.xbias.e8 xdut.xth.rt1 xdut.xth.rt2 xdut.xth.rt3 xdut.xth.rt4 xdut.xth.rt5 xdut.xth.rt6 xdut.xth.rt7 xdut.xth.rt8 xdut.xth.rt9 )
+set watched = ( pbias nbias vth xdut.xrail.vg xdut.xbias.r1t1 xdut.xbias.r1t2 xdut.xbias.r1t3 xdut.xbias.r1t4 xdut.xbias.r1t5 xdut.xbias.r1t6 xdut.xbias.r1t7 xdut.xbias.r1t8 xdut.xbias.r1t9 xdut.xbias.r1t10 xdut.xbias.r1t11 xdut.xbias.e8 xdut.xth.rt1 xdut.xth.rt2 xdut.xth.rt3 xdut.xth.rt4 xdut.xth.rt5 xdut.xth.rt6 xdut.xth.rt7 xdut.xth.rt8 xdut.xth.rt9 )
 * V_th of code 0, kept where the second operating point can read it
 let threshold = 0
 op

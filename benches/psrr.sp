@@ -21,7 +21,7 @@ Vramp ramp 0 0.2
 
 .control
 set num_threads=1
-set watched = ( pbias nbias vth xrail.vg xbias.r1t1 xbias.r1t2 xbias.r1t3 xbias.r1t4 xbias.r1t5 xbias.e8 xth.rt1 xth.rt2 xth.rt3 xth.rt4 xth.rt5 xth.rt6 xth.rt7 xth.rt8 xth.rt9 )
+set watched = ( pbias nbias vth xrail.vg xbias.r1t1 xbias.r1t2 xbias.r1t3 xbias.r1t4 xbias.r1t5 xbias.r1t6 xbias.r1t7 xbias.r1t8 xbias.r1t9 xbias.r1t10 xbias.r1t11 xbias.e8 xth.rt1 xth.rt2 xth.rt3 xth.rt4 xth.rt5 xth.rt6 xth.rt7 xth.rt8 xth.rt9 )
 * figures of the operating point, kept where the ac plot can read them
 let supply = 0
 let charge = 0

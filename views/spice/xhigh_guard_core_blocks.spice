@@ -6,7 +6,13 @@ Bclamp_xbias_xr1_xr1 xbias.r1t1 xbias.r1t2 I = max(v(xbias.r1t1,xbias.r1t2)-20,0
 Bclamp_xbias_xr1_xr2 xbias.r1t2 xbias.r1t3 I = max(v(xbias.r1t2,xbias.r1t3)-20,0)+min(v(xbias.r1t2,xbias.r1t3)+20,0)
 Bclamp_xbias_xr1_xr3 xbias.r1t3 xbias.r1t4 I = max(v(xbias.r1t3,xbias.r1t4)-20,0)+min(v(xbias.r1t3,xbias.r1t4)+20,0)
 Bclamp_xbias_xr1_xr4 xbias.r1t4 xbias.r1t5 I = max(v(xbias.r1t4,xbias.r1t5)-20,0)+min(v(xbias.r1t4,xbias.r1t5)+20,0)
-Bclamp_xbias_xr1_xr5 xbias.r1t5 xbias.e8 I = max(v(xbias.r1t5,xbias.e8)-20,0)+min(v(xbias.r1t5,xbias.e8)+20,0)
+Bclamp_xbias_xr1_xr5 xbias.r1t5 xbias.r1t6 I = max(v(xbias.r1t5,xbias.r1t6)-20,0)+min(v(xbias.r1t5,xbias.r1t6)+20,0)
+Bclamp_xbias_xr1_xr6 xbias.r1t6 xbias.r1t7 I = max(v(xbias.r1t6,xbias.r1t7)-20,0)+min(v(xbias.r1t6,xbias.r1t7)+20,0)
+Bclamp_xbias_xr1_xr7 xbias.r1t7 xbias.r1t8 I = max(v(xbias.r1t7,xbias.r1t8)-20,0)+min(v(xbias.r1t7,xbias.r1t8)+20,0)
+Bclamp_xbias_xr1_xr8 xbias.r1t8 xbias.r1t9 I = max(v(xbias.r1t8,xbias.r1t9)-20,0)+min(v(xbias.r1t8,xbias.r1t9)+20,0)
+Bclamp_xbias_xr1_xr9 xbias.r1t9 xbias.r1t10 I = max(v(xbias.r1t9,xbias.r1t10)-20,0)+min(v(xbias.r1t9,xbias.r1t10)+20,0)
+Bclamp_xbias_xr1_xr10 xbias.r1t10 xbias.r1t11 I = max(v(xbias.r1t10,xbias.r1t11)-20,0)+min(v(xbias.r1t10,xbias.r1t11)+20,0)
+Bclamp_xbias_xr1_xr11 xbias.r1t11 xbias.e8 I = max(v(xbias.r1t11,xbias.e8)-20,0)+min(v(xbias.r1t11,xbias.e8)+20,0)
 Bclamp_xth_xrth_xr0 vth xth.rt1 I = max(v(vth,xth.rt1)-20,0)+min(v(vth,xth.rt1)+20,0)
 Bclamp_xth_xrth_xr1 xth.rt1 xth.rt2 I = max(v(xth.rt1,xth.rt2)-20,0)+min(v(xth.rt1,xth.rt2)+20,0)
 Bclamp_xth_xrth_xr2 xth.rt2 xth.rt3 I = max(v(xth.rt2,xth.rt3)-20,0)+min(v(xth.rt2,xth.rt3)+20,0)

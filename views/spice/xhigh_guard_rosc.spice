@@ -6,6 +6,12 @@ Bclamp_xdut_xcore_xbias_xr1_xr2 xdut.xcore.xbias.xr1.xr2.x0.t1 xdut.xcore.xbias.
 Bclamp_xdut_xcore_xbias_xr1_xr3 xdut.xcore.xbias.xr1.xr3.x0.t1 xdut.xcore.xbias.xr1.xr3.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr3.x0.t1,xdut.xcore.xbias.xr1.xr3.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr3.x0.t1,xdut.xcore.xbias.xr1.xr3.x0.t2)+20,0)
 Bclamp_xdut_xcore_xbias_xr1_xr4 xdut.xcore.xbias.xr1.xr4.x0.t1 xdut.xcore.xbias.xr1.xr4.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr4.x0.t1,xdut.xcore.xbias.xr1.xr4.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr4.x0.t1,xdut.xcore.xbias.xr1.xr4.x0.t2)+20,0)
 Bclamp_xdut_xcore_xbias_xr1_xr5 xdut.xcore.xbias.xr1.xr5.x0.t1 xdut.xcore.xbias.xr1.xr5.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr5.x0.t1,xdut.xcore.xbias.xr1.xr5.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr5.x0.t1,xdut.xcore.xbias.xr1.xr5.x0.t2)+20,0)
+Bclamp_xdut_xcore_xbias_xr1_xr6 xdut.xcore.xbias.xr1.xr6.x0.t1 xdut.xcore.xbias.xr1.xr6.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr6.x0.t1,xdut.xcore.xbias.xr1.xr6.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr6.x0.t1,xdut.xcore.xbias.xr1.xr6.x0.t2)+20,0)
+Bclamp_xdut_xcore_xbias_xr1_xr7 xdut.xcore.xbias.xr1.xr7.x0.t1 xdut.xcore.xbias.xr1.xr7.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr7.x0.t1,xdut.xcore.xbias.xr1.xr7.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr7.x0.t1,xdut.xcore.xbias.xr1.xr7.x0.t2)+20,0)
+Bclamp_xdut_xcore_xbias_xr1_xr8 xdut.xcore.xbias.xr1.xr8.x0.t1 xdut.xcore.xbias.xr1.xr8.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr8.x0.t1,xdut.xcore.xbias.xr1.xr8.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr8.x0.t1,xdut.xcore.xbias.xr1.xr8.x0.t2)+20,0)
+Bclamp_xdut_xcore_xbias_xr1_xr9 xdut.xcore.xbias.xr1.xr9.x0.t1 xdut.xcore.xbias.xr1.xr9.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr9.x0.t1,xdut.xcore.xbias.xr1.xr9.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr9.x0.t1,xdut.xcore.xbias.xr1.xr9.x0.t2)+20,0)
+Bclamp_xdut_xcore_xbias_xr1_xr10 xdut.xcore.xbias.xr1.xr10.x0.t1 xdut.xcore.xbias.xr1.xr10.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr10.x0.t1,xdut.xcore.xbias.xr1.xr10.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr10.x0.t1,xdut.xcore.xbias.xr1.xr10.x0.t2)+20,0)
+Bclamp_xdut_xcore_xbias_xr1_xr11 xdut.xcore.xbias.xr1.xr11.x0.t1 xdut.xcore.xbias.xr1.xr11.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr11.x0.t1,xdut.xcore.xbias.xr1.xr11.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr11.x0.t1,xdut.xcore.xbias.xr1.xr11.x0.t2)+20,0)
 Bclamp_xdut_xcore_xbias_xr1_xdummy xdut.xcore.xbias.xr1.xdummy.x0.t1 xdut.xcore.xbias.xr1.xdummy.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xdummy.x0.t1,xdut.xcore.xbias.xr1.xdummy.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xdummy.x0.t1,xdut.xcore.xbias.xr1.xdummy.x0.t2)+20,0)
 Bclamp_xdut_xcore_xrail_xrf xdut.xcore.xrail.xrf.x0.t1 xdut.xcore.xrail.xrf.x0.t2 I = max(v(xdut.xcore.xrail.xrf.x0.t1,xdut.xcore.xrail.xrf.x0.t2)-20,0)+min(v(xdut.xcore.xrail.xrf.x0.t1,xdut.xcore.xrail.xrf.x0.t2)+20,0)
 Bclamp_xdut_xcore_xth_xrth_xr0 xdut.xcore.xth.xrth.xr0.x0.t1 xdut.xcore.xth.xrth.xr0.x0.t2 I = max(v(xdut.xcore.xth.xrth.xr0.x0.t1,xdut.xcore.xth.xrth.xr0.x0.t2)-20,0)+min(v(xdut.xcore.xth.xrth.xr0.x0.t1,xdut.xcore.xth.xrth.xr0.x0.t2)+20,0)

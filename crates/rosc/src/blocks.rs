@@ -77,13 +77,15 @@ pub struct BiasCore {
     pub nbias_decap: Mos,
 }
 
-/// R1 of 5.5 MOhm: six segments of l = 124.31 um, each 916.67 kOhm by the kit's model at
-/// W 0.35 um (7375.94 ohm per um of l less 0.0592 um, and 223.9 ohm of heads).
+/// R1 of 5.5 MOhm: twelve segments of l = 62.17 um, each 458.35 kOhm by the kit's model at
+/// W 0.35 um (7375.94 ohm per um of l less 0.0592 um, and 223.9 ohm of heads), 5.50017 MOhm in
+/// all. Twelve short segments rather than six long ones keep the string 68 um long, so that the
+/// bias core fits its place in the floorplan.
 pub fn bias_resistor() -> Result<ResistorArray, RoscError> {
     Ok(ResistorArray {
         name: "bias_resistor".into(),
-        segment_length: Length::from_um(124.31)?,
-        segments: 6,
+        segment_length: Length::from_um(62.17)?,
+        segments: 12,
         dummies_per_end: 2,
         connection: Connection::Series,
     })

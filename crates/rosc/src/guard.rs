@@ -127,11 +127,11 @@ mod tests {
     use super::*;
 
     #[test]
-    fn the_tile_guard_clamps_all_nineteen_bodies_by_their_inner_nodes() {
+    fn the_tile_guard_clamps_all_twenty_five_bodies_by_their_inner_nodes() {
         let tile = crate::looped::rosc().unwrap().blocks().unwrap().into_iter().find(|b| b.name() == "rosc").unwrap();
         let s = text(&GUARDS[0], &tile.spice("rosc").unwrap()).unwrap();
         let clamps: Vec<&str> = s.lines().filter(|l| l.starts_with('B')).collect();
-        assert_eq!(clamps.len(), 19);
+        assert_eq!(clamps.len(), 25);
         assert!(clamps.contains(&"Bclamp_xdut_xcore_xbias_xr1_xr0 xdut.xcore.xbias.xr1.xr0.x0.t1 xdut.xcore.xbias.xr1.xr0.x0.t2 I = max(v(xdut.xcore.xbias.xr1.xr0.x0.t1,xdut.xcore.xbias.xr1.xr0.x0.t2)-20,0)+min(v(xdut.xcore.xbias.xr1.xr0.x0.t1,xdut.xcore.xbias.xr1.xr0.x0.t2)+20,0)"));
         assert!(clamps.iter().any(|l| l.starts_with("Bclamp_xdut_xcore_xrail_xrf ")));
         assert!(clamps.iter().any(|l| l.starts_with("Bclamp_xdut_xcore_xth_xrth_xr9 ")));
@@ -142,17 +142,17 @@ mod tests {
         let core = crate::blocks::rosc_core().unwrap().schematic().unwrap();
         let s = text_with_layouts(&GUARDS[2], &core, &["bias_core", "threshold"]).unwrap();
         let clamps: Vec<&str> = s.lines().filter(|l| l.starts_with('B')).collect();
-        // six segments of R1, ten of R_th, and the rail's filter resistor by its body
-        assert_eq!(clamps.len(), 17, "{s}");
+        // twelve segments of R1, ten of R_th, and the rail's filter resistor by its body
+        assert_eq!(clamps.len(), 23, "{s}");
         assert!(clamps.contains(&"Bclamp_xbias_xr1_xr0 xbias.r1top xbias.r1t1 I = max(v(xbias.r1top,xbias.r1t1)-20,0)+min(v(xbias.r1top,xbias.r1t1)+20,0)"));
-        assert!(clamps.iter().any(|l| l.starts_with("Bclamp_xbias_xr1_xr5 xbias.r1t5 xbias.e8 ")));
+        assert!(clamps.iter().any(|l| l.starts_with("Bclamp_xbias_xr1_xr11 xbias.r1t11 xbias.e8 ")));
         assert!(clamps.iter().any(|l| l.starts_with("Bclamp_xth_xrth_xr0 vth xth.rt1 ")));
         assert!(clamps.iter().any(|l| l.starts_with("Bclamp_xth_xrth_xr9 xth.rt9 0 ")));
         assert!(clamps.iter().any(|l| l.starts_with("Bclamp_xrail_xrf xrail.xrf.x0.t1 xrail.xrf.x0.t2 ")));
         assert!(!s.contains("xbias.xr1."), "no body node of a laid-out block is named");
         // with no block laid out it is the schematic guard
         let plain = text_with_layouts(&GUARDS[2], &core, &[]).unwrap();
-        assert_eq!(plain.lines().filter(|l| l.starts_with('B')).count(), 19);
+        assert_eq!(plain.lines().filter(|l| l.starts_with('B')).count(), 25);
         assert!(text_with_layouts(&GUARDS[0], &core, &[]).is_err());
     }
 

@@ -104,7 +104,8 @@ test that runs a deck of its own runs it with the start-up lines of sign-off for
 The kit writes the body of `res_xhigh_po` as a behavioural resistor of value
 r (1.1228 - 0.1228 sqrt(1 + (1.304 |V| E)^2)), where E is about 0.8 / L for the lengths of the
 tile, so the value turns negative at |V| = 6.97 / E: 1,088 V across a 124.31 um segment of R1
-and 1,174 V across a 135.6 um segment of the threshold resistor or the rail's filter. Past that
+as it then was and 1,174 V across a 135.6 um segment of the threshold resistor or the rail's
+filter. R1 is now twelve segments of 62.17 um, whose pole is at about 544 V. Past that
 pole the body passes a current of about 0.8 mA from its lower end to its higher one, whatever
 the voltage, so it pumps its two nodes apart. With the small capacitance of a tap, the
 equations that ngspice solves at each time step then have a second root past the pole, at any

@@ -27,7 +27,7 @@ reference to one unit, so K = 3456.
 
 | block | devices | what it does |
 |---|---|---|
-| `bias_core` | `pnp_array`, R1 of six xhigh_po segments of l = 124.31 um (5.50 MOhm) with end dummies, an nfet pair W 4 L 4 x 2, a pfet mirror W 4 L 1 x 4 | I_b = (kT/q) ln 8 / R1, 9.78 nA by hand at 27 C |
+| `bias_core` | `pnp_array`, R1 of twelve xhigh_po segments of l = 62.17 um (5.50 MOhm) with end dummies, an nfet pair W 4 L 4 x 2, a pfet mirror W 4 L 1 x 4 | I_b = (kT/q) ln 8 / R1, 9.78 nA by hand at 27 C |
 | | two lvt diodes W 2 L 0.5 and a switch on `EN` from `PBIAS` to the NMOS gate | start-up, which conducts only while `PBIAS` is far above the NMOS gate |
 | | a pfet copy into an nfet diode W 2 L 8 x 2 | `NBIAS` |
 | `quiet_rail` | lvt follower W 80 L 4 with its body on VSS; its gate from a copy of I_b into a stack of an lvt diode and two nfet diodes, through 1 MOhm of xhigh_po and 4.7 pF; 20 pF of nfet decap on `VDDA`; a bleeder of two NBIAS devices in series | `VDDA` of 0.86 to 1.11 V over the corners and supplies |
