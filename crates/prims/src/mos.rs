@@ -496,3 +496,58 @@ pub fn block_cell(name: &str, block: &Block, body: Body, tie: &Net, lvt: bool) -
 pub fn strap_pin(cell: &Cell, net: &str) -> Option<Rect> {
     cell.pins.iter().filter(|p| p.net.as_str() == net).map(|p| p.rect).max_by_key(|r| r.y1)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn n(s: &str) -> Net {
+        Net::new(s).unwrap()
+    }
+
+    /// Two paired rows whose drain A leaves at the right end of each island.
+    fn two_rows() -> (Vec<Row>, [Net; 3]) {
+        let (vss, a, b) = (n("VSS"), n("A"), n("B"));
+        let island = Island { regions: vec![vss.clone(), vss.clone(), a.clone()], gates: vec![b.clone(), b.clone()] };
+        let rows = vec![
+            Row { islands: vec![island.clone()], w: Nm(2000), l: Nm(2000), wiring: Wiring::Together },
+            Row { islands: vec![island], w: Nm(2000), l: Nm(2000), wiring: Wiring::Together },
+        ];
+        (rows, [vss, a, b])
+    }
+
+    #[test]
+    fn a_trimmed_bus_starts_at_its_first_riser_and_an_untrimmed_one_at_the_rows_left_end() {
+        let (rows, [vss, a, b]) = two_rows();
+        let ports = [vss.clone(), a.clone(), b.clone()];
+        let start = |trim: bool| {
+            let block = Block { rows: &rows, paired: 2, first: &[], ports: &ports, straps_first: &[], strap_clearance: Nm(1500), tap_bands: false, trim };
+            let mut cell = Cell::new("t");
+            let drawn = draw_block(&mut cell, &block);
+            drawn.buses.iter().find(|x| x.net == a).unwrap().x0
+        };
+        assert_eq!(start(false), Nm::ZERO);
+        assert!(start(true) > Nm(3000), "the drain region is the island's last");
+    }
+
+    #[test]
+    fn a_block_cell_rings_over_every_bus_of_its_tie_and_marks_lvt_devices() {
+        let (vss, a) = (n("VSS"), n("A"));
+        let rows = vec![Row {
+            islands: vec![Island { regions: vec![a.clone(), vss.clone()], gates: vec![a.clone()] }],
+            w: Nm(2000),
+            l: Nm(500),
+            wiring: Wiring::Split { gates: vec![a.clone()], regions: vec![a.clone(), vss.clone()] },
+        }];
+        let ports = [vss.clone(), a.clone()];
+        let block = Block { rows: &rows, paired: 0, first: &[], ports: &ports, straps_first: &[], strap_clearance: Nm(1500), tap_bands: false, trim: true };
+        let cell = block_cell("t", &block, Body::Substrate, &vss, true);
+        assert_eq!(cell.shapes_on(LVTN).count(), 1);
+        let taps = cell.shapes_on(TAP).copied().reduce(|x, y| x.union(&y)).unwrap();
+        // the VSS shield lies in the channel above the row, yet inside the ring
+        let vss_bus = cell.shapes_on(MET2).filter(|r| r.height() == BUS).max_by_key(|r| r.y0).unwrap();
+        assert!(taps.y1 > vss_bus.y1, "the ring's top at {} is under the VSS bus at {}", taps.y1, vss_bus.y1);
+        let plain = block_cell("t", &block, Body::Substrate, &vss, false);
+        assert_eq!(plain.shapes_on(LVTN).count(), 0);
+    }
+}
