@@ -44,7 +44,7 @@ MACRO rosc_floorplan
             LAYER met1 ;
                 RECT 109.025 116.66 111.025 117.07 ; 
             LAYER met4 ;
-                RECT 0 0 4 2 ; 
+                RECT 216.05 0 220.05 2 ; 
         END 
     END VSS 
     PIN VDD 
@@ -52,7 +52,7 @@ MACRO rosc_floorplan
         USE POWER ; 
         PORT 
             LAYER met4 ;
-                RECT 218.05 0 220.05 2 ; 
+                RECT 0 0 2 2 ; 
         END 
     END VDD 
     PIN EN 
@@ -60,7 +60,7 @@ MACRO rosc_floorplan
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 187.85 0 188.15 1 ; 
+                RECT 5.85 0 6.15 1 ; 
         END 
     END EN 
     PIN CODE2 
@@ -68,7 +68,7 @@ MACRO rosc_floorplan
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 194.35 0 194.65 1 ; 
+                RECT 12.35 0 12.65 1 ; 
         END 
     END CODE2 
     PIN CODE1 
@@ -76,7 +76,7 @@ MACRO rosc_floorplan
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 200.85 0 201.15 1 ; 
+                RECT 18.85 0 19.15 1 ; 
         END 
     END CODE1 
     PIN CODE0 
@@ -84,7 +84,7 @@ MACRO rosc_floorplan
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 207.35 0 207.65 1 ; 
+                RECT 25.35 0 25.65 1 ; 
         END 
     END CODE0 
     PIN OUT 
@@ -92,7 +92,7 @@ MACRO rosc_floorplan
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 213.85 0 214.15 1 ; 
+                RECT 31.85 0 32.15 1 ; 
         END 
     END OUT 
     OBS 
@@ -106,10 +106,10 @@ MACRO rosc_floorplan
             RECT 1.625 220.07 218.425 220.48 ; 
             RECT 1.625 117.07 2.035 220.07 ; 
             RECT 218.015 117.07 218.425 220.07 ; 
-            RECT 0.2 113.2 1.8 114.8 ; 
-            RECT 0.2 113.2 2.025 117.07 ; 
+            RECT 218.25 113.2 219.85 114.8 ; 
+            RECT 218.025 113.2 219.85 117.07 ; 
         LAYER met2 ;
-            RECT 0.2 113.2 1.8 114.8 ; 
+            RECT 218.25 113.2 219.85 114.8 ; 
         LAYER met3 ;
             RECT 3.035 122.28 23.315 219.07 ; 
             RECT 3.035 168.57 23.515 214.86 ; 
@@ -127,7 +127,7 @@ MACRO rosc_floorplan
             RECT 196.535 168.57 217.015 214.86 ; 
             RECT 3.035 216.07 217.015 219.07 ; 
             RECT 24.735 118.07 195.315 121.07 ; 
-            RECT 0.2 113.2 1.8 114.8 ; 
+            RECT 218.25 113.2 219.85 114.8 ; 
         LAYER met4 ;
             RECT 14.325 133.57 16.325 219.07 ; 
             RECT 31.725 118.07 33.725 203.57 ; 
@@ -181,13 +181,13 @@ MACRO rosc_floorplan
             RECT 213.06 194.855 214.34 195.185 ; 
             RECT 213.06 122.555 214.34 122.885 ; 
             RECT 213.06 211.855 214.34 212.185 ; 
-            RECT 0 0 2 115 ; 
-            RECT 0 0 217.05 2 ; 
-            RECT 0 37 217.05 39 ; 
-            RECT 218.05 0 220.05 112.035 ; 
-            RECT 185.05 6 220.05 8 ; 
-            RECT 122.32 74 220.05 76 ; 
-            RECT 0.2 113.2 1.8 114.8 ; 
+            RECT 218.05 0 220.05 115 ; 
+            RECT 3 0 220.05 2 ; 
+            RECT 3 37 220.05 39 ; 
+            RECT 0 0 2 112.035 ; 
+            RECT 0 6 81.05 8 ; 
+            RECT 0 100 96.12 102 ; 
+            RECT 218.25 113.2 219.85 114.8 ; 
     END 
 END rosc_floorplan 
 END LIBRARY 

@@ -162,7 +162,7 @@ fn density(out: &Path) -> Result<(), String> {
     let plan = floorplan::rosc_floorplan().map_err(|e| e.to_string())?;
     let read = |cell: &str| layout::gds::read(&out.join("gds").join(format!("{cell}.gds")), cell).map_err(|e| e.to_string());
     let skeleton = read(floorplan::NAME)?;
-    let drawn = vec![read("charge_mirror")?, read("guarded_input_pair")?];
+    let drawn = plan.drawn_cells().into_iter().map(read).collect::<Result<Vec<_>, _>>()?;
     let shares = floorplan::metal_shares(&skeleton)?;
     let finished = floorplan::finished_shares(&plan, &skeleton, &drawn)?;
     print!("{}", floorplan::density_table(&shares, &finished));

@@ -131,7 +131,9 @@ fn rect_of(points: &[GdsPoint]) -> Option<Rect> {
     Some(Rect::new(Nm(x0), Nm(y0), Nm(x1), Nm(y1)))
 }
 
-/// Reads one cell of a GDS file. Polygons other than rectangles are read as their boxes.
+/// Reads one cell of a GDS file, with the rectangles of the cells it places turned and moved
+/// into its own coordinates. The labels are the cell's own. Polygons other than rectangles are
+/// read as their boxes.
 pub fn read(path: &Path, cell: &str) -> Result<ReadCell, LayoutError> {
     let shown = path.display().to_string();
     let bytes = std::fs::read(path).map_err(|e| LayoutError::Io { path: shown.clone(), message: e.to_string() })?;
@@ -139,22 +141,114 @@ pub fn read(path: &Path, cell: &str) -> Result<ReadCell, LayoutError> {
     if (lib.units.db_unit() - 1e-9).abs() > 1e-15 {
         return Err(LayoutError::Gds { path: shown, message: format!("database unit is {} m, not 1 nm", lib.units.db_unit()) });
     }
-    let s = lib
-        .structs
-        .iter()
-        .find(|s| s.name == cell)
-        .ok_or_else(|| LayoutError::NoCell { path: shown.clone(), cell: cell.to_string() })?;
+    let s = find_struct(&lib, cell, &shown)?;
     let mut out = ReadCell { name: s.name.clone(), ..Default::default() };
+    for (key, r) in struct_rects(&lib, s, &shown, 0)? {
+        out.bounding_box = Some(out.bounding_box.map_or(r, |bb| bb.union(&r)));
+        out.rects.entry(key).or_default().push(r);
+    }
+    for e in &s.elems {
+        if let GdsElement::GdsTextElem(t) = e {
+            out.labels.push((t.string.clone(), t.layer, t.texttype));
+        }
+    }
+    Ok(out)
+}
+
+fn find_struct<'a>(lib: &'a GdsLibrary, cell: &str, shown: &str) -> Result<&'a GdsStruct, LayoutError> {
+    lib.structs.iter().find(|s| s.name == cell).ok_or_else(|| LayoutError::NoCell { path: shown.to_string(), cell: cell.to_string() })
+}
+
+/// Placements nest no deeper than this; a deeper chain is taken for a loop.
+const MAX_DEPTH: usize = 32;
+
+fn struct_rects(lib: &GdsLibrary, s: &GdsStruct, shown: &str, depth: usize) -> Result<Vec<((i16, i16), Rect)>, LayoutError> {
+    let unreadable = |message: String| LayoutError::Gds { path: shown.to_string(), message };
+    if depth > MAX_DEPTH {
+        return Err(unreadable(format!("placements under {} nest deeper than {MAX_DEPTH}", s.name)));
+    }
+    let mut out = Vec::new();
     for e in &s.elems {
         match e {
             GdsElement::GdsBoundary(b) => {
-                let r = rect_of(&b.xy).ok_or_else(|| LayoutError::Gds { path: shown.clone(), message: "a boundary with no points".into() })?;
-                out.bounding_box = Some(out.bounding_box.map_or(r, |bb| bb.union(&r)));
-                out.rects.entry((b.layer, b.datatype)).or_default().push(r);
+                let r = rect_of(&b.xy).ok_or_else(|| unreadable("a boundary with no points".into()))?;
+                out.push(((b.layer, b.datatype), r));
             }
-            GdsElement::GdsTextElem(t) => out.labels.push((t.string.clone(), t.layer, t.texttype)),
+            GdsElement::GdsStructRef(p) => {
+                let turn = turn_of(p.strans.as_ref()).ok_or_else(|| unreadable(format!("{} places {} reflected, scaled or at an angle other than a quarter turn", s.name, p.name)))?;
+                let child = find_struct(lib, &p.name, shown)?;
+                let (x, y) = (Nm(p.xy.x as i64), Nm(p.xy.y as i64));
+                for (key, r) in struct_rects(lib, child, shown, depth + 1)? {
+                    out.push((key, turn.rect(&r).translate(x, y)));
+                }
+            }
+            GdsElement::GdsArrayRef(a) => return Err(unreadable(format!("{} places {} as an array, which is not read", s.name, a.name))),
             _ => {}
         }
     }
     Ok(out)
+}
+
+fn turn_of(strans: Option<&GdsStrans>) -> Option<Turn> {
+    let Some(t) = strans else { return Some(Turn::None) };
+    if t.reflected || t.abs_mag || t.abs_angle || t.mag.is_some_and(|m| m != 1.0) {
+        return None;
+    }
+    let angle = t.angle.unwrap_or(0.0).rem_euclid(360.0);
+    [Turn::None, Turn::Quarter, Turn::Half, Turn::ThreeQuarters].into_iter().find(|q| q.degrees() == angle)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use sky130::layers::{MET1, MET2};
+
+    fn scratch(file: &str) -> std::path::PathBuf {
+        let dir = std::env::temp_dir().join(format!("layout_gds_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        dir.join(file)
+    }
+
+    fn parent() -> Cell {
+        let mut child = Cell::new("child");
+        child.add(MET1, Rect::new(Nm(0), Nm(0), Nm(1_000), Nm(200)));
+        let mut grandchild = Cell::new("grandchild");
+        grandchild.add(MET2, Rect::new(Nm(0), Nm(0), Nm(300), Nm(300)));
+        child.place(&grandchild, Nm(500), Nm(500), Turn::None);
+        let mut top = Cell::new("top");
+        top.add(MET1, Rect::new(Nm(0), Nm(0), Nm(100), Nm(100)));
+        top.place(&child, Nm(5_000), Nm(5_000), Turn::Half);
+        top.place(&child, Nm(10_000), Nm(0), Turn::Quarter);
+        top
+    }
+
+    #[test]
+    fn placed_cells_are_read_turned_and_moved_into_the_parent() {
+        let top = parent();
+        let path = scratch("placed.gds");
+        write(&top, &path).unwrap();
+        let read = read(&path, "top").unwrap();
+        let met1 = &read.rects[&(MET1.layer, MET1.datatype)];
+        assert_eq!(met1, &[Rect::new(Nm(0), Nm(0), Nm(100), Nm(100)), Rect::new(Nm(4_000), Nm(4_800), Nm(5_000), Nm(5_000)), Rect::new(Nm(9_800), Nm(0), Nm(10_000), Nm(1_000))]);
+        let met2 = &read.rects[&(MET2.layer, MET2.datatype)];
+        assert_eq!(met2, &[Rect::new(Nm(4_200), Nm(4_200), Nm(4_500), Nm(4_500)), Rect::new(Nm(9_200), Nm(500), Nm(9_500), Nm(800))]);
+        assert_eq!(read.bounding_box, top.bounding_box());
+    }
+
+    #[test]
+    fn a_reflected_placement_or_a_missing_cell_fails() {
+        let path = scratch("reflected.gds");
+        let mut lib = to_library(&[&parent()]).unwrap();
+        let top = lib.structs.iter_mut().find(|s| s.name == "top").unwrap();
+        if let Some(GdsElement::GdsStructRef(p)) = top.elems.iter_mut().find(|e| matches!(e, GdsElement::GdsStructRef(_))) {
+            p.strans = Some(GdsStrans { reflected: true, abs_mag: false, abs_angle: false, mag: None, angle: None });
+        }
+        lib.save(&path).unwrap();
+        assert!(read(&path, "top").unwrap_err().to_string().ends_with("top places child reflected, scaled or at an angle other than a quarter turn"));
+        let mut lib = to_library(&[&parent()]).unwrap();
+        lib.structs.retain(|s| s.name != "grandchild");
+        let path = scratch("orphan.gds");
+        lib.save(&path).unwrap();
+        assert!(read(&path, "top").unwrap_err().to_string().ends_with("holds no cell named grandchild"));
+    }
 }

@@ -4,7 +4,7 @@ use crate::blocks::Schematic;
 use crate::{parameter_error, RoscError};
 use layout::gds::ReadCell;
 use layout::lef::PortUse;
-use layout::{Cell, Point, Rect};
+use layout::{Cell, Point, Rect, Turn};
 use netlist::Subckt;
 use prims::draw::{cut_array, TAP_RING_WIDTH, VIA1_CUT, VIA2_CUT, VIA3_CUT};
 use prims::guard::RING_CLEARANCE;
@@ -20,11 +20,6 @@ pub const NAME: &str = "rosc_floorplan";
 pub const AREA_LIMIT_UM2: f64 = 50_000.0;
 /// The kit's density deck allows at most this share of the tile on each of li1 to met4.
 pub const DENSITY_CAP: f64 = 0.60;
-
-// Sizes in um of the blocks whose layouts are being drawn. Replace each with its generator's
-// bounding box when its layout lands.
-pub const THRESHOLD_SIZE_UM: (f64, f64) = (150.0, 95.0);
-pub const BIAS_CORE_SIZE_UM: (f64, f64) = (60.0, 70.0);
 
 /// Each gate grown by this on every side takes in its contacts, end caps and spacing.
 pub const GATE_MARGIN_UM: f64 = 0.5;
@@ -90,6 +85,8 @@ pub struct Block {
     pub name: String,
     /// In nm from the tile's origin.
     pub outline: Rect,
+    /// How the block's own layout is turned in the tile.
+    pub turn: Turn,
     pub under_capacitor: bool,
     pub ports_face: Vec<Side>,
     pub metals: Vec<Metal>,
@@ -264,10 +261,6 @@ fn placed(size: Rect, x0: i64, y0: i64) -> Rect {
     Rect::new(nm(x0), nm(y0), nm(x0) + size.width(), nm(y0) + size.height())
 }
 
-fn size_um(w: f64, h: f64) -> Result<Rect, RoscError> {
-    Ok(Rect::new(Nm::ZERO, Nm::ZERO, Nm::from_um(w)?, Nm::from_um(h)?))
-}
-
 fn net(name: &str) -> Net {
     crate::blocks::net(name)
 }
@@ -275,7 +268,7 @@ fn net(name: &str) -> Net {
 const ROUTING: [Metal; 3] = [LI_METAL, MET1_METAL, MET2_METAL];
 
 fn block(name: &str, outline: Rect, under_capacitor: bool, ports_face: &[Side], metals: &[Metal], size: Size) -> Block {
-    Block { name: name.to_string(), outline, under_capacitor, ports_face: ports_face.to_vec(), metals: metals.to_vec(), size }
+    Block { name: name.to_string(), outline, turn: Turn::None, under_capacitor, ports_face: ports_face.to_vec(), metals: metals.to_vec(), size }
 }
 
 fn estimated(what: &str, area: DeviceArea) -> Size {
@@ -289,6 +282,12 @@ pub fn rosc_floorplan() -> Result<Floorplan, RoscError> {
     let capacitor_box = capacitor.bounding_box().ok_or_else(|| parameter_error(NAME, "the guarded capacitor is empty"))?;
     let mirror_box = prims::mirror::charge_mirror()?.build()?.layout.bounding_box().unwrap();
     let pair_box = prims::guard::guarded_input_pair()?.build()?.layout.bounding_box().unwrap();
+    let laid_out = crate::drawing::blocks()?;
+    let drawn_box = |name: &str| {
+        let b = laid_out.iter().find(|b| b.name() == name).and_then(|b| b.layout.bounding_box());
+        b.ok_or_else(|| parameter_error(NAME, format!("no drawn layout of {name}")))
+    };
+    let (bias_box, threshold_box) = (drawn_box("bias_core")?, drawn_box("threshold")?);
     let tile = rect(0, 0, 220_050, 221_605);
 
     // The capacitor along the top, and the region inside its ring
@@ -309,56 +308,55 @@ pub fn rosc_floorplan() -> Result<Floorplan, RoscError> {
     let timer = device_area(&tile_blocks.timer.schematic()?, &|_| true)?;
     let toggle = device_area(&tile_blocks.toggle.schematic()?, &|_| true)?;
     let (row_w, row_h, row_basis) = logic_row_size_um()?;
-    let in_progress = |name: &str, (w, h): (f64, f64)| Size::Estimated {
-        needed_um2: w * h,
-        basis: format!("{name}: about {w} x {h} um, the size its layout is being drawn to"),
-    };
+    let drawn = |cell: &str| Size::Drawn { cell: cell.into() };
 
     let blocks = vec![
-        block("guarded_timing_capacitor", capacitor_outline, false, &[Top, Bottom], &[LI_METAL, MET1_METAL, MET3_METAL, MET4_METAL], Size::Drawn { cell: "guarded_timing_capacitor".into() }),
-        // Under the capacitor, inside its ring
-        block("threshold", placed(size_um(THRESHOLD_SIZE_UM.0, THRESHOLD_SIZE_UM.1)?, 3_500, 118_500), true, &[Bottom], &ROUTING, in_progress("threshold", THRESHOLD_SIZE_UM)),
-        block("quiet_decap", rect(156_500, 118_500, 216_500, 198_500), true, &[Bottom], &ROUTING, estimated("quiet_rail's decap CD and filter capacitor CF", decap)),
-        // Top row of the band: the comparator's column at the ramp's side, the mirror under
-        // the capacitor's bottom ports, the bias core, and the toggle's column
-        block("reset_switch", rect(33_000, 104_035, 41_000, 112_035), false, &[Top], &ROUTING, estimated("reset_switch", switch)),
-        block("guarded_input_pair", placed(pair_box, 1_000, 79_345), false, &[Top, Bottom], &ROUTING, Size::Drawn { cell: "guarded_input_pair".into() }),
-        block("comparator", rect(1_000, 50_345, 41_000, 76_345), false, &[Top, Bottom], &ROUTING, estimated("comparator without input_pair", comparator)),
-        block("charge_mirror", placed(mirror_box, 44_000, 39_500), false, &[Top], &ROUTING, Size::Drawn { cell: "charge_mirror".into() }),
-        block("bias_core", placed(size_um(BIAS_CORE_SIZE_UM.0, BIAS_CORE_SIZE_UM.1)?, 122_320, 42_035), false, &[Bottom], &ROUTING, in_progress("bias_core", BIAS_CORE_SIZE_UM)),
-        block("toggle", rect(185_320, 57_535, 219_050, 112_035), false, &[Bottom], &ROUTING, estimated("toggle", toggle)),
-        block("reset_timer", rect(185_320, 41_035, 219_050, 54_535), false, &[Left, Bottom], &ROUTING, estimated("reset_timer", timer)),
-        // Bottom row of the band
-        block("charge_bias", rect(1_000, 1_000, 136_000, 36_500), false, &[Top, Right], &ROUTING, estimated("charge_bias", charge)),
-        block("quiet_rail", rect(139_000, 1_000, 182_050, 36_500), false, &[Top], &ROUTING, estimated("quiet_rail without CD and CF, RF folded into the row", rail_rest)),
-        block("logic_row", rect(185_050, 1_000, 219_050, 15_000), false, &[Top, Bottom], &ROUTING, Size::Estimated { needed_um2: row_w * row_h, basis: format!("logic_row: {row_basis}") }),
+        block("guarded_timing_capacitor", capacitor_outline, false, &[Top, Bottom], &[LI_METAL, MET1_METAL, MET3_METAL, MET4_METAL], drawn("guarded_timing_capacitor")),
+        // Under the capacitor, inside its ring. The threshold is turned so that its channel
+        // faces the band and VTH leaves at its lower right corner.
+        Block { turn: Turn::Half, ..block("threshold", placed(threshold_box, 70_500, 118_500), true, &[Bottom], &ROUTING, drawn("threshold")) },
+        block("quiet_rail", rect(3_500, 118_000, 67_500, 141_000), true, &[Top, Bottom], &ROUTING, estimated("quiet_rail without CD and CF, RF folded across the block", rail_rest)),
+        block("quiet_decap", rect(3_500, 144_000, 67_500, 219_000), true, &[Bottom], &ROUTING, estimated("quiet_rail's decap CD and filter capacitor CF", decap)),
+        // Top row of the band: the bias core under the quiet rail and the threshold's NBIAS,
+        // the mirror under TOPB, and the comparator's column at TOPB's right end
+        block("bias_core", placed(bias_box, 1_000, 60_775), false, &[Top], &ROUTING, drawn("bias_core")),
+        block("charge_mirror", placed(mirror_box, 99_120, 39_500), false, &[Top], &ROUTING, drawn("charge_mirror")),
+        block("reset_switch", rect(179_050, 104_035, 187_050, 112_035), false, &[Top], &ROUTING, estimated("reset_switch", switch)),
+        block("guarded_input_pair", placed(pair_box, 180_740, 79_345), false, &[Top, Bottom], &ROUTING, drawn("guarded_input_pair")),
+        block("comparator", rect(179_050, 50_345, 219_050, 76_345), false, &[Top, Bottom], &ROUTING, estimated("comparator without input_pair", comparator)),
+        // Under the bias core the toggle, and in the corner the reset timer over the logic row
+        block("toggle", rect(38_000, 1_000, 81_050, 44_000), false, &[Left, Top], &ROUTING, estimated("toggle", toggle)),
+        block("reset_timer", rect(1_000, 18_000, 35_000, 31_500), false, &[Top, Bottom], &ROUTING, estimated("reset_timer", timer)),
+        block("logic_row", rect(1_000, 1_000, 35_000, 15_000), false, &[Top, Right, Bottom], &ROUTING, Size::Estimated { needed_um2: row_w * row_h, basis: format!("logic_row: {row_basis}") }),
+        // Under the mirror and the comparator
+        block("charge_bias", rect(84_050, 1_000, 219_050, 36_500), false, &[Top, Left], &ROUTING, estimated("charge_bias", charge)),
     ];
 
-    // Supplies: a VSS comb from the left edge and a VDD comb from the right, on met4
+    // Supplies: a VDD comb from the left edge and a VSS comb from the right, on met4
     let (vss, vdd) = (net("VSS"), net("VDD"));
     let w = STRAP_WIDTH.0;
     let (left, right) = (tile.x0.0, tile.x1.0);
     let band_top = 112_035;
     let strap = |n: &Net, r: Rect| Strap { net: n.clone(), metal: MET4_METAL, rect: r };
     let straps = vec![
-        strap(&vss, rect(left, 0, left + w, 115_000)),
-        strap(&vss, rect(left, 0, right - w - 1_000, w)),
-        strap(&vss, rect(left, 37_000, right - w - 1_000, 37_000 + w)),
-        strap(&vdd, rect(right - w, 0, right, band_top)),
-        strap(&vdd, rect(185_050, 6_000, right, 6_000 + w)),
-        strap(&vdd, rect(122_320, 74_000, right, 74_000 + w)),
+        strap(&vss, rect(right - w, 0, right, 115_000)),
+        strap(&vss, rect(left + w + 1_000, 0, right, w)),
+        strap(&vss, rect(left + w + 1_000, 37_000, right, 37_000 + w)),
+        strap(&vdd, rect(left, 0, left + w, band_top)),
+        strap(&vdd, rect(left, 6_000, 81_050, 6_000 + w)),
+        strap(&vdd, rect(left, 100_000, 96_120, 100_000 + w)),
     ];
-    // The VSS comb meets the capacitor's ring at the ring's bottom left corner.
-    let stacks = vec![(vss.clone(), rect(200, 113_200, 200 + STACK_PAD.0, 113_200 + STACK_PAD.0))];
+    // The VSS comb meets the capacitor's ring at the ring's bottom right corner.
+    let stacks = vec![(vss.clone(), rect(right - 200 - STACK_PAD.0, 113_200, right - 200, 113_200 + STACK_PAD.0))];
 
     // Tile ports on the bottom edge
     let port = |name: &str, metal: Metal, r: Rect, port_use: PortUse| TilePort { net: net(name), metal, rect: r, port_use };
     let mut ports = vec![
-        port("VSS", MET4_METAL, rect(left, 0, left + 4_000, w), PortUse::Ground),
-        port("VDD", MET4_METAL, rect(right - w, 0, right, w), PortUse::Power),
+        port("VSS", MET4_METAL, rect(right - 4_000, 0, right, w), PortUse::Ground),
+        port("VDD", MET4_METAL, rect(left, 0, left + w, w), PortUse::Power),
     ];
     for (k, name) in ["EN", "CODE2", "CODE1", "CODE0", "OUT"].iter().enumerate() {
-        let x = 188_000 + 6_500 * k as i64;
+        let x = 6_000 + 6_500 * k as i64;
         ports.push(port(name, MET2_METAL, rect(x - 150, 0, x + 150, 1_000), PortUse::Signal));
     }
 
@@ -371,20 +369,20 @@ pub fn rosc_floorplan() -> Result<Floorplan, RoscError> {
         place: place.to_string(),
     };
     let probes = vec![
-        probe("RAMP", "RAMP", MET4_METAL, 36_000, 119_570, "on the capacitor's TOPB spine, above the reset switch"),
-        probe("VTH", "VTH", MET2_METAL, 6_000, 114_300, "on VTH where it leaves the threshold across the ring"),
-        probe("FIRE", "FIRE", MET1_METAL, 40_500, 63_345, "on the comparator's output at its block's right edge"),
-        probe("DONE", "DONE", MET1_METAL, 190_000, 41_535, "on the reset timer's output at its block's bottom edge"),
-        probe("GATE", "GATE", MET1_METAL, 37_000, 104_535, "on the reset switch's gate at its block's bottom edge"),
-        probe("XTOG_STATE", "XTOG/STATE", MET1_METAL, 188_000, 85_000, "on the toggle's STATE node inside the toggle"),
-        probe("PBIAS", "PBIAS", MET1_METAL, 152_320, 42_535, "on the bias core's PBIAS port at its block's bottom edge"),
+        probe("RAMP", "RAMP", MET4_METAL, 183_050, 119_570, "on the capacitor's TOPB spine, above the reset switch"),
+        probe("VTH", "VTH", MET2_METAL, 216_500, 114_300, "on VTH where it leaves the threshold across the ring"),
+        probe("FIRE", "FIRE", MET1_METAL, 179_550, 56_000, "on the comparator's output at its block's left edge"),
+        probe("DONE", "DONE", MET1_METAL, 30_000, 18_500, "on the reset timer's output at its block's bottom edge"),
+        probe("GATE", "GATE", MET1_METAL, 183_050, 104_535, "on the reset switch's gate at its block's bottom edge"),
+        probe("XTOG_STATE", "XTOG/STATE", MET1_METAL, 60_000, 22_000, "on the toggle's STATE node inside the toggle"),
+        probe("PBIAS", "PBIAS", MET2_METAL, 80_000, 111_875, "on the bias core's PBIAS track at its block's top edge"),
     ];
 
-    // The ramp joins TOPA to TOPB over the capacitor on met5.
+    // The ramp joins TOPA to TOPB over the capacitor on met5, above the reset switch.
     let top_a = capacitor.pins.iter().find(|p| p.net.as_str() == "TOPA").map(|p| p.rect);
     let top_b = capacitor.pins.iter().find(|p| p.net.as_str() == "TOPB").map(|p| p.rect);
     let (top_a, top_b) = top_a.zip(top_b).ok_or_else(|| parameter_error(NAME, "the guarded capacitor lacks TOPA or TOPB"))?;
-    let join_x = top_b.x0 + Nm(3_800);
+    let join_x = top_b.x1 - Nm(3_800) - Nm(1_600);
     let routes = vec![Route {
         name: "ramp_join".into(),
         net: "RAMP".into(),
@@ -446,13 +444,25 @@ impl Floorplan {
         Ok(())
     }
 
+    /// The cells of the drawn blocks but the capacitor, whose metal the skeleton holds.
+    pub fn drawn_cells(&self) -> Vec<&str> {
+        let cap = "guarded_timing_capacitor";
+        self.blocks
+            .iter()
+            .filter_map(|b| match &b.size {
+                Size::Drawn { cell } if cell != cap => Some(cell.as_str()),
+                _ => None,
+            })
+            .collect()
+    }
+
     pub fn area_um2(&self) -> f64 {
         self.tile.area_nm2() as f64 * 1e-6
     }
 
     /// The blocks in Markdown, with the basis of each estimate below the table.
     pub fn block_table(&self) -> String {
-        let mut s = String::from("| block | outline (um) | size (um) | under the capacitor | ports face | metals | size from |\n|---|---|---|---|---|---|---|\n");
+        let mut s = String::from("| block | outline (um) | size (um) | turned | under the capacitor | ports face | metals | size from |\n|---|---|---|---|---|---|---|---|\n");
         let mut notes = String::new();
         for b in &self.blocks {
             let sides: Vec<&str> = b.ports_face.iter().map(|s| s.name()).collect();
@@ -466,11 +476,12 @@ impl Floorplan {
             };
             writeln!(
                 s,
-                "| `{}` | {} | {} x {} | {} | {} | {} | {} |",
+                "| `{}` | {} | {} x {} | {}° | {} | {} | {} | {} |",
                 b.name,
                 b.outline,
                 b.outline.width(),
                 b.outline.height(),
+                b.turn.degrees(),
                 if b.under_capacitor { "yes" } else { "no" },
                 sides.join(", "),
                 metals.join(", "),
@@ -496,10 +507,16 @@ impl Floorplan {
         for (_, pad) in &self.stacks {
             via_stack(&mut cell, *pad);
         }
-        // met1 from the stack up onto the ring's bottom side
+        // met1 from the stack up onto the ring's bottom side, at its nearer corner
         let ring_bottom = cap.outline.y0 + IMPLANT_ENCLOSE_DIFF_NM + TAP_RING_WIDTH;
+        let reach = IMPLANT_ENCLOSE_DIFF_NM + Nm(400);
         for (_, pad) in &self.stacks {
-            cell.add(MET1, Rect::new(pad.x0, pad.y0, cap.outline.x0 + IMPLANT_ENCLOSE_DIFF_NM + Nm(400), ring_bottom));
+            let stub = if pad.centre().x < cap.outline.centre().x {
+                Rect::new(pad.x0, pad.y0, cap.outline.x0 + reach, ring_bottom)
+            } else {
+                Rect::new(cap.outline.x1 - reach, pad.y0, pad.x1, ring_bottom)
+            };
+            cell.add(MET1, stub);
         }
         for p in &self.ports {
             cell.add_pin(&p.net, p.metal, p.rect);
@@ -689,7 +706,7 @@ mod tests {
         assert_eq!(p.check(), Ok(()));
         assert!(p.area_um2() < AREA_LIMIT_UM2, "{:.0} um2", p.area_um2());
         let under: Vec<&str> = p.blocks.iter().filter(|b| b.under_capacitor).map(|b| b.name.as_str()).collect();
-        assert_eq!(under, ["threshold", "quiet_decap"]);
+        assert_eq!(under, ["threshold", "quiet_rail", "quiet_decap"]);
         for b in p.blocks.iter().filter(|b| b.name != "guarded_timing_capacitor") {
             assert_eq!(b.metals, ROUTING, "{}", b.name);
         }
@@ -712,7 +729,7 @@ mod tests {
         p.blocks[k].under_capacitor = false;
         assert!(p.check().unwrap_err().contains("overlaps threshold"));
         let mut p = plan();
-        p.blocks[k].outline = p.blocks[k].outline.translate(Nm(-2_000), Nm::ZERO);
+        p.blocks[k].outline = p.blocks[k].outline.translate(Nm::ZERO, Nm(-1_000));
         assert!(p.check().unwrap_err().contains("threshold is declared under the capacitor, but"));
     }
 
@@ -720,7 +737,7 @@ mod tests {
     fn every_block_lies_inside_the_tile() {
         let mut p = plan();
         let k = p.blocks.iter().position(|b| b.name == "logic_row").unwrap();
-        p.blocks[k].outline = p.blocks[k].outline.translate(Nm(1_005), Nm::ZERO);
+        p.blocks[k].outline = p.blocks[k].outline.translate(Nm(-1_005), Nm::ZERO);
         assert!(p.check().unwrap_err().starts_with("logic_row at"));
         let mut p = plan();
         p.tile = Rect::new(Nm::ZERO, Nm(1_000), p.tile.x1, p.tile.y1);
@@ -741,21 +758,42 @@ mod tests {
     #[test]
     fn drawn_blocks_take_their_generators_size_and_their_pins_face_the_declared_sides() {
         let p = plan();
-        let views = [
+        let mut cells: Vec<Cell> = [
             prims::guard::guarded_timing_capacitor().unwrap().build().unwrap(),
             prims::mirror::charge_mirror().unwrap().build().unwrap(),
             prims::guard::guarded_input_pair().unwrap().build().unwrap(),
-        ];
-        for v in &views {
-            let b = p.block(v.name()).unwrap();
-            assert_eq!(b.size, Size::Drawn { cell: v.name().to_string() });
-            let bb = v.layout.bounding_box().unwrap();
-            assert_eq!((b.outline.width(), b.outline.height()), (bb.width(), bb.height()), "{}", v.name());
-            for pin in &v.layout.pins {
-                let side = Side::nearest(&bb, pin.rect.centre());
-                assert!(b.ports_face.contains(&side), "{}: {} faces {}", v.name(), pin.net, side.name());
+        ]
+        .into_iter()
+        .map(|v| v.layout)
+        .collect();
+        cells.extend(crate::drawing::blocks().unwrap().into_iter().map(|b| b.layout));
+        assert_eq!(cells.len() - 1, p.drawn_cells().len());
+        for c in &cells {
+            let b = p.block(&c.name).unwrap();
+            assert_eq!(b.size, Size::Drawn { cell: c.name.clone() });
+            let bb = b.turn.rect(&c.bounding_box().unwrap());
+            assert_eq!((b.outline.width(), b.outline.height()), (bb.width(), bb.height()), "{}", c.name);
+            for pin in &c.pins {
+                let side = Side::nearest(&bb, b.turn.point(pin.rect.centre()));
+                assert!(b.ports_face.contains(&side), "{}: {} faces {}", c.name, pin.net, side.name());
             }
         }
+        // the threshold as drawn has its channel on top, away from the band
+        let threshold = cells.iter().find(|c| c.name == "threshold").unwrap();
+        let vth = threshold.pins.iter().find(|p| p.net.as_str() == "VTH").unwrap();
+        assert_eq!(Side::nearest(&threshold.bounding_box().unwrap(), vth.rect.centre()), Side::Top);
+    }
+
+    #[test]
+    fn the_pbias_probe_lies_on_the_placed_bias_cores_track() {
+        let p = plan();
+        let bias = crate::blocks::bias_core().unwrap().layout().unwrap().layout;
+        let b = p.block("bias_core").unwrap();
+        let probe = p.probes.iter().find(|q| q.label == "PBIAS").unwrap();
+        let track = bias.pins.iter().find(|q| q.net.as_str() == "PBIAS").unwrap();
+        let placed = b.turn.rect(&track.rect).translate(b.outline.x0, b.outline.y0);
+        assert!(placed.contains(&Rect::new(probe.at.x, probe.at.y, probe.at.x, probe.at.y)), "{:?} not on {placed}", probe.at);
+        assert_eq!(probe.metal, track.metal);
     }
 
     #[test]
@@ -888,7 +926,7 @@ mod tests {
         for s in c.shapes.iter().filter(|s| [LI, MET1, MET2, MET3].contains(&s.layer)) {
             if s.rect.overlaps(&cap) {
                 let from_cap = guarded.layout.shapes.iter().any(|g| g.layer == s.layer && g.rect.translate(cap.x0, cap.y0) == s.rect);
-                let stub = s.layer == MET1 && s.rect.x0 < cap.x0;
+                let stub = s.layer == MET1 && !cap.contains(&s.rect);
                 assert!(from_cap || stub, "{} at {}", s.layer.name, s.rect);
             }
         }
@@ -901,16 +939,25 @@ mod tests {
         let p = plan();
         let v = p.skeleton().unwrap();
         let (_, skeleton) = written(&v.layout, "finished.gds");
-        let drawn: Vec<ReadCell> = [prims::mirror::charge_mirror().unwrap().build().unwrap(), prims::guard::guarded_input_pair().unwrap().build().unwrap()]
-            .iter()
-            .map(|d| written(&d.layout, &format!("{}.gds", d.name())).1)
+        let mut cells: Vec<Cell> = [prims::mirror::charge_mirror().unwrap().build().unwrap(), prims::guard::guarded_input_pair().unwrap().build().unwrap()]
+            .into_iter()
+            .map(|v| v.layout)
             .collect();
+        cells.extend(crate::drawing::blocks().unwrap().into_iter().map(|b| b.layout));
+        let drawn: Vec<ReadCell> = cells.iter().map(|c| written(c, &format!("{}.gds", c.name)).1).collect();
+        // the metal of each block's subcells is counted, as the generator holds it
+        for (c, d) in cells.iter().zip(&drawn) {
+            let flat = c.flatten();
+            let met2: Vec<Rect> = flat.shapes_on(MET2).copied().chain(flat.pins.iter().filter(|p| p.metal == MET2_METAL).map(|p| p.rect)).collect();
+            assert_eq!(union_area(&metal_rects(d, MET2_METAL)), union_area(&met2), "{}", c.name);
+        }
         let finished = finished_shares(&p, &skeleton, &drawn).unwrap();
         assert_eq!(check_shares("finished", &finished), Ok(()));
         let base = metal_shares(&skeleton).unwrap();
         for (a, b) in base.iter().zip(&finished) {
             assert!(b.area_um2 >= a.area_um2, "{}", a.metal);
         }
-        assert!(finished_shares(&p, &skeleton, &drawn[..1]).unwrap_err().contains("guarded_input_pair"));
+        let without: Vec<ReadCell> = cells.iter().filter(|c| c.name != "bias_core").map(|c| written(c, &format!("{}.gds", c.name)).1).collect();
+        assert_eq!(finished_shares(&p, &skeleton, &without).unwrap_err(), "no layout read for the drawn block bias_core");
     }
 }
