@@ -223,9 +223,10 @@ cores (commit a599a35) and 2015 s held to two (commit d7ccaae).
 The tile's floorplan is fixed before its blocks are drawn (`doc/rosc_layout.md`). It is data in
 `crates/rosc/src/floorplan.rs`, from which `forge` draws the skeleton cell `rosc_floorplan`: the
 tile's outline, the guarded timing capacitor in place, the met4 supply straps, the tile's ports,
-and every block's outline on 236/0, which makes no mask. The tile comes to 220.05 x 221.605 um,
-48,764 um2, over the 36,000 um2 aimed at and under the specification's 50,000 um2.
-`signoff run signoff/floorplan.toml` on commit b9aeac9 passed drc with the kit's density rules,
+and every block's outline on 236/0, which makes no mask. With `bias_core` and `threshold` at
+their drawn sizes the tile comes to 220.05 x 221.605 um, 48,764 um2, over the 36,000 um2 aimed
+at and under the specification's 50,000 um2.
+`signoff run signoff/floorplan.toml` on commit a69584d passed drc with the kit's density rules,
 lvs, pex, lef, the floorplan's area and the capacitor's ratio as the tile holds it.
 
 ## Commands
@@ -244,8 +245,9 @@ figures, and `make restart` starts the tile from 26 states at tt_27 and ss_0 and
 `doc/mc500.md`, and `make results` writes `doc/results.md` from the values that the last
 sign-off run left in `build/`; neither is part of `make test`.
 `make floorplan-density` prints the metal of the built floorplan and of the finished tile's
-estimate against the kit's density cap, and `make pictures` draws the floorplan to
-`doc/rosc_floorplan.png`; neither is part of `make test`.
+estimate against the kit's density cap, and `make pictures` draws the floorplan, `bias_core`
+and `threshold` to `doc/rosc_floorplan.png`, `doc/bias_core.png` and `doc/threshold.png`.
+Neither is part of `make test`.
 `make refresh` copies the small views just built over the committed ones in `views/`, which the
 `rebuilt` check compares with every build. `make analysis` prints the oscillator's hand analysis,
 and `make bias-study` runs the `bias` bench at every corner and at 1.62, 1.8 and 1.98 V and writes
