@@ -250,6 +250,65 @@ it.
 
 ![bias_core](bias_core.png)
 
+The bias core is 95.12 x 51.26 um, 4,876 um2, drawn by `BiasCore::layout` in
+`crates/rosc/src/drawing.rs`. Its GDS holds five subcells. R1 (`bias_resistor`, twelve segments
+of 62.17 um with two dummies at each end, in its own p-tap ring) lies along the bottom, turned a
+quarter turn so that its two ends face left. `pnp_array` sits above R1's left end. Three cells of
+MOS rows, drawn by the primitives' row helper (`prims::mos::block_cell`) with their channels,
+straps and body rings, sit beside it.
+
+| cell | devices | arrangement |
+|---|---|---|
+| `bias_core_nmos` | N1 and N2 (W 4 L 4, two fingers each), N3 (W 2 L 8, two fingers), the start-up switch S3 (W 0.5 L 0.5), the NBIAS decap CN (W 10 L 10) | the pair as D A B B A D, whose dummies are islands of their own because the two sources differ; N3 about a shared drain between shorted dummies, in a row paired with the pair's |
+| `bias_core_startup` | S1 and S2 (nfet_01v8_lvt W 2 L 0.5) in series | one island under lvtn, gates and regions on channels of their own on either side, with a VSS shield that ties the ring |
+| `bias_core_pmos` | P1, P2 and P3 (W 4 L 1, four fingers each), the disable switch OFF (W 0.5 L 0.5), the PBIAS decap CP (W 10 L 10) | two rows point-symmetric, P1 P2 P3 over P3 P2 P1, each copy two fingers about its drain in each row, a finger held off on VDD at each end; an n-well ring on VDD |
+
+A channel of met2 tracks along the top joins the cells' pins with met1 drops
+(`prims::route::Channel`, which refuses a drop that would cross another cell) and carries the
+ports `VDD`, `VSS`, `EN`, `PBIAS` and `NBIAS`. From the bottom the tracks are `E1`, `R1TOP`,
+`NGATE`, `SU2`, `NBIAS`, `VSS`, `VDD`, `EN` and `PBIAS`, so the VSS-referenced nets lie below
+VSS and VDD and those that follow VDD above them. Inside the n cell `NBIAS` keeps to the VSS side
+of its channel and of the straps. R1's ends reach the channel and the array's emitters beside
+the left edge on met2 and met1. R1's inner junctions are labelled `R1T1` to `R1T11` in the
+block's own cell, so the extraction names them as the schematic does, and the benches that run
+the block extracted watch and clamp them by those names.
+
 ## threshold
 
 ![threshold](threshold.png)
+
+The threshold is 144.955 x 97.045 um, 14,067 um2, and sits under the timing capacitor.
+`threshold_resistor` (ten segments of 135.605 um) lies along the bottom, turned like R1. The
+stack cell `threshold_stack` sits above its left part, the lvt decap cell `threshold_decap`
+(twelve fingers of W 10 L 10 in three rows of four) to its right, and over the decap's left
+part, clear of its straps, the sink `threshold_sink` (W 2 L 8, two fingers about a shared drain)
+and the gate decap `threshold_gate_decap` (W 10 L 10 from VDD to `PGATE`).
+
+The stack holds thirteen rows, one unit a row: five W 2 L 16 fingers in series in one island.
+The divider's unit is in the middle row, the diode's two units beside it, the threshold copy's
+eight in two halves beyond them and a dummy unit, every finger held off on VDD, at each end, so
+every copy has its centroid on the middle row. Rows pair about shared channels whose buses
+start at their net's first riser. `IDIV` and `VTH` leave at the right end of their rows, so
+their buses are short and their straps lie nearest the rows. The sink has no dummies, since it
+copies `NBIAS` from the bias core's N3 in another cell.
+
+The ports lie on met2 tracks along the top. From the bottom they run `VTH`, `VSS`, `IDIV`,
+`NBIAS`, `VDD` and `PGATE`, so `VTH` has only VSS beside it, `IDIV` lies between VSS-referenced
+tracks and `PGATE` beside VDD, which it follows. `R_th`'s junctions are labelled `RT1` to `RT9`.
+
+## Sign-off of the blocks
+
+Both blocks pass drc (the kit's KLayout deck and Magic's full rules), lvs with pins and sizes,
+pex and lef in `signoff run signoff/rosc.toml`:
+
+| block | size (um) | area (um2) | lvs | extracted wiring (fF) |
+|---|---|---|---|---|
+| `bias_core` | 95.12 x 51.26 | 4,876 | 27 devices and 5 ports match | 241.6 |
+| `threshold` | 144.955 x 97.045 | 14,067 | 29 devices and 5 ports match | 1,584 |
+
+RUN_LINE
+
+The first drawing of the threshold ran every bus the whole length of its channel, and `IDIV`
+picked up about 20 fF from `PGATE`, `VDD` and the stack's inner nodes, which took the psrr row to
+33.0 dB at sf_0 (`doc/rosc_core.md`). The drawing above couples 3.8 fF to `IDIV` and 21.7 fF to
+`VTH` from VDD and the nets that follow it (`doc/rosc_core_extracted.md`).
