@@ -3,9 +3,10 @@ Design review of the oscillator
 
 The design of the oscillator went through a review in three parts: ordinary operation; limits,
 errors and mode changes; and the budgets. A second round, on the lower threshold of 0.4 V, added
-findings 9 to 13, and a later look at repeatable runs finding 16. This table keeps findings 1 to
-13 and finding 16 in two rows, one on the cost of a run and one on runs lost to the resistor
-model, the fix the design now carries, and the test or run that covers each. A covering test that belongs to a later part of the work is
+findings 9 to 13, and a later look at repeatable runs and the layout findings 16 and 18. This
+table keeps findings 1 to 13, finding 16 in two rows, one on the cost of a run and one on runs
+lost to the resistor model, and finding 18, the fix the design now carries, and the test or run
+that covers each. A covering test that belongs to a later part of the work is
 named and marked as not yet run.
 
 .. list-table::
@@ -298,3 +299,19 @@ named and marked as not yet run.
        by up to 0.33 points of rate and 5.2% of supply current against commit 6b068d5, past the
        0.1% asked, which is about the benches' own resolution
        (``doc/rosc_characterisation.md``, ``project:run_resolution``).
+   * - 18
+     - At the 35,000 um2 aimed at, the timing capacitor's met3 (20,535 um2) is 58.7% of the tile,
+       against the kit density deck's cap of 60% on each of li1 to met4, so one 2 um strap
+       across the tile on met3 fails ``m3.pd.1d``.
+     - medium
+     - The floorplan counts each layer's area, keeps every wire but the capacitor off met3, runs
+       the supply straps on met4, and sets the tile's outline from the blocks. No fill is drawn,
+       since the deck sets no minimum.
+     - Sign-off's density check on the floorplan's skeleton ``rosc_floorplan``
+       (``signoff/floorplan.toml``, ``density = true``) and ``make floorplan-density``; on the
+       finished tile later.
+     - The blocks do not fit 36,000 um2, so the tile is 220.05 x 221.605 um, 48,764 um2, and met3
+       is 42.1% of it. ``signoff run signoff/floorplan.toml`` on commit a69584d passed drc with
+       the density rules, and ``make floorplan-density`` on the same commit gives the skeleton
+       and the finished tile's estimate at most 42.2% on any layer (``doc/rosc_layout.md``). The
+       finished tile's check waits for the tile (pending row ``project:tile``).

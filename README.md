@@ -148,9 +148,9 @@ branch and the mismatch budget, 1.62% sigma of f at code 0 without the comparato
 The `psrr` bench of `signoff/rosc.toml` reads the charging current through a 0 V source at
 `ICHG`, with the timing node held at 0.2 V and 1 V of ripple on `VDD` at 100 kHz. It instances
 the blocks one by one, so `bias_core`, `threshold` and `charge_mirror` run as their extractions
-and the other two as schematics. With the bias core and the threshold extracted it reads 45.7 dB
+and the other two as schematics. With the bias core and the threshold extracted it reads 45.6 dB
 (sf_0, code 0) to 49.2 dB over every corner, against the row's 34 dB and the stretch row's
-46 dB; with them as schematics it read 49.1 to 54.5 dB (`make core-extracted`,
+46 dB; with them as schematics it reads 49.1 to 54.5 dB (`make core-extracted` on commit c74ca40,
 `doc/rosc_core_extracted.md`). Sign-off reports the row open all the same, because it judges
 `psrr` on layouts and two blocks have none. The planted fault `short_cascode16_psrr` is caught
 on the same row, at 25.3 to 29.2 dB in the `.ci/run` of a clean clone of commit b18b80a.
@@ -247,7 +247,9 @@ sign-off run left in `build/`; neither is part of `make test`.
 `make floorplan-density` prints the metal of the built floorplan and of the finished tile's
 estimate against the kit's density cap, and `make pictures` draws the floorplan, `bias_core`
 and `threshold` to `doc/rosc_floorplan.png`, `doc/bias_core.png` and `doc/threshold.png`.
-Neither is part of `make test`.
+`make core-extracted` runs the psrr bench at every corner and the core's operating point at
+tt_27 with `bias_core` and `threshold` extracted and as schematics, and writes
+`doc/rosc_core_extracted.md`. None of the three is part of `make test`.
 `make refresh` copies the small views just built over the committed ones in `views/`, which the
 `rebuilt` check compares with every build. `make analysis` prints the oscillator's hand analysis,
 and `make bias-study` runs the `bias` bench at every corner and at 1.62, 1.8 and 1.98 V and writes

@@ -145,23 +145,25 @@ simulated at tt_27.
 
 ### With the bias core and the threshold laid out
 
-`bias_core` and `threshold` are laid out (`doc/rosc_layout.md`), and the psrr bench instances them
-directly, so they run as their extractions beside the extracted `charge_mirror`. `make
-core-extracted` runs the bench at every corner both ways and writes `doc/rosc_core_extracted.md`.
-With both blocks extracted the row holds at every bound corner, 45.7 dB at the least (sf_0,
-code 0), 3.4 to 4.9 dB under the schematic blocks' figures. The stretch row `psrr_46db` is missed
-at sf_0 code 0 alone. The operating point at tt_27 is the same to four digits both ways, since
-sign-off extracts capacitance alone.
+`bias_core` and `threshold` are laid out (`doc/rosc_layout.md`), and the psrr bench instances
+them directly, so they run as their extractions beside the extracted `charge_mirror`. `make
+core-extracted` runs the bench at every corner both ways and writes
+`doc/rosc_core_extracted.md`. With both blocks extracted the row holds at every bound corner,
+45.6 dB at the least (sf_0, code 0), 3.4 to 5.3 dB under the schematic blocks' figures (`make
+core-extracted` on commit c74ca40). The stretch row `psrr_46db` is missed at sf_0 code 0 alone.
+The operating point at tt_27 is the same to four digits both ways, since sign-off extracts
+capacitance alone.
 
-The first drawing of the threshold read 33.0 dB at sf_0, under the row. Its `IDIV` bus ran the
-whole length of a stack channel beside `PGATE` and `VDD` buses, about 20 fF in all, and every
-femtofarad of that reaches the divider's input, a node of a few megohms. Buses that start at
-their net's first riser, `IDIV`'s strap beside the devices and its track between VSS-referenced
-tracks brought the coupling of `IDIV` to 3.8 fF and the figure to 43.8 dB. Keeping `NBIAS` on the
-VSS side of the bias core's channel, away from `PBIAS` and `EN`, gave the rest. What the layout
-still adds is the coupling of `PGATE` and `PBIAS` to VSS-referenced nets (20.6 fF and 24.3 fF,
-11.9 fF and 12.8 fF of it to VSS), which lets the mirrors' gates move against VDD, and `VDDA`'s ripple is 2.4 dB higher, from the
-same cause in the rail's gate copy.
+A first drawing of the threshold, run through the psrr bench at sf_0 and not committed, read
+33.0 dB, under the row. Its `IDIV` bus ran the whole length of a stack channel beside `PGATE`
+and `VDD` buses, about 20 fF in all, and every femtofarad of that reaches the divider's input, a
+node of a few megohms. Buses that start at their net's first riser, `IDIV`'s strap beside the
+devices and its track between VSS-referenced tracks brought the coupling of `IDIV` to 3.8 fF and
+the figure to 43.8 dB in the same kind of run. Keeping `NBIAS` on the VSS side of the bias
+core's channel, away from `PBIAS` and `EN`, gave the rest. What the layout still adds is the
+coupling of `PGATE` and `PBIAS` to VSS-referenced nets (20.6 fF and 24.3 fF, 11.9 fF and 12.8 fF
+of it to VSS), which lets the mirrors' gates move against VDD, and `VDDA`'s ripple is 2.4 dB
+higher, from the same cause in the rail's gate copy.
 
 The planted fault `short_cascode16_psrr` shorts the 16 weight's cascode in the layout. Sign-off
 catches it on `psrr`, 25.3 to 29.2 dB over the bound corners in the same run: the unit drains of

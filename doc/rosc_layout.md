@@ -306,7 +306,7 @@ pex and lef in `signoff run signoff/rosc.toml`:
 | `bias_core` | 95.12 x 51.26 | 4,876 | 27 devices and 5 ports match | 241.6 |
 | `threshold` | 144.955 x 97.045 | 14,067 | 29 devices and 5 ports match | 1,584 |
 
-RUN_LINE
+These figures come from `signoff run signoff/rosc.toml --only drawn` on commit c74ca40.
 
 The first drawing of the threshold ran every bus the whole length of its channel, and `IDIV`
 picked up about 20 fF from `PGATE`, `VDD` and the stack's inner nodes, which took the psrr row to
