@@ -42,38 +42,32 @@ fn parse(args: &[String]) -> Result<Options, String> {
     Ok(opts)
 }
 
-fn write_views(view: &prims::CellView, out: &Path) -> Result<Vec<PathBuf>, String> {
-    let name = view.name();
+/// The GDS, SPICE and LEF of one cell; `spice` gives the SPICE text for a header line.
+fn write_three(name: &str, cell: &layout::Cell, uses: &[(&str, layout::lef::PortUse)], header: &str, spice: impl Fn(&str) -> Result<String, String>, out: &Path) -> Result<Vec<PathBuf>, String> {
     let gds = out.join("gds").join(format!("{name}.gds"));
-    let spice = out.join("spice").join(format!("{name}.spice"));
+    let spice_path = out.join("spice").join(format!("{name}.spice"));
     let lef = out.join("lef").join(format!("{name}.lef"));
-    for p in [&gds, &spice, &lef] {
+    for p in [&gds, &spice_path, &lef] {
         std::fs::create_dir_all(p.parent().unwrap()).map_err(|e| format!("{}: {e}", p.display()))?;
     }
-    layout::gds::write(&view.layout, &gds).map_err(|e| e.to_string())?;
+    layout::gds::write(cell, &gds).map_err(|e| e.to_string())?;
+    let text = spice(header).map_err(|e| format!("{name}: {e}"))?;
+    std::fs::write(&spice_path, text).map_err(|e| format!("{}: {e}", spice_path.display()))?;
+    layout::lef::write(cell, uses, header, &lef).map_err(|e| e.to_string())?;
+    Ok(vec![gds, spice_path, lef])
+}
+
+fn write_views(view: &prims::CellView, out: &Path) -> Result<Vec<PathBuf>, String> {
+    let name = view.name();
     let header = format!("{name}, written by forge from the same description as its GDS and SPICE; rebuilt by make views");
-    let text = netlist::spice_file(&header, &[&view.schematic])
-        .map_err(|e| format!("{name}: {e}"))?;
-    std::fs::write(&spice, text).map_err(|e| format!("{}: {e}", spice.display()))?;
-    layout::lef::write(&view.layout, &view.port_uses(), &header, &lef).map_err(|e| e.to_string())?;
-    Ok(vec![gds, spice, lef])
+    write_three(name, &view.layout, &view.port_uses(), &header, |h| netlist::spice_file(h, &[&view.schematic]).map_err(|e| e.to_string()), out)
 }
 
 /// A laid-out block: its GDS with every subcell, its SPICE with every part, and its LEF.
 fn write_laid_out(view: &rosc::drawing::LaidOut, out: &Path) -> Result<Vec<PathBuf>, String> {
     let name = view.name();
-    let gds = out.join("gds").join(format!("{name}.gds"));
-    let spice = out.join("spice").join(format!("{name}.spice"));
-    let lef = out.join("lef").join(format!("{name}.lef"));
-    for p in [&gds, &spice, &lef] {
-        std::fs::create_dir_all(p.parent().unwrap()).map_err(|e| format!("{}: {e}", p.display()))?;
-    }
-    layout::gds::write(&view.layout, &gds).map_err(|e| e.to_string())?;
     let header = format!("{name}, written by forge from the same description as its GDS and LEF, with the subcircuits it instances; rebuilt by make views");
-    let text = view.schematic.spice(&header).map_err(|e| format!("{name}: {e}"))?;
-    std::fs::write(&spice, text).map_err(|e| format!("{}: {e}", spice.display()))?;
-    layout::lef::write(&view.layout, &view.port_uses(), &header, &lef).map_err(|e| e.to_string())?;
-    Ok(vec![gds, spice, lef])
+    write_three(name, &view.layout, &view.port_uses(), &header, |h| view.schematic.spice(h).map_err(|e| e.to_string()), out)
 }
 
 /// A block with no layout yet: its SPICE alone.

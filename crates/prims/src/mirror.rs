@@ -39,7 +39,7 @@ pub struct BinaryMirror {
     pub pairs_per_row: usize,
 }
 
-/// The charge-array mirror of the plan: weights 32 to 1 and a reference of 32 units.
+/// The charge-array mirror of the design: weights 32 to 1 and a reference of 32 units.
 pub fn charge_mirror() -> Result<BinaryMirror, PrimError> {
     Ok(BinaryMirror {
         name: "charge_mirror".into(),

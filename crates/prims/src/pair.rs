@@ -54,7 +54,7 @@ pub struct DifferentialPair {
 
 /// The comparator's input pair: pfet_01v8, four fingers of W 3 um and L 4 um a side. The
 /// kit's threshold mismatch of 5.856 mV um over 48 um2 a side gives 1.2 mV of offset sigma,
-/// 3.6 mV at 3 sigma, inside the 5 mV the plan's mismatch budget takes for the comparator.
+/// 3.6 mV at 3 sigma, inside the 5 mV the design's mismatch budget takes for the comparator.
 pub fn input_pair() -> Result<DifferentialPair, PrimError> {
     Ok(DifferentialPair {
         name: "input_pair".into(),

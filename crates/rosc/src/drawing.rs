@@ -72,6 +72,21 @@ fn label_taps(cell: &mut Cell, string: &Placement, segments: u32, prefix: &str) 
     Ok(())
 }
 
+/// The block's channel over its placed cells, its ports on their tracks, and the cell moved to
+/// the origin.
+fn finish(mut cell: Cell, schematic: Schematic, ports: &[Net], order: &[Net], terminals: &[Terminal], top_of_cells: Nm) -> Result<LaidOut, RoscError> {
+    let channel = Channel { nets: order.to_vec(), y0: top_of_cells };
+    let obstacles: Vec<Rect> = cell.subcells.iter().filter_map(|p| p.bounding_box()).collect();
+    let tracks = channel.draw(&mut cell, terminals, &obstacles).map_err(|e| parameter_error(&cell.name, e.to_string()))?;
+    for (n, track) in &tracks {
+        if ports.contains(n) {
+            cell.add_pin(n, MET2_METAL, *track);
+        }
+    }
+    cell.normalise();
+    Ok(LaidOut { layout: cell, schematic, uses: uses(ports) })
+}
+
 fn pin_of(p: &Placement, name: &str) -> Result<Rect, RoscError> {
     p.pin(name).ok_or_else(|| parameter_error(&p.cell.name, format!("no pin {name}")))
 }
@@ -216,16 +231,7 @@ impl BiasCore {
         }
         // VSS-referenced tracks below, then VSS and VDD, then EN and PBIAS, which follow VDD
         let order = ["E1", "R1TOP", "NGATE", "SU2", "NBIAS", "VSS", "VDD", "EN", "PBIAS"].map(net);
-        let channel = Channel { nets: order.to_vec(), y0: top_of_cells };
-        let obstacles: Vec<Rect> = cell.subcells.iter().filter_map(|p| p.bounding_box()).collect();
-        let tracks = channel.draw(&mut cell, &terminals, &obstacles).map_err(|e| parameter_error(Self::NAME, e.to_string()))?;
-        for (n, track) in &tracks {
-            if Self::ports().contains(n) {
-                cell.add_pin(n, MET2_METAL, *track);
-            }
-        }
-        cell.normalise();
-        Ok(LaidOut { layout: cell, schematic, uses: uses(&Self::ports()) })
+        finish(cell, schematic, &Self::ports(), &order, &terminals, top_of_cells)
     }
 }
 
@@ -373,16 +379,7 @@ impl Threshold {
         // IDIV is a current into the divider's high-impedance input, so it keeps between
         // VSS-referenced tracks, and PGATE lies beside VDD, which it follows
         let order = ["VTH", "VSS", "IDIV", "NBIAS", "VDD", "PGATE"].map(net);
-        let channel = Channel { nets: order.to_vec(), y0: top_of_cells };
-        let obstacles: Vec<Rect> = cell.subcells.iter().filter_map(|p| p.bounding_box()).collect();
-        let tracks = channel.draw(&mut cell, &terminals, &obstacles).map_err(|e| parameter_error(Self::NAME, e.to_string()))?;
-        for (n, track) in &tracks {
-            if Self::ports().contains(n) {
-                cell.add_pin(n, MET2_METAL, *track);
-            }
-        }
-        cell.normalise();
-        Ok(LaidOut { layout: cell, schematic, uses: uses(&Self::ports()) })
+        finish(cell, schematic, &Self::ports(), &order, &terminals, top_of_cells)
     }
 }
 

@@ -1,20 +1,12 @@
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "../../../doc/study"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "../compare_runs"))
 import figure_table as t
 from compare_runs import CompareError
-
-
-def folder(runs):
-    root = tempfile.mkdtemp()
-    for (bench, run), text in runs.items():
-        os.makedirs(os.path.join(root, "spec", bench, run))
-        with open(os.path.join(root, "spec", bench, run, "run.log"), "w") as f:
-            f.write(text)
-    return root
+from test_compare_runs import folder
 
 
 RUN = "largest_v = 1.34\ncharge_current_na = 0.398\npsrr_db = 50.61\ncharge_current_na = 0.622\npsrr_db = 52.77\n"
