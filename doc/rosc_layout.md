@@ -310,5 +310,11 @@ These figures come from `signoff run signoff/rosc.toml --only drawn` on commit c
 
 The first drawing of the threshold ran every bus the whole length of its channel, and `IDIV`
 picked up about 20 fF from `PGATE`, `VDD` and the stack's inner nodes, which took the psrr row to
-33.0 dB at sf_0 (`doc/rosc_core.md`). The drawing above couples 3.8 fF to `IDIV` and 21.7 fF to
-`VTH` from VDD and the nets that follow it (`doc/rosc_core_extracted.md`).
+33.0 dB at sf_0 in an uncommitted run (`doc/rosc_core.md`). The drawing above couples 3.8 fF to
+`IDIV` and 21.7 fF to `VTH` from VDD and the nets that follow it (`doc/rosc_core_extracted.md`).
+
+The allowance for `VTH` comes from the ripple row, which allows a 1% change of the period that
+sees a 50 mV square on VDD. That is 4 mV on a 0.4 V threshold, and a 50 mV step divides over the
+coupling and the threshold decap's 5.7 pF at the least, so the design allows about 450 fF from
+`VTH` to nets that follow VDD. The comparator's input pair takes 54 fF of it (design review
+finding 12) and the laid-out threshold 21.7 fF, 0.7 mV for the step together.
