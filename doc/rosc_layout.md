@@ -315,6 +315,6 @@ picked up about 20 fF from `PGATE`, `VDD` and the stack's inner nodes, which too
 
 The allowance for `VTH` comes from the ripple row, which allows a 1% change of the period that
 sees a 50 mV square on VDD. That is 4 mV on a 0.4 V threshold, and a 50 mV step divides over the
-coupling and the threshold decap's 5.7 pF at the least, so the design allows about 450 fF from
+coupling and the threshold decap's 5.7 pF at the least, so the design allows about 500 fF from
 `VTH` to nets that follow VDD. The comparator's input pair takes 54 fF of it (design review
 finding 12) and the laid-out threshold 21.7 fF, 0.7 mV for the step together.
