@@ -1,7 +1,5 @@
 * floorplan: each group of the timing capacitor as the floorplan places it, against its ideal share
-* As the mim bench does for the capacitor alone: each group's top plate is driven in turn at
-* 100 kHz with every other port at AC ground, so the group's capacitance takes in the straps
-* and the VSS join around it. The tile's signal ports reach no device yet and sit at ground.
+* Each group's top plate is driven in turn at 100 kHz with every other port at AC ground.
 
 XDUT 0 vdd 0 0 0 0 0 topa bota topb botb rosc_floorplan
 VDD vdd 0 DC {vdd}

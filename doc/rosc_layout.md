@@ -201,7 +201,10 @@ name, the met5 join and the probe points on 236/0. The kit's KLayout decks read 
 Magic's GDS input names it `OUTLINE` and ignores it, so it makes no mask and no device, as the
 drc and lvs rows below confirm with the outlines in place. Its schematic holds the capacitor's
 MiM devices, and declares the tile's ports as ports that may reach no device until the blocks
-are drawn. The density deck takes the tile's area from the prBoundary.
+are drawn. The density deck takes the tile's area from the prBoundary. The `floorplan` bench
+drives each group's top plate in turn at 100 kHz with every other port at AC ground, so each
+group's figure takes in the straps and the VSS join around it, while the tile's signal ports,
+which reach no device yet, sit at ground.
 
 ## Results
 
