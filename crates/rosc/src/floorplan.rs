@@ -290,11 +290,19 @@ pub fn rosc_floorplan() -> Result<Floorplan, RoscError> {
     let (bias_box, threshold_box) = (drawn_box("bias_core")?, drawn_box("threshold")?);
     let tile = rect(0, 0, 220_050, 221_605);
 
-    // The capacitor along the top, and the region inside its ring
-    let capacitor_outline = placed(capacitor_box, 1_500, 116_535);
+    // The capacitor along the top, and the region inside its ring. A copy with the ring taken
+    // out (the no_ptap_ring fault) must still build, so that the guard-ring rule check is what
+    // refuses it, so the region is then where the ring's 1 um gap would put it.
     let ring = capacitor.shapes_on(TAP).fold(None, |a: Option<Rect>, r| Some(a.map_or(*r, |a| a.union(r))));
-    let ring = ring.ok_or_else(|| parameter_error(NAME, "the guarded capacitor has no tap ring"))?;
-    let under_capacitor = ring.grow(-TAP_RING_WIDTH).grow(-RING_CLEARANCE).translate(capacitor_outline.x0, capacitor_outline.y0);
+    let (capacitor_box, ring_inside) = match ring {
+        Some(ring) => (capacitor_box, ring.grow(-TAP_RING_WIDTH)),
+        None => {
+            let inside = capacitor_box.grow(Nm(1_000));
+            (inside.grow(TAP_RING_WIDTH + sky130::rules::IMPLANT_ENCLOSE_DIFF), inside)
+        }
+    };
+    let capacitor_outline = placed(capacitor_box, 1_500, 116_535);
+    let under_capacitor = ring_inside.grow(-RING_CLEARANCE).translate(capacitor_outline.x0 - capacitor_box.x0, capacitor_outline.y0 - capacitor_box.y0);
 
     // Estimates from the schematics
     let core = crate::blocks::rosc_core()?;
