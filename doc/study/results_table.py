@@ -71,12 +71,13 @@ def limit_text(row):
 
 def table(run, corners, rows, values):
     out = [
-        "# Results of the oscillator on its schematic",
+        "# Results of the oscillator",
         "",
-        f"Written by `doc/study/results_table.py` from {run}. Each cell is the worst figure at that",
-        "corner, the one nearest its limit or furthest past it. The margin is the distance of the",
-        "worst corner's figure to the limit, negative where the limit is missed. Stretch rows gate",
-        "nothing.",
+        f"Written by `doc/study/results_table.py` from {run}. The loop's rows run the tile as",
+        "its schematic. The psrr rows run the core's blocks one by one, each laid-out block as its",
+        "extraction. Each cell is the worst figure at that corner, the one nearest its limit or",
+        "furthest past it. The margin is the distance of the worst corner's figure to the limit,",
+        "negative where the limit is missed. Stretch rows gate nothing.",
         "",
         "| row | limit | unit | " + " | ".join(corners) + " | worst corner | margin |",
         "|---|---|---|" + "---|" * len(corners) + "---|---|",

@@ -182,8 +182,8 @@ Six benches of `signoff/rosc.toml` run the tile. In the codes, supply, power, st
 Carlo benches a counter of `OUT`'s edges, made of ngspice's XSPICE digital models, sets the code
 (and the supply) for the next period and stops the transient after the last edge it needs, so
 each bench runs only the ramps its figures use. Sign-off reports every row open because it
-judges the rows on layouts and the tile has none; `doc/results.md` gives each row's schematic
-figure at every corner. In the clean-clone CI run of commit 2e25e51, every code lies within
+judges the rows on layouts and the tile has none; `doc/results.md` gives each row's figure at
+every corner from the clean-clone CI run of commit 3e03f42. In the clean-clone CI run of commit 2e25e51, every code lies within
 2.61% of its nominal rate at the eleven bound corners and every step between codes is 4.93% or
 more; the rate moves by 0.41% at most over 1.62 to 1.98 V, the supply current is 164 nA (ff_60,
 1.98 V) at most, Monte Carlo with 30 samples gives sigma/mean of 0.0195 at code 0 and 0.0184 at
@@ -206,7 +206,8 @@ cores and 1580 s held to two.
 The kit's xhigh_po body has a spurious solution past about 1,100 V across a segment, which lost
 Monte Carlo samples 247 and 422, and a step that held a whole reset settled the toggle's Schmitt
 trigger half switched in sample 429. The loop, psrr and bias benches now include clamps across
-every xhigh_po body, which pass nothing below 20 V, and fail a run whose bias or string nodes
+every xhigh_po body (across each segment where a bench runs a laid-out block as its
+extraction), which pass nothing below 20 V, and fail a run whose bias or string nodes
 pass 5 V with a message naming the solution. Every simulation of `signoff/rosc.toml` runs with
 `chgtol=1e-16`, so the time-step control sees the reset's logic nodes. With them `make mc500`
 on commit c4655fe ran all 500 samples (`doc/mc500.md`), eight copies of a deck run at once give

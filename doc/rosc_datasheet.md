@@ -49,7 +49,8 @@ mirror's groups (32, 16, 8, 4, 2 and 1) can make, so the ideal rates sit within 
 ## Characteristics
 
 Figures from the schematic, from the clean-clone CI run of commit 2e25e51 held to two cores,
-whose `make test` ran `signoff run signoff/rosc.toml` (`doc/results.md` holds every corner). The xhigh_po resistors are flat over temperature in
+whose `make test` ran `signoff run signoff/rosc.toml` (`doc/results.md` holds every corner of the
+later clean-clone CI run of commit 3e03f42). The xhigh_po resistors are flat over temperature in
 every simulation here: ngspice 45 drops the kit's temperature coefficient of the resistor body,
 about -2470 ppm/K, which would move every rate by about -6% at 0 C and +9% at 60 C against 27 C.
 
