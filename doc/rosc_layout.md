@@ -208,7 +208,8 @@ which reach no device yet, sit at ground.
 
 ## Results
 
-`signoff run signoff/floorplan.toml` on commit a69584d passed every check.
+`signoff run signoff/floorplan.toml` on commit a69584d passed every check, and so did the same
+command in the clean-clone CI run of commit 3e03f42, which drew the same floorplan.
 
 | check | result |
 |---|---|
@@ -280,7 +281,8 @@ the block extracted watch and clamp them by those names.
 
 ![threshold](threshold.png)
 
-The threshold is 144.955 x 97.045 um, 14,067 um2, and sits under the timing capacitor.
+The threshold is 144.955 x 97.045 um, 14,067 um2, and sits under the timing capacitor, where
+the floorplan turns it a half turn so that its ports face the band. As drawn,
 `threshold_resistor` (ten segments of 135.605 um) lies along the bottom, turned like R1. The
 stack cell `threshold_stack` sits above its left part, the lvt decap cell `threshold_decap`
 (twelve fingers of W 10 L 10 in three rows of four) to its right, and over the decap's left
