@@ -451,17 +451,20 @@ The clamps, the check and `chgtol=1e-16` raised the cost of the codes run at tt_
 to 96,468 Newton iterations (`make ramp-profile` on commit c4655fe). Clean clones of the
 following commits ran `.ci/run` with an empty HOME:
 
-| part of `make test` | 8 cores, a599a35 | 2 cores, d7ccaae |
-|---|---|---|
-| hand tests with decks of their own (`cargo test`) | 79 s | 286 s |
-| the oscillator's rows (`spec` of `signoff/rosc.toml`) | 537 s | 1431 s |
-| its faults | 140 s | 140 s |
-| hand checks that read sign-off's runs (`make hand-signoff`) | 7 s | 6 s |
-| `make test` | 831 s | 2015 s |
+| part of `make test` | 8 cores, a599a35 | 2 cores, d7ccaae | 8 cores, 3e03f42 | 2 cores, aa05a20 |
+|---|---|---|---|---|
+| hand tests with decks of their own (`cargo test`) | 79 s | 286 s | 82 s | 335 s |
+| the oscillator's rows (`spec` of `signoff/rosc.toml`) | 537 s | 1431 s | 535 s | 1643 s |
+| its faults | 140 s | 140 s | 118 s | 153 s |
+| hand checks that read sign-off's runs (`make hand-signoff`) | 7 s | 6 s | 11 s | 12 s |
+| `make test` | 831 s | 2015 s | 825 s | 2311 s |
 
 Commit d7ccaae differs from a599a35 only in study scripts and documents, so both ran the same
-decks. Held to two cores, `make test` now takes 34 minutes, past the 30 minutes aimed at for
-the schematic and within CI's 60.
+decks, and so do 3e03f42 and aa05a20. The later two lay out the bias core and the threshold,
+which the psrr rows run extracted, add the floorplan's sign-off, and draw R1 as twelve segments,
+so the loop benches clamp and watch 25 resistor bodies rather than 19. Held to two cores,
+`make test` now takes 39 minutes, past the 30 minutes aimed at for the schematic and within
+CI's 60.
 
 A ramp with its reset costs about 4.8 s of CPU on the schematic, measured before `chgtol` was
 set. The extracted tile has not been run. Its parasitics add nodes and capacitance to every event; if a ramp then costs twice as
