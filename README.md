@@ -217,7 +217,9 @@ changes moved the loop benches' figures by up to 0.33 points of rate and 5.2% of
 current, about the benches' own resolution (`doc/rosc_characterisation.md`,
 `project:run_resolution`). The codes run at tt_27 now takes 96,468 Newton iterations
 (`make ramp-profile` on commit c4655fe), and on clean clones `make test` took 831 s on eight
-cores (commit a599a35) and 2015 s held to two (commit d7ccaae).
+cores (commit a599a35) and 2015 s held to two (commit d7ccaae). With the bias core and the
+threshold laid out it took 825 s on eight cores (commit 3e03f42) and 2311 s held to two (commit
+aa05a20).
 
 ## Tile floorplan
 
