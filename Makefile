@@ -3,7 +3,7 @@ CARGO ?= cargo
 # A Python with KLayout's module, for the rule checks in rules/
 PYTHON_EXE ?= python3
 
-.PHONY: all views refresh analysis floorplan-density pictures bias-study core-extracted mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart clean
+.PHONY: all views refresh analysis floorplan-density pictures bias-study core-extracted mc500 results test cargo-test rules-test guard-rings signoff hand-signoff ramp-profile repeatability restart restart-check toggle-study clean
 
 all: views
 
@@ -53,9 +53,19 @@ ramp-profile: views
 repeatability: views
 	doc/study/run_repeatability.sh
 
-# The tile restarted from 26 states at tt_27 and ss_0; not part of make test
+# The tile restarted from 116 starts at every corner, about 16 CPU-hours; not part of make test
 restart: views
 	doc/study/run_restart.sh "make restart on commit $$(git rev-parse --short HEAD)" > doc/rosc_restart.md
+
+# Four restarts of the study, held to its check
+restart-check: views
+	doc/study/run_restart_check.sh
+
+# The toggle's phases and held nodes at ss_0 with 1.62 V and ff_60 with 1.98 V; not part of make test
+toggle-study: views
+	signoff sim doc/study/toggle.toml toggle --corner ss_0 --at vdd=1.62 > build/toggle_ss_0.txt
+	signoff sim doc/study/toggle.toml toggle --corner ff_60 --at vdd=1.98 > build/toggle_ff_60.txt
+	cat build/toggle_ss_0.txt build/toggle_ff_60.txt
 
 # The results table from the values that the last sign-off run left; RUN names that run.
 RUN ?= the sign-off run of make test on commit $(shell git rev-parse --short HEAD)
@@ -92,7 +102,7 @@ signoff: views
 hand-signoff:
 	$(CARGO) test -p forge --test hand --quiet signoff_run_ -- --ignored
 
-test: cargo-test rules-test guard-rings signoff hand-signoff
+test: cargo-test rules-test guard-rings signoff hand-signoff restart-check
 
 clean:
 	rm -rf build

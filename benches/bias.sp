@@ -7,7 +7,9 @@
 * but the capacitor, for a run with mismatch. startup_leak_pa is what the start-up diodes pass
 * while the core runs. Last, EN low must leave no more than leakage.
 
-XDUT vdd 0 en en32 en16 en8 en4 en2 en1 ichg vth pbias nbias rosc_core
+XDUT vdd 0 en en32 en16 en8 en4 en2 en1 ichg vth pbias nbias startup rosc_core
+* STARTUP's load in the tile is a copy of I_b / 4 from VDD; 1 GOhm to VDD stands in for it.
+Rstartup startup vdd 1g
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Ven32 en32 0 {vdd}

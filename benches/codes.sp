@@ -1,41 +1,17 @@
 * codes: one full period of OUT at each code
-* One transient runs the eight codes in turn. A counter of OUT's rising edges drives the code
-* inputs, so each code steps in at a reset and holds for one full period, from that rising
-* edge to the next. The counter starts at 7, so the first ramp from the operating point runs
-* at code 7 and its rising edge of OUT steps the code to 0; a code's period runs from OUT's
-* edge 2k+1 to its edge 2k+3. After code 7 the counter's fifth stage stops the transient.
-* The tile starts from its operating point with EN high, the ramp held at 0 V and the toggle's
-* state node at VSS by .ic, so the operating point has one solution, found once.
-* error_pct is against 15.3 Hz times 1.06515 to the power of the code, and step_pct is each
-* code's rate over the code below. For the reset in the middle of each code's period,
-* ramp_left_mv is the ramp 2 us after the reset ends, with the switch's charge released onto
-* it, reset_us that reset's length from the comparator's rising edge, timer_us the part of it
-* after the comparator's falling edge, delay_us the comparator's delay from the ramp crossing
-* V_th, and tail_headroom_v what the comparator's tail device keeps of VDD at that crossing.
-* Gear integration and KLU keep the hysteresis and the toggle's held nodes from ringing under
-* the long steps of the ramp (doc/rosc_loop.md).
+* The control section steps the code at OUT's rising edges (doc/rosc_loop.md).
 
 XDUT vdd 0 en code2 code1 code0 out rosc
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 
-* code counter on OUT's rising edges, starting at 7
-aout [out] [rise] threshold
-.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
-abit0 bit0b rise null null bit0 bit0b seven
-abit1 bit1b bit0b null null bit1 bit1b seven
-abit2 bit2b bit1b null null bit2 bit2b seven
-abit3 bit3b bit2b null null bit3 bit3b flop
-abit4 bit4b bit3b null null bit4 bit4b flop
-.model seven d_dff(ic=1)
-.model flop d_dff(ic=0)
-* the stop waits 20 us past the edge that ends code 7, so that the edge is in the data
-alate bit4 ended late
-.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
-acode [bit2 bit1 bit0 ended] [code2 code1 code0 done] level
-.model level dac_bridge(out_low=0 out_high={vdd} t_rise=1e-7 t_fall=1e-7)
+* the code inputs, which the control section alters at OUT's rising edges; the first ramp
+* runs at code 7
+Vcode2 code2 0 dc {vdd}
+Vcode1 code1 0 dc {vdd}
+Vcode0 code0 0 dc {vdd}
 
-.ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
+.ic v(xdut.ramp)=0 v(xdut.xtog.master)=0 v(xdut.xtog.state)=0
 * The operating point starts from the core's bias near tt. Started from zero, some runs of one
 * operating point per code ended in an ngspice error in the resistor strings' model.
 .nodeset v(xdut.xcore.xbias.ngate)=0.95 v(xdut.xcore.xbias.e1)=0.49 v(xdut.xcore.xbias.e8)=0.43
@@ -59,8 +35,40 @@ let stop = 1/(2*0.7*15.3*ratio^7)
 foreach code 0 1 2 3 4 5 6 7
   let stop = stop + 1/(0.7*15.3*ratio^$code)
 end
-stop when v(done) > 0.9
+* OUT's first rising edge steps the code to 0 and each after it up by one; the run ends 20 us
+* after the ninth, which ends code 7's period
+let rises = 0
+stop when v(out) > $&half
 tran 1m $&stop 0 1m
+while rises < 9
+  let now = time[length(time) - 1]
+  if now > stop - 1u
+    break
+  end
+  let rises = rises + 1
+  delete all
+  if rises = 9
+    let end_time = now + 20u
+    stop when time > $&end_time
+    resume
+    break
+  end
+  let code = rises - 1
+  let bit2 = floor(code/4)
+  let bit1 = floor(code/2) - 2*bit2
+  let bit0 = code - 2*floor(code/2)
+  let level2 = bit2*high
+  let level1 = bit1*high
+  let level0 = bit0*high
+  alter vcode2 dc = $&level2
+  alter vcode1 dc = $&level1
+  alter vcode0 dc = $&level0
+  stop when v(out) < $&half
+  resume
+  delete all
+  stop when v(out) > $&half
+  resume
+end
 * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
 let largest_v = 0
 foreach node $watched

@@ -1,33 +1,15 @@
 * mc: one ramp of code 0 and one of code 7, for a sample with mismatch on
-* A flag toggled by every edge of OUT drives every code input. It starts high, so the first
-* ramp from the operating point runs at code 7; OUT's first edge steps the code to 0, its
-* second back to 7, and its third stops the transient. freq0_hz is 1 / (2 T) for the ramp and
-* reset T between the first edge and the second, half of OUT's period at code 0, and freq7_hz
-* the same between the second edge and the third. A ramp whose code in its middle was not the
-* one expected reads -1 Hz, which fails the row.
+* The control section steps the code at OUT's edges (doc/rosc_characterisation.md).
 
 XDUT vdd 0 en code code code out rosc
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 
-aout [out] [level_out] threshold
-.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
-aechoed level_out echoed echo
-.model echo d_buffer(rise_delay=1e-6 fall_delay=1e-6)
-achange [level_out echoed] change differ
-.model differ d_xor
-aflag flagb change null null flag flagb seven
-asecond secondb flag null null second secondb flop
-athird thirdb secondb null null third thirdb flop
-* the stop waits 20 us past the third edge, so that the edge is in the data
-alate third ended late
-.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
-alevels [flag ended] [code done] level
-.model seven d_dff(ic=1)
-.model flop d_dff(ic=0)
-.model level dac_bridge(out_low=0 out_high={vdd} t_rise=1e-7 t_fall=1e-7)
+* every code input, which the control section alters at OUT's edges; the first ramp runs at
+* code 7
+Vcode code 0 dc {vdd}
 
-.ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
+.ic v(xdut.ramp)=0 v(xdut.xtog.master)=0 v(xdut.xtog.state)=0
 .nodeset v(xdut.xcore.xbias.ngate)=0.95 v(xdut.xcore.xbias.e1)=0.49 v(xdut.xcore.xbias.e8)=0.43
 + v(xdut.xcore.xbias.r1top)=0.49 v(xdut.xcore.xbias.r1t1)=0.485 v(xdut.xcore.xbias.r1t2)=0.480 v(xdut.xcore.xbias.r1t3)=0.475 v(xdut.xcore.xbias.r1t4)=0.470 v(xdut.xcore.xbias.r1t5)=0.465 v(xdut.xcore.xbias.r1t6)=0.460 v(xdut.xcore.xbias.r1t7)=0.455 v(xdut.xcore.xbias.r1t8)=0.450 v(xdut.xcore.xbias.r1t9)=0.445 v(xdut.xcore.xbias.r1t10)=0.440 v(xdut.xcore.xbias.r1t11)=0.435
 + v(xdut.pbias)=1.12 v(xdut.nbias)=0.42 v(xdut.xcore.xrail.stack)=1.24 v(xdut.xcore.xrail.vg)=1.24
@@ -46,8 +28,31 @@ let half = high/2
 let ratio = (23.8/15.3)^(1/7)
 * the first ramp and the two counted at 70% of their nominal rates
 let stop = 2/(2*0.7*15.3*ratio^7) + 1/(2*0.7*15.3)
-stop when v(done) > 0.9
+* OUT's first edge steps the code to 0 and its second back to 7; the run ends 20 us after the
+* third
+stop when v(out) > $&half
 tran 1m $&stop 0 1m
+let now = time[length(time) - 1]
+if now < stop - 1u
+  alter vcode dc = 0
+  delete all
+  stop when v(out) < $&half
+  resume
+end
+let now = time[length(time) - 1]
+if now < stop - 1u
+  alter vcode dc = $&high
+  delete all
+  stop when v(out) > $&half
+  resume
+end
+let now = time[length(time) - 1]
+if now < stop - 1u
+  delete all
+  let end_time = now + 20u
+  stop when time > $&end_time
+  resume
+end
 * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
 let largest_v = 0
 foreach node $watched

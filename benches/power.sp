@@ -1,27 +1,11 @@
-* power: average supply current over one whole period at code 7
-* The tile runs at code 7 from its operating point, with EN high, the ramp held at 0 V and the
-* toggle's state node at VSS by .ic. The first ramp from that point is let go by: a period
-* that starts at t = 0 read 7% less current at tt_27 than the one after it. idd_na is the
-* average supply current from OUT's first rising edge to its second, one whole period, and the
-* second rising edge stops the transient 20 us later. disabled_na is the supply current with
-* EN low, from its own operating point, for the datasheet.
+* power: average supply current over one whole period at code 7, and with EN low
+* The first ramp from the operating point is let go by (doc/rosc_characterisation.md).
 
 XDUT vdd 0 en vdd vdd vdd out rosc
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 
-* two stages counting OUT's rising edges; the stop waits 20 us past the second
-aout [out] [rise] threshold
-.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
-afirst firstb rise null null first firstb flop
-asecond secondb firstb null null second secondb flop
-alate second ended late
-adone [ended] [done] level
-.model flop d_dff(ic=0)
-.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
-.model level dac_bridge(out_low=0 out_high=1)
-
-.ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
+.ic v(xdut.ramp)=0 v(xdut.xtog.master)=0 v(xdut.xtog.state)=0
 .nodeset v(xdut.xcore.xbias.ngate)=0.95 v(xdut.xcore.xbias.e1)=0.49 v(xdut.xcore.xbias.e8)=0.43
 + v(xdut.xcore.xbias.r1top)=0.49 v(xdut.xcore.xbias.r1t1)=0.485 v(xdut.xcore.xbias.r1t2)=0.480 v(xdut.xcore.xbias.r1t3)=0.475 v(xdut.xcore.xbias.r1t4)=0.470 v(xdut.xcore.xbias.r1t5)=0.465 v(xdut.xcore.xbias.r1t6)=0.460 v(xdut.xcore.xbias.r1t7)=0.455 v(xdut.xcore.xbias.r1t8)=0.450 v(xdut.xcore.xbias.r1t9)=0.445 v(xdut.xcore.xbias.r1t10)=0.440 v(xdut.xcore.xbias.r1t11)=0.435
 + v(xdut.pbias)=1.12 v(xdut.nbias)=0.42 v(xdut.xcore.xrail.stack)=1.24 v(xdut.xcore.xrail.vg)=1.24
@@ -40,8 +24,29 @@ let half = high/2
 let ratio = (23.8/15.3)^(1/7)
 * three ramps at 70% of code 7's nominal rate
 let stop = 3/(2*0.7*15.3*ratio^7)
-stop when v(done) > 0.5
+* the run ends 20 us after OUT's second rising edge, so that the edge is in the data
+let rises = 0
+stop when v(out) > $&half
 tran 1m $&stop 0 1m
+while rises < 2
+  let now = time[length(time) - 1]
+  if now > stop - 1u
+    break
+  end
+  let rises = rises + 1
+  delete all
+  if rises = 2
+    let end_time = now + 20u
+    stop when time > $&end_time
+    resume
+    break
+  end
+  stop when v(out) < $&half
+  resume
+  delete all
+  stop when v(out) > $&half
+  resume
+end
 * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
 let largest_v = 0
 foreach node $watched

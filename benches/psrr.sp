@@ -1,7 +1,9 @@
 * psrr: charging-current rejection of VDD at 100 kHz, codes 0 and 7
 * The core's blocks are instanced one by one, so each laid-out block runs as its extraction.
 
-XBIAS vdd 0 en pbias nbias bias_core
+XBIAS vdd 0 en pbias nbias startup bias_core
+* STARTUP's load in the tile is a copy of I_b / 4 from VDD; 1 GOhm to VDD stands in for it.
+Rstartup startup vdd 1g
 XRAIL vdd 0 pbias nbias vdda quiet_rail
 XTH vdd 0 nbias vth idiv threshold
 XCB vdda 0 idiv en32 en16 en8 en4 en2 en1 ref vcas cg32 cg16 cg8 cg4 cg2 cg1 charge_bias

@@ -1,21 +1,10 @@
 * startup: OUT's first full-swing edge after EN rises, in periods of code 7
-* Every node of the tile starts discharged (uic), with VDD on and the code at 7, and EN rises
-* from t = 0 in 1 us. first_edge_periods is the time of OUT's first rising edge times code 7's
-* nominal rate, 23.8 Hz, and the transient stops 20 us after that edge. out_early_v is the
-* highest OUT reads in the first 10 us, while the discharged logic settles, and must stay far
-* below VDD / 2.
+* Every node starts discharged (uic) with VDD on (doc/rosc_characterisation.md).
 
 XDUT vdd 0 en vdd vdd vdd out rosc
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 1u {vdd})
 
-aout [out] [rise] threshold
-.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
-* the stop waits 20 us past the edge, so that the edge is in the data
-alate rise ended late
-.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
-adone [ended] [done] level
-.model level dac_bridge(out_low=0 out_high=1)
 .option method=gear klu
 
 .include $ROOT/views/spice/xhigh_guard_rosc.spice
@@ -27,8 +16,16 @@ let high = @vdd[dc]
 let half = high/2
 * two of code 7's nominal periods, past the row's 1.5
 let stop = 2/23.8
-stop when v(done) > 0.5
+stop when v(out) > $&half
 tran 1m $&stop 0 1m uic
+* the run ends 20 us after OUT's first rising edge, so that the edge is in the data
+let now = time[length(time) - 1]
+if now < stop - 1u
+  delete all
+  let end_time = now + 20u
+  stop when time > $&end_time
+  resume
+end
 * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
 let largest_v = 0
 foreach node $watched

@@ -1,17 +1,5 @@
 * supply: codes 0 and 7 at VDD 1.62, 1.8 and 1.98 V in one transient
-* A counter of OUT's edges steps the tile through six states, each held for one ramp: code 0 at
-* 1.8 and 1.62 V, code 7 at 1.62, 1.8 and 1.98 V, and code 0 at 1.98 V, an order in which the
-* supply steps three times. The counter starts at 7, so the first ramp from the operating
-* point runs at code 0 and 1.8 V, and state s holds from OUT's edge s+1 to its edge s+2, both
-* written by the resets that end those ramps. A state's rate is 1 / (2 T) for that ramp and
-* reset T, half of OUT's period, which the toggle does not enter.
-* The sixth state stops the transient. VDD follows its level through 100 us of RC, since a
-* supply stepped in 1 us stalled ngspice's time step at the first step. shift_pct is, for code
-* 0 and then code 7, the highest rate less the lowest over the rate at 1.8 V. A state with no
-* whole ramp, or whose ramp ran at another supply or code, leaves its code's shift_pct at 100%,
-* outside the row. At 1.62 V, at the ramp's crossing of V_th in each code's state, the bench
-* prints the quiet rail, its follower's gate and the comparator tail's drain-source voltage
-* (design review findings 7 and 11).
+* The control section steps six states, one ramp each, at OUT's edges (doc/rosc_characterisation.md).
 
 XDUT vdd 0 vdd code code code out rosc
 Vlevel level 0 {vdd}
@@ -21,28 +9,13 @@ Csupply smooth 0 1n
 Evdd vdd 0 smooth 0 1
 Bcode code 0 V = v(vdd)*((1 - v(bit2))*v(bit1) + v(bit2)*(1 - v(bit0))*(1 - v(bit1)))
 
-* state counter on OUT's edges, starting at 7; states 6 and on end the run
-aout [out] [level_out] threshold
-.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
-aechoed level_out echoed echo
-.model echo d_buffer(rise_delay=1e-6 fall_delay=1e-6)
-achange [level_out echoed] change differ
-.model differ d_xor
-abit0 bit0b change null null state0 bit0b seven
-abit1 bit1b bit0b null null state1 bit1b seven
-abit2 bit2b bit1b null null state2 bit2b seven
-abit3 bit3b bit2b null null state3 bit3b flop
-* the stop waits 20 us past the edge that ends the sixth state, so that the edge is in the data
-aend [state1 state2 state3] sixth all
-alate sixth ended late
-.model all d_and
-.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
-.model seven d_dff(ic=1)
-.model flop d_dff(ic=0)
-abits [state2 state1 state0 ended] [bit2 bit1 bit0 done] level
-.model level dac_bridge(out_low=0 out_high=1 t_rise=1e-6 t_fall=1e-6)
+* the state's bits, which the control section alters at OUT's edges; the first ramp runs in
+* state 7, at code 0 and 1.8 V
+Vbit2 bit2 0 dc 1
+Vbit1 bit1 0 dc 1
+Vbit0 bit0 0 dc 1
 
-.ic v(xdut.ramp)=0 v(xdut.xtog.state)=0
+.ic v(xdut.ramp)=0 v(xdut.xtog.master)=0 v(xdut.xtog.state)=0
 .nodeset v(xdut.xcore.xbias.ngate)=0.95 v(xdut.xcore.xbias.e1)=0.49 v(xdut.xcore.xbias.e8)=0.43
 + v(xdut.xcore.xbias.r1top)=0.49 v(xdut.xcore.xbias.r1t1)=0.485 v(xdut.xcore.xbias.r1t2)=0.480 v(xdut.xcore.xbias.r1t3)=0.475 v(xdut.xcore.xbias.r1t4)=0.470 v(xdut.xcore.xbias.r1t5)=0.465 v(xdut.xcore.xbias.r1t6)=0.460 v(xdut.xcore.xbias.r1t7)=0.455 v(xdut.xcore.xbias.r1t8)=0.450 v(xdut.xcore.xbias.r1t9)=0.445 v(xdut.xcore.xbias.r1t10)=0.440 v(xdut.xcore.xbias.r1t11)=0.435
 + v(xdut.pbias)=1.12 v(xdut.nbias)=0.42 v(xdut.xcore.xrail.stack)=1.24 v(xdut.xcore.xrail.vg)=1.24
@@ -61,8 +34,37 @@ let half = nominal_v/2
 let ratio = (23.8/15.3)^(1/7)
 * the first ramp and the six states' ramps at 70% of nominal
 let stop = 4/(2*0.7*15.3) + 3/(2*0.7*15.3*ratio^7)
-stop when v(done) > 0.5
+* OUT's edge s + 1 starts state s; the run ends 20 us after its seventh edge, which ends state 5
+let edges = 0
+stop when v(out) > $&half
 tran 1m $&stop 0 1m
+while edges < 7
+  let now = time[length(time) - 1]
+  if now > stop - 1u
+    break
+  end
+  let edges = edges + 1
+  delete all
+  if edges = 7
+    let end_time = now + 20u
+    stop when time > $&end_time
+    resume
+    break
+  end
+  let state = edges - 1
+  let bit2 = floor(state/4)
+  let bit1 = floor(state/2) - 2*bit2
+  let bit0 = state - 2*floor(state/2)
+  alter vbit2 dc = $&bit2
+  alter vbit1 dc = $&bit1
+  alter vbit0 dc = $&bit0
+  if edges % 2 = 1
+    stop when v(out) < $&half
+  else
+    stop when v(out) > $&half
+  end
+  resume
+end
 * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
 let largest_v = 0
 foreach node $watched

@@ -1,5 +1,7 @@
 * bias_blocks: operating point of the core's blocks one by one, codes 0 and 7
-XBIAS vdd_bias 0 en pbias nbias bias_core
+XBIAS vdd_bias 0 en pbias nbias startup bias_core
+* STARTUP's load in the tile is a copy of I_b / 4 from VDD; 1 GOhm to VDD stands in for it.
+Rstartup startup vdd_bias 1g
 XRAIL vdd 0 pbias nbias vdda quiet_rail
 XTH vdd_th 0 nbias vth idiv threshold
 XCB vdda 0 idiv en32 en16 en8 en4 en2 en1 ref vcas cg32 cg16 cg8 cg4 cg2 cg1 charge_bias

@@ -4,7 +4,9 @@
 .option gmin=1e-15
 .temp {temp}
 .include {netlist}
-XDUT vdd 0 en vdd 0 0 0 0 0 ichg vth pbias nbias rosc_core
+XDUT vdd 0 en vdd 0 0 0 0 0 ichg vth pbias nbias startup rosc_core
+* STARTUP's load in the tile is a copy of I_b / 4 from VDD; 1 GOhm to VDD stands in for it.
+Rstartup startup vdd 1g
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 10u 0 11u {vdd})
 Vcharge ichg ramp 0

@@ -8,7 +8,9 @@ whose next attempt starts earlier was rejected, and one of more than 100 iterati
 converge (ngspice never gives up on a time point in fewer). The probe changes no node of the
 circuit, so the run is the one sign-off makes, and its total is held to ngspice's own count.
 
-Usage: ramp_profile.py RUN_SP SPICEINIT WORK
+Usage: ramp_profile.py RUN_SP SPICEINIT WORK [TOGGLE_NODE]
+TOGGLE_NODE is the node whose changes mark the toggle's window, xdut.xtog.state by default
+(xdut.next for decks of the toggle with a delay node).
 """
 
 import ctypes
@@ -18,9 +20,10 @@ import sys
 
 import numpy as np
 
-# nodes read to place the events; the tile's top-level nets and the toggle's state
-WATCHED = ["xdut.ramp", "xdut.vth", "xdut.fire", "xdut.done", "out", "xdut.next"]
-EVENTS = ["approach", "fire", "release", "done", "next", "ramp"]
+# nodes read to place the events; the tile's top-level nets, then the toggle's node
+WATCHED = ["xdut.ramp", "xdut.vth", "xdut.fire", "xdut.done", "out"]
+TOGGLE_NODE = "xdut.xtog.state"
+EVENTS = ["approach", "fire", "release", "done", "toggle", "ramp"]
 FAILED = 100
 
 
@@ -52,7 +55,10 @@ def windows(t, v):
     fire: from the firing to 0.5 us before the comparator falls again
     release: from there to 0.5 us before the timer ends the reset
     done: 20 us from the end of the reset
-    next: 50 us either side of the toggle's next value changing
+    toggle: 50 us either side of the toggle's node changing, where no window above holds it
+
+    Also gives, for each firing, the time up to which its iterations are counted: the end of
+    its done window.
     """
     ramp, vth, fire, done, _, nxt = (v[:, k] for k in range(6))
     high = 0.5 * (np.max(fire) + np.min(fire))
@@ -72,8 +78,27 @@ def windows(t, v):
         found += [("approach", cross[-1] - 50e-6, tf - 0.05e-6), ("fire", tf - 0.05e-6, fall[0] - 0.5e-6),
                   ("release", fall[0] - 0.5e-6, end[0] - 0.5e-6), ("done", end[0] - 0.5e-6, end[0] + 20e-6)]
         if len(change):
-            found.append(("next", change[0] - 50e-6, change[0] + 50e-6))
+            found.append(("toggle", change[0] - 50e-6, change[0] + 50e-6))
     return len(fires), found
+
+
+def per_firing(attempt_list, found):
+    """(end of window, attempts, failed, iterations) for each firing, the attempts since the
+    previous firing's done window up to the end of its own; the operating point and anything
+    after the last firing are left out."""
+    ends = sorted(hi for name, lo, hi in found if name == "done")
+    rows = [[end, 0, 0, 0] for end in ends]
+    for time, count in attempt_list:
+        if time <= 0.0:
+            continue
+        k = next((j for j, end in enumerate(ends) if time < end), None)
+        if k is None:
+            continue
+        rows[k][1] += 1
+        rows[k][3] += count
+        if count > FAILED:
+            rows[k][2] += 1
+    return [tuple(r) for r in rows]
 
 
 def table(attempt_list, event_windows):
@@ -112,16 +137,19 @@ def read_raw(path):
     return names, body.reshape(points, count)
 
 
-def prepare(run_sp, work):
+def prepare(run_sp, work, watched):
     with open(run_sp) as f:
         deck = f.read()
     if ".include cells.spice" not in deck or "\ntran " not in deck:
         raise ProfileError(f"{run_sp} has no cells include or no tran line")
     deck = deck.replace(".include cells.spice", ".include cells.spice\nVprofile profile 0 dc 0 external\nRprofile profile 0 1k", 1)
     lines = deck.split("\n")
-    at = next(k for k, line in enumerate(lines) if line.startswith("tran "))
-    saved = " ".join(f"v({n})" for n in WATCHED)
-    lines[at + 1:at + 1] = ["rusage traniter", "set filetype=binary", f"write profile.raw {saved}"]
+    # at the end of the control section, after any resumed transient
+    at = next((k for k, line in enumerate(lines) if line.strip() == ".endc"), None)
+    if at is None:
+        raise ProfileError(f"{run_sp} has no end of its control section")
+    saved = " ".join(f"v({n})" for n in watched)
+    lines[at:at] = ["rusage traniter", "set filetype=binary", f"write profile.raw {saved}"]
     os.makedirs(work, exist_ok=True)
     shutil.copy(os.path.join(os.path.dirname(run_sp), "cells.spice"), work)
     with open(os.path.join(work, "run.sp"), "w") as f:
@@ -169,19 +197,23 @@ def simulate(work, spiceinit):
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise ProfileError("usage: ramp_profile.py RUN_SP SPICEINIT WORK")
-    run_sp, spiceinit, work = (os.path.abspath(a) for a in argv[1:])
+    if len(argv) not in (4, 5):
+        raise ProfileError("usage: ramp_profile.py RUN_SP SPICEINIT WORK [TOGGLE_NODE]")
+    run_sp, spiceinit, work = (os.path.abspath(a) for a in argv[1:4])
+    watched = WATCHED + [argv[4] if len(argv) == 5 else TOGGLE_NODE]
     for path in (run_sp, spiceinit):
         if not os.path.isfile(path):
             raise ProfileError(f"no file {path}")
-    prepare(run_sp, work)
+    prepare(run_sp, work, watched)
     times, ngspice_count, log = simulate(work, spiceinit)
     with open(os.path.join(work, "profile.log"), "w") as f:
         f.write(log)
     names, values = read_raw(os.path.join(work, "profile.raw"))
     t = values[:, names.index("time")]
-    v = np.stack([values[:, names.index(f"v({n})")] for n in WATCHED], axis=1)
+    missing = [n for n in watched if f"v({n})" not in names]
+    if missing:
+        raise ProfileError(f"the run wrote no {', '.join(missing)}")
+    v = np.stack([values[:, names.index(f"v({n})")] for n in watched], axis=1)
     ramps, found = windows(t, v)
     attempt_list = attempts(times)
     transient = sum(n for time, n in attempt_list if time > 0.0)
@@ -195,6 +227,10 @@ def main(argv):
         print(f"| {name} | {tries} | {accepted} | {failed} | {count} | {100 * count / total:.1f}% | {count / ramps:.0f} |")
     print(f"| all | {len(attempt_list)} | {sum(r[1] for r in stats.values())} | {sum(r[2] for r in stats.values())} | {total} | 100% | {total / ramps:.0f} |")
     print(f"\n{ramps} ramps; ngspice counted {ngspice_count} transient iterations, the probe {transient}")
+    print("\n| firing | up to, ms | attempts | failed | iterations |")
+    print("|---|---|---|---|---|")
+    for k, (end, tries, failed, count) in enumerate(per_firing(attempt_list, found), 1):
+        print(f"| {k} | {end * 1e3:.2f} | {tries} | {failed} | {count} |")
 
 
 if __name__ == "__main__":

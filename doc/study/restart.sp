@@ -1,38 +1,31 @@
-* restart: OUT's first full-swing edges from a set starting state at code 0
+* restart: OUT's edges at code 0 from a set state of the loop's memories, or after EN low
 XDUT vdd 0 en 0 0 0 out rosc
 Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 {vdd} {en_low} {vdd} {en_low + 1u} 0 {en_high} 0 {en_high + 1u} {vdd})
+Ven en 0 pwl(0 {vdd} {en_low} {vdd} {en_low + 10n} 0 {en_high} 0 {en_high + 10n} {vdd})
 
-* start 1 to 24: the ramp at 0, at V_th or above it, the toggle's state, the timer's node and
-* the comparator's output each low or high; 25 and 26: EN low in the first ramp for 1 ms, or
-* for 3 us
+* Starts 1 to 96 set every combination of the ramp (0 V, 0.43 V, 1.0 V), MASTER, STATE, the
+* timer's node, the start hold's node and the comparator's output, with EN high throughout.
+* Starts 97 to 116 pull EN low for 1 us, 3 us, 30 us, 1 ms or 10 ms, in a ramp (at 5 ms,
+* from 0.2 V) or in a reset (3 us after a start with the ramp at 1.0 V), with OUT low or high.
 .param start = 1
-.param index = {min(start, 24) - 1}
-.param ramp_start = {floor(index/8) == 0 ? 0 : (floor(index/8) == 1 ? 0.43 : 1.0)}
-.param state_start = {floor(index/4) % 2 == 0 ? 0 : vdd}
-.param timer_start = {floor(index/2) % 2 == 0 ? vdd : 0}
-.param fire_start = {index % 2 == 0 ? 0 : vdd}
-.param en_low = {start == 25 ? 20m : (start == 26 ? 10m : 1)}
-.param en_high = {start == 25 ? 21m : (start == 26 ? 10.003m : 1.1)}
+.param set_state = {start <= 96}
+.param index = {set_state ? start - 1 : start - 97}
+.param case = {floor(index/4)}
+.param in_reset = {floor(index/2) % 2}
+.param out_high = {index % 2}
+.param duration = {case == 0 ? 1u : (case == 1 ? 3u : (case == 2 ? 30u : (case == 3 ? 1m : 10m)))}
+.param ramp_start = {set_state ? (floor(index/32) == 0 ? 0 : (floor(index/32) == 1 ? 0.43 : 1.0)) : (in_reset ? 1.0 : 0.2)}
+.param master_start = {set_state ? (floor(index/16) % 2)*vdd : out_high*vdd}
+.param state_start = {set_state ? (floor(index/8) % 2)*vdd : out_high*vdd}
+.param timer_start = {set_state ? (floor(index/4) % 2 == 0 ? vdd : 0) : vdd}
+.param hold_start = {set_state ? (floor(index/2) % 2 == 0 ? vdd : 0) : vdd}
+.param fire_start = {set_state ? (index % 2)*vdd : 0}
+.param en_low = {set_state ? 1 : (in_reset ? 3u : 5m)}
+.param en_high = {set_state ? 1.1 : en_low + duration}
 * the time counted from, read back by the control section through this resistor's value
-Rbegin from_here 0 {1 + (start > 24 ? en_high : 0)}
-.ic v(xdut.ramp)={ramp_start} v(xdut.xtog.state)={state_start} v(xdut.xtim.x)={timer_start} v(xdut.fire)={fire_start}
-
-* OUT's changes, counted; the stop waits 20 us past the third
-aout [out] [level_out] threshold
-.model threshold adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
-aechoed level_out echoed echo
-.model echo d_buffer(rise_delay=1e-6 fall_delay=1e-6)
-achange [level_out echoed] change differ
-.model differ d_xor
-afirst firstb change null null first firstb flop
-asecond secondb firstb null null second secondb flop
-athird thirdb secondb null null third thirdb flop
-alate third ended late
-alevels [ended] [done] level
-.model flop d_dff(ic=0)
-.model late d_buffer(rise_delay=2e-5 fall_delay=2e-5)
-.model level dac_bridge(out_low=0 out_high=1)
+Rbegin from_here 0 {1 + (set_state ? 0 : en_high + 10n)}
+.ic v(xdut.ramp)={ramp_start} v(xdut.xtog.master)={master_start} v(xdut.xtog.state)={state_start}
++ v(xdut.xtim.x)={timer_start} v(xdut.xtim.start)={hold_start} v(xdut.fire)={fire_start}
 .option method=gear klu
 
 .include $ROOT/views/spice/xhigh_guard_rosc.spice
@@ -40,55 +33,67 @@ alevels [ended] [done] level
 .control
 set num_threads=1
 let high = @vdd[dc]
+let half = high/2
 let period = 1/15.3
 let start_time = @rbegin[resistance] - 1
-* two periods of code 0 from the start, and a tenth more
-let stop = start_time + 2.2*period
-stop when v(done) > 0.5
+* four edges of OUT after the first firing, with room for a start hold of 10 ms
+let stop = start_time + 2.3*period
 tran 1m $&stop 0 1m
-let low_level = 0.1*high
-* OUT lifted by 1 V, so that a window's extreme is never read as an exact zero
-let lifted = v(out) + 1
-let high_level = 0.9*high
-* the first two full swings either way after the start
-let edges = vector(2)*0 - 1
-let found = 0
-let from = start_time
-while found < 2
-  let up = -1
-  let down = -1
-  meas tran up when v(out)=$&high_level rise=1 td=$&from
-  meas tran down when v(out)=$&low_level fall=1 td=$&from
-  let next = -1
-  if up > 0
-    meas tran before_up min lifted from=$&from to=$&up
-    if before_up - 1 < low_level
-      let next = up
-    end
-  end
-  if down > 0
-    meas tran before_down max lifted from=$&from to=$&down
-    if before_down - 1 > high_level
-      if next < 0 | down < next
-        let next = down
-      end
-    end
-  end
-  if next < 0
-    break
-  end
-  let edges[found] = next
-  let found = found + 1
-  let from = next + 1u
+* a measure that finds nothing leaves its -1
+let edge1 = -1
+let edge2 = -1
+let edge3 = -1
+let edge4 = -1
+let fire1 = -1
+let fire2 = -1
+let hold_end = -1
+meas tran edge1 when v(out)=$&half cross=1 td=$&start_time
+meas tran edge2 when v(out)=$&half cross=2 td=$&start_time
+meas tran edge3 when v(out)=$&half cross=3 td=$&start_time
+meas tran edge4 when v(out)=$&half cross=4 td=$&start_time
+meas tran fire1 when v(xdut.fire)=$&half rise=1 td=$&start_time
+* the next firing after the first, a ramp later; a second crossing within the first is one firing
+let after_first = start_time + 1m
+if fire1 > 0
+  let after_first = fire1 + 1m
 end
-let first_edge_periods = -1
-let second_edge_periods = -1
-if edges[0] > 0
-  let first_edge_periods = (edges[0] - start_time)/period
+meas tran fire2 when v(xdut.fire)=$&half rise=1 td=$&after_first
+meas tran hold_end when v(xdut.hold)=$&half fall=1 td=$&start_time
+* V_th where the start hold ends, and settled at the end of the run
+let vth_hold_v = -1
+if hold_end > 0
+  meas tran vth_hold_v find v(xdut.vth) at=$&hold_end
 end
-if edges[1] > 0
-  let second_edge_periods = (edges[1] - start_time)/period
+let settled = stop - 10u
+meas tran vth_end_v find v(xdut.vth) at=$&settled
+let first_ms = -1
+let second_ms = -1
+let third_ms = -1
+let fourth_ms = -1
+let fire1_ms = -1
+let fire2_ms = -1
+let hold_end_ms = -1
+if edge1 > 0
+  let first_ms = 1e3*(edge1 - start_time)
 end
-print first_edge_periods second_edge_periods
+if edge2 > 0
+  let second_ms = 1e3*(edge2 - start_time)
+end
+if edge3 > 0
+  let third_ms = 1e3*(edge3 - start_time)
+end
+if edge4 > 0
+  let fourth_ms = 1e3*(edge4 - start_time)
+end
+if fire1 > 0
+  let fire1_ms = 1e3*(fire1 - start_time)
+end
+if fire2 > 0
+  let fire2_ms = 1e3*(fire2 - start_time)
+end
+if hold_end > 0
+  let hold_end_ms = 1e3*(hold_end - start_time)
+end
+print first_ms second_ms third_ms fourth_ms fire1_ms fire2_ms hold_end_ms vth_hold_v vth_end_v
 .endc
 .end

@@ -4,13 +4,13 @@ MACRO bias_core
     CLASS BLOCK  ;
     FOREIGN bias_core  ;
     ORIGIN 0 0 ;
-    SIZE 95.12 BY 51.26 ;
+    SIZE 96.37 BY 51.74 ;
     PIN NBIAS 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 65.615 49.02 95.12 49.34 ; 
+                RECT 65.615 49.02 96.37 49.34 ; 
         END 
     END NBIAS 
     PIN VSS 
@@ -18,7 +18,7 @@ MACRO bias_core
         USE GROUND ; 
         PORT 
             LAYER met2 ;
-                RECT 2.955 49.5 75.44 49.82 ; 
+                RECT 2.955 49.5 76.23 49.82 ; 
         END 
     END VSS 
     PIN VDD 
@@ -26,7 +26,7 @@ MACRO bias_core
         USE POWER ; 
         PORT 
             LAYER met2 ;
-                RECT 92.96 49.98 93.28 50.3 ; 
+                RECT 94.21 49.98 94.53 50.3 ; 
         END 
     END VDD 
     PIN EN 
@@ -34,15 +34,23 @@ MACRO bias_core
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 64.695 50.46 94.2 50.78 ; 
+                RECT 64.695 50.46 95.45 50.78 ; 
         END 
     END EN 
+    PIN STARTUP 
+        DIRECTION INOUT ; 
+        USE ANALOG ; 
+        PORT 
+            LAYER met2 ;
+                RECT 77.29 50.94 77.61 51.26 ; 
+        END 
+    END STARTUP 
     PIN PBIAS 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 64.235 50.94 93.74 51.26 ; 
+                RECT 64.235 51.42 94.99 51.74 ; 
         END 
     END PBIAS 
     OBS 
@@ -183,48 +191,49 @@ MACRO bias_core
             RECT 71.84 15.39 72.01 17.42 ; 
             RECT 72.63 15.39 72.8 17.42 ; 
             RECT 73.42 15.39 73.59 17.42 ; 
+            RECT 74.21 15.39 74.38 17.42 ; 
             RECT 72.155 14.92 72.485 15.25 ; 
             RECT 72.945 14.92 73.275 15.25 ; 
-            RECT 70.87 13.99 74.56 14.4 ; 
-            RECT 70.87 19.655 74.56 20.065 ; 
-            RECT 70.87 14.4 71.28 19.655 ; 
-            RECT 74.15 14.4 74.56 19.655 ; 
-            RECT 80.94 15.135 81.11 18.865 ; 
-            RECT 82.23 15.135 82.4 18.865 ; 
-            RECT 83.52 15.135 83.69 18.865 ; 
-            RECT 84.81 15.135 84.98 18.865 ; 
-            RECT 86.1 15.135 86.27 18.865 ; 
-            RECT 87.39 15.135 87.56 18.865 ; 
-            RECT 88.68 15.135 88.85 18.865 ; 
-            RECT 89.97 15.135 90.14 18.865 ; 
-            RECT 91.26 15.135 91.43 18.865 ; 
-            RECT 81.505 19.155 81.835 19.485 ; 
-            RECT 85.375 19.155 85.705 19.485 ; 
-            RECT 90.535 19.155 90.865 19.485 ; 
-            RECT 80.94 24.425 81.11 28.155 ; 
-            RECT 82.23 24.425 82.4 28.155 ; 
-            RECT 83.52 24.425 83.69 28.155 ; 
-            RECT 84.81 24.425 84.98 28.155 ; 
-            RECT 86.1 24.425 86.27 28.155 ; 
-            RECT 87.39 24.425 87.56 28.155 ; 
-            RECT 88.68 24.425 88.85 28.155 ; 
-            RECT 89.97 24.425 90.14 28.155 ; 
-            RECT 91.26 24.425 91.43 28.155 ; 
-            RECT 81.505 23.805 81.835 24.135 ; 
-            RECT 85.375 23.805 85.705 24.135 ; 
-            RECT 90.535 23.805 90.865 24.135 ; 
-            RECT 80.94 30.54 81.11 30.87 ; 
-            RECT 81.73 30.54 81.9 30.87 ; 
-            RECT 81.255 29.97 81.585 30.3 ; 
-            RECT 80.94 33.19 81.11 43.04 ; 
-            RECT 91.23 33.19 91.4 43.04 ; 
-            RECT 86.005 43.27 86.335 43.6 ; 
-            RECT 80.38 28.565 91.99 28.975 ; 
-            RECT 80.38 32.43 91.99 32.84 ; 
-            RECT 79.97 13.96 92.4 14.37 ; 
-            RECT 79.97 44.28 92.4 44.69 ; 
-            RECT 79.97 14.37 80.38 44.28 ; 
-            RECT 91.99 14.37 92.4 44.28 ; 
+            RECT 70.87 13.99 75.35 14.4 ; 
+            RECT 70.87 20.135 75.35 20.545 ; 
+            RECT 70.87 14.4 71.28 20.135 ; 
+            RECT 74.94 14.4 75.35 20.135 ; 
+            RECT 82.19 15.135 82.36 18.865 ; 
+            RECT 83.48 15.135 83.65 18.865 ; 
+            RECT 84.77 15.135 84.94 18.865 ; 
+            RECT 86.06 15.135 86.23 18.865 ; 
+            RECT 87.35 15.135 87.52 18.865 ; 
+            RECT 88.64 15.135 88.81 18.865 ; 
+            RECT 89.93 15.135 90.1 18.865 ; 
+            RECT 91.22 15.135 91.39 18.865 ; 
+            RECT 92.51 15.135 92.68 18.865 ; 
+            RECT 82.755 19.155 83.085 19.485 ; 
+            RECT 86.625 19.155 86.955 19.485 ; 
+            RECT 91.785 19.155 92.115 19.485 ; 
+            RECT 82.19 24.425 82.36 28.155 ; 
+            RECT 83.48 24.425 83.65 28.155 ; 
+            RECT 84.77 24.425 84.94 28.155 ; 
+            RECT 86.06 24.425 86.23 28.155 ; 
+            RECT 87.35 24.425 87.52 28.155 ; 
+            RECT 88.64 24.425 88.81 28.155 ; 
+            RECT 89.93 24.425 90.1 28.155 ; 
+            RECT 91.22 24.425 91.39 28.155 ; 
+            RECT 92.51 24.425 92.68 28.155 ; 
+            RECT 82.755 23.805 83.085 24.135 ; 
+            RECT 86.625 23.805 86.955 24.135 ; 
+            RECT 91.785 23.805 92.115 24.135 ; 
+            RECT 82.19 30.54 82.36 30.87 ; 
+            RECT 82.98 30.54 83.15 30.87 ; 
+            RECT 82.505 29.97 82.835 30.3 ; 
+            RECT 82.19 33.19 82.36 43.04 ; 
+            RECT 92.48 33.19 92.65 43.04 ; 
+            RECT 87.255 43.27 87.585 43.6 ; 
+            RECT 81.63 28.565 93.24 28.975 ; 
+            RECT 81.63 32.43 93.24 32.84 ; 
+            RECT 81.22 13.96 93.65 14.37 ; 
+            RECT 81.22 44.28 93.65 44.69 ; 
+            RECT 81.22 14.37 81.63 44.28 ; 
+            RECT 93.24 14.37 93.65 44.28 ; 
         LAYER met1 ;
             RECT 5.095 8.31 5.415 8.63 ; 
             RECT 5.095 2.15 5.415 2.47 ; 
@@ -251,30 +260,32 @@ MACRO bias_core
             RECT 66.565 43.605 66.825 48.38 ; 
             RECT 66.995 47.58 67.315 47.9 ; 
             RECT 67.025 43.605 67.285 47.9 ; 
-            RECT 64.235 50.94 64.555 51.26 ; 
-            RECT 64.265 43.605 64.525 51.26 ; 
+            RECT 64.235 51.42 64.555 51.74 ; 
+            RECT 64.265 43.605 64.525 51.74 ; 
             RECT 65.615 49.02 65.935 49.34 ; 
             RECT 65.645 43.605 65.905 49.34 ; 
             RECT 64.695 50.46 65.015 50.78 ; 
             RECT 64.725 43.605 64.985 50.78 ; 
             RECT 67.455 48.54 67.775 48.86 ; 
             RECT 67.485 43.605 67.745 48.86 ; 
-            RECT 75.12 49.5 75.44 49.82 ; 
-            RECT 75.15 21.035 75.41 49.82 ; 
-            RECT 75.58 50.94 75.9 51.26 ; 
-            RECT 75.61 21.035 75.87 51.26 ; 
-            RECT 76.04 48.54 76.36 48.86 ; 
-            RECT 76.07 21.035 76.33 48.86 ; 
-            RECT 92.96 49.98 93.28 50.3 ; 
-            RECT 92.99 46.14 93.25 50.3 ; 
-            RECT 93.42 50.94 93.74 51.26 ; 
-            RECT 93.45 46.14 93.71 51.26 ; 
-            RECT 94.34 48.06 94.66 48.38 ; 
-            RECT 94.37 46.14 94.63 48.38 ; 
-            RECT 94.8 49.02 95.12 49.34 ; 
-            RECT 94.83 46.14 95.09 49.34 ; 
-            RECT 93.88 50.46 94.2 50.78 ; 
-            RECT 93.91 46.14 94.17 50.78 ; 
+            RECT 75.91 49.5 76.23 49.82 ; 
+            RECT 75.94 21.515 76.2 49.82 ; 
+            RECT 76.37 51.42 76.69 51.74 ; 
+            RECT 76.4 21.515 76.66 51.74 ; 
+            RECT 76.83 48.54 77.15 48.86 ; 
+            RECT 76.86 21.515 77.12 48.86 ; 
+            RECT 77.29 50.94 77.61 51.26 ; 
+            RECT 77.32 21.515 77.58 51.26 ; 
+            RECT 94.21 49.98 94.53 50.3 ; 
+            RECT 94.24 46.14 94.5 50.3 ; 
+            RECT 94.67 51.42 94.99 51.74 ; 
+            RECT 94.7 46.14 94.96 51.74 ; 
+            RECT 95.59 48.06 95.91 48.38 ; 
+            RECT 95.62 46.14 95.88 48.38 ; 
+            RECT 96.05 49.02 96.37 49.34 ; 
+            RECT 96.08 46.14 96.34 49.34 ; 
+            RECT 95.13 50.46 95.45 50.78 ; 
+            RECT 95.16 46.14 95.42 50.78 ; 
             RECT 4.21 9.475 6.3 9.705 ; 
             RECT 68.38 9.475 70.47 9.705 ; 
             RECT 4.21 8.915 6.3 9.145 ; 
@@ -484,6 +495,7 @@ MACRO bias_core
             RECT 71.795 15.36 72.055 17.45 ; 
             RECT 72.585 15.36 72.845 17.45 ; 
             RECT 73.375 15.36 73.635 17.45 ; 
+            RECT 74.165 15.36 74.425 17.45 ; 
             RECT 72.19 14.94 72.45 15.23 ; 
             RECT 72.98 14.94 73.24 15.23 ; 
             RECT 72.19 13.92 72.45 15.23 ; 
@@ -491,88 +503,91 @@ MACRO bias_core
             RECT 71.795 15.36 72.055 18.055 ; 
             RECT 72.585 15.36 72.845 18.535 ; 
             RECT 73.375 15.36 73.635 19.015 ; 
-            RECT 75.15 19.035 75.41 21.695 ; 
-            RECT 75.61 13.78 75.87 21.695 ; 
-            RECT 76.07 18.555 76.33 21.695 ; 
-            RECT 76.53 14.26 76.79 18.675 ; 
-            RECT 74.195 19.175 74.515 19.495 ; 
-            RECT 75.15 20.695 75.41 21.695 ; 
-            RECT 75.61 20.695 75.87 21.695 ; 
-            RECT 76.07 20.695 76.33 21.695 ; 
-            RECT 80.895 15.235 81.155 18.765 ; 
-            RECT 82.185 15.235 82.445 18.765 ; 
-            RECT 83.475 15.235 83.735 18.765 ; 
-            RECT 84.765 15.235 85.025 18.765 ; 
-            RECT 86.055 15.235 86.315 18.765 ; 
-            RECT 87.345 15.235 87.605 18.765 ; 
-            RECT 88.635 15.235 88.895 18.765 ; 
-            RECT 89.925 15.235 90.185 18.765 ; 
-            RECT 91.215 15.235 91.475 18.765 ; 
-            RECT 81.54 19.175 81.8 19.465 ; 
-            RECT 85.41 19.175 85.67 19.465 ; 
-            RECT 90.57 19.175 90.83 19.465 ; 
-            RECT 80.895 15.235 81.155 20.005 ; 
-            RECT 82.185 15.235 82.445 20.005 ; 
-            RECT 83.475 15.235 83.735 20.485 ; 
-            RECT 84.765 15.235 85.025 20.005 ; 
-            RECT 86.055 15.235 86.315 20.965 ; 
-            RECT 87.345 15.235 87.605 20.005 ; 
-            RECT 88.635 15.235 88.895 21.445 ; 
-            RECT 89.925 15.235 90.185 20.005 ; 
-            RECT 91.215 15.235 91.475 20.005 ; 
-            RECT 81.54 19.175 81.8 20.005 ; 
-            RECT 85.41 19.175 85.67 20.485 ; 
-            RECT 90.57 19.175 90.83 20.005 ; 
-            RECT 80.895 24.525 81.155 28.055 ; 
-            RECT 82.185 24.525 82.445 28.055 ; 
-            RECT 83.475 24.525 83.735 28.055 ; 
-            RECT 84.765 24.525 85.025 28.055 ; 
-            RECT 86.055 24.525 86.315 28.055 ; 
-            RECT 87.345 24.525 87.605 28.055 ; 
-            RECT 88.635 24.525 88.895 28.055 ; 
-            RECT 89.925 24.525 90.185 28.055 ; 
-            RECT 91.215 24.525 91.475 28.055 ; 
-            RECT 81.54 23.825 81.8 24.115 ; 
-            RECT 85.41 23.825 85.67 24.115 ; 
-            RECT 90.57 23.825 90.83 24.115 ; 
-            RECT 80.895 21.845 81.155 28.055 ; 
-            RECT 82.185 21.845 82.445 28.055 ; 
-            RECT 83.475 23.285 83.735 28.055 ; 
-            RECT 84.765 21.845 85.025 28.055 ; 
-            RECT 86.055 22.805 86.315 28.055 ; 
-            RECT 87.345 21.845 87.605 28.055 ; 
-            RECT 88.635 22.325 88.895 28.055 ; 
-            RECT 89.925 21.845 90.185 28.055 ; 
-            RECT 91.215 21.845 91.475 28.055 ; 
-            RECT 81.54 21.845 81.8 24.115 ; 
-            RECT 85.41 22.325 85.67 24.115 ; 
-            RECT 90.57 21.845 90.83 24.115 ; 
-            RECT 80.895 30.56 81.155 30.85 ; 
-            RECT 81.685 30.56 81.945 30.85 ; 
-            RECT 81.29 29.99 81.55 30.28 ; 
-            RECT 81.29 29.45 81.55 30.28 ; 
-            RECT 80.895 30.56 81.155 32.085 ; 
-            RECT 81.685 30.56 81.945 31.605 ; 
-            RECT 80.895 33.29 81.155 42.94 ; 
-            RECT 91.185 33.29 91.445 42.94 ; 
-            RECT 86.04 43.29 86.3 43.58 ; 
-            RECT 80.895 33.29 81.155 44.12 ; 
-            RECT 91.185 33.29 91.445 44.12 ; 
-            RECT 86.04 43.29 86.3 44.6 ; 
-            RECT 92.99 19.545 93.25 46.8 ; 
-            RECT 93.45 20.025 93.71 46.8 ; 
-            RECT 93.91 29.31 94.17 46.8 ; 
-            RECT 94.37 20.505 94.63 46.8 ; 
-            RECT 94.83 20.985 95.09 46.8 ; 
-            RECT 92.035 19.685 92.355 20.005 ; 
-            RECT 92.035 21.845 92.355 22.165 ; 
-            RECT 92.035 31.285 92.355 31.605 ; 
-            RECT 92.035 43.8 92.355 44.12 ; 
-            RECT 92.99 45.8 93.25 46.8 ; 
-            RECT 93.45 45.8 93.71 46.8 ; 
-            RECT 93.91 45.8 94.17 46.8 ; 
-            RECT 94.37 45.8 94.63 46.8 ; 
-            RECT 94.83 45.8 95.09 46.8 ; 
+            RECT 74.165 15.36 74.425 19.495 ; 
+            RECT 75.94 19.515 76.2 22.175 ; 
+            RECT 76.4 13.78 76.66 22.175 ; 
+            RECT 76.86 18.555 77.12 22.175 ; 
+            RECT 77.32 19.035 77.58 22.175 ; 
+            RECT 77.78 14.26 78.04 18.675 ; 
+            RECT 74.985 19.655 75.305 19.975 ; 
+            RECT 75.94 21.175 76.2 22.175 ; 
+            RECT 76.4 21.175 76.66 22.175 ; 
+            RECT 76.86 21.175 77.12 22.175 ; 
+            RECT 77.32 21.175 77.58 22.175 ; 
+            RECT 82.145 15.235 82.405 18.765 ; 
+            RECT 83.435 15.235 83.695 18.765 ; 
+            RECT 84.725 15.235 84.985 18.765 ; 
+            RECT 86.015 15.235 86.275 18.765 ; 
+            RECT 87.305 15.235 87.565 18.765 ; 
+            RECT 88.595 15.235 88.855 18.765 ; 
+            RECT 89.885 15.235 90.145 18.765 ; 
+            RECT 91.175 15.235 91.435 18.765 ; 
+            RECT 92.465 15.235 92.725 18.765 ; 
+            RECT 82.79 19.175 83.05 19.465 ; 
+            RECT 86.66 19.175 86.92 19.465 ; 
+            RECT 91.82 19.175 92.08 19.465 ; 
+            RECT 82.145 15.235 82.405 20.005 ; 
+            RECT 83.435 15.235 83.695 20.005 ; 
+            RECT 84.725 15.235 84.985 20.485 ; 
+            RECT 86.015 15.235 86.275 20.005 ; 
+            RECT 87.305 15.235 87.565 20.965 ; 
+            RECT 88.595 15.235 88.855 20.005 ; 
+            RECT 89.885 15.235 90.145 21.445 ; 
+            RECT 91.175 15.235 91.435 20.005 ; 
+            RECT 92.465 15.235 92.725 20.005 ; 
+            RECT 82.79 19.175 83.05 20.005 ; 
+            RECT 86.66 19.175 86.92 20.485 ; 
+            RECT 91.82 19.175 92.08 20.005 ; 
+            RECT 82.145 24.525 82.405 28.055 ; 
+            RECT 83.435 24.525 83.695 28.055 ; 
+            RECT 84.725 24.525 84.985 28.055 ; 
+            RECT 86.015 24.525 86.275 28.055 ; 
+            RECT 87.305 24.525 87.565 28.055 ; 
+            RECT 88.595 24.525 88.855 28.055 ; 
+            RECT 89.885 24.525 90.145 28.055 ; 
+            RECT 91.175 24.525 91.435 28.055 ; 
+            RECT 92.465 24.525 92.725 28.055 ; 
+            RECT 82.79 23.825 83.05 24.115 ; 
+            RECT 86.66 23.825 86.92 24.115 ; 
+            RECT 91.82 23.825 92.08 24.115 ; 
+            RECT 82.145 21.845 82.405 28.055 ; 
+            RECT 83.435 21.845 83.695 28.055 ; 
+            RECT 84.725 23.285 84.985 28.055 ; 
+            RECT 86.015 21.845 86.275 28.055 ; 
+            RECT 87.305 22.805 87.565 28.055 ; 
+            RECT 88.595 21.845 88.855 28.055 ; 
+            RECT 89.885 22.325 90.145 28.055 ; 
+            RECT 91.175 21.845 91.435 28.055 ; 
+            RECT 92.465 21.845 92.725 28.055 ; 
+            RECT 82.79 21.845 83.05 24.115 ; 
+            RECT 86.66 22.325 86.92 24.115 ; 
+            RECT 91.82 21.845 92.08 24.115 ; 
+            RECT 82.145 30.56 82.405 30.85 ; 
+            RECT 82.935 30.56 83.195 30.85 ; 
+            RECT 82.54 29.99 82.8 30.28 ; 
+            RECT 82.54 29.45 82.8 30.28 ; 
+            RECT 82.145 30.56 82.405 32.085 ; 
+            RECT 82.935 30.56 83.195 31.605 ; 
+            RECT 82.145 33.29 82.405 42.94 ; 
+            RECT 92.435 33.29 92.695 42.94 ; 
+            RECT 87.29 43.29 87.55 43.58 ; 
+            RECT 82.145 33.29 82.405 44.12 ; 
+            RECT 92.435 33.29 92.695 44.12 ; 
+            RECT 87.29 43.29 87.55 44.6 ; 
+            RECT 94.24 19.545 94.5 46.8 ; 
+            RECT 94.7 20.025 94.96 46.8 ; 
+            RECT 95.16 29.31 95.42 46.8 ; 
+            RECT 95.62 20.505 95.88 46.8 ; 
+            RECT 96.08 20.985 96.34 46.8 ; 
+            RECT 93.285 19.685 93.605 20.005 ; 
+            RECT 93.285 21.845 93.605 22.165 ; 
+            RECT 93.285 31.285 93.605 31.605 ; 
+            RECT 93.285 43.8 93.605 44.12 ; 
+            RECT 94.24 45.8 94.5 46.8 ; 
+            RECT 94.7 45.8 94.96 46.8 ; 
+            RECT 95.16 45.8 95.42 46.8 ; 
+            RECT 95.62 45.8 95.88 46.8 ; 
+            RECT 96.08 45.8 96.34 46.8 ; 
         LAYER met2 ;
             RECT 5.095 8.31 5.415 8.63 ; 
             RECT 0.16 8.31 5.255 8.63 ; 
@@ -585,20 +600,22 @@ MACRO bias_core
             RECT 14.21 47.1 66.395 47.42 ; 
             RECT 0 47.58 67.315 47.9 ; 
             RECT 0 47.58 67.315 47.9 ; 
-            RECT 66.535 48.06 94.66 48.38 ; 
-            RECT 66.535 48.06 94.66 48.38 ; 
-            RECT 67.455 48.54 76.36 48.86 ; 
-            RECT 67.455 48.54 76.36 48.86 ; 
-            RECT 65.615 49.02 95.12 49.34 ; 
-            RECT 65.615 49.02 95.12 49.34 ; 
-            RECT 2.955 49.5 75.44 49.82 ; 
-            RECT 2.955 49.5 75.44 49.82 ; 
-            RECT 92.96 49.98 93.28 50.3 ; 
-            RECT 92.96 49.98 93.28 50.3 ; 
-            RECT 64.695 50.46 94.2 50.78 ; 
-            RECT 64.695 50.46 94.2 50.78 ; 
-            RECT 64.235 50.94 93.74 51.26 ; 
-            RECT 64.235 50.94 93.74 51.26 ; 
+            RECT 66.535 48.06 95.91 48.38 ; 
+            RECT 66.535 48.06 95.91 48.38 ; 
+            RECT 67.455 48.54 77.15 48.86 ; 
+            RECT 67.455 48.54 77.15 48.86 ; 
+            RECT 65.615 49.02 96.37 49.34 ; 
+            RECT 65.615 49.02 96.37 49.34 ; 
+            RECT 2.955 49.5 76.23 49.82 ; 
+            RECT 2.955 49.5 76.23 49.82 ; 
+            RECT 94.21 49.98 94.53 50.3 ; 
+            RECT 94.21 49.98 94.53 50.3 ; 
+            RECT 64.695 50.46 95.45 50.78 ; 
+            RECT 64.695 50.46 95.45 50.78 ; 
+            RECT 77.29 50.94 77.61 51.26 ; 
+            RECT 77.29 50.94 77.61 51.26 ; 
+            RECT 64.235 51.42 94.99 51.74 ; 
+            RECT 64.235 51.42 94.99 51.74 ; 
             RECT 0 8.31 0.32 8.63 ; 
             RECT 0 47.58 0.32 47.9 ; 
             RECT 14.21 34.48 14.53 34.8 ; 
@@ -610,18 +627,19 @@ MACRO bias_core
             RECT 66.075 47.1 66.395 47.42 ; 
             RECT 66.535 48.06 66.855 48.38 ; 
             RECT 66.995 47.58 67.315 47.9 ; 
-            RECT 64.235 50.94 64.555 51.26 ; 
+            RECT 64.235 51.42 64.555 51.74 ; 
             RECT 65.615 49.02 65.935 49.34 ; 
             RECT 64.695 50.46 65.015 50.78 ; 
             RECT 67.455 48.54 67.775 48.86 ; 
-            RECT 75.12 49.5 75.44 49.82 ; 
-            RECT 75.58 50.94 75.9 51.26 ; 
-            RECT 76.04 48.54 76.36 48.86 ; 
-            RECT 92.96 49.98 93.28 50.3 ; 
-            RECT 93.42 50.94 93.74 51.26 ; 
-            RECT 94.34 48.06 94.66 48.38 ; 
-            RECT 94.8 49.02 95.12 49.34 ; 
-            RECT 93.88 50.46 94.2 50.78 ; 
+            RECT 75.91 49.5 76.23 49.82 ; 
+            RECT 76.37 51.42 76.69 51.74 ; 
+            RECT 76.83 48.54 77.15 48.86 ; 
+            RECT 77.29 50.94 77.61 51.26 ; 
+            RECT 94.21 49.98 94.53 50.3 ; 
+            RECT 94.67 51.42 94.99 51.74 ; 
+            RECT 95.59 48.06 95.91 48.38 ; 
+            RECT 96.05 49.02 96.37 49.34 ; 
+            RECT 95.13 50.46 95.45 50.78 ; 
             RECT 5.47 14.14 6.27 32.89 ; 
             RECT 12.17 14.14 12.97 32.89 ; 
             RECT 18.87 14.14 19.67 32.89 ; 
@@ -640,25 +658,26 @@ MACRO bias_core
             RECT 30.12 29.23 66.825 29.55 ; 
             RECT 29.33 41.265 65.445 41.585 ; 
             RECT 34.475 41.745 65.905 42.065 ; 
-            RECT 72.19 13.92 75.87 14.24 ; 
-            RECT 72.98 14.4 76.79 14.72 ; 
-            RECT 71.795 17.735 75.87 18.055 ; 
-            RECT 72.585 18.215 76.79 18.535 ; 
-            RECT 73.375 18.695 76.33 19.015 ; 
-            RECT 71.78 19.175 75.41 19.495 ; 
-            RECT 80.895 19.685 93.25 20.005 ; 
-            RECT 83.475 20.165 93.71 20.485 ; 
-            RECT 86.055 20.645 94.63 20.965 ; 
-            RECT 88.635 21.125 95.09 21.445 ; 
-            RECT 80.895 21.845 93.25 22.165 ; 
-            RECT 85.41 22.325 93.71 22.645 ; 
-            RECT 86.055 22.805 94.63 23.125 ; 
-            RECT 83.475 23.285 95.09 23.605 ; 
-            RECT 81.29 29.45 94.17 29.77 ; 
-            RECT 81.685 31.285 93.25 31.605 ; 
-            RECT 80.895 31.765 93.71 32.085 ; 
-            RECT 80.895 43.8 93.25 44.12 ; 
-            RECT 86.04 44.28 93.71 44.6 ; 
+            RECT 72.19 13.92 76.66 14.24 ; 
+            RECT 72.98 14.4 78.04 14.72 ; 
+            RECT 71.795 17.735 76.66 18.055 ; 
+            RECT 72.585 18.215 78.04 18.535 ; 
+            RECT 73.375 18.695 77.12 19.015 ; 
+            RECT 74.165 19.175 77.58 19.495 ; 
+            RECT 71.78 19.655 76.2 19.975 ; 
+            RECT 82.145 19.685 94.5 20.005 ; 
+            RECT 84.725 20.165 94.96 20.485 ; 
+            RECT 87.305 20.645 95.88 20.965 ; 
+            RECT 89.885 21.125 96.34 21.445 ; 
+            RECT 82.145 21.845 94.5 22.165 ; 
+            RECT 86.66 22.325 94.96 22.645 ; 
+            RECT 87.305 22.805 95.88 23.125 ; 
+            RECT 84.725 23.285 96.34 23.605 ; 
+            RECT 82.54 29.45 95.42 29.77 ; 
+            RECT 82.935 31.285 94.5 31.605 ; 
+            RECT 82.145 31.765 94.96 32.085 ; 
+            RECT 82.145 43.8 94.5 44.12 ; 
+            RECT 87.29 44.28 94.96 44.6 ; 
     END 
 END bias_core 
 END LIBRARY 

@@ -1,27 +1,28 @@
 * rosc, written by forge from its description, with the subcircuits it instances; rebuilt by make views
 .subckt rosc VDD VSS EN CODE2 CODE1 CODE0 OUT
-XCORE VDD VSS EN EN EN16 EN8 EN4 EN2 EN1 RAMP VTH PBIAS NBIAS rosc_core
+XCORE VDD VSS EN EN EN16 EN8 EN4 EN2 EN1 RAMP VTH PBIAS NBIAS STARTUP rosc_core
 XCT RAMP VSS RAMP VSS timing_capacitor
-XCMP VDD VSS EN VTH RAMP PBIAS FIRE comparator
+XCMP VDD VSS READY VTH RAMP PBIAS FIRE comparator
 XRST RAMP GATE VSS reset_switch
-XTIM VDD VSS EN FIRE PBIAS DONE reset_timer
-XTOG VDD VSS EN SETB CLEAR PBIAS NBIAS OUT NEXT toggle
-XLOG VDD VSS EN CODE2 CODE1 CODE0 DONE NEXT GATE SETB CLEAR EN16 EN8 EN4 EN2 EN1 logic_row
+XTIM VDD VSS EN FIRE PBIAS STARTUP DONE HOLD READY reset_timer
+XTOG VDD VSS CLEAR PHASE1 PHASE1B PHASE2 PHASE2B OUT toggle
+XLOG VDD VSS EN CODE2 CODE1 CODE0 FIRE DONE HOLD GATE CLEAR PHASE1 PHASE1B PHASE2 PHASE2B EN16 EN8 EN4 EN2 EN1 logic_row
 .ends rosc
-.subckt rosc_core VDD VSS EN EN32 EN16 EN8 EN4 EN2 EN1 ICHG VTH PBIAS NBIAS
-XBIAS VDD VSS EN PBIAS NBIAS bias_core
+.subckt rosc_core VDD VSS EN EN32 EN16 EN8 EN4 EN2 EN1 ICHG VTH PBIAS NBIAS STARTUP
+XBIAS VDD VSS EN PBIAS NBIAS STARTUP bias_core
 XRAIL VDD VSS PBIAS NBIAS VDDA quiet_rail
 XTH VDD VSS NBIAS VTH IDIV threshold
 XCB VDDA VSS IDIV EN32 EN16 EN8 EN4 EN2 EN1 REF VCAS CG32 CG16 CG8 CG4 CG2 CG1 charge_bias
 XCM VDDA VSS REF VCAS CG32 CG16 CG8 CG4 CG2 CG1 ICHG ICHG ICHG ICHG ICHG ICHG charge_mirror
 .ends rosc_core
-.subckt bias_core VDD VSS EN PBIAS NBIAS
+.subckt bias_core VDD VSS EN PBIAS NBIAS STARTUP
 XN1 NGATE NGATE E1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2
 XN2 PBIAS NGATE R1TOP VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2
 XP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4
 XP2 NGATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4
 XS1 PBIAS PBIAS SU1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 mult=1
 XS2 SU1 SU1 SU2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 mult=1
+XS4 STARTUP SU1 SU2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 mult=1
 XS3 SU2 EN NGATE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XOFF PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XP3 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4
@@ -194,40 +195,67 @@ XN3 N1 OUT VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XS1 RAMP GATE MID1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 mult=1
 XS2 MID1 GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 mult=1
 .ends reset_switch
-.subckt reset_timer VDD VSS EN FIRE PBIAS DONE
+.subckt reset_timer VDD VSS EN FIRE PBIAS STARTUP DONE HOLD READY
 XSRC X PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4
 XSET X FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XOFF X EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XCX VSS X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 m=1 mult=1
 XIN DONE XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XIP DONE XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSL STARTUP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XWN1 WAITING EN WAITN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XWN2 WAITN STARTUP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XWP1 WAITING EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XWP2 WAITING STARTUP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XHSRC1 HS1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC2 HS2 PBIAS HS1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC3 HS3 PBIAS HS2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC4 HS4 PBIAS HS3 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC5 HS5 PBIAS HS4 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC6 HS6 PBIAS HS5 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC7 HS7 PBIAS HS6 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC8 HS8 PBIAS HS7 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC9 HS9 PBIAS HS8 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC10 HS10 PBIAS HS9 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC11 HS11 PBIAS HS10 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC12 HS12 PBIAS HS11 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC13 HS13 PBIAS HS12 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC14 HS14 PBIAS HS13 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC15 HS15 PBIAS HS14 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHSRC16 START PBIAS HS15 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1
+XHRST START WAITING VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XCH VSS START VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 mult=2
+XH1N STARTING START VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XH1P STARTING START VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XH2N READY STARTING VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XH2P READY STARTING VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XH3N HOLD READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XH3P HOLD READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XS VDD VSS X XB schmitt
 .ends reset_timer
-.subckt toggle VDD VSS EN SETB CLEAR PBIAS NBIAS OUT NEXT
-XWC STATE CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
-XWS STATE SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 mult=1
-XCSN VSS STATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 mult=2
-XCSP VDD STATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=2 mult=2
-XON OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XOP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XKP STATE OUTB KEEPP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XKPS KEEPP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=1 mult=1
-XKN STATE OUTB KEEPN0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XKNS1 KEEPN0 NBIAS KEEPN1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=1 mult=1
-XKNS2 KEEPN1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=1 mult=1
-XDP DELAY OUT DELAYP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XDPS DELAYP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4
-XDN DELAY OUT DELAYN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XDNS DELAYN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2
-XCDN VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=1 mult=1
-XCDP VDD DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=1 mult=1
-XDOFF DELAY EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XNN NEXT NEXTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XNP NEXT NEXTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XSS VDD VSS STATE OUTB schmitt
-XSD VDD VSS DELAY NEXTB schmitt
+.subckt toggle VDD VSS CLEAR PHASE1 PHASE1B PHASE2 PHASE2B OUT
+XMIP MP STATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XMWP MASTER PHASE1B MP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 mult=1
+XMWN MASTER PHASE1 MN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
+XMIN MN STATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XMCL MASTER CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
+XMCN VSS MASTER VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=1 mult=1
+XMCP VDD MASTER VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=1 mult=1
+XSIP SP MASTERB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSWP STATE PHASE2B SP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 mult=1
+XSWN STATE PHASE2 SN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
+XSIN SN MASTERB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSCL STATE CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
+XSCN VSS STATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=1 mult=1
+XSCP VDD STATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=1 mult=1
+XMRN MASTERB MASTER VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XMRP MASTERB MASTER VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSRN STATEB STATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSRP STATEB STATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XON OUT STATEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XOP OUT STATEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 .ends toggle
-.subckt logic_row VDD VSS EN CODE2 CODE1 CODE0 DONE NEXT GATE SETB CLEAR EN16 EN8 EN4 EN2 EN1
+.subckt logic_row VDD VSS EN CODE2 CODE1 CODE0 FIRE DONE HOLD GATE CLEAR PHASE1 PHASE1B PHASE2 PHASE2B EN16 EN8 EN4 EN2 EN1
 XNAND10 CODE1 CODE0 VSS VSS VDD VDD N10 sky130_fd_sc_hd__nand2_1
 XAND16 CODE2 CODE1 CODE0 VSS VSS VDD VDD EN16 sky130_fd_sc_hd__and3_1
 XAND8 CODE2 N10 VSS VSS VDD VDD EN8 sky130_fd_sc_hd__and2_1
@@ -237,9 +265,13 @@ XMUX2 CODE0 CODE1 CODE2 VSS VSS VDD VDD EN2 sky130_fd_sc_hd__mux2_1
 XINV10 N10 VSS VSS VDD VDD A10 sky130_fd_sc_hd__inv_1
 XINV0 CODE0 VSS VSS VDD VDD C0B sky130_fd_sc_hd__inv_1
 XMUX1 A10 C0B CODE2 VSS VSS VDD VDD EN1 sky130_fd_sc_hd__mux2_1
-XGATE EN DONE VSS VSS VDD VDD GATE sky130_fd_sc_hd__nand2_1
-XNEXTB NEXT VSS VSS VDD VDD NEXTB sky130_fd_sc_hd__inv_1
-XSET GATE NEXT EN VSS VSS VDD VDD SETB sky130_fd_sc_hd__nand3_1
-XKEEP GATE NEXTB VSS VSS VDD VDD KEEP sky130_fd_sc_hd__nand2_1
-XCLEAR EN KEEP VSS VSS VDD VDD CLEAR sky130_fd_sc_hd__nand2_1
+XGATE HOLD EN DONE VSS VSS VDD VDD GATE sky130_fd_sc_hd__nand3b_1
+XCLEAR EN VSS VSS VDD VDD CLEAR sky130_fd_sc_hd__inv_1
+XDELAY2 PHASE2 VSS VSS VDD VDD PHASE2_DELAYED sky130_fd_sc_hd__dlygate4sd3_1
+XOPEN1 HOLD PHASE2_DELAYED FIRE VSS VSS VDD VDD OPEN1 sky130_fd_sc_hd__nor3b_1
+XPHASE1B OPEN1 VSS VSS VDD VDD PHASE1B sky130_fd_sc_hd__inv_1
+XPHASE1 PHASE1B VSS VSS VDD VDD PHASE1 sky130_fd_sc_hd__inv_1
+XOPEN2 GATE PHASE1 VSS VSS VDD VDD OPEN2 sky130_fd_sc_hd__nor2_1
+XPHASE2B OPEN2 VSS VSS VDD VDD PHASE2B sky130_fd_sc_hd__inv_1
+XPHASE2 PHASE2B VSS VSS VDD VDD PHASE2 sky130_fd_sc_hd__inv_1
 .ends logic_row

@@ -1,18 +1,19 @@
 * rosc_core, written by forge from its description, with the subcircuits it instances; rebuilt by make views
-.subckt rosc_core VDD VSS EN EN32 EN16 EN8 EN4 EN2 EN1 ICHG VTH PBIAS NBIAS
-XBIAS VDD VSS EN PBIAS NBIAS bias_core
+.subckt rosc_core VDD VSS EN EN32 EN16 EN8 EN4 EN2 EN1 ICHG VTH PBIAS NBIAS STARTUP
+XBIAS VDD VSS EN PBIAS NBIAS STARTUP bias_core
 XRAIL VDD VSS PBIAS NBIAS VDDA quiet_rail
 XTH VDD VSS NBIAS VTH IDIV threshold
 XCB VDDA VSS IDIV EN32 EN16 EN8 EN4 EN2 EN1 REF VCAS CG32 CG16 CG8 CG4 CG2 CG1 charge_bias
 XCM VDDA VSS REF VCAS CG32 CG16 CG8 CG4 CG2 CG1 ICHG ICHG ICHG ICHG ICHG ICHG charge_mirror
 .ends rosc_core
-.subckt bias_core VDD VSS EN PBIAS NBIAS
+.subckt bias_core VDD VSS EN PBIAS NBIAS STARTUP
 XN1 NGATE NGATE E1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2
 XN2 PBIAS NGATE R1TOP VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2
 XP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4
 XP2 NGATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4
 XS1 PBIAS PBIAS SU1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 mult=1
 XS2 SU1 SU1 SU2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 mult=1
+XS4 STARTUP SU1 SU2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 m=1 mult=1
 XS3 SU2 EN NGATE VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XOFF PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 XP3 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4

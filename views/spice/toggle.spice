@@ -1,33 +1,23 @@
 * toggle, written by forge from its description, with the subcircuits it instances; rebuilt by make views
-.subckt toggle VDD VSS EN SETB CLEAR PBIAS NBIAS OUT NEXT
-XWC STATE CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
-XWS STATE SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 mult=1
-XCSN VSS STATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 mult=2
-XCSP VDD STATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=2 mult=2
-XON OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XOP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XKP STATE OUTB KEEPP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XKPS KEEPP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=1 mult=1
-XKN STATE OUTB KEEPN0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XKNS1 KEEPN0 NBIAS KEEPN1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=1 mult=1
-XKNS2 KEEPN1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=1 mult=1
-XDP DELAY OUT DELAYP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XDPS DELAYP PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4
-XDN DELAY OUT DELAYN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XDNS DELAYN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2
-XCDN VSS DELAY VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=1 mult=1
-XCDP VDD DELAY VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=1 mult=1
-XDOFF DELAY EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XNN NEXT NEXTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XNP NEXT NEXTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XSS VDD VSS STATE OUTB schmitt
-XSD VDD VSS DELAY NEXTB schmitt
+.subckt toggle VDD VSS CLEAR PHASE1 PHASE1B PHASE2 PHASE2B OUT
+XMIP MP STATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XMWP MASTER PHASE1B MP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 mult=1
+XMWN MASTER PHASE1 MN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
+XMIN MN STATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XMCL MASTER CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
+XMCN VSS MASTER VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=1 mult=1
+XMCP VDD MASTER VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=1 mult=1
+XSIP SP MASTERB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSWP STATE PHASE2B SP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=1 mult=1
+XSWN STATE PHASE2 SN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
+XSIN SN MASTERB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSCL STATE CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=1 mult=1
+XSCN VSS STATE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 m=1 mult=1
+XSCP VDD STATE VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=1 mult=1
+XMRN MASTERB MASTER VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XMRP MASTERB MASTER VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSRN STATEB STATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XSRP STATEB STATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XON OUT STATEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
+XOP OUT STATEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
 .ends toggle
-.subckt schmitt VDD VSS IN OUT
-XP1 P1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XP2 OUT IN P1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XP3 P1 OUT VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XN2 OUT IN N1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-XN3 N1 OUT VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1
-.ends schmitt

@@ -565,8 +565,8 @@ fn mc_bench_without_mismatch_reads_codes_0_and_7_as_the_hand_analysis() {
 }
 
 const GUARD_LINE: &str = ".include $ROOT/views/spice/xhigh_guard_rosc.spice";
-const START: &str = ".ic v(xdut.ramp)=0 v(xdut.xtog.state)=0";
-const PLANTED: &str = ".ic v(xdut.ramp)=0 v(xdut.xtog.state)=0 v(xdut.xcore.xbias.r1t2)=2000";
+const START: &str = ".ic v(xdut.ramp)=0 v(xdut.xtog.master)=0 v(xdut.xtog.state)=0";
+const PLANTED: &str = ".ic v(xdut.ramp)=0 v(xdut.xtog.master)=0 v(xdut.xtog.state)=0 v(xdut.xcore.xbias.r1t2)=2000";
 const SPURIOUS: &str = "Error: the spurious solution of the xhigh_po resistor model was reached";
 
 #[test]

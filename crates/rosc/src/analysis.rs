@@ -191,6 +191,11 @@ pub struct LoopTerms {
     pub timer_gate_um2: f64,
     pub timer_over_bias: f64,
     pub schmitt_gate_um2: f64,
+    /// The start hold's capacitor gate area, um2, its charging current over I_b, and the gate
+    /// area of the inverter that reads it.
+    pub hold_gate_um2: f64,
+    pub hold_over_bias: f64,
+    pub hold_reader_gate_um2: f64,
 }
 
 impl LoopTerms {
@@ -207,6 +212,9 @@ impl LoopTerms {
             timer_gate_um2: area(&tile.timer.capacitor),
             timer_over_bias: ratio(&tile.timer.source),
             schmitt_gate_um2: 2.0 * (area(&tile.timer.schmitt.n) + area(&tile.timer.schmitt.p)),
+            hold_gate_um2: area(&tile.timer.hold_capacitor),
+            hold_over_bias: ratio(&tile.timer.hold_source) / tile.timer.hold_stack as f64,
+            hold_reader_gate_um2: area(&tile.timer.inverter[0]) + area(&tile.timer.inverter[1]),
         }
     }
 
@@ -231,6 +239,15 @@ impl LoopTerms {
         let upper = (SUPPLY + VT_NFET) / 2.0;
         let charge = COX_NFET_F_PER_UM2 * (self.timer_gate_um2 * (upper - VT_NFET) + self.schmitt_gate_um2 * upper);
         charge / (self.timer_over_bias * bias)
+    }
+
+    /// The start hold's length once the bias core's start-up branch has turned off: its node,
+    /// an nfet capacitor inverted above the threshold and an inverter's gates, charged by the
+    /// copy of I_b / 64 to half of VDD, where the inverter switches.
+    pub fn start_hold_s(&self, bias: f64) -> f64 {
+        let trip = SUPPLY / 2.0;
+        let charge = COX_NFET_F_PER_UM2 * (self.hold_gate_um2 * (trip - VT_NFET) + self.hold_reader_gate_um2 * trip);
+        charge / (self.hold_over_bias * bias)
     }
 
     /// The comparator's delay on a ramp of `slope` V/s: the first stage's output current grows
@@ -511,6 +528,8 @@ impl Analysis {
         per_code("ramp slope, V/ms", &|code| Ok(self.charge_current(code, 27.0, Resistors::Flat)? / c * 1e-3))?;
         per_code("comparator delay, us", &|code| Ok(terms.delay_s(ib, self.charge_current(code, 27.0, Resistors::Flat)? / c) * 1e6))?;
         per_code("timer after the comparator falls, us", &|_| Ok(terms.timer_s(ib) * 1e6))?;
+        per_code("phase 1 closed to phase 2 open, us", &|_| Ok(terms.timer_s(ib) * 1e6))?;
+        per_code("start hold after the start-up branch turns off, ms", &|_| Ok(terms.start_hold_s(ib) * 1e3))?;
         per_code("ramp start from the released charge, mV", &|_| Ok(terms.released_v(c) * 1e3))?;
         per_code("f without the loop, Hz", &|code| self.frequency(code, 27.0, Resistors::Flat))?;
         per_code("f with the loop, Hz", &|code| self.frequency_with_loop(code, terms))?;
@@ -518,6 +537,7 @@ impl Analysis {
             writeln!(s, "| {what} | {a:.4} | {b:.4} |").unwrap();
         }
         writeln!(s, "\nThe comparator's recovery before the timer starts is not counted; the codes bench prints the whole reset.").unwrap();
+        writeln!(s, "Phase 1 is open while the comparator is high, and phase 2 opens when the timer ends the reset, so OUT changes at the end of the reset and the period is as above. The start hold adds to the first ramp alone.").unwrap();
         Ok(s)
     }
 }
@@ -635,5 +655,20 @@ mod tests {
         for heading in ["## Codes", "## Supply current", "## Mismatch", "| 7 | 50 | 32 + 16 + 2 |"] {
             assert!(text.contains(heading), "no {heading}");
         }
+    }
+
+    #[test]
+    fn the_start_hold_lasts_past_a_quarter_millisecond_by_hand() {
+        let a = analysis();
+        let terms = LoopTerms::of(&crate::looped::rosc().unwrap());
+        // 200 um2 of gate above threshold and the inverter's 0.5 um2 to 0.9 V, on I_b / 64
+        assert_eq!(terms.hold_over_bias, 1.0 / 64.0);
+        let ib = a.bias_current(27.0, Resistors::Flat);
+        let hold = terms.start_hold_s(ib);
+        let by_hand = COX_NFET_F_PER_UM2 * (200.0 * (0.9 - VT_NFET) + 0.5 * 0.9) / (ib / 64.0);
+        assert!((hold / by_hand - 1.0).abs() < 1e-9);
+        assert!(hold > 3.0e-3 && hold < 6.0e-3, "{hold} s");
+        let text = a.loop_report(&terms).unwrap();
+        assert!(text.contains("| start hold after the start-up branch turns off, ms |"), "{text}");
     }
 }

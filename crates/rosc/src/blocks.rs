@@ -111,7 +111,7 @@ impl BiasCore {
     pub const NAME: &'static str = "bias_core";
 
     pub fn ports() -> Vec<Net> {
-        ["VDD", "VSS", "EN", "PBIAS", "NBIAS"].iter().map(|p| net(p)).collect()
+        ["VDD", "VSS", "EN", "PBIAS", "NBIAS", "STARTUP"].iter().map(|p| net(p)).collect()
     }
 
     fn validate(&self) -> Result<(), RoscError> {
@@ -135,7 +135,7 @@ impl BiasCore {
         self.validate()?;
         let pnp = self.pnp.build()?.schematic;
         let r1 = self.resistor.build()?.schematic;
-        let [vdd, vss, en, pbias, nbias] = ["VDD", "VSS", "EN", "PBIAS", "NBIAS"].map(net);
+        let [vdd, vss, en, pbias, nbias, startup] = ["VDD", "VSS", "EN", "PBIAS", "NBIAS", "STARTUP"].map(net);
         let (gate, e1, e8, top) = (net("NGATE"), net("E1"), net("E8"), net("R1TOP"));
         let (s1, s2) = (net("SU1"), net("SU2"));
         let mut sch = Subckt::new(Self::NAME, Self::ports());
@@ -158,6 +158,9 @@ impl BiasCore {
         let diode = Device::Mos(self.startup_diode);
         sch.add("S1", diode, &[&pbias, &pbias, &s1, &vss]);
         sch.add("S2", diode, &[&s1, &s1, &s2, &vss]);
+        // S4 copies S2's current onto STARTUP, which the reset timer loads with a copy of
+        // I_b / 4: STARTUP is low while the start-up branch conducts and rises once it is off.
+        sch.add("S4", diode, &[&startup, &s1, &s2, &vss]);
         sch.add("S3", Device::Mos(self.startup_switch), &[&s2, &en, &gate, &vss]);
         sch.add("OFF", Device::Mos(self.disable), &[&pbias, &en, &vdd, &vdd]);
         sch.add("P3", mirror, &[&nbias, &pbias, &vdd, &vdd]);
@@ -464,7 +467,7 @@ impl RoscCore {
     pub fn ports(&self) -> Vec<Net> {
         let mut p = vec![net("VDD"), net("VSS"), net("EN")];
         p.extend(self.mirror.weights.iter().map(|w| net(&format!("EN{w}"))));
-        p.extend(["ICHG", "VTH", "PBIAS", "NBIAS"].map(net));
+        p.extend(["ICHG", "VTH", "PBIAS", "NBIAS", "STARTUP"].map(net));
         p
     }
 
@@ -477,12 +480,12 @@ impl RoscCore {
         let threshold = self.threshold.schematic()?;
         let charge = self.charge.schematic()?;
         let mirror = self.mirror.build()?.schematic;
-        let [vdd, vss, en, ichg, vth, pbias, nbias] = ["VDD", "VSS", "EN", "ICHG", "VTH", "PBIAS", "NBIAS"].map(net);
+        let [vdd, vss, en, ichg, vth, pbias, nbias, startup] = ["VDD", "VSS", "EN", "ICHG", "VTH", "PBIAS", "NBIAS", "STARTUP"].map(net);
         let (vdda, idiv, reference, vcas) = (net("VDDA"), net("IDIV"), net("REF"), net("VCAS"));
         let enables: Vec<Net> = self.mirror.weights.iter().map(|w| net(&format!("EN{w}"))).collect();
         let gates: Vec<Net> = self.mirror.weights.iter().map(|w| net(&format!("CG{w}"))).collect();
         let mut sch = Subckt::new(Self::NAME, self.ports());
-        sch.add_cell("BIAS", &bias.top, &[&vdd, &vss, &en, &pbias, &nbias]);
+        sch.add_cell("BIAS", &bias.top, &[&vdd, &vss, &en, &pbias, &nbias, &startup]);
         sch.add_cell("RAIL", &rail.top, &[&vdd, &vss, &pbias, &nbias, &vdda]);
         sch.add_cell("TH", &threshold.top, &[&vdd, &vss, &nbias, &vth, &idiv]);
         let mut nets: Vec<&Net> = vec![&vdda, &vss, &idiv];
@@ -530,7 +533,7 @@ mod tests {
         }
         let core = all.iter().find(|s| s.name() == "rosc_core").unwrap();
         let ports: Vec<String> = core.top.ports.iter().map(|p| p.to_string()).collect();
-        assert_eq!(ports, ["VDD", "VSS", "EN", "EN32", "EN16", "EN8", "EN4", "EN2", "EN1", "ICHG", "VTH", "PBIAS", "NBIAS"]);
+        assert_eq!(ports, ["VDD", "VSS", "EN", "EN32", "EN16", "EN8", "EN4", "EN2", "EN1", "ICHG", "VTH", "PBIAS", "NBIAS", "STARTUP"]);
     }
 
     #[test]

@@ -119,16 +119,17 @@ impl BiasCore {
         mos::block_cell("bias_core_nmos", &block, Body::Substrate, &vss, false)
     }
 
-    /// The two low-threshold start-up diodes in series, with VSS as a shield that ties the ring.
+    /// The two low-threshold start-up diodes in series and the sense device that shares the
+    /// lower one's source, with VSS as a shield that ties the ring.
     fn startup_cell(&self) -> Cell {
-        let [vss, pbias, su1, su2] = ["VSS", "PBIAS", "SU1", "SU2"].map(net);
+        let [vss, pbias, su1, su2, startup] = ["VSS", "PBIAS", "SU1", "SU2", "STARTUP"].map(net);
         let rows = vec![Row {
-            islands: vec![island(&[&pbias, &su1, &su2], &[&pbias, &su1])],
+            islands: vec![island(&[&pbias, &su1, &su2, &startup], &[&pbias, &su1, &su1])],
             w: self.startup_diode.w.nm(),
             l: self.startup_diode.l.nm(),
-            wiring: Wiring::Split { gates: vec![pbias.clone(), su1.clone()], regions: vec![pbias.clone(), su1.clone(), su2.clone(), vss.clone()] },
+            wiring: Wiring::Split { gates: vec![pbias.clone(), su1.clone()], regions: vec![pbias.clone(), su1.clone(), su2.clone(), startup.clone(), vss.clone()] },
         }];
-        let ports = [vss.clone(), pbias, su2];
+        let ports = [vss.clone(), pbias, su2, startup];
         let block = Block { rows: &rows, paired: 0, first: &[], ports: &ports, straps_first: &[], strap_clearance: Nm(1500), tap_bands: false, trim: true };
         mos::block_cell("bias_core_startup", &block, Body::Substrate, &vss, true)
     }
@@ -222,15 +223,16 @@ impl BiasCore {
         terminals.push(Terminal { net: net("VSS"), x: pnp_box.x1 + gap.half_on_grid(), y: r1_box.y1 - um(0.35), on_met2: false });
         for (p, nets) in blocks.iter().zip([
             &["VSS", "E1", "NGATE", "R1TOP", "PBIAS", "NBIAS", "EN", "SU2"][..],
-            &["VSS", "PBIAS", "SU2"][..],
+            &["VSS", "PBIAS", "SU2", "STARTUP"][..],
             &["VDD", "PBIAS", "NGATE", "NBIAS", "EN"][..],
         ]) {
             for n in nets {
                 terminals.push(strap_terminal(p, n)?);
             }
         }
-        // VSS-referenced tracks below, then VSS and VDD, then EN and PBIAS, which follow VDD
-        let order = ["E1", "R1TOP", "NGATE", "SU2", "NBIAS", "VSS", "VDD", "EN", "PBIAS"].map(net);
+        // VSS-referenced tracks below, then VSS and VDD, then EN, STARTUP and PBIAS, which
+        // follow VDD
+        let order = ["E1", "R1TOP", "NGATE", "SU2", "NBIAS", "VSS", "VDD", "EN", "STARTUP", "PBIAS"].map(net);
         finish(cell, schematic, &Self::ports(), &order, &terminals, top_of_cells)
     }
 }

@@ -29,8 +29,19 @@ pub const WIRING_PER_FINGER_UM2: f64 = 24.0;
 
 // The logic row: the widths in um of the kit cells it uses (sky130_fd_sc_hd.lef), a tap cell
 // at its start and every 14 um, and one met1 track at 0.34 um for each of its nets above it.
-const KIT_CELL_WIDTHS_UM: [(&str, f64); 7] =
-    [("inv_1", 1.38), ("nand2_1", 1.38), ("nand3_1", 1.84), ("and2_1", 2.30), ("and3_1", 2.30), ("xor2_1", 3.22), ("mux2_1", 4.14)];
+const KIT_CELL_WIDTHS_UM: [(&str, f64); 11] = [
+    ("inv_1", 1.38),
+    ("dlygate4sd3_1", 3.68),
+    ("nand2_1", 1.38),
+    ("nand3_1", 1.84),
+    ("nand3b_1", 2.76),
+    ("nor2_1", 1.38),
+    ("nor3b_1", 2.76),
+    ("and2_1", 2.30),
+    ("and3_1", 2.30),
+    ("xor2_1", 3.22),
+    ("mux2_1", 4.14),
+];
 const TAP_CELL_WIDTH_UM: f64 = 0.46;
 const TAP_PITCH_UM: f64 = 14.0;
 const ROW_HEIGHT_UM: f64 = 2.72;
@@ -333,9 +344,9 @@ pub fn rosc_floorplan() -> Result<Floorplan, RoscError> {
         block("guarded_input_pair", placed(pair_box, 180_740, 79_345), false, &[Top, Bottom], &ROUTING, drawn("guarded_input_pair")),
         block("comparator", rect(179_050, 50_345, 219_050, 76_345), false, &[Top, Bottom], &ROUTING, estimated("comparator without input_pair", comparator)),
         // Under the bias core the toggle, and in the corner the reset timer over the logic row
-        block("toggle", rect(38_000, 1_000, 81_050, 44_000), false, &[Left, Top], &ROUTING, estimated("toggle", toggle)),
-        block("reset_timer", rect(1_000, 18_000, 35_000, 31_500), false, &[Top, Bottom], &ROUTING, estimated("reset_timer", timer)),
-        block("logic_row", rect(1_000, 1_000, 35_000, 15_000), false, &[Top, Right, Bottom], &ROUTING, Size::Estimated { needed_um2: row_w * row_h, basis: format!("logic_row: {row_basis}") }),
+        block("toggle", rect(42_000, 1_000, 81_050, 44_000), false, &[Left, Top], &ROUTING, estimated("toggle", toggle)),
+        block("reset_timer", rect(1_000, 18_000, 41_000, 59_000), false, &[Top, Bottom], &ROUTING, estimated("reset_timer", timer)),
+        block("logic_row", rect(1_000, 1_000, 35_000, 16_500), false, &[Top, Right, Bottom], &ROUTING, Size::Estimated { needed_um2: row_w * row_h, basis: format!("logic_row: {row_basis}") }),
         // Under the mirror and the comparator
         block("charge_bias", rect(84_050, 1_000, 219_050, 36_500), false, &[Top, Left], &ROUTING, estimated("charge_bias", charge)),
     ];
@@ -383,7 +394,7 @@ pub fn rosc_floorplan() -> Result<Floorplan, RoscError> {
         probe("DONE", "DONE", MET1_METAL, 30_000, 18_500, "on the reset timer's output at its block's bottom edge"),
         probe("GATE", "GATE", MET1_METAL, 183_050, 104_535, "on the reset switch's gate at its block's bottom edge"),
         probe("XTOG_STATE", "XTOG/STATE", MET1_METAL, 60_000, 22_000, "on the toggle's STATE node inside the toggle"),
-        probe("PBIAS", "PBIAS", MET2_METAL, 80_000, 111_875, "on the bias core's PBIAS track at its block's top edge"),
+        probe("PBIAS", "PBIAS", MET2_METAL, 80_000, 112_355, "on the bias core's PBIAS track at its block's top edge"),
     ];
 
     // The ramp joins TOPA to TOPB over the capacitor on met5, above the reset switch.
@@ -837,7 +848,7 @@ mod tests {
     #[test]
     fn the_logic_row_takes_the_kit_cells_widths() {
         let (w, h, _) = logic_row_size_um().unwrap();
-        assert!((w - 33.12).abs() < 1e-9 && (h - (2.72 + 20.0 * 0.34)).abs() < 1e-9, "{w} x {h}");
+        assert!((w - 43.24).abs() < 1e-9 && (h - (2.72 + 25.0 * 0.34)).abs() < 1e-9, "{w} x {h}");
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit, whose LEF this test reads");
         let path = format!("{root}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
         let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));

@@ -164,6 +164,11 @@ impl ResetSwitch {
 /// The reset timer: the comparator empties the node X through SET, a copy of I_b refills it,
 /// and DONE rises when X passes the Schmitt trigger's upper threshold. The reset thus lasts
 /// while the comparator is high and for C_X V_trip / I_b after.
+///
+/// The start hold: HOLD is high while EN is low, and after EN rises it stays high until the
+/// bias core's STARTUP shows the start-up branch off and a copy of I_b / 64 has then charged
+/// the node START to half of VDD. READY is its inverse, and holds the comparator off through
+/// the hold.
 #[derive(Clone, Debug)]
 pub struct ResetTimer {
     pub source: Mos,
@@ -172,22 +177,41 @@ pub struct ResetTimer {
     pub capacitor: Mos,
     pub schmitt: Schmitt,
     pub inverter: [Mos; 2],
+    /// One unit of the bias mirror, a copy of I_b / 4: one loads STARTUP, and a stack of
+    /// `hold_stack` of them charges START.
+    pub hold_source: Mos,
+    pub hold_stack: u32,
+    pub hold_capacitor: Mos,
+    /// The NAND of EN and STARTUP, n then p, whose output empties START.
+    pub hold_gate: [Mos; 2],
+    pub hold_reset: Mos,
 }
 
 pub fn reset_timer() -> Result<ResetTimer, RoscError> {
     use DeviceKind::*;
+    let copy = crate::blocks::bias_core()?.mirror;
+    let small = [mos(Nfet01v8, 0.5, 0.5, 1)?, mos(Pfet01v8, 0.5, 0.5, 1)?];
     Ok(ResetTimer {
-        source: crate::blocks::bias_core()?.mirror,
+        source: copy,
         set: mos(Nfet01v8, 0.5, 0.5, 1)?,
         disable: mos(Pfet01v8, 0.5, 0.5, 1)?,
         capacitor: mos(Nfet01v8, 3.0, 4.0, 1)?,
         schmitt: schmitt()?,
-        inverter: [mos(Nfet01v8, 0.5, 0.5, 1)?, mos(Pfet01v8, 0.5, 0.5, 1)?],
+        inverter: small,
+        hold_source: Mos { m: units::Multiplier::new(1).map_err(|e| parameter_error(ResetTimer::NAME, e.to_string()))?, ..copy },
+        hold_stack: 16,
+        hold_capacitor: mos(Nfet01v8, 10.0, 10.0, 2)?,
+        hold_gate: small,
+        hold_reset: mos(Nfet01v8, 0.5, 0.5, 1)?,
     })
 }
 
 impl ResetTimer {
     pub const NAME: &'static str = "reset_timer";
+
+    pub fn ports() -> Vec<Net> {
+        nets(&["VDD", "VSS", "EN", "FIRE", "PBIAS", "STARTUP", "DONE", "HOLD", "READY"])
+    }
 
     pub fn schematic(&self) -> Result<Schematic, RoscError> {
         use DeviceKind::*;
@@ -198,10 +222,18 @@ impl ResetTimer {
         expect_kind(b, "the capacitor", &self.capacitor, Nfet01v8)?;
         expect_kind(b, "the inverter's first device", &self.inverter[0], Nfet01v8)?;
         expect_kind(b, "the inverter's second device", &self.inverter[1], Pfet01v8)?;
+        expect_kind(b, "the hold's source", &self.hold_source, Pfet01v8)?;
+        expect_kind(b, "the hold's capacitor", &self.hold_capacitor, Nfet01v8)?;
+        expect_kind(b, "the hold gate's first device", &self.hold_gate[0], Nfet01v8)?;
+        expect_kind(b, "the hold gate's second device", &self.hold_gate[1], Pfet01v8)?;
+        expect_kind(b, "the hold's reset", &self.hold_reset, Nfet01v8)?;
+        if self.hold_stack == 0 {
+            return Err(parameter_error(b, "the hold's source needs at least one device"));
+        }
         let schmitt = self.schmitt.schematic()?;
-        let [vdd, vss, en, fire, pbias, done] = ["VDD", "VSS", "EN", "FIRE", "PBIAS", "DONE"].map(net);
+        let [vdd, vss, en, fire, pbias, startup, done, hold, ready] = ["VDD", "VSS", "EN", "FIRE", "PBIAS", "STARTUP", "DONE", "HOLD", "READY"].map(net);
         let (x, xb) = (net("X"), net("XB"));
-        let mut sch = Subckt::new(b, nets(&["VDD", "VSS", "EN", "FIRE", "PBIAS", "DONE"]));
+        let mut sch = Subckt::new(b, Self::ports());
         sch.add("SRC", Device::Mos(self.source), &[&x, &pbias, &vdd, &vdd]);
         sch.add("SET", Device::Mos(self.set), &[&x, &fire, &vss, &vss]);
         sch.add("OFF", Device::Mos(self.disable), &[&x, &en, &vdd, &vdd]);
@@ -209,48 +241,66 @@ impl ResetTimer {
         sch.add_cell("S", &schmitt, &[&vdd, &vss, &x, &xb]);
         sch.add("IN", Device::Mos(self.inverter[0]), &[&done, &xb, &vss, &vss]);
         sch.add("IP", Device::Mos(self.inverter[1]), &[&done, &xb, &vdd, &vdd]);
+        // start hold
+        let (start, waiting, stack) = (net("START"), net("WAITING"), net("WAITN"));
+        sch.add("SL", Device::Mos(self.hold_source), &[&startup, &pbias, &vdd, &vdd]);
+        let [n, p] = self.hold_gate;
+        sch.add("WN1", Device::Mos(n), &[&waiting, &en, &stack, &vss]);
+        sch.add("WN2", Device::Mos(n), &[&stack, &startup, &vss, &vss]);
+        sch.add("WP1", Device::Mos(p), &[&waiting, &en, &vdd, &vdd]);
+        sch.add("WP2", Device::Mos(p), &[&waiting, &startup, &vdd, &vdd]);
+        // a stack of whole units rather than a narrow or long device, whose threshold would
+        // differ from the mirror's and set another current in weak inversion
+        let stack: Vec<Net> = (0..=self.hold_stack).map(|k| if k == 0 { vdd.clone() } else if k == self.hold_stack { start.clone() } else { net(&format!("HS{k}")) }).collect();
+        for k in 0..self.hold_stack as usize {
+            sch.add(&format!("HSRC{}", k + 1), Device::Mos(self.hold_source), &[&stack[k + 1], &pbias, &stack[k], &vdd]);
+        }
+        sch.add("HRST", Device::Mos(self.hold_reset), &[&start, &waiting, &vss, &vss]);
+        sch.add("CH", Device::Mos(self.hold_capacitor), &[&vss, &start, &vss, &vss]);
+        // Three inverters rather than a Schmitt trigger read START: it rises over milliseconds
+        // in steps of a tenth of one, and a trigger in its hysteresis band has two solutions,
+        // of which ngspice took the wrong one at START = 0.57 V in a run at ss_0.
+        let starting = net("STARTING");
+        let [n, p] = self.inverter;
+        for (name, input, output) in [("H1", &start, &starting), ("H2", &starting, &ready), ("H3", &ready, &hold)] {
+            sch.add(&format!("{name}N"), Device::Mos(n), &[output, input, &vss, &vss]);
+            sch.add(&format!("{name}P"), Device::Mos(p), &[output, input, &vdd, &vdd]);
+        }
         Ok(Schematic { top: sch, parts: vec![schmitt] })
     }
 }
 
-/// The toggle that makes OUT. The state is the node STATE with a few picofarads: SETB low
-/// charges it and CLEAR high empties it during the reset, and a keeper of a fraction of a
-/// nanoamp holds it between resets. NEXT is OUT inverted, held back by a current-starved stage
-/// on the node DELAY for about a hundred microseconds, so the write of one reset cannot
-/// reach its own input.
+/// The toggle that makes OUT, from two nodes held on MOS capacitance. While PHASE1 is high,
+/// in a reset that the comparator started, MASTER takes the inverse of STATE; while PHASE2 is
+/// high, once that reset has ended and PHASE1 has closed, STATE takes MASTER, and OUT follows
+/// STATE. The logic row keeps the phases apart, so OUT changes once a reset however long the
+/// reset lasts. CLEAR empties both nodes.
+///
+/// Neither node has a keeper. Every device whose channel touches a held node is off while it
+/// holds and has L of 1 um or more, so no solution of one time step can carry the node far.
 #[derive(Clone, Debug)]
 pub struct Toggle {
+    /// The clocked devices of each write, n and p, beside the held node.
     pub write: [Mos; 2],
-    pub state_capacitors: [Mos; 2],
-    pub keeper_switches: [Mos; 2],
-    pub keeper_p: Mos,
-    pub keeper_n: Mos,
-    pub keeper_n_stack: u32,
+    /// The input devices of each write, n and p.
+    pub input: [Mos; 2],
+    pub clear: Mos,
+    /// Each held node's n and p MOS capacitors.
+    pub capacitors: [Mos; 2],
     pub inverter: [Mos; 2],
-    pub delay_source_p: Mos,
-    pub delay_source_n: Mos,
-    pub delay_capacitors: [Mos; 2],
-    pub disable: Mos,
-    pub schmitt: Schmitt,
 }
+
+/// The least channel length of a device that touches a held node.
+pub const HELD_NODE_LENGTH_UM: f64 = 1.0;
 
 pub fn toggle() -> Result<Toggle, RoscError> {
     use DeviceKind::*;
-    let core = crate::blocks::bias_core()?;
-    let small = [mos(Nfet01v8, 0.5, 0.5, 1)?, mos(Pfet01v8, 0.5, 0.5, 1)?];
     Ok(Toggle {
         write: [mos(Nfet01v8, 0.5, 1.0, 1)?, mos(Pfet01v8, 0.5, 1.0, 1)?],
-        state_capacitors: [mos(Nfet01v8, 10.0, 10.0, 2)?, mos(Pfet01v8, 10.0, 10.0, 2)?],
-        keeper_switches: small,
-        keeper_p: mos(Pfet01v8, 1.0, 4.0, 1)?,
-        keeper_n: mos(Nfet01v8, 0.5, 8.0, 1)?,
-        keeper_n_stack: 2,
-        inverter: small,
-        delay_source_p: core.mirror,
-        delay_source_n: core.nbias_diode,
-        delay_capacitors: [mos(Nfet01v8, 10.0, 10.0, 1)?, mos(Pfet01v8, 10.0, 10.0, 1)?],
-        disable: mos(Pfet01v8, 0.5, 0.5, 1)?,
-        schmitt: schmitt()?,
+        input: [mos(Nfet01v8, 0.5, 0.5, 1)?, mos(Pfet01v8, 0.5, 0.5, 1)?],
+        clear: mos(Nfet01v8, 0.5, 1.0, 1)?,
+        capacitors: [mos(Nfet01v8, 10.0, 10.0, 1)?, mos(Pfet01v8, 10.0, 10.0, 1)?],
+        inverter: [mos(Nfet01v8, 0.5, 0.5, 1)?, mos(Pfet01v8, 0.5, 0.5, 1)?],
     })
 }
 
@@ -258,70 +308,51 @@ impl Toggle {
     pub const NAME: &'static str = "toggle";
 
     pub fn ports() -> Vec<Net> {
-        nets(&["VDD", "VSS", "EN", "SETB", "CLEAR", "PBIAS", "NBIAS", "OUT", "NEXT"])
+        nets(&["VDD", "VSS", "CLEAR", "PHASE1", "PHASE1B", "PHASE2", "PHASE2B", "OUT"])
     }
 
     fn validate(&self) -> Result<(), RoscError> {
         use DeviceKind::*;
         let b = Self::NAME;
-        expect_kind(b, "the disable device", &self.disable, Pfet01v8)?;
-        for [n, p] in [self.write, self.state_capacitors, self.keeper_switches, self.inverter, self.delay_capacitors] {
+        for [n, p] in [self.write, self.input, self.capacitors, self.inverter] {
             expect_kind(b, "a pair's first device", &n, Nfet01v8)?;
             expect_kind(b, "a pair's second device", &p, Pfet01v8)?;
         }
-        expect_kind(b, "the p keeper", &self.keeper_p, Pfet01v8)?;
-        expect_kind(b, "the n keeper", &self.keeper_n, Nfet01v8)?;
-        expect_kind(b, "the delay's p source", &self.delay_source_p, Pfet01v8)?;
-        expect_kind(b, "the delay's n source", &self.delay_source_n, Nfet01v8)?;
-        if self.keeper_n_stack == 0 {
-            return Err(parameter_error(b, "the n keeper needs at least one device"));
+        expect_kind(b, "the clear device", &self.clear, Nfet01v8)?;
+        for (role, d) in [("a write device", &self.write[0]), ("a write device", &self.write[1]), ("the clear device", &self.clear)] {
+            if d.l.um() < HELD_NODE_LENGTH_UM {
+                return Err(parameter_error(b, format!("{role} touches a held node and needs L of {HELD_NODE_LENGTH_UM} um or more, not {} um", d.l.um())));
+            }
         }
         Ok(())
     }
 
     pub fn schematic(&self) -> Result<Schematic, RoscError> {
         self.validate()?;
-        let schmitt = self.schmitt.schematic()?;
-        let [vdd, vss, en, setb, clear, pbias, nbias, out, next] = ["VDD", "VSS", "EN", "SETB", "CLEAR", "PBIAS", "NBIAS", "OUT", "NEXT"].map(net);
-        let [state, outb, keep_p, delay, delay_p, delay_n, nextb] = ["STATE", "OUTB", "KEEPP", "DELAY", "DELAYP", "DELAYN", "NEXTB"].map(net);
+        let [vdd, vss, clear, phase1, phase1b, phase2, phase2b, out] = ["VDD", "VSS", "CLEAR", "PHASE1", "PHASE1B", "PHASE2", "PHASE2B", "OUT"].map(net);
+        let [master, masterb, state, stateb] = ["MASTER", "MASTERB", "STATE", "STATEB"].map(net);
         let mut sch = Subckt::new(Self::NAME, Self::ports());
-        let [n, p] = self.write;
-        sch.add("WC", Device::Mos(n), &[&state, &clear, &vss, &vss]);
-        sch.add("WS", Device::Mos(p), &[&state, &setb, &vdd, &vdd]);
-        let [n, p] = self.state_capacitors;
-        sch.add("CSN", Device::Mos(n), &[&vss, &state, &vss, &vss]);
-        sch.add("CSP", Device::Mos(p), &[&vdd, &state, &vdd, &vdd]);
-        sch.add_cell("SS", &schmitt, &[&vdd, &vss, &state, &outb]);
+        // one clocked inverter: held node, its input, its phase and inverse, and a prefix
+        let mut write = |node: &Net, input: &Net, phase: &Net, phaseb: &Net, prefix: &str| {
+            let (upper, lower) = (net(&format!("{prefix}P")), net(&format!("{prefix}N")));
+            let ([wn, wp], [i_n, i_p]) = (self.write, self.input);
+            sch.add(&format!("{prefix}IP"), Device::Mos(i_p), &[&upper, input, &vdd, &vdd]);
+            sch.add(&format!("{prefix}WP"), Device::Mos(wp), &[node, phaseb, &upper, &vdd]);
+            sch.add(&format!("{prefix}WN"), Device::Mos(wn), &[node, phase, &lower, &vss]);
+            sch.add(&format!("{prefix}IN"), Device::Mos(i_n), &[&lower, input, &vss, &vss]);
+            sch.add(&format!("{prefix}CL"), Device::Mos(self.clear), &[node, &clear, &vss, &vss]);
+            let [n, p] = self.capacitors;
+            sch.add(&format!("{prefix}CN"), Device::Mos(n), &[&vss, node, &vss, &vss]);
+            sch.add(&format!("{prefix}CP"), Device::Mos(p), &[&vdd, node, &vdd, &vdd]);
+        };
+        write(&master, &state, &phase1, &phase1b, "M");
+        write(&state, &masterb, &phase2, &phase2b, "S");
         let [n, p] = self.inverter;
-        sch.add("ON", Device::Mos(n), &[&out, &outb, &vss, &vss]);
-        sch.add("OP", Device::Mos(p), &[&out, &outb, &vdd, &vdd]);
-        // keeper: a weak current toward the rail that STATE is on
-        let [n, p] = self.keeper_switches;
-        sch.add("KP", Device::Mos(p), &[&state, &outb, &keep_p, &vdd]);
-        sch.add("KPS", Device::Mos(self.keeper_p), &[&keep_p, &pbias, &vdd, &vdd]);
-        let stack: Vec<Net> = (0..=self.keeper_n_stack).map(|k| if k == self.keeper_n_stack { vss.clone() } else { net(&format!("KEEPN{k}")) }).collect();
-        sch.add("KN", Device::Mos(n), &[&state, &outb, &stack[0], &vss]);
-        for k in 0..self.keeper_n_stack as usize {
-            sch.add(&format!("KNS{}", k + 1), Device::Mos(self.keeper_n), &[&stack[k], &nbias, &stack[k + 1], &vss]);
+        for (name, input, output) in [("MR", &master, &masterb), ("SR", &state, &stateb), ("O", &stateb, &out)] {
+            sch.add(&format!("{name}N"), Device::Mos(n), &[output, input, &vss, &vss]);
+            sch.add(&format!("{name}P"), Device::Mos(p), &[output, input, &vdd, &vdd]);
         }
-        // delay: OUT inverted onto DELAY by copies of I_b
-        let [n, p] = self.inverter;
-        sch.add("DP", Device::Mos(p), &[&delay, &out, &delay_p, &vdd]);
-        sch.add("DPS", Device::Mos(self.delay_source_p), &[&delay_p, &pbias, &vdd, &vdd]);
-        sch.add("DN", Device::Mos(n), &[&delay, &out, &delay_n, &vss]);
-        sch.add("DNS", Device::Mos(self.delay_source_n), &[&delay_n, &nbias, &vss, &vss]);
-        let [n, p] = self.delay_capacitors;
-        sch.add("CDN", Device::Mos(n), &[&vss, &delay, &vss, &vss]);
-        sch.add("CDP", Device::Mos(p), &[&vdd, &delay, &vdd, &vdd]);
-        // With the bias off both copies are off and DELAY would float to mid-rail, where the
-        // Schmitt trigger and the row's gates after it draw about a microamp. EN low holds it
-        // at VDD, the level that the cleared state's low OUT gives it.
-        sch.add("DOFF", Device::Mos(self.disable), &[&delay, &en, &vdd, &vdd]);
-        sch.add_cell("SD", &schmitt, &[&vdd, &vss, &delay, &nextb]);
-        let [n, p] = self.inverter;
-        sch.add("NN", Device::Mos(n), &[&next, &nextb, &vss, &vss]);
-        sch.add("NP", Device::Mos(p), &[&next, &nextb, &vdd, &vdd]);
-        Ok(Schematic { top: sch, parts: vec![schmitt] })
+        Ok(Schematic { top: sch, parts: vec![] })
     }
 }
 
@@ -359,30 +390,40 @@ pub fn decoder() -> Vec<Gate> {
     ]
 }
 
-/// EN gating and the toggle's write: GATE closes the reset switch while the timer runs or EN
-/// is low; SETB and CLEAR write NEXT into the toggle while GATE is high, and CLEAR holds it
-/// cleared while EN is low.
+/// The reset's gate and the toggle's two phases. GATE closes the reset switch while the timer
+/// runs, during the start hold or while EN is low. PHASE1 opens while the comparator is high
+/// outside the start hold, and only once PHASE2 has closed; PHASE2 opens once GATE has fallen
+/// and PHASE1 has closed. Each phase reaches the toggle through two inverters, and the far one
+/// is what the other phase waits for, so the two never overlap at the toggle. PHASE2 passes a
+/// delay cell on its way back, since phase 1 would otherwise open one gate after phase 2
+/// closes; the other way round the timer keeps them about 10 us apart.
 pub fn control() -> Vec<Gate> {
     vec![
-        gate("nand2_1", "GATE", &["EN", "DONE"], "GATE"),
-        gate("inv_1", "NEXTB", &["NEXT"], "NEXTB"),
-        gate("nand3_1", "SET", &["GATE", "NEXT", "EN"], "SETB"),
-        gate("nand2_1", "KEEP", &["GATE", "NEXTB"], "KEEP"),
-        gate("nand2_1", "CLEAR", &["EN", "KEEP"], "CLEAR"),
+        gate("nand3b_1", "GATE", &["HOLD", "EN", "DONE"], "GATE"),
+        gate("inv_1", "CLEAR", &["EN"], "CLEAR"),
+        gate("dlygate4sd3_1", "DELAY2", &["PHASE2"], "PHASE2_DELAYED"),
+        gate("nor3b_1", "OPEN1", &["HOLD", "PHASE2_DELAYED", "FIRE"], "OPEN1"),
+        gate("inv_1", "PHASE1B", &["OPEN1"], "PHASE1B"),
+        gate("inv_1", "PHASE1", &["PHASE1B"], "PHASE1"),
+        gate("nor2_1", "OPEN2", &["GATE", "PHASE1"], "OPEN2"),
+        gate("inv_1", "PHASE2B", &["OPEN2"], "PHASE2B"),
+        gate("inv_1", "PHASE2", &["PHASE2B"], "PHASE2"),
     ]
 }
 
 /// The kit's port order of each cell used, inputs first as `Gate` lists them.
 fn kit_ports(cell: &str) -> Result<Vec<&'static str>, RoscError> {
     let inputs: &[&str] = match cell {
-        "inv_1" => &["A"],
-        "nand2_1" | "and2_1" | "xor2_1" => &["A", "B"],
+        "inv_1" | "dlygate4sd3_1" => &["A"],
+        "nand2_1" | "and2_1" | "xor2_1" | "nor2_1" => &["A", "B"],
         "nand3_1" | "and3_1" => &["A", "B", "C"],
+        "nand3b_1" => &["A_N", "B", "C"],
+        "nor3b_1" => &["A", "B", "C_N"],
         "mux2_1" => &["A0", "A1", "S"],
         other => return Err(parameter_error(LogicRow::NAME, format!("no kit cell {other} in the logic row's list"))),
     };
     let output = match cell {
-        "inv_1" | "nand2_1" | "nand3_1" => "Y",
+        "inv_1" | "nand2_1" | "nand3_1" | "nand3b_1" | "nor2_1" | "nor3b_1" => "Y",
         _ => "X",
     };
     let mut p = inputs.to_vec();
@@ -398,7 +439,7 @@ impl LogicRow {
     pub const NAME: &'static str = "logic_row";
 
     pub fn ports() -> Vec<Net> {
-        nets(&["VDD", "VSS", "EN", "CODE2", "CODE1", "CODE0", "DONE", "NEXT", "GATE", "SETB", "CLEAR", "EN16", "EN8", "EN4", "EN2", "EN1"])
+        nets(&["VDD", "VSS", "EN", "CODE2", "CODE1", "CODE0", "FIRE", "DONE", "HOLD", "GATE", "CLEAR", "PHASE1", "PHASE1B", "PHASE2", "PHASE2B", "EN16", "EN8", "EN4", "EN2", "EN1"])
     }
 
     pub fn schematic(&self) -> Result<Schematic, RoscError> {
@@ -499,16 +540,18 @@ impl Rosc {
         let logic = LogicRow.schematic()?;
         let n = |s: &str| net(s);
         let [vdd, vss, en, c2, c1, c0, out] = ["VDD", "VSS", "EN", "CODE2", "CODE1", "CODE0", "OUT"].map(n);
-        let [ramp, vth, pbias, nbias, fire, done, gate, setb, clear, next] = ["RAMP", "VTH", "PBIAS", "NBIAS", "FIRE", "DONE", "GATE", "SETB", "CLEAR", "NEXT"].map(n);
+        let [ramp, vth, pbias, nbias, startup, fire, done, hold, ready, gate, clear] = ["RAMP", "VTH", "PBIAS", "NBIAS", "STARTUP", "FIRE", "DONE", "HOLD", "READY", "GATE", "CLEAR"].map(n);
+        let [phase1, phase1b, phase2, phase2b] = ["PHASE1", "PHASE1B", "PHASE2", "PHASE2B"].map(n);
         let [e16, e8, e4, e2, e1] = ["EN16", "EN8", "EN4", "EN2", "EN1"].map(n);
         let mut sch = Subckt::new(Self::NAME, Self::ports());
-        sch.add_cell("CORE", &core.top, &[&vdd, &vss, &en, &en, &e16, &e8, &e4, &e2, &e1, &ramp, &vth, &pbias, &nbias]);
+        sch.add_cell("CORE", &core.top, &[&vdd, &vss, &en, &en, &e16, &e8, &e4, &e2, &e1, &ramp, &vth, &pbias, &nbias, &startup]);
         sch.add_cell("CT", &cap, &[&ramp, &vss, &ramp, &vss]);
-        sch.add_cell("CMP", &comparator.top, &[&vdd, &vss, &en, &vth, &ramp, &pbias, &fire]);
+        // the comparator is held off through the start hold, so that no firing spans its end
+        sch.add_cell("CMP", &comparator.top, &[&vdd, &vss, &ready, &vth, &ramp, &pbias, &fire]);
         sch.add_cell("RST", &switch.top, &[&ramp, &gate, &vss]);
-        sch.add_cell("TIM", &timer.top, &[&vdd, &vss, &en, &fire, &pbias, &done]);
-        sch.add_cell("TOG", &toggle.top, &[&vdd, &vss, &en, &setb, &clear, &pbias, &nbias, &out, &next]);
-        sch.add_cell("LOG", &logic.top, &[&vdd, &vss, &en, &c2, &c1, &c0, &done, &next, &gate, &setb, &clear, &e16, &e8, &e4, &e2, &e1]);
+        sch.add_cell("TIM", &timer.top, &[&vdd, &vss, &en, &fire, &pbias, &startup, &done, &hold, &ready]);
+        sch.add_cell("TOG", &toggle.top, &[&vdd, &vss, &clear, &phase1, &phase1b, &phase2, &phase2b, &out]);
+        sch.add_cell("LOG", &logic.top, &[&vdd, &vss, &en, &c2, &c1, &c0, &fire, &done, &hold, &gate, &clear, &phase1, &phase1b, &phase2, &phase2b, &e16, &e8, &e4, &e2, &e1]);
         let mut parts = vec![core.top];
         parts.extend(core.parts);
         parts.push(cap);
@@ -571,8 +614,11 @@ mod tests {
         t.capacitor = mos(DeviceKind::Pfet01v8, 3.0, 4.0, 1).unwrap();
         assert!(t.schematic().is_err());
         let mut g = toggle().unwrap();
-        g.keeper_n_stack = 0;
-        assert!(g.schematic().is_err());
+        g.write[0] = mos(DeviceKind::Nfet01v8, 0.5, 0.5, 1).unwrap();
+        assert_eq!(g.schematic().unwrap_err().to_string(), "toggle: a write device touches a held node and needs L of 1 um or more, not 0.5 um");
+        let mut g = toggle().unwrap();
+        g.clear = mos(DeviceKind::Nfet01v8, 0.5, 0.99, 1).unwrap();
+        assert!(g.schematic().unwrap_err().to_string().contains("the clear device touches a held node"));
         let mut r = rosc().unwrap();
         r.core.mirror.weights = vec![32, 16, 8, 4, 2];
         assert!(r.schematic().is_err());

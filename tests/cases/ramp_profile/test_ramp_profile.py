@@ -39,7 +39,15 @@ class Windows(unittest.TestCase):
         ramps, found = ramp_profile.windows(t, v)
         self.assertEqual(ramps, 2)
         stats = ramp_profile.table([(0.02 + 1e-6, 5), (0.06 + 6e-6, 7), (0.06 + 12.5e-6, 9), (0.02 + 130e-6, 11), (0.04, 13), (0.06 - 1e-6, 17)], found)
-        self.assertEqual([stats[e][3] for e in ["fire", "release", "done", "next", "ramp", "approach"]], [5, 7, 9, 11, 13, 17])
+        self.assertEqual([stats[e][3] for e in ["fire", "release", "done", "toggle", "ramp", "approach"]], [5, 7, 9, 11, 13, 17])
+
+    def test_each_firing_counts_the_attempts_since_the_previous_firing(self):
+        t, v = trace([0.02, 0.06])
+        _, found = ramp_profile.windows(t, v)
+        attempts = [(0.0, 50), (0.01, 3), (0.02 + 1e-6, 101), (0.04, 7), (0.06 + 12.5e-6, 11), (0.09, 13)]
+        rows = ramp_profile.per_firing(attempts, found)
+        self.assertEqual([r[1:] for r in rows], [(2, 1, 104), (2, 0, 18)])
+        self.assertAlmostEqual(rows[0][0], 0.02 + 12e-6 + 20e-6)
 
     def test_a_ramp_that_never_ends_its_reset_fails(self):
         t, v = trace([0.02])
@@ -56,7 +64,7 @@ class Inputs(unittest.TestCase):
         with open(deck, "w") as f:
             f.write("* deck\n.control\nop\n.endc\n")
         with self.assertRaises(ramp_profile.ProfileError):
-            ramp_profile.prepare(deck, os.path.join(folder, "work"))
+            ramp_profile.prepare(deck, os.path.join(folder, "work"), ramp_profile.WATCHED)
 
     def test_a_missing_deck_or_start_up_file_fails(self):
         folder = tempfile.mkdtemp()

@@ -9,15 +9,20 @@ datasheet in `doc/rosc_datasheet.md`.
 
 The codes, supply, power, start-up and Monte Carlo benches run the whole tile in one transient
 each. A ramp with its reset costs several seconds of CPU, so each bench simulates only the ramps
-that its figures need. A bench-side counter, made of the XSPICE digital models that ngspice
-carries (`adc_bridge`, `d_dff`, `d_xor`, `dac_bridge`), counts the edges of `OUT` and sets the
-code inputs, and in the supply bench the supply, for what follows. A code or supply then changes
-during a reset, while the switch holds the ramp at VSS, and a period measured right after the
-change reads as one measured a period later. In a prototype run of the codes deck that held each
-code for three ramps, the first period after each step and the period after it agreed within
-0.3% at the eleven bound corners and within 0.42% at the passive extremes, about the scatter of
-the period itself under the bench's 1 ms steps. The counter then stops the transient 20 us after
-the last edge it needs, so a fast corner or a fast fault costs less than the slow ones.
+that its figures need. The deck's control section stops the transient at each edge of `OUT`
+that it needs (`stop when v(out)` past half of VDD), alters the sources of the code inputs, and
+in the supply bench those of the state's bits, and resumes. A code or supply then changes at
+the end of a reset, as the ramp starts, and a period measured right after the change reads as
+one measured a period later. In a prototype run of the codes deck that held each code for three
+ramps, the first period after each step and the period after it agreed within 0.3% at the
+eleven bound corners and within 0.42% at the passive extremes, about the scatter of the period
+itself under the bench's 1 ms steps. The control section stops the transient 20 us after the
+last edge it needs, so a fast corner or a fast fault costs less than the slow ones.
+
+Until commit 989c253 a counter of XSPICE digital models (`adc_bridge`, `d_dff`, `d_xor`,
+`dac_bridge`) did this inside the circuit. Those models make ngspice set `trtol` to 1 for the
+whole circuit, which holds the truncation error seven times tighter than its default, so the
+benches now step from the control section (the cost section below gives the runs).
 
 | bench | what the transient runs | ramps | figures |
 |---|---|---|---|

@@ -4,9 +4,10 @@ The tile `rosc` closes the loop around `rosc_core`. The charging current `ICHG` 
 node, which carries both groups of `timing_capacitor`. The comparator watches the ramp against
 `V_th`. When the ramp passes it, the comparator empties the timer's node, the timer closes the
 reset switch, and the ramp falls to VSS. Once the comparator has fallen again, a copy of `I_b`
-refills the timer's node, and the switch opens when that node passes a Schmitt trigger. Each
-reset writes the toggle, so `OUT` runs at half the ramp rate. All blocks are typed
-descriptions in `crates/rosc/src/looped.rs` and run as schematics until the tile is laid out.
+refills the timer's node, and the switch opens when that node passes a Schmitt trigger. The
+toggle takes one step in each reset that the comparator starts, so `OUT` runs at half the ramp
+rate. All blocks are typed descriptions in `crates/rosc/src/looped.rs` and run as schematics
+until the tile is laid out.
 
 ## Blocks
 
@@ -14,10 +15,15 @@ descriptions in `crates/rosc/src/looped.rs` and run as schematics until the tile
 |---|---|---|
 | `comparator` | `input_pair` (pfet W 3 L 4, four fingers a side) with a tail of I_b from `PBIAS`, an nfet mirror load (W 2 L 8, two fingers), a gain stage (nfet W 2 L 8, four fingers, with an I_b load), hysteresis and a Schmitt trigger | `VDD`, `VSS`, `EN`, `INP`, `INN`, `PBIAS`, `OUT` |
 | `reset_switch` | two nfet W 2 L 1 in series from the ramp to VSS | `RAMP`, `GATE`, `VSS` |
-| `reset_timer` | node X on an nfet capacitor (W 3 L 4), emptied by the comparator and refilled by a copy of I_b, with a Schmitt trigger and an inverter | `VDD`, `VSS`, `EN`, `FIRE`, `PBIAS`, `DONE` |
-| `toggle` | the state node with 3.4 pF of MOS capacitance, written during the reset and held by a keeper of a fraction of a nanoamp, and a delay node that gives `NEXT` about 100 us after `OUT` changes and that `EN` low holds at VDD | `VDD`, `VSS`, `EN`, `SETB`, `CLEAR`, `PBIAS`, `NBIAS`, `OUT`, `NEXT` |
-| `logic_row` | fourteen sky130_fd_sc_hd cells: the code decoder, `GATE`, and the toggle's write | `VDD`, `VSS`, `EN`, `CODE2` to `CODE0`, `DONE`, `NEXT`, `GATE`, `SETB`, `CLEAR`, `EN16` to `EN1` |
+| `reset_timer` | node X on an nfet capacitor (W 3 L 4), emptied by the comparator and refilled by a copy of I_b, with a Schmitt trigger and an inverter; the start hold's node START on 200 um2 of nfet capacitor, charged by a stack of sixteen units of the bias mirror, a copy of I_b / 64, once the bias core's start-up branch is off, read by three inverters | `VDD`, `VSS`, `EN`, `FIRE`, `PBIAS`, `STARTUP`, `DONE`, `HOLD`, `READY` |
+| `toggle` | the nodes `MASTER` and `STATE`, each on an nfet and a pfet capacitor of W 10 L 10, written by a clocked inverter on its phase and emptied by `CLEAR`, and two inverters from `STATE` to `OUT` | `VDD`, `VSS`, `CLEAR`, `PHASE1`, `PHASE1B`, `PHASE2`, `PHASE2B`, `OUT` |
+| `logic_row` | eighteen sky130_fd_sc_hd cells: the code decoder, `GATE`, `CLEAR` and the toggle's two phases | `VDD`, `VSS`, `EN`, `CODE2` to `CODE0`, `FIRE`, `DONE`, `HOLD`, `GATE`, `CLEAR`, `PHASE1`, `PHASE1B`, `PHASE2`, `PHASE2B`, `EN16` to `EN1` |
 | `rosc` | the tile | `VDD`, `VSS`, `EN`, `CODE2`, `CODE1`, `CODE0`, `OUT` |
+
+The bias core gives the timer one more port, `STARTUP`: a copy of its second start-up diode
+(S4, the lvt diode's size) whose drain the timer loads with one unit of the bias mirror, a copy
+of I_b / 4. `STARTUP` is
+low while the start-up branch conducts and rises once the branch is off.
 
 The comparator takes `V_th` on `INP` and the ramp on `INN`, as finding 15 of the design review
 asks. Its first stage's output rises as the ramp passes `V_th`, and the gain device, which is
@@ -25,8 +31,9 @@ the load device at twice its multiplier, sinks the I_b of its load at the load d
 so the stages meet without a systematic offset. Once the comparator has fired, a switched copy
 of I_b / 4 holds the first stage's output up, so it releases only when the ramp is tens of
 millivolts below `V_th`. Before firing that copy is off, and it moves no crossing. The Schmitt
-trigger after the gain stage gives the standard cells an edge of nanoseconds, and with `EN`
-low a pfet holds the gain stage's output high.
+trigger after the gain stage gives the standard cells an edge of nanoseconds. Its `EN` is the
+timer's `READY`, so a pfet holds the gain stage's output high, and the comparator low, while
+`EN` is low and through the start hold.
 
 The decoder turns `CODE2` to `CODE0` into the enables of the N table. The 32 group is on at
 every code and takes `EN`.
@@ -45,70 +52,106 @@ every code and takes `EN`.
 The cargo test `the_decoder_switches_the_groups_of_the_n_table` evaluates the gates of the
 row at every code and compares them with the groups of the hand analysis.
 
-`EN` low closes the reset switch through `GATE`, clears the toggle through `CLEAR`, fills the
-timer's node and turns the bias core off, as `rosc_core` already does. With the bias off, the
-two copies of I_b that drive the toggle's delay node are off too, and in the first design that
-node sat at about 0.69 V in the operating point with `EN` low, where the Schmitt trigger and the
-standard cells after it drew 0.94 to 1.7 uA at tt_27 in the first runs. A pfet W 0.5 L 0.5
-gated by `EN` now holds the node at VDD while `EN` is low, the level that the cleared state
-gives it (`doc/rosc_characterisation.md`).
+## The reset, the start hold and the toggle
 
-## Memories held on capacitors
+Every memory in the loop is a node with capacitance on it that a current can move only so far
+in one time step. Latches of standard cells and of our own lost their state in ngspice under
+the ramp's 1 ms steps in the first loop, and a kit `dfrbp_1` clocked by the reset still did on
+the codes deck of commit 989c253 (`doc/rosc_characterisation.md`).
 
-The first design of the loop had a reset latch set by the comparator and a toggle flip-flop,
-both of standard cells. Prototype runs of that loop outside the repository, with the kit's
-`dfrbp` and `dlrbp` cells and with cross-coupled latches of our own, lost a latch's state in
-most runs at tt, ss, ff, sf and fs. During the ramp the time steps grow to a millisecond, and
-when the comparator or the reset moved, ngspice's Newton iterations settled a latch in its other
-state, or at its midpoint, though its inputs held still. One kit latch showed an inner node at
-4.8 V on a 1.8 V supply. Tighter tolerances (`abstol`, `chgtol`, `trtol`), `maxord=1`, KLU and a
-step limit of 20 us each moved the failures but left some at every setting.
+The reset is held by the timer's node itself: the comparator empties it and the copy of I_b
+refills it, so the switch stays closed while the comparator is high and for the refill after.
+`GATE` is the NAND of `EN`, `DONE` and the inverse of `HOLD`.
 
-So every memory in the loop is a node with capacitance on it that a current can move only so
-far in one step. The reset is held by the timer's node itself: the comparator empties it and
-the copy of I_b refills it, so the switch stays closed while the comparator is high and for
-the refill after. The toggle's state node has 3.4 pF. It is written hard while `GATE` is high
-and otherwise held by a keeper of about 0.1 nA (pfet) and 0.6 nA (two nfet in series), which
-can move it by no more than 0.2 V in a 1 ms step, so one step cannot carry it across the
-Schmitt trigger that reads it. The keeper outweighs the off write devices' leakage, which
-first drew the state node back within 0.6 ms at ff and fs, 60 C, when the write devices had
-L 0.15 um. `NEXT`, the value written, follows `OUT` inverted through a current-starved stage
-on 1.7 pF and a Schmitt trigger, so it changes about 100 us after a write, long after the
-reset that wrote it has ended.
+The start hold keeps the reset on after `EN` rises. `EN` low empties START, and so does
+`STARTUP` low, through the NAND of the two. Once `EN` is high and the start-up branch is off,
+a copy of I_b / 64 charges START, and `HOLD` falls when START passes half of VDD, about 4.2 ms
+later by hand at 27 C (the hand analysis below). That copy is a stack of sixteen whole units of
+the bias mirror rather than one narrow or long device, whose threshold would differ from the
+mirror's: a pfet of W 1 L 1 passed about four times its share in weak inversion in a run at
+ff_60. The hold thus ends on a level that shows
+the bias core running and then a time set by the running `I_b`, not on a charge that a
+restarting `I_b` could deliver while it is a few percent of its value (design review finding
+21). Three inverters read START rather than a Schmitt trigger: START rises over milliseconds in
+steps of a tenth of one, and a trigger inside its hysteresis band has two solutions. In a
+restart run at ss_0 with a trigger there, ngspice took the other one in a step of 0.3 ms, with
+START at 0.57 V, and the hold ended with `V_th` at 12% of its value.
 
-The codes bench runs with Gear integration and KLU, which the prototype runs found needed to
-keep the hysteresis from ringing with trapezoidal steps. Every bench of the tile runs with
-`chgtol=1e-16` from the sign-off configuration, so that the step control sees the reset's logic
-nodes, and includes clamps across the bodies of the xhigh_po resistors, which keep ngspice out of
-the kit model's spurious solution; `doc/rosc_characterisation.md` gives the runs behind both.
+The toggle holds two nodes, `MASTER` and `STATE`, each on an nfet and a pfet capacitor of 100 um2,
+of which one is inverted at either level, about 0.9 pF. The
+logic row makes two phases from the comparator's output `FIRE`, `GATE` and `HOLD`:
+
+| phase | open while | then |
+|---|---|---|
+| 1 | `FIRE` is high, `HOLD` is low, and phase 2 is closed | `MASTER` takes the inverse of `STATE` |
+| 2 | `GATE` is low and phase 1 is closed | `STATE` takes `MASTER`, and `OUT` follows `STATE` |
+
+Each phase is a NOR gate whose output reaches the toggle through two inverters. The far
+inverter's output is the line that closes the phase's nfet, and it is what the other phase's
+NOR waits for, so at the toggle the two never overlap. Phase 2's line passes a delay cell
+(`dlygate4sd3_1`) on its way back, since without it phase 1 opened 0.07 ns after phase 2 closed
+at ff_60 and 1.98 V. Phase 1 closes when the comparator falls, about 4 us into the reset, and
+phase 2 opens when the timer ends it, 7 to 9 us later. So one reset writes `OUT` once however
+long it lasts, a reset that the start hold or `EN` holds writes nothing, and the first edge of
+`OUT` after `EN` rises ends the comparator's first firing (design review finding 20). `EN` low
+holds phase 1 closed through `HOLD`, phase 2 closed through `GATE`, and both nodes at VSS
+through `CLEAR`. There is no delay node.
+
+Neither node has a keeper. Each is written by a clocked inverter whose clocked devices sit
+beside the node, with L of 1 um, and emptied by a `CLEAR` nfet of L 1 um; the description
+refuses a shorter one. Off, these leave the node to drift by leakage alone, and no solution of
+a 1 ms step can carry it across half of VDD (design review finding 22). `doc/study/toggle.sp`,
+run by `make toggle-study`, writes each node high and low and holds it for 33 ms, a half-period
+at code 0, and reads the phases:
+
+| figure | ss_0, 1.62 V | ff_60, 1.98 V |
+|---|---|---|
+| phase 2 closed to phase 1 open, ns (10% of the swing) | 0.566 | 0.347 |
+| phase 2 closed to phase 1 open, ns (half of VDD) | 0.627 | 0.390 |
+| phase 1 closed to phase 2 open, ns | 9,999.8 | 9,999.8 |
+| `MASTER` held high, droop over 33 ms, mV | 0.99 | 54.5 |
+| `MASTER` held low, rise over 33 ms, mV | 8.2 | 31.3 |
+| `STATE` held high, droop over 33 ms, mV | 0.94 | 52.6 |
+| `STATE` held low, rise over 33 ms, mV | 7.9 | 30.7 |
+
+The study drives the row's `FIRE`, `DONE` and `HOLD` from sources, so the gap from phase 1's
+close to phase 2's open is the 10 us that its `DONE` waits, where the tile's timer gives 6 to
+9 us. In the tile `MASTER` holds for a whole ramp and `STATE` only through a reset, so the
+table's 33 ms for `STATE` is a bound. The largest droop, 54.5 mV, is 6% of the 0.99 V that
+takes a node to its reader's threshold.
 
 ## The codes bench
 
-`benches/codes.sp` runs the eight codes in one transient. A counter of `OUT`'s rising edges,
-made of XSPICE digital models in the bench, drives the code inputs, so each code steps in at a
-reset and holds for one full period of `OUT`. The counter starts at 7, so the first ramp from
-the operating point runs at code 7, and its rising edge of `OUT` steps the code to 0. After code
-7's period the counter stops the transient. The tile starts from its operating point with `EN`
-high, the ramp held at 0 V and the toggle's state node at VSS by `.ic`, and `.nodeset` starts
-that operating point from the core's bias near tt. A period that runs at another code than
-expected in its middle, or that does not end before 70% of the codes' nominal time, reads -100%,
-which is outside the row.
+`benches/codes.sp` runs the eight codes in one transient. Its control section stops the
+transient at each rising edge of `OUT` (`stop when`), alters the sources of the code inputs and
+resumes, so each code steps in at the end of a reset and holds for one full period of `OUT`.
+The first ramp from the operating point runs at code 7, and its rising edge of `OUT` steps the
+code to 0. The run ends 20 us after the rising edge that ends code 7's period. The tile starts
+from its operating point with `EN` high, the ramp held at 0 V and both toggle nodes at VSS by
+`.ic`, and `.nodeset` starts that operating point from the core's bias near tt. A period that
+runs at another code than expected in its middle, or that does not end before 70% of the codes'
+nominal time, reads -100%, which is outside the row. `error_pct` is against 15.3 Hz times
+1.06515 to the power of the code, and `step_pct` is each code's rate over the code below.
 
 An earlier form of the bench gave each code a slot of four ramps at 70% of its nominal rate,
 with the code sources stepping at fixed times in the middle of a ramp. A step there disturbed
 the shared cascode bias, so each slot let one ramp go by and then counted a period, 5.7 nominal
-ramps a code. With the code stepping during the reset instead, the first period at the new code
-reads as the one after it: in a prototype run that held each code for three ramps, the two
+ramps a code. With the code stepping at the end of a reset instead, the first period at the new
+code reads as the one after it: in a prototype run that held each code for three ramps, the two
 agreed within 0.3% at the eleven bound corners and within 0.42% at the passive extremes. The
 bench now runs 17 ramps a corner where it ran 46. Before that, a form that ran one transient per
 code, each from its own operating point, ended in an ngspice error in the resistor strings'
 voltage-dependent model in two clean-clone CI runs (commits 1ca6a95 and 9731338), which is why
-the bench finds one operating point per corner.
+the bench finds one operating point per corner. Until commit 989c253 a counter of XSPICE
+digital models stepped the codes; those models set ngspice's `trtol` to 1 for the whole
+circuit, and the control section now does it instead (`doc/rosc_characterisation.md`, cost of
+a ramp).
 
 Besides `error_pct` and `step_pct` it prints, for the reset in the middle of each code's period,
 the ramp 2 us after the switch opens (`ramp_left_mv`), the reset's length (`reset_us`), its part
 after the comparator falls (`timer_us`), the comparator's delay from the crossing (`delay_us`)
-and what the comparator's tail keeps of VDD at the crossing (`tail_headroom_v`).
+and what the comparator's tail keeps of VDD at that crossing (`tail_headroom_v`). The Gear
+method and KLU keep the hysteresis and the held nodes from ringing under the ramp's long steps.
 
 ## Hand analysis of the loop
 
@@ -120,6 +163,8 @@ the switch's released charge leaves, waits for the comparator's delay and then f
 | released charge | one switch device's channel charge at VDD less its threshold (half of the ramp-side device's directly, and half of what both leave on the node between them), and the gate-drain overlap swinging by VDD, on C_T |
 | comparator delay | the first stage's output current grows as gm (V_ramp - V_th) on the gain device's gate capacitance until that gate has risen n U_T ln 2, so sqrt(2 C ln 2 n U_T / (gm slope)) |
 | timer | the timer capacitor above the nfet threshold and the Schmitt trigger's input gates, charged by the copy of I_b to the trigger's upper threshold, taken as (VDD + V_T) / 2 |
+| phases | phase 1 is open while the comparator is high and phase 2 opens when the timer ends the reset, so `OUT` changes at the end of the reset and the period is the sum above; the gap from phase 1's close to phase 2's open is the timer's term |
+| start hold | after the start-up branch turns off, the hold capacitor above the nfet threshold and its inverter's gates, charged by the copy of I_b / 64 to VDD / 2, 4.18 ms at 27 C; it adds to the first ramp alone |
 
 The cargo test `signoff_run_codes_at_code_0_reads_the_hand_analysis_of_the_loop` reads code
 0's figures from the codes run that `signoff run signoff/rosc.toml` makes at tt_27 on the
@@ -130,7 +175,9 @@ times the released charge over C_T, below zero. `make hand-signoff` runs it afte
 listed miss and does not run in CI: the bench read 121 us when it counted the first ramp and 216 us now that it
 counts the second, against 130 us by hand, and its delays wander from 86 to 256 us over codes
 and corners with steps of up to 1 ms. The rate's 2% holds all the same, since the delay is
-under 1% of a ramp.
+under 1% of a ramp. The cargo test `the_start_hold_lasts_past_a_quarter_millisecond_by_hand`
+holds the start hold's formula to its terms and between 3 and 6 ms, and the restart study gives
+the hold as simulated (`doc/rosc_restart.md`).
 
 ## Results
 
