@@ -53,6 +53,8 @@ if now < stop - 1u
   stop when time > $&end_time
   resume
 end
+* no stop condition outlives the transient
+delete all
 * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
 let largest_v = 0
 foreach node $watched

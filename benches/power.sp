@@ -47,6 +47,8 @@ while rises < 2
   stop when v(out) > $&half
   resume
 end
+* no stop condition outlives the transient
+delete all
 * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
 let largest_v = 0
 foreach node $watched

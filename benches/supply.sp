@@ -65,6 +65,8 @@ while edges < 7
   end
   resume
 end
+* no stop condition outlives the transient
+delete all
 * a run that reached the xhigh_po bodies' spurious solution is void (doc/rosc_characterisation.md)
 let largest_v = 0
 foreach node $watched

@@ -36,9 +36,40 @@ let high = @vdd[dc]
 let half = high/2
 let period = 1/15.3
 let start_time = @rbegin[resistance] - 1
-* four edges of OUT after the first firing, with room for a start hold of 10 ms
-let stop = start_time + 2.3*period
+* The run ends 20 us after OUT's fourth crossing of half of VDD after the start, or 3.5
+* periods of code 0 after the start.
+let stop = start_time + 3.5*period
+let look = start_time + 1u
+stop when time > $&look
 tran 1m $&stop 0 1m
+let crossings = 0
+while crossings < 4
+  let now = time[length(time) - 1]
+  if now > stop - 1u
+    break
+  end
+  let out_now = v(out)[length(time) - 1]
+  delete all
+  if out_now > half
+    stop when v(out) < $&half
+  else
+    stop when v(out) > $&half
+  end
+  resume
+  let now = time[length(time) - 1]
+  if now < stop - 1u
+    let crossings = crossings + 1
+  end
+end
+let now = time[length(time) - 1]
+delete all
+if now < stop - 1u
+  let end_time = now + 20u
+  stop when time > $&end_time
+  resume
+  delete all
+end
+let stop = time[length(time) - 1]
 * a measure that finds nothing leaves its -1
 let edge1 = -1
 let edge2 = -1

@@ -634,7 +634,8 @@ fn signoff_run_startup_reads_the_first_edge_after_one_ramp_of_code_7() {
     let values = signoff_run("startup", "tt_27");
     let LoopHand { a, terms, .. } = loop_hand();
     // The first edge ends the first ramp, which starts once the bias core has come up (a few
-    // milliseconds, doc/study/run_core_startup.sh). A ramp is half of code 7's period.
+    // milliseconds, doc/study/run_core_startup.sh) and the start hold has ended (about 4 ms by
+    // hand). A ramp is half of code 7's period.
     let first = value(&values, "first_edge_ms")[0] * 1e-3;
     let ramp = 0.5 / a.frequency_with_loop(7, &terms).unwrap();
     assert!(first > ramp && first < 1.4 * ramp, "first edge at {first} s, a ramp is {ramp} s by hand");

@@ -185,10 +185,13 @@ impl BiasCore {
         let pnp = cell.place_corner(&pnp.layout, um(3.5), base, Turn::None);
         let pnp_box = pnp.bounding_box().unwrap();
         let mut x = pnp_box.x1 + gap + um(1.0);
+        // The MOS cells stand closer than the rest, so that the block keeps its width in the
+        // floorplan with the start-up sense device.
+        let cell_gap = um(2.3);
         let mut blocks = Vec::new();
         for c in [self.nmos_cell(), self.startup_cell(), self.pmos_cell()] {
             let p = cell.place_corner(&c, x, base, Turn::None);
-            x = p.bounding_box().unwrap().x1 + gap;
+            x = p.bounding_box().unwrap().x1 + cell_gap;
             blocks.push(p);
         }
         let top_of_cells = blocks.iter().chain([&pnp]).map(|p| p.bounding_box().unwrap().y1).max().unwrap();

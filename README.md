@@ -168,20 +168,22 @@ design note is `doc/rosc_loop.md`.
 |---|---|---|
 | `comparator` | `input_pair` as its PMOS input stage, an NMOS mirror load, a gain stage with hysteresis and a Schmitt trigger, biased from I_b | `VDD`, `VSS`, `EN`, `INP`, `INN`, `PBIAS`, `OUT` |
 | `reset_switch` | two nfet W 2 L 1 in series from the ramp to VSS | `RAMP`, `GATE`, `VSS` |
-| `reset_timer` | a node that the comparator empties and a copy of I_b refills; it holds the switch closed while the comparator is high and for about 8 us after | `VDD`, `VSS`, `EN`, `FIRE`, `PBIAS`, `DONE` |
-| `toggle` | the state of `OUT` on 3.4 pF, written at each reset and held by a weak keeper, with the next value held back about 100 us | `VDD`, `VSS`, `EN`, `SETB`, `CLEAR`, `PBIAS`, `NBIAS`, `OUT`, `NEXT` |
-| `logic_row` | fourteen sky130_fd_sc_hd cells: the code decoder, the switch's gate with EN, and the toggle's write | `VDD`, `VSS`, `EN`, `CODE2` to `CODE0`, `DONE`, `NEXT`, `GATE`, `SETB`, `CLEAR`, `EN16` to `EN1` |
+| `reset_timer` | a node that the comparator empties and a copy of I_b refills, which holds the switch closed while the comparator is high and for about 8 us after; and the start hold, which keeps the reset on after `EN` rises until the bias core's start-up branch is off and about 4 ms more | `VDD`, `VSS`, `EN`, `FIRE`, `PBIAS`, `STARTUP`, `DONE`, `HOLD`, `READY` |
+| `toggle` | two nodes held on MOS capacitance, `MASTER` and `STATE`, written on two phases that never overlap, so that one reset that the comparator starts writes `OUT` once | `VDD`, `VSS`, `CLEAR`, `PHASE1`, `PHASE1B`, `PHASE2`, `PHASE2B`, `OUT` |
+| `logic_row` | eighteen sky130_fd_sc_hd cells: the code decoder, the switch's gate, `CLEAR`, and the toggle's two phases | `VDD`, `VSS`, `EN`, `CODE2` to `CODE0`, `FIRE`, `DONE`, `HOLD`, `GATE`, `CLEAR`, `PHASE1`, `PHASE1B`, `PHASE2`, `PHASE2B`, `EN16` to `EN1` |
 | `rosc` | the tile | `VDD`, `VSS`, `EN`, `CODE2`, `CODE1`, `CODE0`, `OUT` |
 
 The reset and the toggle keep their state on capacitors rather than in latches, because
 latches of the kit's cells and of our own lost their state under ngspice's long time steps in
-prototype runs (`doc/rosc_loop.md`). With `EN` low a pfet holds the toggle's delay node at VDD,
-which would otherwise float to mid-rail and draw about a microamp.
+prototype runs and in a run of the kit's `dfrbp_1` (`doc/rosc_loop.md`). The toggle's nodes have
+no keeper, and every device that touches them has L of 1 um or more. The comparator is held off
+through the start hold, whose end waits for a level from the bias core, so the first edge of
+`OUT` after `EN` rises ends the comparator's first firing, whatever state the loop was in.
 
 Six benches of `signoff/rosc.toml` run the tile. In the codes, supply, power, start-up and Monte
-Carlo benches a counter of `OUT`'s edges, made of ngspice's XSPICE digital models, sets the code
-(and the supply) for the next period and stops the transient after the last edge it needs, so
-each bench runs only the ramps its figures use. Sign-off reports every row open because it
+Carlo benches the deck's control section stops the transient at the edges of `OUT` it needs,
+alters the code (and the supply's state) for the next period, and ends the transient after the
+last edge, so each bench runs only the ramps its figures use. Sign-off reports every row open because it
 judges the rows on layouts and the tile has none; `doc/results.md` gives each row's figure at
 every corner from the clean-clone CI run of commit 3e03f42. In the clean-clone CI run of commit 2e25e51, every code lies within
 2.61% of its nominal rate at the eleven bound corners and every step between codes is 4.93% or
@@ -237,13 +239,15 @@ lvs, pex, lef, the floorplan's area and the capacitor's ratio as the tile holds 
 | command | what it does |
 |---|---|
 | `make` | builds every view into `build/`: `build/gds`, `build/spice` and `build/lef` |
-| `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml`, `signoff run signoff/rosc.toml` and `signoff run signoff/floorplan.toml`, then the hand checks that read sign-off's runs (`make hand-signoff`) |
+| `make test` | runs the generator's tests (`cargo test`), the own checks' tests, the guard-ring rule check on the guarded cells, then `signoff run signoff/prims.toml`, `signoff run signoff/rosc.toml` and `signoff run signoff/floorplan.toml`, then the hand checks that read sign-off's runs (`make hand-signoff`), then four restarts of the tile held to the restart study's check (`make restart-check`) |
 
 `make ramp-profile` runs the codes bench at tt_27 as sign-off runs it and prints its Newton
 iterations by event of a ramp (`doc/rosc_characterisation.md`). `make repeatability` starts eight
 copies each of the tt_27 codes deck and of one Monte Carlo sample at once and compares their
-figures, and `make restart` starts the tile from 26 states at tt_27 and ss_0 and writes
-`doc/rosc_restart.md`. None of the three is part of `make test`.
+figures, and `make restart` starts the tile from 116 starts at every corner (about 18 hours of
+CPU) and writes `doc/rosc_restart.md`. None of the three is part of `make test`; `make test`
+runs four of those starts through `make restart-check`. `make toggle-study` prints the toggle's
+phases and its nodes' droop at ss_0 with 1.62 V and ff_60 with 1.98 V.
 `make mc500` runs the mc bench with 500 samples at tt_27 and writes its summary to
 `doc/mc500.md`, and `make results` writes `doc/results.md` from the values that the last
 sign-off run left in `build/`; neither is part of `make test`.
@@ -267,7 +271,7 @@ KLayout's module. `.ci/run` installs what CI needs, runs `make test` and prints
 |---|---|
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, the specification rows on the extracted netlists, the planted faults and the lock of the specification. Only a last line of `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the run ends in `SIGNOFF OPEN` and nothing is signed off. |
 | Rust (cargo) | the generator |
-| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests, and its shared library libngspice by `make ramp-profile`. The oscillator's benches use ngspice's XSPICE digital models (`adc_bridge`, `d_dff`, `d_and`, `d_xor`, `d_buffer`, `dac_bridge`), which ngspice loads by default |
+| ngspice, Magic, Netgen, KLayout | called by `signoff`; ngspice also by the hand-check tests, and its shared library libngspice by `make ramp-profile` |
 | Python with KLayout's module (`klayout.db`) | the guard-ring rule check and its tests, the layout pictures of `make pictures` (`klayout.lay`, with no display), and the tables of `make bias-study`, `make mc500` and `make results`; `.ci/run` takes the machine's, or installs the `klayout` package from PyPI into `build/python` where it has none |
 | the sky130A kit under `PDK_ROOT` | models, decks and layers |
 

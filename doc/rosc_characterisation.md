@@ -54,12 +54,14 @@ edge.
 ## EN low
 
 The first run of the power bench read 936 nA with EN low at tt_27, more than with the tile
-running. With the bias off, both copies of I_b that drive the toggle's delay node were off, and
-the node sat at about 0.69 V in the operating point, where its Schmitt trigger and the standard
-cells after it conduct. A pfet W 0.5 L 0.5 gated by EN now holds the node at VDD while EN is
-low, the level that the cleared state gives it, and the toggle has an `EN` port for it. With it
-the disabled current reads 0.04 to 0.30 nA over the corners at 1.8 and 1.98 V (the clean-clone
-CI run of commit 2e25e51 held to two cores).
+running. With the bias off, both copies of I_b that drove the first toggle's delay node were
+off, and the node sat at about 0.69 V in the operating point, where its Schmitt trigger and the
+standard cells after it conducted. A pfet gated by EN then held that node at VDD. The two-phase
+toggle has no node that a copy of I_b drives, and `EN` low empties both of its nodes through
+`CLEAR`. `STARTUP` floats while `EN` is low, since both the start-up branch and its load are
+off, but it reaches only the gates of the timer's NAND, whose n device in series is then off
+and whose p device in parallel is on, so no current flows through it whatever its level. The
+disabled current is in `doc/results.md` (`disabled_na`).
 
 ## Results
 
@@ -227,35 +229,41 @@ runs.
 
 `make restart` runs `doc/study/restart.sp` through `signoff sim doc/study/restart.toml`, a
 configuration that adds the deck to `signoff/rosc.toml` as a bench of its own, so each run has
-sign-off's models, options and start-up file. The tile runs at code 0 from 26 starting states
-at tt_27 and ss_0. Starts 1 to 24 are set by `.ic` at the operating point: the ramp at 0 V, at
-0.43 V (V_th at tt_27) or at 1.0 V, the toggle's state node low or high, the timer's node full
-or empty, and the comparator's output low or high, every combination. Starts 25 and 26 take
-`EN` low in the first ramp, for 1 ms from 20 ms or for 3 us from 10 ms. The deck prints the
-first two full-swing edges of `OUT` (from below 10% of VDD to above 90%, or back) after the
-start or after `EN` returns, in periods of code 0. `doc/study/restart_table.py` writes
-`doc/rosc_restart.md`, which marks a start that gives no such edge within two periods, and fails
-on a missing run or figure.
+sign-off's models, options and start-up file. The tile runs at code 0 from 116 starts at the
+eleven bound corners and both passive extremes at 1.8 V, and the twenty starts after `EN` low
+again at ss_0 and ff_60 with 1.62 and 1.98 V, 1,588 runs in all. Starts 1 to 96 set every
+combination of the loop's memories by `.ic` at the operating point, with `EN` high throughout:
+the ramp at 0 V, at 0.43 V (V_th at tt_27) or at 1.0 V, `MASTER`, `STATE`, the timer's node,
+the start hold's node and the comparator's output, each low or high. Starts 97 to 116 take
+`EN` low for 1 us, 3 us, 30 us, 1 ms or 10 ms, once in a ramp (at 5 ms, from the ramp at
+0.2 V) and once in a reset (3 us after a start with the ramp at 1.0 V), each with `OUT` low and
+with `OUT` high. The deck prints the first four crossings of half of VDD by `OUT` after the
+start or after `EN` returns, the comparator's first two firings a ramp apart, the end of the
+start hold, and `V_th` there and at the end of the run.
 
-On commit c4655fe every start recovers: the first edge comes within 0.513 periods at both
-corners, and but for start 26 at ss_0 the second comes half a period after it. A start that leaves the loop in a reset or past
-V_th gives its first edge at once. Two restarts at ss_0 show what the table's criterion does
-not catch, and they are listed misses of the design:
+`doc/study/restart_table.py` writes `doc/rosc_restart.md`. It takes the last interval between
+the four edges as the run's steady half-period, and fails a run whose earlier intervals include
+one shorter than 0.7 of it. A start after `EN` low also fails when its first edge does not end
+the comparator's first firing after `EN` rises, when that edge comes earlier than 0.7 of the
+steady half-period after `EN` rises, when the start hold does not end, or when `V_th` where it
+ends is more than 2% from its value at the end of the run. A start from a set state is held to
+the interval rule alone, since a state with the ramp at or past `V_th` fires at once and ends
+the reset that is under way, as the loop would. A missing run or figure fails the table. Its
+tests (`tests/cases/restart_table`, in `make rules-test`) hold a case just past each bound
+either way, a corner named for the least figure in either order, a missing run and a garbled
+figure.
 
-- After `EN` is low for 3 us (start 26), `OUT` rises 5.5 ms after `EN` returns and falls again
-  138 us later, then runs normally. With its nodes written out, that run shows `PBIAS` settling
-  5.5 ms after `EN` returns, from VDD, and V_th, which fell to 0 V meanwhile, coming back after
-  it. The comparator fires with the ramp at 10.9 mV and V_th at 2.3 mV, and as V_th creeps up
-  through its hysteresis the reset lasts 164 us, longer than the toggle's 100 us delay to
-  `NEXT`, so the toggle is written twice. A stimulator that counts edges of `OUT` would count
-  two pulses.
-- After `EN` is low for 1 ms (start 25) the first edge comes 5.5 ms after `EN` returns, one
-  sixth of a ramp, for the same reason.
+Four of the runs run in `make test` on every landing, through `doc/study/run_restart_check.sh`
+(`make restart-check`), with the table's check: at ss_0, `EN` low for 3 us and for 1 ms in the
+first ramp, the two restarts that failed on commit c4655fe, and at ss_0 with 1.62 V, `EN` low for
+1 us with `OUT` high, in a ramp and in a reset (design review finding 20).
 
-At tt_27 neither happens, and the start-up bench, which starts from every node at 0 V, gives
-its first edge after a full ramp at every corner. A fix needs the loop held in reset until
-V_th has come back, or the toggle written once a reset however long; it is not made here
-(`project:restart_after_en`).
+On commit c4655fe, with the toggle of one state node and a delay node and no start hold, a 3 us
+low pulse on `EN` at ss_0 gave a 138 us pulse of `OUT` 5.5 ms after `EN` returned, because the
+bias core restarted for 5.5 ms, the comparator fired on a `V_th` still near 0 V, and the reset
+outlasted the toggle's 100 us delay, so the toggle was written twice. `EN` low for 1 ms gave a
+first edge 5.5 ms after `EN` returned. The two-phase toggle and the start hold
+(`doc/rosc_loop.md`) remove both: the results are in `doc/rosc_restart.md`.
 
 ## Five hundred samples
 
@@ -278,7 +286,9 @@ attempt followed by one at an earlier time was rejected, and one of 101 iteratio
 converge, since ngspice tries at least 100 before it gives up a point, whatever `itl4` says. The
 probe touches no node of the circuit: its total must equal ngspice's own `rusage` count, or the
 script fails. It then reads the ramp, `V_th`, the comparator's output, the timer's `DONE` and
-the toggle's `NEXT` at every accepted point and sorts the attempts into windows.
+the toggle's `STATE` (the delay node `NEXT` on decks of the first toggle) at every accepted
+point and sorts the attempts into windows, and counts the attempts of each firing from the
+previous firing's done window to the end of its own.
 
 | window | from | to |
 |---|---|---|
@@ -286,7 +296,7 @@ the toggle's `NEXT` at every accepted point and sorts the attempts into windows.
 | fire | the firing | 0.5 us before the comparator falls again |
 | release | there | 0.5 us before the timer ends the reset |
 | done | there | 20 us after the end of the reset |
-| next | 50 us before `NEXT` changes | 50 us after |
+| toggle | 50 us before the toggle's node changes | 50 us after |
 | ramp | every other time | |
 
 `make ramp-profile` (`doc/study/run_ramp_profile.sh`) runs the codes bench at tt_27 as sign-off
@@ -385,8 +395,81 @@ fall in the 5 us before each firing. Small changes of the deck move the count by
 
 A cut to a third needs a reset whose edges fall in fewer clusters and whose regenerative
 elements never see a slow input, with a toggle that needs no delay node and makes no extra
-edge on `OUT`. That is a redesign of the comparator's output, the timer and the toggle, which
-release 1.0 draws anyway. It stays open as `project:ramp_cost` in `signoff/pending`.
+edge on `OUT`.
+
+### The redesigned reset and toggle
+
+The budget for the codes run at tt_27 is 24,000 Newton iterations, about 1,400 a ramp. The
+profiles below are of `make ramp-profile`, the codes bench at tt_27 as sign-off runs it with its
+start-up file: before, on commit 989c253, with the toggle's delay node and the XSPICE counter
+(the toggle window is 50 us about `NEXT`); after, on commit 9ca3d9d, with the two-phase toggle,
+the start hold and the codes stepped from the control section (the toggle window is 50 us about
+`STATE`, whose change falls in the done window).
+
+| window | before: failed | before: iterations | before: a ramp | after: failed | after: iterations | after: a ramp |
+|---|---|---|---|---|---|---|
+| operating point | 0 | 55 | 3 | 0 | 58 | 3 |
+| approach | 59 | 12,522 | 737 | 31 | 6,206 | 345 |
+| fire | 150 | 56,531 | 3,325 | 22 | 5,536 | 308 |
+| release | 16 | 6,158 | 362 | 29 | 5,785 | 321 |
+| done | 24 | 6,953 | 409 | 16 | 4,234 | 235 |
+| toggle | 30 | 7,583 | 446 | 86 | 17,896 | 994 |
+| ramp | 46 | 8,604 | 506 | 47 | 7,448 | 414 |
+| all | 325 | 98,351 | 5,789 | 231 | 47,105 | 2,620 |
+
+After the redesign the script finds 18 firings where the bench makes 17 ramps: at 378.28 ms the
+comparator's output rose to 0.92 V, fell back to 0.44 V and rose again 0.4 us later. The ramp
+crossed `V_th` with 3.3 mV of overdrive, the timer and the switch acted while the comparator's
+output was half way up, the ramp fell 40 mV in 20 ns, and the comparator's first stage turned
+back before its hysteresis took hold. The toggle wrote once all the same, since phase 1 only
+repeats the same write, but the comparator's output is a runt for 0.4 us there; this is a listed
+weakness of the comparator for the issue that draws it. Per firing, with firing 15 being that
+runt (0 iterations of its own):
+
+| firing | before | after |
+|---|---|---|
+| 1 | 6,270 | 3,588 |
+| 2 | 5,323 | 2,554 |
+| 3 | 5,394 | 2,393 |
+| 4 | 5,171 | 2,958 |
+| 5 | 6,500 | 2,745 |
+| 6 | 3,001 | 3,181 |
+| 7 | 6,225 | 2,439 |
+| 8 | 4,952 | 1,999 |
+| 9 | 8,124 | 1,597 |
+| 10 | 5,004 | 2,514 |
+| 11 | 5,935 | 2,708 |
+| 12 | 5,152 | 2,137 |
+| 13 | 7,425 | 4,564 |
+| 14 | 5,391 | 3,873 |
+| 15 | 6,473 | 0 |
+| 16 | 5,297 | 2,587 |
+| 17 | 6,512 | 2,242 |
+| 18 | | 2,721 |
+
+Each attempt below ran the tt_27 codes deck as sign-off wrote it, with its start-up file, and
+was counted by ngspice's `rusage` or the probe. "Moved" compares the rates with the first row,
+which has the redesigned tile and the XSPICE counter.
+
+| attempt | iterations | what moved | kept |
+|---|---|---|---|
+| the redesigned reset and toggle, with the XSPICE counter (commit 9ca3d9d's tile, first form of the start hold) | 82,519 | | |
+| the same with `set xtrtol=7`, which lets the circuit keep `trtol` at 7 beside the XSPICE devices | 55,918 | code 0 by 0.26 points, the others by 0.09 at most | no: the counter was dropped instead |
+| the counter replaced by the control section, which stops at each rising edge of `OUT` and alters the code sources, so `trtol` stays at its default of 7 | 52,448 | code 0 by 0.13 points, code 4 by 0.09, the others by 0.03 at most | yes, in the codes, supply, power, start-up and Monte Carlo benches |
+| the same with the code steps through 1 MOhm and 0.1 pF, a 100 ns edge like the counter's | 55,487 | the script found 18 firings | no |
+| the same with `chgtol` at its default of 1e-14 | 42,348 | code 4 by 0.18 points, the others by 0.05 at most | no: `chgtol=1e-16` keeps the step control seeing the logic nodes (finding 16), and going back to the default needs the restart study and the 500 samples run again |
+| the final tile (start hold of I_b / 64 read by inverters, delay cell on phase 2) with the control section's steps | 47,105 | | this is the design |
+
+The budget is not met: 47,105 iterations, 2,620 a ramp against 1,400. The failed attempts fell
+from 325 to 231, and the fire window from 3,325 iterations a ramp to 308, since the reset no
+longer holds the delay node's slow trip and the bench's `trtol` is no longer 1. What remains
+is spread over the ramp's events: the comparator's approach and release (the regenerative trips
+on slow inputs that the architecture keeps), the timer's refill into its Schmitt trigger, and
+994 iterations a ramp, 38% of the run, in the 30 us after the done window. The bench steps the
+code at the rising edge of `OUT` at the end of every second reset, and the charge array's
+enables and cascode gates settle in that time; how the 994 split between that settling and the
+rest was not examined. `project:ramp_cost` keeps the figure, and the comparator's and the
+timer's trips are left for the issue that draws the loop's blocks.
 
 ## Cost and the CI budget
 

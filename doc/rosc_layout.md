@@ -53,7 +53,12 @@ the channels and room for the estimates to grow, most of it above the reset time
 toggle. The quiet rail sits under the capacitor because the band's top row is full, and the
 room beside `charge_bias` holds the toggle, the timer and the logic row but not the rail. The
 largest estimates are `charge_bias` at 4,789 um2, whose divider is 31 units of W 4 L 16, and the
-toggle at 1,822 um2, whose state and delay nodes hold six MOS capacitors of W 10 L 10.
+reset timer at 1,599 um2, whose start hold holds 200 um2 of nfet capacitor and a stack of
+sixteen mirror units. The two-phase toggle's two nodes hold four MOS capacitors of W 10 L 10,
+1,004 um2 with its clocked inverters, against 1,822 um2 for the first toggle's state and delay
+nodes; its box gave the timer 6 um of its width and the timer grew up to the bias core. The
+logic row's eighteen cells take 485 um2. The tile stays 48,764 um2, 1,236 um2 under the
+specification's 50,000 um2.
 
 ## Blocks
 
@@ -63,14 +68,14 @@ toggle at 1,822 um2, whose state and delay nodes hold six MOS capacitors of W 10
 | `threshold` | (70.5, 118.5) to (215.455, 215.545) | 144.955 x 97.045 | 180° | yes | bottom | li1, met1, met2 | drawn, `threshold` |
 | `quiet_rail` | (3.5, 118) to (67.5, 141) | 64 x 23 | 0° | yes | top, bottom | li1, met1, met2 | estimate, 1444 um2 |
 | `quiet_decap` | (3.5, 144) to (67.5, 219) | 64 x 75 | 0° | yes | bottom | li1, met1, met2 | estimate, 4785 um2 |
-| `bias_core` | (1, 60.775) to (96.12, 112.035) | 95.12 x 51.26 | 0° | no | top | li1, met1, met2 | drawn, `bias_core` |
+| `bias_core` | (1, 60.775) to (95.97, 112.515) | 94.97 x 51.74 | 0° | no | top | li1, met1, met2 | drawn, `bias_core` |
 | `charge_mirror` | (99.12, 39.5) to (174.44, 112.035) | 75.32 x 72.535 | 0° | no | top | li1, met1, met2 | drawn, `charge_mirror` |
 | `reset_switch` | (179.05, 104.035) to (187.05, 112.035) | 8 x 8 | 0° | no | top | li1, met1, met2 | estimate, 60 um2 |
 | `guarded_input_pair` | (180.74, 79.345) to (219.05, 101.035) | 38.31 x 21.69 | 0° | no | top, bottom | li1, met1, met2 | drawn, `guarded_input_pair` |
 | `comparator` | (179.05, 50.345) to (219.05, 76.345) | 40 x 26 | 0° | no | top, bottom | li1, met1, met2 | estimate, 924 um2 |
-| `toggle` | (38, 1) to (81.05, 44) | 43.05 x 43 | 0° | no | left, top | li1, met1, met2 | estimate, 1822 um2 |
-| `reset_timer` | (1, 18) to (35, 31.5) | 34 x 13.5 | 0° | no | top, bottom | li1, met1, met2 | estimate, 442 um2 |
-| `logic_row` | (1, 1) to (35, 15) | 34 x 14 | 0° | no | top, right, bottom | li1, met1, met2 | estimate, 315 um2 |
+| `toggle` | (42, 1) to (81.05, 44) | 39.05 x 43 | 0° | no | left, top | li1, met1, met2 | estimate, 1004 um2 |
+| `reset_timer` | (1, 18) to (41, 59) | 40 x 41 | 0° | no | top, bottom | li1, met1, met2 | estimate, 1599 um2 |
+| `logic_row` | (1, 1) to (35, 16.5) | 34 x 15.5 | 0° | no | top, right, bottom | li1, met1, met2 | estimate, 485 um2 |
 | `charge_bias` | (84.05, 1) to (219.05, 36.5) | 135 x 35.5 | 0° | no | top, left | li1, met1, met2 | estimate, 4789 um2 |
 
 The five drawn blocks take their size from their generators, `bias_core` and `threshold`
@@ -254,7 +259,7 @@ it.
 
 ![bias_core](bias_core.png)
 
-The bias core is 95.12 x 51.26 um, 4,876 um2, drawn by `BiasCore::layout` in
+The bias core is 94.97 x 51.74 um, 4,914 um2, drawn by `BiasCore::layout` in
 `crates/rosc/src/drawing.rs`. Its GDS holds five subcells. R1 (`bias_resistor`, twelve segments
 of 62.17 um with two dummies at each end, in its own p-tap ring) lies along the bottom, turned a
 quarter turn so that its two ends face left. `pnp_array` sits above R1's left end. Three cells of
@@ -264,14 +269,17 @@ straps and body rings, sit beside it.
 | cell | devices | arrangement |
 |---|---|---|
 | `bias_core_nmos` | N1 and N2 (W 4 L 4, two fingers each), N3 (W 2 L 8, two fingers), the start-up switch S3 (W 0.5 L 0.5), the NBIAS decap CN (W 10 L 10) | the pair as D A B B A D, whose dummies are islands of their own because the two sources differ; N3 about a shared drain between shorted dummies, in a row paired with the pair's |
-| `bias_core_startup` | S1 and S2 (nfet_01v8_lvt W 2 L 0.5) in series | one island under lvtn, gates and regions on channels of their own on either side, with a VSS shield that ties the ring |
+| `bias_core_startup` | S1 and S2 (nfet_01v8_lvt W 2 L 0.5) in series, and the sense device S4 of the same size, which shares S2's gate and source | one island under lvtn, gates and regions on channels of their own on either side, with a VSS shield that ties the ring |
 | `bias_core_pmos` | P1, P2 and P3 (W 4 L 1, four fingers each), the disable switch OFF (W 0.5 L 0.5), the PBIAS decap CP (W 10 L 10) | two rows point-symmetric, P1 P2 P3 over P3 P2 P1, each copy two fingers about its drain in each row, a finger held off on VDD at each end; an n-well ring on VDD |
 
 A channel of met2 tracks along the top joins the cells' pins with met1 drops
 (`prims::route::Channel`, which refuses a drop that would cross another cell) and carries the
-ports `VDD`, `VSS`, `EN`, `PBIAS` and `NBIAS`. From the bottom the tracks are `E1`, `R1TOP`,
-`NGATE`, `SU2`, `NBIAS`, `VSS`, `VDD`, `EN` and `PBIAS`, so the VSS-referenced nets lie below
-VSS and VDD and those that follow VDD above them. Inside the n cell `NBIAS` keeps to the VSS side
+ports `VDD`, `VSS`, `EN`, `PBIAS`, `NBIAS` and `STARTUP`. From the bottom the tracks are `E1`,
+`R1TOP`, `NGATE`, `SU2`, `NBIAS`, `VSS`, `VDD`, `EN`, `STARTUP` and `PBIAS`, so the
+VSS-referenced nets lie below VSS and VDD and those that follow VDD above them; `STARTUP` sits
+at VDD once the core runs. The MOS cells stand 2.3 um apart, where the other gaps are 3 um, so
+that the block with S4 keeps within 95.12 um of width and the channel beside the mirror keeps
+its 3 um. Inside the n cell `NBIAS` keeps to the VSS side
 of its channel and of the straps. R1's ends reach the channel and the array's emitters beside
 the left edge on met2 and met1. R1's inner junctions are labelled `R1T1` to `R1T11` in the
 block's own cell, so the extraction names them as the schematic does, and the benches that run
@@ -309,6 +317,7 @@ pex and lef in `signoff run signoff/rosc.toml`:
 | block | size (um) | area (um2) | lvs | extracted wiring (fF) |
 |---|---|---|---|---|
 | `bias_core` | 95.12 x 51.26 | 4,876 | 27 devices and 5 ports match | 241.6 |
+| `bias_core` with S4 | 94.97 x 51.74 | 4,914 | drc and lvs pass (`signoff run signoff/rosc.toml --only drc,lvs` on the working tree of commit 9ca3d9d) | |
 | `threshold` | 144.955 x 97.045 | 14,067 | 29 devices and 5 ports match | 1,584 |
 
 These figures come from `signoff run signoff/rosc.toml --only drawn` on commit c74ca40.
