@@ -3,10 +3,10 @@ Design review of the oscillator
 
 The design of the oscillator went through a review in three parts: ordinary operation; limits,
 errors and mode changes; and the budgets. A second round, on the lower threshold of 0.4 V, added
-findings 9 to 13, and a later look at repeatable runs and the layout findings 16 and 18. This
-table keeps findings 1 to 13, finding 16 in two rows, one on the cost of a run and one on runs
-lost to the resistor model, and finding 18, the fix the design now carries, and the test or run
-that covers each. A covering test that belongs to a later part of the work is
+findings 9 to 13, a later look at repeatable runs and the layout findings 16 and 18, and a
+look at the redesigned reset and toggle findings 20 to 23. This table keeps findings 1 to 13,
+finding 16 in two rows, one on the cost of a run and one on runs lost to the resistor model,
+findings 18 and 20 to 23, the fix the design now carries, and the test or run that covers each. A covering test that belongs to a later part of the work is
 named and marked as not yet run.
 
 .. list-table::
@@ -125,14 +125,14 @@ named and marked as not yet run.
      - CI wall time is printed by ``.ci/run``; it was 71 s for ``make test`` on a clean clone
        of commit 5b1e32e, and 281 s on commit b18b80a with both sign-off runs and the hand
        tests against simulation. A ramp with its reset costs about 5.8 s of CPU on the
-       schematic (``doc/rosc_loop.md``). The benches now step the tile by a counter of
-       ``OUT``'s edges and simulate 501 ramps in all, where the codes bench alone simulated 684
+       schematic (``doc/rosc_loop.md``). The benches now step the tile at ``OUT``'s edges
+       and simulate 501 ramps in all, where the codes bench alone simulated 684
        (``doc/rosc_characterisation.md``). On a clean clone of commit 2e25e51, ``make test``
        took 3383 s held to two cores with the rest of the machine idle. The hand checks of the
        loop's benches now read sign-off's runs, and on a clean clone of commit b3481d5
        ``make test`` took 1580 s held to two cores and 562 s on eight. With ``chgtol=1e-16``
        (finding 16) it took 2015 s held to two cores on a clean clone of commit d7ccaae and
-       831 s on eight on one of commit a599a35.
+       831 s on eight on one of commit a599a35. {{ROW6}}
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the
@@ -315,3 +315,69 @@ named and marked as not yet run.
        the density rules, and ``make floorplan-density`` on the same commit gives the skeleton
        and the finished tile's estimate at most 42.2% on any layer (``doc/rosc_layout.md``). The
        finished tile's check waits for the tile (pending row ``project:tile``).
+   * - 20
+     - With the master's phase opened by every reset, ``EN`` low opens it too, so the master takes
+       the inverse of the cleared ``OUT``, and when the start hold ends ``OUT`` rises: at ss 0 C
+       the first edge would come 0.4 to 5.5 ms after ``EN`` rather than after the first ramp,
+       and a 1 us low pulse of ``EN`` with ``OUT`` high would give a low pulse of ``OUT`` of that
+       length.
+     - high
+     - Phase 1, which writes ``MASTER``, opens only while the comparator's output is high outside
+       the start hold and once phase 2 has closed. The comparator is held off through the start
+       hold by the timer's ``READY``, so no firing spans the hold's end. ``EN`` low closes phase
+       1 through ``HOLD`` and phase 2 through ``GATE``, and empties both nodes through ``CLEAR``.
+     - The restart study, ``make restart`` (``doc/rosc_restart.md``): ``EN`` low for 1 us, 3 us,
+       30 us, 1 ms and 10 ms, in a ramp and in a reset, with ``OUT`` low and high, at every
+       bound corner and both passive extremes at 1.8 V and at ss_0 and ff_60 with 1.62 and
+       1.98 V, each held to a first edge that ends the comparator's first firing and comes no
+       earlier than 0.7 of the steady half-period. ``make restart-check`` in ``make test`` runs
+       this finding's case (``EN`` low for 1 us with ``OUT`` high, at ss_0 with 1.62 V) in a ramp
+       and in a reset. The start-up bench.
+     - {{ROW20}}
+   * - 21
+     - A start hold that ends when the timer refills counts charge, about 120 fC, which a
+       restarting ``I_b`` delivers while it is a few percent of its value, so the first ramp
+       races a ``V_th`` at 2 to 7% of its value.
+     - high
+     - The hold ends on a level: the bias core's sense device S4, a copy of the lower start-up
+       diode, pulls ``STARTUP`` low while the start-up branch conducts, against one unit of the
+       bias mirror. Once ``STARTUP`` is high a stack of sixteen units, a copy of I_b / 64,
+       charges 200 um2 of nfet capacitor to half of VDD, 4.2 ms at 27 C by hand, read by three
+       inverters. Pilot runs at ss_0 and ff_60 showed that a copy of I_b / 4 or I_b / 16 ended the
+       hold with ``V_th`` up to 12% from its value, that a narrow pfet for the copy passed about
+       four times its share, and that a Schmitt trigger on the slow node switched at 0.57 V in a
+       step of 0.3 ms.
+     - The restart study prints ``V_th`` where the hold ends beside its value at the end of the
+       run for every start after ``EN`` low, and fails one more than 2% away; the cargo test
+       ``the_start_hold_lasts_past_a_quarter_millisecond_by_hand``.
+     - {{ROW21}}
+   * - 22
+     - Keepers without a current limit source a microampere or more, about 1 nC in one 1 ms step,
+       a thousand times the 0.9 pC that takes a 1 pF node to its trip, so every kept node has a
+       flipped solution at every ramp step.
+     - high
+     - Neither of the toggle's nodes has a keeper. Every device whose channel touches a held node
+       is off while it holds and has L of 1 um or more, which the toggle's description checks,
+       and each node has about 0.9 pF of MOS capacitance.
+     - ``make toggle-study`` (``doc/study/toggle.sp``): each node's droop over 33 ms at ff_60 and
+       1.98 V and the phases' non-overlap; the codes bench at tt_27 in CI, whose periods read
+       -100% if ``OUT`` made an edge too many or too few; the restart study; the Monte Carlo
+       bench with 30 samples in CI.
+     - The largest droop is 54.5 mV over 33 ms at ff_60 and 1.98 V (``MASTER`` held high), 6% of
+       the way to its reader's threshold. Phase 1 opens 0.347 ns after phase 2 closes at ff_60
+       and 1.98 V and 0.566 ns at ss_0 and 1.62 V, at 10% of the swing, and phase 2 opens 10 us
+       after phase 1 closes (``make toggle-study`` on commit 9aadcfc's tile). {{ROW22}}
+   * - 23
+     - 24,000 iterations is about 1,400 a ramp against 5,800 on commit 989c253. Removing every
+       failed attempt would leave about 49,000, the redesign removes one of four slow Schmitt
+       trips and adds phase edges, and the comparator's regeneration on the ramp stays.
+     - medium
+     - The budget stays 24,000 iterations for the codes run at tt_27, counted per window and per
+       firing; ``make test`` on two cores within 25 minutes on the schematic.
+     - ``make ramp-profile`` before and after, per window and per firing
+       (``doc/rosc_characterisation.md``); clean-clone CI held to two cores.
+     - Not met: the codes run at tt_27 takes 47,105 iterations (``make ramp-profile`` on commit
+       9ca3d9d) against 98,351 on commit 989c253, 2,620 a ramp. The attempts and what each moved
+       are in ``doc/rosc_characterisation.md``; the largest cut came from stepping the benches'
+       codes from the control section rather than with XSPICE devices, which set ``trtol`` to 1.
+       {{ROW23}} The figure stays open as ``project:ramp_cost``.

@@ -4,13 +4,13 @@ MACRO bias_core
     CLASS BLOCK  ;
     FOREIGN bias_core  ;
     ORIGIN 0 0 ;
-    SIZE 96.37 BY 51.74 ;
+    SIZE 94.97 BY 51.74 ;
     PIN NBIAS 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 65.615 49.02 96.37 49.34 ; 
+                RECT 65.615 49.02 94.97 49.34 ; 
         END 
     END NBIAS 
     PIN VSS 
@@ -18,7 +18,7 @@ MACRO bias_core
         USE GROUND ; 
         PORT 
             LAYER met2 ;
-                RECT 2.955 49.5 76.23 49.82 ; 
+                RECT 2.955 49.5 75.53 49.82 ; 
         END 
     END VSS 
     PIN VDD 
@@ -26,7 +26,7 @@ MACRO bias_core
         USE POWER ; 
         PORT 
             LAYER met2 ;
-                RECT 94.21 49.98 94.53 50.3 ; 
+                RECT 92.81 49.98 93.13 50.3 ; 
         END 
     END VDD 
     PIN EN 
@@ -34,7 +34,7 @@ MACRO bias_core
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 64.695 50.46 95.45 50.78 ; 
+                RECT 64.695 50.46 94.05 50.78 ; 
         END 
     END EN 
     PIN STARTUP 
@@ -42,7 +42,7 @@ MACRO bias_core
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 77.29 50.94 77.61 51.26 ; 
+                RECT 76.59 50.94 76.91 51.26 ; 
         END 
     END STARTUP 
     PIN PBIAS 
@@ -50,7 +50,7 @@ MACRO bias_core
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 64.235 51.42 94.99 51.74 ; 
+                RECT 64.235 51.42 93.59 51.74 ; 
         END 
     END PBIAS 
     OBS 
@@ -188,52 +188,52 @@ MACRO bias_core
             RECT 28.405 41.745 63.675 42.155 ; 
             RECT 28.405 14.315 28.815 41.745 ; 
             RECT 63.265 14.315 63.675 41.745 ; 
-            RECT 71.84 15.39 72.01 17.42 ; 
-            RECT 72.63 15.39 72.8 17.42 ; 
-            RECT 73.42 15.39 73.59 17.42 ; 
-            RECT 74.21 15.39 74.38 17.42 ; 
-            RECT 72.155 14.92 72.485 15.25 ; 
-            RECT 72.945 14.92 73.275 15.25 ; 
-            RECT 70.87 13.99 75.35 14.4 ; 
-            RECT 70.87 20.135 75.35 20.545 ; 
-            RECT 70.87 14.4 71.28 20.135 ; 
-            RECT 74.94 14.4 75.35 20.135 ; 
-            RECT 82.19 15.135 82.36 18.865 ; 
-            RECT 83.48 15.135 83.65 18.865 ; 
-            RECT 84.77 15.135 84.94 18.865 ; 
-            RECT 86.06 15.135 86.23 18.865 ; 
-            RECT 87.35 15.135 87.52 18.865 ; 
-            RECT 88.64 15.135 88.81 18.865 ; 
-            RECT 89.93 15.135 90.1 18.865 ; 
-            RECT 91.22 15.135 91.39 18.865 ; 
-            RECT 92.51 15.135 92.68 18.865 ; 
-            RECT 82.755 19.155 83.085 19.485 ; 
-            RECT 86.625 19.155 86.955 19.485 ; 
-            RECT 91.785 19.155 92.115 19.485 ; 
-            RECT 82.19 24.425 82.36 28.155 ; 
-            RECT 83.48 24.425 83.65 28.155 ; 
-            RECT 84.77 24.425 84.94 28.155 ; 
-            RECT 86.06 24.425 86.23 28.155 ; 
-            RECT 87.35 24.425 87.52 28.155 ; 
-            RECT 88.64 24.425 88.81 28.155 ; 
-            RECT 89.93 24.425 90.1 28.155 ; 
-            RECT 91.22 24.425 91.39 28.155 ; 
-            RECT 92.51 24.425 92.68 28.155 ; 
-            RECT 82.755 23.805 83.085 24.135 ; 
-            RECT 86.625 23.805 86.955 24.135 ; 
-            RECT 91.785 23.805 92.115 24.135 ; 
-            RECT 82.19 30.54 82.36 30.87 ; 
-            RECT 82.98 30.54 83.15 30.87 ; 
-            RECT 82.505 29.97 82.835 30.3 ; 
-            RECT 82.19 33.19 82.36 43.04 ; 
-            RECT 92.48 33.19 92.65 43.04 ; 
-            RECT 87.255 43.27 87.585 43.6 ; 
-            RECT 81.63 28.565 93.24 28.975 ; 
-            RECT 81.63 32.43 93.24 32.84 ; 
-            RECT 81.22 13.96 93.65 14.37 ; 
-            RECT 81.22 44.28 93.65 44.69 ; 
-            RECT 81.22 14.37 81.63 44.28 ; 
-            RECT 93.24 14.37 93.65 44.28 ; 
+            RECT 71.14 15.39 71.31 17.42 ; 
+            RECT 71.93 15.39 72.1 17.42 ; 
+            RECT 72.72 15.39 72.89 17.42 ; 
+            RECT 73.51 15.39 73.68 17.42 ; 
+            RECT 71.455 14.92 71.785 15.25 ; 
+            RECT 72.245 14.92 72.575 15.25 ; 
+            RECT 70.17 13.99 74.65 14.4 ; 
+            RECT 70.17 20.135 74.65 20.545 ; 
+            RECT 70.17 14.4 70.58 20.135 ; 
+            RECT 74.24 14.4 74.65 20.135 ; 
+            RECT 80.79 15.135 80.96 18.865 ; 
+            RECT 82.08 15.135 82.25 18.865 ; 
+            RECT 83.37 15.135 83.54 18.865 ; 
+            RECT 84.66 15.135 84.83 18.865 ; 
+            RECT 85.95 15.135 86.12 18.865 ; 
+            RECT 87.24 15.135 87.41 18.865 ; 
+            RECT 88.53 15.135 88.7 18.865 ; 
+            RECT 89.82 15.135 89.99 18.865 ; 
+            RECT 91.11 15.135 91.28 18.865 ; 
+            RECT 81.355 19.155 81.685 19.485 ; 
+            RECT 85.225 19.155 85.555 19.485 ; 
+            RECT 90.385 19.155 90.715 19.485 ; 
+            RECT 80.79 24.425 80.96 28.155 ; 
+            RECT 82.08 24.425 82.25 28.155 ; 
+            RECT 83.37 24.425 83.54 28.155 ; 
+            RECT 84.66 24.425 84.83 28.155 ; 
+            RECT 85.95 24.425 86.12 28.155 ; 
+            RECT 87.24 24.425 87.41 28.155 ; 
+            RECT 88.53 24.425 88.7 28.155 ; 
+            RECT 89.82 24.425 89.99 28.155 ; 
+            RECT 91.11 24.425 91.28 28.155 ; 
+            RECT 81.355 23.805 81.685 24.135 ; 
+            RECT 85.225 23.805 85.555 24.135 ; 
+            RECT 90.385 23.805 90.715 24.135 ; 
+            RECT 80.79 30.54 80.96 30.87 ; 
+            RECT 81.58 30.54 81.75 30.87 ; 
+            RECT 81.105 29.97 81.435 30.3 ; 
+            RECT 80.79 33.19 80.96 43.04 ; 
+            RECT 91.08 33.19 91.25 43.04 ; 
+            RECT 85.855 43.27 86.185 43.6 ; 
+            RECT 80.23 28.565 91.84 28.975 ; 
+            RECT 80.23 32.43 91.84 32.84 ; 
+            RECT 79.82 13.96 92.25 14.37 ; 
+            RECT 79.82 44.28 92.25 44.69 ; 
+            RECT 79.82 14.37 80.23 44.28 ; 
+            RECT 91.84 14.37 92.25 44.28 ; 
         LAYER met1 ;
             RECT 5.095 8.31 5.415 8.63 ; 
             RECT 5.095 2.15 5.415 2.47 ; 
@@ -268,24 +268,24 @@ MACRO bias_core
             RECT 64.725 43.605 64.985 50.78 ; 
             RECT 67.455 48.54 67.775 48.86 ; 
             RECT 67.485 43.605 67.745 48.86 ; 
-            RECT 75.91 49.5 76.23 49.82 ; 
-            RECT 75.94 21.515 76.2 49.82 ; 
-            RECT 76.37 51.42 76.69 51.74 ; 
-            RECT 76.4 21.515 76.66 51.74 ; 
-            RECT 76.83 48.54 77.15 48.86 ; 
-            RECT 76.86 21.515 77.12 48.86 ; 
-            RECT 77.29 50.94 77.61 51.26 ; 
-            RECT 77.32 21.515 77.58 51.26 ; 
-            RECT 94.21 49.98 94.53 50.3 ; 
-            RECT 94.24 46.14 94.5 50.3 ; 
-            RECT 94.67 51.42 94.99 51.74 ; 
-            RECT 94.7 46.14 94.96 51.74 ; 
-            RECT 95.59 48.06 95.91 48.38 ; 
-            RECT 95.62 46.14 95.88 48.38 ; 
-            RECT 96.05 49.02 96.37 49.34 ; 
-            RECT 96.08 46.14 96.34 49.34 ; 
-            RECT 95.13 50.46 95.45 50.78 ; 
-            RECT 95.16 46.14 95.42 50.78 ; 
+            RECT 75.21 49.5 75.53 49.82 ; 
+            RECT 75.24 21.515 75.5 49.82 ; 
+            RECT 75.67 51.42 75.99 51.74 ; 
+            RECT 75.7 21.515 75.96 51.74 ; 
+            RECT 76.13 48.54 76.45 48.86 ; 
+            RECT 76.16 21.515 76.42 48.86 ; 
+            RECT 76.59 50.94 76.91 51.26 ; 
+            RECT 76.62 21.515 76.88 51.26 ; 
+            RECT 92.81 49.98 93.13 50.3 ; 
+            RECT 92.84 46.14 93.1 50.3 ; 
+            RECT 93.27 51.42 93.59 51.74 ; 
+            RECT 93.3 46.14 93.56 51.74 ; 
+            RECT 94.19 48.06 94.51 48.38 ; 
+            RECT 94.22 46.14 94.48 48.38 ; 
+            RECT 94.65 49.02 94.97 49.34 ; 
+            RECT 94.68 46.14 94.94 49.34 ; 
+            RECT 93.73 50.46 94.05 50.78 ; 
+            RECT 93.76 46.14 94.02 50.78 ; 
             RECT 4.21 9.475 6.3 9.705 ; 
             RECT 68.38 9.475 70.47 9.705 ; 
             RECT 4.21 8.915 6.3 9.145 ; 
@@ -492,102 +492,102 @@ MACRO bias_core
             RECT 66.565 43.265 66.825 44.265 ; 
             RECT 67.025 43.265 67.285 44.265 ; 
             RECT 67.485 43.265 67.745 44.265 ; 
-            RECT 71.795 15.36 72.055 17.45 ; 
-            RECT 72.585 15.36 72.845 17.45 ; 
-            RECT 73.375 15.36 73.635 17.45 ; 
-            RECT 74.165 15.36 74.425 17.45 ; 
-            RECT 72.19 14.94 72.45 15.23 ; 
-            RECT 72.98 14.94 73.24 15.23 ; 
-            RECT 72.19 13.92 72.45 15.23 ; 
-            RECT 72.98 14.4 73.24 15.23 ; 
-            RECT 71.795 15.36 72.055 18.055 ; 
-            RECT 72.585 15.36 72.845 18.535 ; 
-            RECT 73.375 15.36 73.635 19.015 ; 
-            RECT 74.165 15.36 74.425 19.495 ; 
-            RECT 75.94 19.515 76.2 22.175 ; 
-            RECT 76.4 13.78 76.66 22.175 ; 
-            RECT 76.86 18.555 77.12 22.175 ; 
-            RECT 77.32 19.035 77.58 22.175 ; 
-            RECT 77.78 14.26 78.04 18.675 ; 
-            RECT 74.985 19.655 75.305 19.975 ; 
-            RECT 75.94 21.175 76.2 22.175 ; 
-            RECT 76.4 21.175 76.66 22.175 ; 
-            RECT 76.86 21.175 77.12 22.175 ; 
-            RECT 77.32 21.175 77.58 22.175 ; 
-            RECT 82.145 15.235 82.405 18.765 ; 
-            RECT 83.435 15.235 83.695 18.765 ; 
-            RECT 84.725 15.235 84.985 18.765 ; 
-            RECT 86.015 15.235 86.275 18.765 ; 
-            RECT 87.305 15.235 87.565 18.765 ; 
-            RECT 88.595 15.235 88.855 18.765 ; 
-            RECT 89.885 15.235 90.145 18.765 ; 
-            RECT 91.175 15.235 91.435 18.765 ; 
-            RECT 92.465 15.235 92.725 18.765 ; 
-            RECT 82.79 19.175 83.05 19.465 ; 
-            RECT 86.66 19.175 86.92 19.465 ; 
-            RECT 91.82 19.175 92.08 19.465 ; 
-            RECT 82.145 15.235 82.405 20.005 ; 
-            RECT 83.435 15.235 83.695 20.005 ; 
-            RECT 84.725 15.235 84.985 20.485 ; 
-            RECT 86.015 15.235 86.275 20.005 ; 
-            RECT 87.305 15.235 87.565 20.965 ; 
-            RECT 88.595 15.235 88.855 20.005 ; 
-            RECT 89.885 15.235 90.145 21.445 ; 
-            RECT 91.175 15.235 91.435 20.005 ; 
-            RECT 92.465 15.235 92.725 20.005 ; 
-            RECT 82.79 19.175 83.05 20.005 ; 
-            RECT 86.66 19.175 86.92 20.485 ; 
-            RECT 91.82 19.175 92.08 20.005 ; 
-            RECT 82.145 24.525 82.405 28.055 ; 
-            RECT 83.435 24.525 83.695 28.055 ; 
-            RECT 84.725 24.525 84.985 28.055 ; 
-            RECT 86.015 24.525 86.275 28.055 ; 
-            RECT 87.305 24.525 87.565 28.055 ; 
-            RECT 88.595 24.525 88.855 28.055 ; 
-            RECT 89.885 24.525 90.145 28.055 ; 
-            RECT 91.175 24.525 91.435 28.055 ; 
-            RECT 92.465 24.525 92.725 28.055 ; 
-            RECT 82.79 23.825 83.05 24.115 ; 
-            RECT 86.66 23.825 86.92 24.115 ; 
-            RECT 91.82 23.825 92.08 24.115 ; 
-            RECT 82.145 21.845 82.405 28.055 ; 
-            RECT 83.435 21.845 83.695 28.055 ; 
-            RECT 84.725 23.285 84.985 28.055 ; 
-            RECT 86.015 21.845 86.275 28.055 ; 
-            RECT 87.305 22.805 87.565 28.055 ; 
-            RECT 88.595 21.845 88.855 28.055 ; 
-            RECT 89.885 22.325 90.145 28.055 ; 
-            RECT 91.175 21.845 91.435 28.055 ; 
-            RECT 92.465 21.845 92.725 28.055 ; 
-            RECT 82.79 21.845 83.05 24.115 ; 
-            RECT 86.66 22.325 86.92 24.115 ; 
-            RECT 91.82 21.845 92.08 24.115 ; 
-            RECT 82.145 30.56 82.405 30.85 ; 
-            RECT 82.935 30.56 83.195 30.85 ; 
-            RECT 82.54 29.99 82.8 30.28 ; 
-            RECT 82.54 29.45 82.8 30.28 ; 
-            RECT 82.145 30.56 82.405 32.085 ; 
-            RECT 82.935 30.56 83.195 31.605 ; 
-            RECT 82.145 33.29 82.405 42.94 ; 
-            RECT 92.435 33.29 92.695 42.94 ; 
-            RECT 87.29 43.29 87.55 43.58 ; 
-            RECT 82.145 33.29 82.405 44.12 ; 
-            RECT 92.435 33.29 92.695 44.12 ; 
-            RECT 87.29 43.29 87.55 44.6 ; 
-            RECT 94.24 19.545 94.5 46.8 ; 
-            RECT 94.7 20.025 94.96 46.8 ; 
-            RECT 95.16 29.31 95.42 46.8 ; 
-            RECT 95.62 20.505 95.88 46.8 ; 
-            RECT 96.08 20.985 96.34 46.8 ; 
-            RECT 93.285 19.685 93.605 20.005 ; 
-            RECT 93.285 21.845 93.605 22.165 ; 
-            RECT 93.285 31.285 93.605 31.605 ; 
-            RECT 93.285 43.8 93.605 44.12 ; 
-            RECT 94.24 45.8 94.5 46.8 ; 
-            RECT 94.7 45.8 94.96 46.8 ; 
-            RECT 95.16 45.8 95.42 46.8 ; 
-            RECT 95.62 45.8 95.88 46.8 ; 
-            RECT 96.08 45.8 96.34 46.8 ; 
+            RECT 71.095 15.36 71.355 17.45 ; 
+            RECT 71.885 15.36 72.145 17.45 ; 
+            RECT 72.675 15.36 72.935 17.45 ; 
+            RECT 73.465 15.36 73.725 17.45 ; 
+            RECT 71.49 14.94 71.75 15.23 ; 
+            RECT 72.28 14.94 72.54 15.23 ; 
+            RECT 71.49 13.92 71.75 15.23 ; 
+            RECT 72.28 14.4 72.54 15.23 ; 
+            RECT 71.095 15.36 71.355 18.055 ; 
+            RECT 71.885 15.36 72.145 18.535 ; 
+            RECT 72.675 15.36 72.935 19.015 ; 
+            RECT 73.465 15.36 73.725 19.495 ; 
+            RECT 75.24 19.515 75.5 22.175 ; 
+            RECT 75.7 13.78 75.96 22.175 ; 
+            RECT 76.16 18.555 76.42 22.175 ; 
+            RECT 76.62 19.035 76.88 22.175 ; 
+            RECT 77.08 14.26 77.34 18.675 ; 
+            RECT 74.285 19.655 74.605 19.975 ; 
+            RECT 75.24 21.175 75.5 22.175 ; 
+            RECT 75.7 21.175 75.96 22.175 ; 
+            RECT 76.16 21.175 76.42 22.175 ; 
+            RECT 76.62 21.175 76.88 22.175 ; 
+            RECT 80.745 15.235 81.005 18.765 ; 
+            RECT 82.035 15.235 82.295 18.765 ; 
+            RECT 83.325 15.235 83.585 18.765 ; 
+            RECT 84.615 15.235 84.875 18.765 ; 
+            RECT 85.905 15.235 86.165 18.765 ; 
+            RECT 87.195 15.235 87.455 18.765 ; 
+            RECT 88.485 15.235 88.745 18.765 ; 
+            RECT 89.775 15.235 90.035 18.765 ; 
+            RECT 91.065 15.235 91.325 18.765 ; 
+            RECT 81.39 19.175 81.65 19.465 ; 
+            RECT 85.26 19.175 85.52 19.465 ; 
+            RECT 90.42 19.175 90.68 19.465 ; 
+            RECT 80.745 15.235 81.005 20.005 ; 
+            RECT 82.035 15.235 82.295 20.005 ; 
+            RECT 83.325 15.235 83.585 20.485 ; 
+            RECT 84.615 15.235 84.875 20.005 ; 
+            RECT 85.905 15.235 86.165 20.965 ; 
+            RECT 87.195 15.235 87.455 20.005 ; 
+            RECT 88.485 15.235 88.745 21.445 ; 
+            RECT 89.775 15.235 90.035 20.005 ; 
+            RECT 91.065 15.235 91.325 20.005 ; 
+            RECT 81.39 19.175 81.65 20.005 ; 
+            RECT 85.26 19.175 85.52 20.485 ; 
+            RECT 90.42 19.175 90.68 20.005 ; 
+            RECT 80.745 24.525 81.005 28.055 ; 
+            RECT 82.035 24.525 82.295 28.055 ; 
+            RECT 83.325 24.525 83.585 28.055 ; 
+            RECT 84.615 24.525 84.875 28.055 ; 
+            RECT 85.905 24.525 86.165 28.055 ; 
+            RECT 87.195 24.525 87.455 28.055 ; 
+            RECT 88.485 24.525 88.745 28.055 ; 
+            RECT 89.775 24.525 90.035 28.055 ; 
+            RECT 91.065 24.525 91.325 28.055 ; 
+            RECT 81.39 23.825 81.65 24.115 ; 
+            RECT 85.26 23.825 85.52 24.115 ; 
+            RECT 90.42 23.825 90.68 24.115 ; 
+            RECT 80.745 21.845 81.005 28.055 ; 
+            RECT 82.035 21.845 82.295 28.055 ; 
+            RECT 83.325 23.285 83.585 28.055 ; 
+            RECT 84.615 21.845 84.875 28.055 ; 
+            RECT 85.905 22.805 86.165 28.055 ; 
+            RECT 87.195 21.845 87.455 28.055 ; 
+            RECT 88.485 22.325 88.745 28.055 ; 
+            RECT 89.775 21.845 90.035 28.055 ; 
+            RECT 91.065 21.845 91.325 28.055 ; 
+            RECT 81.39 21.845 81.65 24.115 ; 
+            RECT 85.26 22.325 85.52 24.115 ; 
+            RECT 90.42 21.845 90.68 24.115 ; 
+            RECT 80.745 30.56 81.005 30.85 ; 
+            RECT 81.535 30.56 81.795 30.85 ; 
+            RECT 81.14 29.99 81.4 30.28 ; 
+            RECT 81.14 29.45 81.4 30.28 ; 
+            RECT 80.745 30.56 81.005 32.085 ; 
+            RECT 81.535 30.56 81.795 31.605 ; 
+            RECT 80.745 33.29 81.005 42.94 ; 
+            RECT 91.035 33.29 91.295 42.94 ; 
+            RECT 85.89 43.29 86.15 43.58 ; 
+            RECT 80.745 33.29 81.005 44.12 ; 
+            RECT 91.035 33.29 91.295 44.12 ; 
+            RECT 85.89 43.29 86.15 44.6 ; 
+            RECT 92.84 19.545 93.1 46.8 ; 
+            RECT 93.3 20.025 93.56 46.8 ; 
+            RECT 93.76 29.31 94.02 46.8 ; 
+            RECT 94.22 20.505 94.48 46.8 ; 
+            RECT 94.68 20.985 94.94 46.8 ; 
+            RECT 91.885 19.685 92.205 20.005 ; 
+            RECT 91.885 21.845 92.205 22.165 ; 
+            RECT 91.885 31.285 92.205 31.605 ; 
+            RECT 91.885 43.8 92.205 44.12 ; 
+            RECT 92.84 45.8 93.1 46.8 ; 
+            RECT 93.3 45.8 93.56 46.8 ; 
+            RECT 93.76 45.8 94.02 46.8 ; 
+            RECT 94.22 45.8 94.48 46.8 ; 
+            RECT 94.68 45.8 94.94 46.8 ; 
         LAYER met2 ;
             RECT 5.095 8.31 5.415 8.63 ; 
             RECT 0.16 8.31 5.255 8.63 ; 
@@ -600,22 +600,22 @@ MACRO bias_core
             RECT 14.21 47.1 66.395 47.42 ; 
             RECT 0 47.58 67.315 47.9 ; 
             RECT 0 47.58 67.315 47.9 ; 
-            RECT 66.535 48.06 95.91 48.38 ; 
-            RECT 66.535 48.06 95.91 48.38 ; 
-            RECT 67.455 48.54 77.15 48.86 ; 
-            RECT 67.455 48.54 77.15 48.86 ; 
-            RECT 65.615 49.02 96.37 49.34 ; 
-            RECT 65.615 49.02 96.37 49.34 ; 
-            RECT 2.955 49.5 76.23 49.82 ; 
-            RECT 2.955 49.5 76.23 49.82 ; 
-            RECT 94.21 49.98 94.53 50.3 ; 
-            RECT 94.21 49.98 94.53 50.3 ; 
-            RECT 64.695 50.46 95.45 50.78 ; 
-            RECT 64.695 50.46 95.45 50.78 ; 
-            RECT 77.29 50.94 77.61 51.26 ; 
-            RECT 77.29 50.94 77.61 51.26 ; 
-            RECT 64.235 51.42 94.99 51.74 ; 
-            RECT 64.235 51.42 94.99 51.74 ; 
+            RECT 66.535 48.06 94.51 48.38 ; 
+            RECT 66.535 48.06 94.51 48.38 ; 
+            RECT 67.455 48.54 76.45 48.86 ; 
+            RECT 67.455 48.54 76.45 48.86 ; 
+            RECT 65.615 49.02 94.97 49.34 ; 
+            RECT 65.615 49.02 94.97 49.34 ; 
+            RECT 2.955 49.5 75.53 49.82 ; 
+            RECT 2.955 49.5 75.53 49.82 ; 
+            RECT 92.81 49.98 93.13 50.3 ; 
+            RECT 92.81 49.98 93.13 50.3 ; 
+            RECT 64.695 50.46 94.05 50.78 ; 
+            RECT 64.695 50.46 94.05 50.78 ; 
+            RECT 76.59 50.94 76.91 51.26 ; 
+            RECT 76.59 50.94 76.91 51.26 ; 
+            RECT 64.235 51.42 93.59 51.74 ; 
+            RECT 64.235 51.42 93.59 51.74 ; 
             RECT 0 8.31 0.32 8.63 ; 
             RECT 0 47.58 0.32 47.9 ; 
             RECT 14.21 34.48 14.53 34.8 ; 
@@ -631,15 +631,15 @@ MACRO bias_core
             RECT 65.615 49.02 65.935 49.34 ; 
             RECT 64.695 50.46 65.015 50.78 ; 
             RECT 67.455 48.54 67.775 48.86 ; 
-            RECT 75.91 49.5 76.23 49.82 ; 
-            RECT 76.37 51.42 76.69 51.74 ; 
-            RECT 76.83 48.54 77.15 48.86 ; 
-            RECT 77.29 50.94 77.61 51.26 ; 
-            RECT 94.21 49.98 94.53 50.3 ; 
-            RECT 94.67 51.42 94.99 51.74 ; 
-            RECT 95.59 48.06 95.91 48.38 ; 
-            RECT 96.05 49.02 96.37 49.34 ; 
-            RECT 95.13 50.46 95.45 50.78 ; 
+            RECT 75.21 49.5 75.53 49.82 ; 
+            RECT 75.67 51.42 75.99 51.74 ; 
+            RECT 76.13 48.54 76.45 48.86 ; 
+            RECT 76.59 50.94 76.91 51.26 ; 
+            RECT 92.81 49.98 93.13 50.3 ; 
+            RECT 93.27 51.42 93.59 51.74 ; 
+            RECT 94.19 48.06 94.51 48.38 ; 
+            RECT 94.65 49.02 94.97 49.34 ; 
+            RECT 93.73 50.46 94.05 50.78 ; 
             RECT 5.47 14.14 6.27 32.89 ; 
             RECT 12.17 14.14 12.97 32.89 ; 
             RECT 18.87 14.14 19.67 32.89 ; 
@@ -658,26 +658,26 @@ MACRO bias_core
             RECT 30.12 29.23 66.825 29.55 ; 
             RECT 29.33 41.265 65.445 41.585 ; 
             RECT 34.475 41.745 65.905 42.065 ; 
-            RECT 72.19 13.92 76.66 14.24 ; 
-            RECT 72.98 14.4 78.04 14.72 ; 
-            RECT 71.795 17.735 76.66 18.055 ; 
-            RECT 72.585 18.215 78.04 18.535 ; 
-            RECT 73.375 18.695 77.12 19.015 ; 
-            RECT 74.165 19.175 77.58 19.495 ; 
-            RECT 71.78 19.655 76.2 19.975 ; 
-            RECT 82.145 19.685 94.5 20.005 ; 
-            RECT 84.725 20.165 94.96 20.485 ; 
-            RECT 87.305 20.645 95.88 20.965 ; 
-            RECT 89.885 21.125 96.34 21.445 ; 
-            RECT 82.145 21.845 94.5 22.165 ; 
-            RECT 86.66 22.325 94.96 22.645 ; 
-            RECT 87.305 22.805 95.88 23.125 ; 
-            RECT 84.725 23.285 96.34 23.605 ; 
-            RECT 82.54 29.45 95.42 29.77 ; 
-            RECT 82.935 31.285 94.5 31.605 ; 
-            RECT 82.145 31.765 94.96 32.085 ; 
-            RECT 82.145 43.8 94.5 44.12 ; 
-            RECT 87.29 44.28 94.96 44.6 ; 
+            RECT 71.49 13.92 75.96 14.24 ; 
+            RECT 72.28 14.4 77.34 14.72 ; 
+            RECT 71.095 17.735 75.96 18.055 ; 
+            RECT 71.885 18.215 77.34 18.535 ; 
+            RECT 72.675 18.695 76.42 19.015 ; 
+            RECT 73.465 19.175 76.88 19.495 ; 
+            RECT 71.08 19.655 75.5 19.975 ; 
+            RECT 80.745 19.685 93.1 20.005 ; 
+            RECT 83.325 20.165 93.56 20.485 ; 
+            RECT 85.905 20.645 94.48 20.965 ; 
+            RECT 88.485 21.125 94.94 21.445 ; 
+            RECT 80.745 21.845 93.1 22.165 ; 
+            RECT 85.26 22.325 93.56 22.645 ; 
+            RECT 85.905 22.805 94.48 23.125 ; 
+            RECT 83.325 23.285 94.94 23.605 ; 
+            RECT 81.14 29.45 94.02 29.77 ; 
+            RECT 81.535 31.285 93.1 31.605 ; 
+            RECT 80.745 31.765 93.56 32.085 ; 
+            RECT 80.745 43.8 93.1 44.12 ; 
+            RECT 85.89 44.28 93.56 44.6 ; 
     END 
 END bias_core 
 END LIBRARY 

@@ -213,8 +213,8 @@ extraction), which pass nothing below 20 V, and fail a run whose bias or string 
 pass 5 V with a message naming the solution. Every simulation of `signoff/rosc.toml` runs with
 `chgtol=1e-16`, so the time-step control sees the reset's logic nodes. With them `make mc500`
 on commit c4655fe ran all 500 samples (`doc/mc500.md`), eight copies of a deck run at once give
-the same figures, and the tile recovers from 26 starting states (`doc/rosc_restart.md`), though
-at ss_0 a short low pulse on `EN` gives a pulse of `OUT` (`project:restart_after_en`). These
+the same figures, and the tile recovered from 26 starting states on commit c4655fe, though at
+ss_0 a short low pulse on `EN` gave a pulse of `OUT`, which the redesign below removes. These
 changes moved the loop benches' figures by up to 0.33 points of rate and 5.2% of supply
 current, about the benches' own resolution (`doc/rosc_characterisation.md`,
 `project:run_resolution`). The codes run at tt_27 now takes 96,468 Newton iterations
@@ -222,6 +222,13 @@ current, about the benches' own resolution (`doc/rosc_characterisation.md`,
 cores (commit a599a35) and 2015 s held to two (commit d7ccaae). With the bias core and the
 threshold laid out it took 825 s on eight cores (commit 3e03f42) and 2311 s held to two (commit
 aa05a20).
+
+The reset and the toggle were then redesigned (design review findings 20 to 23,
+`doc/rosc_loop.md`): the two-phase toggle, the start hold that ends on a level from the bias
+core, and benches that step from their control sections rather than with XSPICE devices, which
+set ngspice's `trtol` to 1 for the whole circuit. {{STUDY}} The codes run at tt_27 takes 47,105
+Newton iterations (`make ramp-profile` on commit 9ca3d9d) against 98,351 on commit 989c253 and
+the budget of 24,000, which stays open as `project:ramp_cost`. {{CI}}
 
 ## Tile floorplan
 

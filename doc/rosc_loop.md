@@ -246,7 +246,7 @@ On clean clones of commit 1ca6a95, with 4.3 nominal ramps a code, `.ci/run` took
 `make test` held to six cores (spec 714 s, faults 402 s) and 2797 s held to two (spec 1576 s,
 faults 366 s). The slots of 5.7 nominal ramps that followed brought the codes bench to 684
 ramps with its faults, which left no room on two cores for the supply, power, Monte Carlo and
-start-up benches. With the code stepped by a counter of `OUT`'s edges the bench simulates 17
+start-up benches. With the code stepped at `OUT`'s edges the bench simulates 17
 ramps a corner, 255 with its two faults, and a run at tt_27 took 136 s of CPU in a prototype
 that held each code for three ramps (24 in all), against 195 s for the slotted deck.
 `doc/rosc_characterisation.md` gives the ramps of every bench and the CI time.
