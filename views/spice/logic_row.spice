@@ -11,7 +11,7 @@ XINV0 CODE0 VSS VSS VDD VDD C0B sky130_fd_sc_hd__inv_1
 XMUX1 A10 C0B CODE2 VSS VSS VDD VDD EN1 sky130_fd_sc_hd__mux2_1
 XGATE HOLD EN DONE VSS VSS VDD VDD GATE sky130_fd_sc_hd__nand3b_1
 XCLEAR EN VSS VSS VDD VDD CLEAR sky130_fd_sc_hd__inv_1
-XDELAY2 PHASE2 VSS VSS VDD VDD PHASE2_DELAYED sky130_fd_sc_hd__dlygate4sd3_1
+XDELAY2 PHASE2 VSS VSS VDD VDD PHASE2_DELAYED sky130_fd_sc_hd__buf_1
 XOPEN1 HOLD PHASE2_DELAYED FIRE VSS VSS VDD VDD OPEN1 sky130_fd_sc_hd__nor3b_1
 XPHASE1B OPEN1 VSS VSS VDD VDD PHASE1B sky130_fd_sc_hd__inv_1
 XPHASE1 PHASE1B VSS VSS VDD VDD PHASE1 sky130_fd_sc_hd__inv_1

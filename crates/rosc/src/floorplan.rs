@@ -31,7 +31,7 @@ pub const WIRING_PER_FINGER_UM2: f64 = 24.0;
 // at its start and every 14 um, and one met1 track at 0.34 um for each of its nets above it.
 const KIT_CELL_WIDTHS_UM: [(&str, f64); 11] = [
     ("inv_1", 1.38),
-    ("dlygate4sd3_1", 3.68),
+    ("buf_1", 1.38),
     ("nand2_1", 1.38),
     ("nand3_1", 1.84),
     ("nand3b_1", 2.76),
@@ -848,7 +848,7 @@ mod tests {
     #[test]
     fn the_logic_row_takes_the_kit_cells_widths() {
         let (w, h, _) = logic_row_size_um().unwrap();
-        assert!((w - 43.24).abs() < 1e-9 && (h - (2.72 + 25.0 * 0.34)).abs() < 1e-9, "{w} x {h}");
+        assert!((w - 40.94).abs() < 1e-9 && (h - (2.72 + 25.0 * 0.34)).abs() < 1e-9, "{w} x {h}");
         let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit, whose LEF this test reads");
         let path = format!("{root}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
         let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));

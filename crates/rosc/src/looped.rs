@@ -395,13 +395,15 @@ pub fn decoder() -> Vec<Gate> {
 /// outside the start hold, and only once PHASE2 has closed; PHASE2 opens once GATE has fallen
 /// and PHASE1 has closed. Each phase reaches the toggle through two inverters, and the far one
 /// is what the other phase waits for, so the two never overlap at the toggle. PHASE2 passes a
-/// delay cell on its way back, since phase 1 would otherwise open one gate after phase 2
-/// closes; the other way round the timer keeps them about 10 us apart.
+/// buffer on its way back, since phase 1 would otherwise open one gate after phase 2 closes;
+/// the other way round the timer keeps them about 10 us apart. The kit's delay cell
+/// dlygate4sd3_1 drew 1.36 uA at ss_60 and 1.98 V in the models, through an hvt pfet of L 0.5
+/// held off, so the row uses a plain buffer.
 pub fn control() -> Vec<Gate> {
     vec![
         gate("nand3b_1", "GATE", &["HOLD", "EN", "DONE"], "GATE"),
         gate("inv_1", "CLEAR", &["EN"], "CLEAR"),
-        gate("dlygate4sd3_1", "DELAY2", &["PHASE2"], "PHASE2_DELAYED"),
+        gate("buf_1", "DELAY2", &["PHASE2"], "PHASE2_DELAYED"),
         gate("nor3b_1", "OPEN1", &["HOLD", "PHASE2_DELAYED", "FIRE"], "OPEN1"),
         gate("inv_1", "PHASE1B", &["OPEN1"], "PHASE1B"),
         gate("inv_1", "PHASE1", &["PHASE1B"], "PHASE1"),
@@ -414,7 +416,7 @@ pub fn control() -> Vec<Gate> {
 /// The kit's port order of each cell used, inputs first as `Gate` lists them.
 fn kit_ports(cell: &str) -> Result<Vec<&'static str>, RoscError> {
     let inputs: &[&str] = match cell {
-        "inv_1" | "dlygate4sd3_1" => &["A"],
+        "inv_1" | "buf_1" => &["A"],
         "nand2_1" | "and2_1" | "xor2_1" | "nor2_1" => &["A", "B"],
         "nand3_1" | "and3_1" => &["A", "B", "C"],
         "nand3b_1" => &["A_N", "B", "C"],

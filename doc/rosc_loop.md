@@ -88,9 +88,12 @@ logic row makes two phases from the comparator's output `FIRE`, `GATE` and `HOLD
 
 Each phase is a NOR gate whose output reaches the toggle through two inverters. The far
 inverter's output is the line that closes the phase's nfet, and it is what the other phase's
-NOR waits for, so at the toggle the two never overlap. Phase 2's line passes a delay cell
-(`dlygate4sd3_1`) on its way back, since without it phase 1 opened 0.07 ns after phase 2 closed
-at ff_60 and 1.98 V. Phase 1 closes when the comparator falls, about 4 us into the reset, and
+NOR waits for, so at the toggle the two never overlap. Phase 2's line passes a buffer
+(`buf_1`) on its way back, since without it phase 1 opened 0.07 ns after phase 2 closed at ff_60
+and 1.98 V. The kit's delay cell `dlygate4sd3_1` gave 0.35 ns there, but drew 1.36 uA at ss_60
+and 1.98 V in the models, with `EN` high or low, through an hvt pfet of L 0.5 held off, which the
+first CI run of the redesign caught on the supply current row; the row's other cells have no
+device longer than 0.15 um. Phase 1 closes when the comparator falls, about 4 us into the reset, and
 phase 2 opens when the timer ends it, 7 to 9 us later. So one reset writes `OUT` once however
 long it lasts, a reset that the start hold or `EN` holds writes nothing, and the first edge of
 `OUT` after `EN` rises ends the comparator's first firing (design review finding 20). `EN` low
@@ -106,8 +109,8 @@ at code 0, and reads the phases:
 
 | figure | ss_0, 1.62 V | ff_60, 1.98 V |
 |---|---|---|
-| phase 2 closed to phase 1 open, ns (10% of the swing) | 0.566 | 0.347 |
-| phase 2 closed to phase 1 open, ns (half of VDD) | 0.627 | 0.390 |
+| phase 2 closed to phase 1 open, ns (10% of the swing) | 0.302 | 0.114 |
+| phase 2 closed to phase 1 open, ns (half of VDD) | 0.366 | 0.158 |
 | phase 1 closed to phase 2 open, ns | 9,999.8 | 9,999.8 |
 | `MASTER` held high, droop over 33 ms, mV | 0.99 | 54.5 |
 | `MASTER` held low, rise over 33 ms, mV | 8.2 | 31.3 |
@@ -118,7 +121,9 @@ The study drives the row's `FIRE`, `DONE` and `HOLD` from sources, so the gap fr
 close to phase 2's open is the 10 us that its `DONE` waits, where the tile's timer gives 6 to
 9 us. In the tile `MASTER` holds for a whole ramp and `STATE` only through a reset, so the
 table's 33 ms for `STATE` is a bound. The largest droop, 54.5 mV, is 6% of the 0.99 V that
-takes a node to its reader's threshold.
+takes a node to its reader's threshold. The gap from phase 2's close to phase 1's open is a
+gate delay, 0.114 ns at ff_60 and 1.98 V; the write of `MASTER` through devices of L 1 um takes
+far longer than that to reach `MASTERB`, which is what phase 2 would pass on.
 
 ## The codes bench
 
