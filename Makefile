@@ -53,7 +53,7 @@ ramp-profile: views
 repeatability: views
 	doc/study/run_repeatability.sh
 
-# The tile restarted from 116 starts at every corner, about 16 CPU-hours; not part of make test
+# The tile restarted after EN low at every corner and from every set state at four; not part of make test
 restart: views
 	doc/study/run_restart.sh "make restart on commit $$(git rev-parse --short HEAD)" > doc/rosc_restart.md
 

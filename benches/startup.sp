@@ -1,5 +1,5 @@
 * startup: OUT's first full-swing edge after EN rises, in periods of code 7
-* Every node starts discharged (uic) with VDD on (doc/rosc_characterisation.md).
+* The tile starts from its operating point with EN low and VDD on (doc/rosc_characterisation.md).
 
 XDUT vdd 0 en vdd vdd vdd out rosc
 Vdd vdd 0 {vdd}
@@ -17,7 +17,7 @@ let half = high/2
 * two of code 7's nominal periods, past the row's 1.5
 let stop = 2/23.8
 stop when v(out) > $&half
-tran 1m $&stop 0 1m uic
+tran 1m $&stop 0 1m
 * the run ends 20 us after OUT's first rising edge, so that the edge is in the data
 let now = time[length(time) - 1]
 if now < stop - 1u

@@ -366,7 +366,7 @@ named and marked as not yet run.
      - The largest droop is 54.5 mV over 33 ms at ff_60 and 1.98 V (``MASTER`` held high), 6% of
        the way to its reader's threshold. Phase 1 opens 0.114 ns after phase 2 closes at ff_60
        and 1.98 V and 0.302 ns at ss_0 and 1.62 V, at 10% of the swing, and phase 2 opens 10 us
-       after phase 1 closes ({{TOGGLERUN}}). {{ROW22}}
+       after phase 1 closes (``make toggle-study`` on commit b7e13a5). {{ROW22}}
    * - 23
      - 24,000 iterations is about 1,400 a ramp against 5,800 on commit 989c253. Removing every
        failed attempt would leave about 49,000, the redesign removes one of four slow Schmitt

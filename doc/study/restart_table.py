@@ -6,7 +6,9 @@ between them is the run's steady half-period. A run fails when any earlier inter
 than 0.7 of it. A start after EN low (97 to 116) also fails when its first edge is not the end of
 the comparator's first firing after EN rises, when that edge comes earlier than 0.7 of the
 steady half-period after EN rises, when the start hold never ends, or when V_th where the hold
-ends is more than 2% from its value at the end of the run. A missing run or figure fails.
+ends is more than 2% from its value at the end of the run. A rise of the comparator's output
+before the start hold ends is no firing, since the hold holds the comparator off. A missing
+run or figure fails.
 
 Usage: restart_table.py [--check] RUN_NAME SPEC_DIR STARTS CORNER[@VDD]...
 STARTS is a range such as 1-116 or a list such as 98,101,109. With --check it prints the misses
@@ -97,6 +99,10 @@ def judge(start, f):
     if start > STATES:
         first = edges[0] / steady
         fire1, fire2 = f["fire1_ms"], f["fire2_ms"]
+        # The comparator is held off until the start hold ends, so a rise of its output before
+        # then is no firing; the first firing is then the next rise, a ramp or more later.
+        if 0 < fire1 < f["hold_end_ms"]:
+            fire1, fire2 = fire2, -1
         if fire1 <= 0 or edges[0] < fire1 or (fire2 > 0 and edges[0] > fire2):
             misses.append("the first edge is not the first firing's")
         if first < SHORTEST:

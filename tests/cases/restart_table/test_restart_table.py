@@ -51,7 +51,14 @@ class Bounds(unittest.TestCase):
     def test_a_first_edge_before_the_first_firing_or_after_the_second_fails(self):
         self.assertIn("the first edge is not the first firing's", self.judge(fire1_ms=33.01))
         self.assertIn("the first edge is not the first firing's", self.judge(fire1_ms=-1))
-        self.assertIn("the first edge is not the first firing's", self.judge(fire1_ms=1.0, fire2_ms=32.0))
+        self.assertIn("the first edge is not the first firing's", self.judge(fire1_ms=2.5, fire2_ms=32.0))
+
+    def test_a_rise_of_the_comparator_inside_the_hold_is_no_firing(self):
+        # the output falls back 0.1 ms after EN returns, before the hold ends at 2 ms
+        self.assertEqual(self.judge(fire1_ms=0.1, fire2_ms=32.99), [])
+        # an edge of OUT before the first firing after the hold still fails
+        self.assertIn("the first edge is not the first firing's", self.judge(fire1_ms=0.1, fire2_ms=33.01))
+        self.assertIn("the first edge is not the first firing's", self.judge(fire1_ms=0.1, fire2_ms=-1))
 
     def test_v_th_just_inside_or_outside_2_percent_either_way(self):
         self.assertEqual(self.judge(vth_hold_v=0.4 * 0.981), [])

@@ -251,8 +251,8 @@ lvs, pex, lef, the floorplan's area and the capacitor's ratio as the tile holds 
 `make ramp-profile` runs the codes bench at tt_27 as sign-off runs it and prints its Newton
 iterations by event of a ramp (`doc/rosc_characterisation.md`). `make repeatability` starts eight
 copies each of the tt_27 codes deck and of one Monte Carlo sample at once and compares their
-figures, and `make restart` starts the tile from 116 starts at every corner (about 18 hours of
-CPU) and writes `doc/rosc_restart.md`. None of the three is part of `make test`; `make test`
+figures, and `make restart` restarts the tile after `EN` low at every corner and from every set
+state of its memories at four, and writes `doc/rosc_restart.md`. None of the three is part of `make test`; `make test`
 runs four of those starts through `make restart-check`. `make toggle-study` prints the toggle's
 phases and its nodes' droop at ss_0 with 1.62 V and ff_60 with 1.98 V.
 `make mc500` runs the mc bench with 500 samples at tt_27 and writes its summary to

@@ -29,7 +29,7 @@ benches now step from the control section (the cost section below gives the runs
 | `codes` | the first ramp at code 7, then one full period of each code from 0 to 7 | 17 | `error_pct` (8), `step_pct` (7), and for the reset in the middle of each period `ramp_left_mv`, `reset_us`, `timer_us`, `delay_us`, `tail_headroom_v` |
 | `supply` | the first ramp, then one ramp each of code 0 at 1.8 and 1.62 V, code 7 at 1.62, 1.8 and 1.98 V, and code 0 at 1.98 V | 7 | `shift_pct` (codes 0 and 7), and at 1.62 V `rail_v`, `follower_gate_v`, `tail_vds_v` |
 | `power` | the first ramp at code 7, then one full period, at the row's two supplies | 3 | `idd_na`, `period_ms`, `disabled_na` |
-| `startup` | EN rising on a tile whose nodes all start at 0 V, up to `OUT`'s first rising edge | 1 | `first_edge_periods`, `first_edge_ms`, `out_early_v` |
+| `startup` | EN rising from the operating point with EN low, up to `OUT`'s first rising edge | 1 | `first_edge_periods`, `first_edge_ms`, `out_early_v` |
 | `mc` | the first ramp at code 7, then one ramp of code 0 and one of code 7 | 3 | `freq0_hz`, `freq7_hz` |
 
 The supply and Monte Carlo benches read a rate from one ramp with its reset, as 1 / (2 T),
@@ -45,11 +45,16 @@ The power bench lets the first ramp go by. The operating point with the ramp hel
 not the state a reset leaves, and an average taken from t = 0 read 116 nA at tt_27 and 1.8 V
 in a prototype run, below the whole period after the first edge.
 
-The start-up bench begins from every node at 0 V (`uic`) with VDD on and EN rising in 1 us. It
-divides the time of `OUT`'s first rising edge by code 7's nominal period, 1/23.8 Hz, rather than
-by a measured one, which would cost two more ramps. `out_early_v`, the highest `OUT` reads in
-the first 10 us while the discharged logic settles, shows that no early glitch is taken for the
-edge.
+The start-up bench begins from the tile's operating point with `EN` low and VDD on, and `EN`
+rises in 1 us. It divides the time of `OUT`'s first rising edge by code 7's nominal period,
+1/23.8 Hz, rather than by a measured one, which would cost two more ramps. `out_early_v`, the
+highest `OUT` reads in the first 10 us, shows that no early glitch is taken for the edge. Until
+commit b7e13a5 the bench started every node at 0 V (`uic`). On that commit's CI run ngspice hung
+at fs_60 between 60 and 100 us of such a start and made no iteration for the rest of sign-off's
+30 minutes; with a print step of 1 ns instead of 1 ms it ran, but `OUT` then read 0.7 to 0.9 V
+in the first 10 us, as every inverter of the tile started from 0 V with VDD already on, and at
+four corners the glitch passed half of VDD. The operating point with `EN` low is the state a
+user's `EN` rises from, and the restart study covers a rise of `EN` from every other state.
 
 ## EN low
 
@@ -229,9 +234,11 @@ runs.
 
 `make restart` runs `doc/study/restart.sp` through `signoff sim doc/study/restart.toml`, a
 configuration that adds the deck to `signoff/rosc.toml` as a bench of its own, so each run has
-sign-off's models, options and start-up file. The tile runs at code 0 from 116 starts at the
-eleven bound corners and both passive extremes at 1.8 V, and the twenty starts after `EN` low
-again at ss_0 and ff_60 with 1.62 and 1.98 V, 1,588 runs in all. Starts 1 to 96 set every
+sign-off's models, options and start-up file. The tile runs at code 0. The twenty starts after
+`EN` low run at the eleven bound corners and both passive extremes at 1.8 V and at ss_0 and
+ff_60 with 1.62 and 1.98 V, and the 96 set states at tt_27, tt_0, tt_60 and ss_0, 724 runs in
+all. The set states at the other nine corners, 864 runs of about 40 s of CPU each, were not run
+for time, which leaves them open in `project:restart_after_en`. Starts 1 to 96 set every
 combination of the loop's memories by `.ic` at the operating point, with `EN` high throughout:
 the ramp at 0 V, at 0.43 V (V_th at tt_27) or at 1.0 V, `MASTER`, `STATE`, the timer's node,
 the start hold's node and the comparator's output, each low or high. Starts 97 to 116 take

@@ -104,8 +104,8 @@ Neither node has a keeper. Each is written by a clocked inverter whose clocked d
 beside the node, with L of 1 um, and emptied by a `CLEAR` nfet of L 1 um; the description
 refuses a shorter one. Off, these leave the node to drift by leakage alone, and no solution of
 a 1 ms step can carry it across half of VDD (design review finding 22). `doc/study/toggle.sp`,
-run by `make toggle-study`, writes each node high and low and holds it for 33 ms, a half-period
-at code 0, and reads the phases:
+run by `make toggle-study` (on commit b7e13a5 for the table below), writes each node high and
+low, holds it for 33 ms, a half-period at code 0, and reads the phases:
 
 | figure | ss_0, 1.62 V | ff_60, 1.98 V |
 |---|---|---|
