@@ -1,11 +1,5 @@
 * bias: operating point of rosc_core at codes 0 and 7
-* The core runs whole as its schematic, with the charging current read by a 0 V source into a
-* timing node held at mid-ramp, 0.2 V. It prints I_b (the core's diode-connected PMOS),
-* V_th, the quiet rail and its follower's gate, the headroom left to the copy that feeds that
-* gate, the mirror's gate and cascode bias, and the charging current at codes 0 and 7. The rate
-* is I_c / (2 C_T V_th), so code0_na_per_v and code7_na_per_v, I_c over V_th, carry all of it
-* but the capacitor, for a run with mismatch. startup_leak_pa is what the start-up diodes pass
-* while the core runs. Last, EN low must leave no more than leakage.
+* The core runs whole as its schematic; its method is in doc/rosc_core.md.
 
 XDUT vdd 0 en en32 en16 en8 en4 en2 en1 ichg vth pbias nbias startup rosc_core
 * STARTUP's load in the tile is a copy of I_b / 4 from VDD; 1 GOhm to VDD stands in for it.

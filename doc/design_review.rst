@@ -132,7 +132,8 @@ named and marked as not yet run.
        loop's benches now read sign-off's runs, and on a clean clone of commit b3481d5
        ``make test`` took 1580 s held to two cores and 562 s on eight. With ``chgtol=1e-16``
        (finding 16) it took 2015 s held to two cores on a clean clone of commit d7ccaae and
-       831 s on eight on one of commit a599a35. {{ROW6}}
+       831 s on eight on one of commit a599a35. After the reset and toggle
+       redesign, ``make test`` took 2855 s held to two cores on a clean clone of commit afa3aac.
    * - 7
      - A 1.1 V quiet rail needs a follower gate above what a VSS-referenced gate reaches at
        VDD 1.62 V and ss 0 C, and the bias core's long PMOS diode leaves only 50 mV for the
@@ -333,7 +334,16 @@ named and marked as not yet run.
        earlier than 0.7 of the steady half-period. ``make restart-check`` in ``make test`` runs
        this finding's case (``EN`` low for 1 us with ``OUT`` high, at ss_0 with 1.62 V) in a ramp
        and in a reset. The start-up bench.
-     - {{ROW20}}
+     - Met for every start after ``EN`` low: all 260 runs at the thirteen corners at 1.8 V and
+       all 80 at ss_0 and ff_60 with 1.62 and 1.98 V pass on commit b7e13a5, with the first edge
+       1.085 to 1.651 steady half-periods after ``EN`` rises (``make restart``'s runs,
+       ``doc/rosc_restart.md``). The comparator's output, high when ``EN`` fell in a reset, stayed
+       high through ``EN`` low and fell about 0.1 ms after ``EN`` returned, with a partial rise as
+       it released, in five runs, at tt_60, ss_60, ff_60 and twice at sf_60: its disable pfet (W 0.5 L 0.5) is
+       weaker than the gain stage that the hysteresis holds on. ``HOLD`` kept phase 1 closed and
+       ``OUT`` did not move; the check counts no firing before the hold ends, and the weakness is
+       listed for the comparator's layout issue. ``make restart-check`` passed in the clean-clone
+       CI run of commit b7e13a5.
    * - 21
      - A start hold that ends when the timer refills counts charge, about 120 fC, which a
        restarting ``I_b`` delivers while it is a few percent of its value, so the first ramp
@@ -350,7 +360,10 @@ named and marked as not yet run.
      - The restart study prints ``V_th`` where the hold ends beside its value at the end of the
        run for every start after ``EN`` low, and fails one more than 2% away; the cargo test
        ``the_start_hold_lasts_past_a_quarter_millisecond_by_hand``.
-     - {{ROW21}}
+     - Met: ``V_th`` where the hold ends is within 0.46% of its settled value in every start after
+       ``EN`` low at every corner and supply (0.46% at ss_0 with 1.62 V), and the hold ends 2.8 to
+       21.3 ms after ``EN`` rises (``make restart``'s runs on commit b7e13a5). By hand the hold is
+       4.18 ms after the start-up branch turns off.
    * - 22
      - Keepers without a current limit source a microampere or more, about 1 nC in one 1 ms step,
        a thousand times the 0.9 pC that takes a 1 pF node to its trip, so every kept node has a
@@ -366,7 +379,8 @@ named and marked as not yet run.
      - The largest droop is 54.5 mV over 33 ms at ff_60 and 1.98 V (``MASTER`` held high), 6% of
        the way to its reader's threshold. Phase 1 opens 0.114 ns after phase 2 closes at ff_60
        and 1.98 V and 0.302 ns at ss_0 and 1.62 V, at 10% of the swing, and phase 2 opens 10 us
-       after phase 1 closes (``make toggle-study`` on commit b7e13a5). {{ROW22}}
+       after phase 1 closes (``make toggle-study`` on commit b7e13a5). The codes bench at tt_27 read every code's period in the clean-clone CI run of
+       commit b7e13a5, and the Monte Carlo bench's 30 samples all ran.
    * - 23
      - 24,000 iterations is about 1,400 a ramp against 5,800 on commit 989c253. Removing every
        failed attempt would leave about 49,000, the redesign removes one of four slow Schmitt
@@ -377,7 +391,9 @@ named and marked as not yet run.
      - ``make ramp-profile`` before and after, per window and per firing
        (``doc/rosc_characterisation.md``); clean-clone CI held to two cores.
      - Not met: the codes run at tt_27 takes 47,105 iterations (``make ramp-profile`` on commit
-       9ca3d9d) against 98,351 on commit 989c253, 2,620 a ramp. The attempts and what each moved
+       9ca3d9d; 53,104 by ngspice's count on commit afa3aac) against 98,351 on commit 989c253,
+       2,620 a ramp. The attempts and what each moved
        are in ``doc/rosc_characterisation.md``; the largest cut came from stepping the benches'
        codes from the control section rather than with XSPICE devices, which set ``trtol`` to 1.
-       {{ROW23}} The figure stays open as ``project:ramp_cost``.
+       ``make test`` held to two cores took 2855 s on a clean clone of commit afa3aac, past the 25
+       minutes. The figure stays open as ``project:ramp_cost``.

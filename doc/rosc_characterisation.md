@@ -270,7 +270,25 @@ low pulse on `EN` at ss_0 gave a 138 us pulse of `OUT` 5.5 ms after `EN` returne
 bias core restarted for 5.5 ms, the comparator fired on a `V_th` still near 0 V, and the reset
 outlasted the toggle's 100 us delay, so the toggle was written twice. `EN` low for 1 ms gave a
 first edge 5.5 ms after `EN` returned. The two-phase toggle and the start hold
-(`doc/rosc_loop.md`) remove both: the results are in `doc/rosc_restart.md`.
+(`doc/rosc_loop.md`) remove both. In `make restart`'s runs on commit b7e13a5, every start
+after `EN` low passes at every corner and supply: the first edge comes 1.085 to 1.651 steady
+half-periods after `EN` rises, every later interval is at least 0.993 of the steady half-period,
+and `V_th` where the hold ends is within 0.46% of its settled value (`doc/rosc_restart.md`). In
+five of those runs the comparator's output, high when `EN` fell in a reset, stayed high through
+`EN` low and fell about 0.1 ms after `EN` returned, with a partial rise as it released: its
+disable pfet is weaker than the gain stage that its hysteresis holds on. `HOLD` kept phase 1
+closed and `OUT` did not move, and the check counts no firing before the hold ends.
+
+The 96 set states ran on commit 9aadcfc, whose logic row had the delay cell where commit b7e13a5
+has a buffer, at tt_27, tt_0, tt_60 and ss_0. 380 pass. Four fail at tt_60, starts 41, 42, 49
+and 50: the ramp at 0.43 V lies below that corner's `V_th` of 0.48 V, so no firing comes at
+once, and `MASTER` differs from `STATE`. Phase 2 is open through the ramp, so `STATE` takes
+`MASTER` at once and `OUT` changes, and the firing 3.7 ms later ends a pulse of 0.114 of the
+half-period. In operation phase 2 keeps `STATE` equal to `MASTER` through every ramp, so only a
+disturbance of `MASTER` in a ramp reaches this state, but a phase 2 that closes once `STATE` is
+written would hold `OUT` until the next reset. That is a listed miss of the design
+(`project:restart_after_en`), as are the set states at the other nine corners, which were not run
+for time.
 
 ## Five hundred samples
 
@@ -467,7 +485,9 @@ which has the redesigned tile and the XSPICE counter.
 | the same with `chgtol` at its default of 1e-14 | 42,348 | code 4 by 0.18 points, the others by 0.05 at most | no: `chgtol=1e-16` keeps the step control seeing the logic nodes (finding 16), and going back to the default needs the restart study and the 500 samples run again |
 | the final tile (start hold of I_b / 64 read by inverters, delay cell on phase 2) with the control section's steps | 47,105 | | this is the design |
 
-The budget is not met: 47,105 iterations, 2,620 a ramp against 1,400. The failed attempts fell
+The budget is not met: 47,105 iterations, 2,620 a ramp against 1,400. The final tile, with the
+buffer in phase 2's return, took 53,104 by ngspice's count on the codes deck of commit afa3aac at
+tt_27, the count's own spread between small changes of a deck being about 10%. The failed attempts fell
 from 325 to 231, and the fire window from 3,325 iterations a ramp to 308, since the reset no
 longer holds the delay node's slow trip and the bench's `trtol` is no longer 1. What remains
 is spread over the ramp's events: the comparator's approach and release (the regenerative trips
@@ -477,6 +497,28 @@ code at the rising edge of `OUT` at the end of every second reset, and the charg
 enables and cascode gates settle in that time; how the 994 split between that settling and the
 rest was not examined. `project:ramp_cost` keeps the figure, and the comparator's and the
 timer's trips are left for the issue that draws the loop's blocks.
+
+### Rows before and after
+
+The rows' worst figures at tt_27, ss_0 and fs_60, before from the clean-clone CI run of commit
+3e03f42 (the first toggle, XSPICE counters) and after from the clean-clone CI run of commit
+afa3aac (`doc/results.md`). Each cell is the figure nearest the row's limit at that corner.
+
+| row | unit | tt_27 before | tt_27 after | ss_0 before | ss_0 after | fs_60 before | fs_60 after |
+|---|---|---|---|---|---|---|---|
+| `code_error` | % | 1.324 | 1.351 | 0.8708 | 1.093 | 2.754 | 2.671 |
+| `code_step` | % | 5.074 | 5.305 | 5.19 | 4.869 | 5.254 | 5.05 |
+| `supply_shift` | % | 0.04395 | 0.2321 | 0.1478 | 0.3051 | 0.0731 | 0.1568 |
+| `supply_current` | nA | 128.1 | 121.2 | 121.6 | 105.9 | 151.2 | 135.8 |
+| `startup` | periods | 0.611 | 0.5906 | 0.7582 | 0.7553 | 0.5652 | 0.5791 |
+| `mismatch_code0` |  | 0.01761 | 0.01732 |   |   |   |   |
+| `mismatch_code7` |  | 0.01735 | 0.01736 |   |   |   |   |
+
+Every row stays met at every bound corner. The rates move by 0.32 points at the most (code_step
+at ss_0), about the 0.3 points to which `project:run_resolution` puts the benches' resolution,
+and the supply shift by up to 0.19 points, which that row holds only to a few tenths. The supply
+current falls by 7 to 16 nA; which branch of the first loop drew it was not examined. The
+Monte Carlo spread is unchanged within 0.0003.
 
 ## Cost and the CI budget
 
@@ -567,3 +609,13 @@ much, the rows and faults would take about 2,400 s on two cores of this machine 
 about 2,800 s, within the 60 minutes but not within 30. That estimate is no measurement; the cost of
 a ramp on the extracted tile is to be measured on the tile's first skeleton with
 `make ramp-profile`.
+
+After the redesign, a clean clone of commit afa3aac ran `.ci/run` held to two cores
+(`taskset -c 0,1`) in 2855 s of `make test`, with the other cores idle but for two runs of the
+codes deck for four minutes near its end: the hand tests 390 s of cargo's own, the oscillator's
+rows 1957 s and its faults 157 s, and the four restarts of `make restart-check` the rest. That is
+past the 25 minutes asked for the schematic and the 2311 s of commit aa05a20, though within CI's
+60 minutes. Iterations do not measure CPU here: the codes deck of that commit at tt_27, run
+alone on one core, took 106 s of CPU for 53,104 iterations stepped from its control section,
+and 218 s for 84,096 with the XSPICE counter in its place. Why the rows took longer than on
+commit aa05a20 was not examined; `project:ramp_cost` carries the figure.

@@ -78,6 +78,16 @@ and 60 C with the resistors flat and with the kit's temperature coefficient, the
 by branch and the mismatch budget. Its gm/Id figures take the slope factor and the specific
 current per square from `doc/study/gm_over_id.sp`.
 
+The `bias` bench (`benches/bias.sp`) runs the core whole as its schematic, with the charging
+current read by a 0 V source into a timing node held at mid-ramp, 0.2 V. It prints I_b (the
+core's diode-connected PMOS), `V_th`, the quiet rail and its follower's gate, the headroom left
+to the copy that feeds that gate, the mirror's gate and cascode bias, and the charging current
+at codes 0 and 7. The rate is I_c / (2 C_T V_th), so `code0_na_per_v` and `code7_na_per_v`,
+I_c over `V_th`, carry all of it but the capacitor, for a run with mismatch. `startup_leak_pa`
+is what the start-up diodes pass while the core runs, and with `EN` low the core must draw no
+more than leakage. The core's `STARTUP` port, which the reset timer loads with a copy of
+I_b / 4 in the tile, is tied to VDD through 1 GOhm in the bench.
+
 | figure | hand analysis | bias bench, tt_27 |
 |---|---|---|
 | `I_b` | 9.78 nA | 10.04 nA |

@@ -49,8 +49,9 @@ mirror's groups (32, 16, 8, 4, 2 and 1) can make, so the ideal rates sit within 
 ## Characteristics
 
 Figures from the schematic, from the clean-clone CI run of commit 2e25e51 held to two cores,
-whose `make test` ran `signoff run signoff/rosc.toml` (`doc/results.md` holds every corner of the
-later clean-clone CI run of commit 3e03f42). The xhigh_po resistors are flat over temperature in
+whose `make test` ran `signoff run signoff/rosc.toml`. The reset and the toggle were redesigned
+after that run (`doc/rosc_loop.md`), and `doc/results.md` holds every corner of the redesigned
+loop from a later clean-clone CI run that it names. The xhigh_po resistors are flat over temperature in
 every simulation here: ngspice 45 drops the kit's temperature coefficient of the resistor body,
 about -2470 ppm/K, which would move every rate by about -6% at 0 C and +9% at 60 C against 27 C.
 
@@ -63,7 +64,7 @@ about -2470 ppm/K, which would move every rate by about -6% at 0 C and +9% at 60
 | supply current, EN low | 1.8 and 1.98 V | 0.04 to 0.30 nA | |
 | charging-current supply rejection | 100 kHz | 49.1 dB at the least (sf_0) | at least 34 dB |
 | rate spread with mismatch, sigma/mean | tt_27, 30 samples | 1.95% at code 0, 1.84% at code 7 | at most 3% |
-| first edge of OUT after EN | code 7, from the operating point with EN low | 0.47 to 0.77 periods | at most 1.5 periods (stretch) |
+| first edge of OUT after EN | code 7, all nodes discharged | 0.47 to 0.77 periods | at most 1.5 periods (stretch) |
 | rate error at the resistor and capacitor extremes | rc_low_27, rc_high_27 | -23.1% to +35.4% | within 30% (stretch, not met) |
 
 ## Notes

@@ -187,7 +187,8 @@ the hold as simulated (`doc/rosc_restart.md`).
 ## Results
 
 These figures come from the codes bench in the clean-clone CI run of commit 2e25e51 held to two
-cores, on the schematic at 1.8 V. The resistors are flat over temperature, as every simulation
+cores, on the schematic at 1.8 V, with the first toggle and no start hold; `doc/results.md` gives
+every row at every corner for the redesigned loop, from a later CI run that it names. The resistors are flat over temperature, as every simulation
 here holds them (finding 14). The worst error is the code whose error is largest in size, and
 the least step the smallest rate step between neighbouring codes. The last three columns are
 read at the reset in the middle of each code's period. `doc/results.md` has every row of the
