@@ -94,7 +94,7 @@ and 1.98 V. The kit's delay cell `dlygate4sd3_1` gave 0.35 ns there, but drew 1.
 and 1.98 V in the models, with `EN` high or low, through an hvt pfet of L 0.5 held off, which the
 first CI run of the redesign caught on the supply current row; the row's other cells have no
 device longer than 0.15 um. Phase 1 closes when the comparator falls, about 4 us into the reset, and
-phase 2 opens when the timer ends it, 7 to 9 us later. So one reset writes `OUT` once however
+phase 2 opens when the timer ends it, 6 to 9 us later. So one reset writes `OUT` once however
 long it lasts, a reset that the start hold or `EN` holds writes nothing, and the first edge of
 `OUT` after `EN` rises ends the comparator's first firing (design review finding 20). `EN` low
 holds phase 1 closed through `HOLD`, phase 2 closed through `GATE`, and both nodes at VSS
