@@ -230,7 +230,7 @@ set ngspice's `trtol` to 1 for the whole circuit. In the restart study every sta
 four of the 384 set states run fail at tt_60, where a `MASTER` unlike `STATE` in a ramp reaches
 `OUT` at once (`doc/rosc_restart.md`, `project:restart_after_en`). The codes run at tt_27 takes 47,105
 Newton iterations (`make ramp-profile` on commit 9ca3d9d) against 98,351 on commit 989c253 and
-the budget of 24,000, which stays open as `project:ramp_cost`. On a clean clone of commit afa3aac, `make test` took 2855 s held to two cores, past the 25 minutes asked (`doc/rosc_characterisation.md`).
+the budget of 24,000, which stays open as `project:ramp_cost`. On a clean clone of commit afa3aac, `make test` took 2855 s held to two cores, past the 25 minutes asked, and on one of commit b8fafd1 1295 s on eight cores (`doc/rosc_characterisation.md`).
 
 ## Tile floorplan
 

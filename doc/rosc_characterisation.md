@@ -618,4 +618,6 @@ past the 25 minutes asked for the schematic and the 2311 s of commit aa05a20, th
 60 minutes. Iterations do not measure CPU here: the codes deck of that commit at tt_27, run
 alone on one core, took 106 s of CPU for 53,104 iterations stepped from its control section,
 and 218 s for 84,096 with the XSPICE counter in its place. Why the rows took longer than on
-commit aa05a20 was not examined; `project:ramp_cost` carries the figure.
+commit aa05a20 was not examined; `project:ramp_cost` carries the figure. On eight cores a clean
+clone of commit b8fafd1 took 1295 s of `make test`, the rows 770 s and the faults 125 s, against
+825 s, 535 s and 118 s on commit 3e03f42.
