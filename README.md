@@ -178,7 +178,8 @@ latches of the kit's cells and of our own lost their state under ngspice's long 
 prototype runs and in a run of the kit's `dfrbp_1` (`doc/rosc_loop.md`). The toggle's nodes have
 no keeper, and every device that touches them has L of 1 um or more. The comparator is held off
 through the start hold, whose end waits for a level from the bias core, so the first edge of
-`OUT` after `EN` rises ends the comparator's first firing, whatever state the loop was in.
+`OUT` after `EN` rises ends the comparator's first firing, whatever state the loop was in,
+provided `EN` rises after VDD is up.
 
 Six benches of `signoff/rosc.toml` run the tile. In the codes, supply, power, start-up and Monte
 Carlo benches the deck's control section stops the transient at the edges of `OUT` it needs,

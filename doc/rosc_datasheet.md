@@ -15,7 +15,7 @@ no area, LEF or extracted figure, and nothing here is signed off (`signoff/pendi
 |---|---|---|
 | `VDD` | supply | 1.62 to 1.98 V |
 | `VSS` | supply | ground and substrate |
-| `EN` | input | high runs the oscillator; low holds the capacitor in reset, clears the toggle so that `OUT` is low, and turns the bias off |
+| `EN` | input | high runs the oscillator; low holds the capacitor in reset, clears the toggle so that `OUT` is low, and turns the bias off. Hold `EN` low until VDD is within its range. With `EN` tied to VDD the toggle is not cleared at power-up, so `OUT` can start high or pulse, and the supply current is higher, until the first firing. |
 | `CODE2`, `CODE1`, `CODE0` | input | the rate code, `CODE2` the most significant bit; a change takes effect at the next reset |
 | `OUT` | output | square wave at the code's rate, low while `EN` is low |
 
@@ -64,7 +64,7 @@ about -2470 ppm/K, which would move every rate by about -6% at 0 C and +9% at 60
 | supply current, EN low | 1.8 and 1.98 V | 0.04 to 0.30 nA | |
 | charging-current supply rejection | 100 kHz | 49.1 dB at the least (sf_0) | at least 34 dB |
 | rate spread with mismatch, sigma/mean | tt_27, 30 samples | 1.95% at code 0, 1.84% at code 7 | at most 3% |
-| first edge of OUT after EN | code 7, all nodes discharged | 0.47 to 0.77 periods | at most 1.5 periods (stretch) |
+| first edge of OUT after EN | code 7, all nodes discharged, 1.8 V | 0.47 to 0.77 periods | at most 1.5 periods (stretch) |
 | rate error at the resistor and capacitor extremes | rc_low_27, rc_high_27 | -23.1% to +35.4% | within 30% (stretch, not met) |
 
 ## Notes

@@ -96,9 +96,9 @@ first CI run of the redesign caught on the supply current row; the row's other c
 device longer than 0.15 um. Phase 1 closes when the comparator falls, about 4 us into the reset, and
 phase 2 opens when the timer ends it, 6 to 9 us later. So one reset writes `OUT` once however
 long it lasts, a reset that the start hold or `EN` holds writes nothing, and the first edge of
-`OUT` after `EN` rises ends the comparator's first firing (design review finding 20). `EN` low
-holds phase 1 closed through `HOLD`, phase 2 closed through `GATE`, and both nodes at VSS
-through `CLEAR`. There is no delay node.
+`OUT` after `EN` rises ends the comparator's first firing (design review finding 20), provided
+`EN` rises after VDD is up. `EN` low holds phase 1 closed through `HOLD`, phase 2 closed
+through `GATE`, and both nodes at VSS through `CLEAR`. There is no delay node.
 
 Neither node has a keeper. Each is written by a clocked inverter whose clocked devices sit
 beside the node, with L of 1 um, and emptied by a `CLEAR` nfet of L 1 um; the description
